@@ -1,0 +1,57 @@
+"""ngspice runs of the sizer's own: trim sweeps and hand checks of a cell."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import devices
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(corner):
+    """Model lines of a corner, the same that the device tables were made with."""
+    try:
+        text, _, _ = devices.model_header(corner)
+    except devices.DeviceError as error:
+        raise SimulationError(str(error)) from None
+    return text
+
+
+def run(deck, folder, name="run", ngspice="ngspice"):
+    """Runs deck in folder and returns the log; any failure raises."""
+    program = shutil.which(ngspice)
+    if program is None:
+        raise SimulationError(f"{ngspice} is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, env=environment,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {folder / name}.sp")
+    bad = [line.strip() for line in log.splitlines() if devices.NGSPICE_FAILURES.search(line)]
+    if bad:
+        raise SimulationError(f"ngspice reported {bad[0]!r} on {folder / name}.sp")
+    return log
+
+
+def read_columns(path, vectors):
+    """Sweep variable and vectors of a wrdata file written with several vectors."""
+    path = Path(path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path}: unreadable: {error}") from None
+    if data.shape[1] != 2 * vectors or data.shape[0] < 2:
+        raise SimulationError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
+                              f"expected {2 * vectors} columns")
+    return data[:, 0], data[:, 1::2]

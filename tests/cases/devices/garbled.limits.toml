@@ -1,0 +1,7 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt
+vdd = 3.3
+temp = 27

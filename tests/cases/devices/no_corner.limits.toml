@@ -1,0 +1,6 @@
+kind = "analog"
+kit = "sky130"
+
+[[spec]]
+name = "sndr"
+min = 55

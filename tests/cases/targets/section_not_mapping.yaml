@@ -1,0 +1,11 @@
+name: section_not_mapping
+kit: sky130A
+band_hz: 1.0e6
+window: 40.0e6
+input:
+  full_scale_v: 1.0
+  common_mode_v: 1.65
+supplies:
+  analog_v: 3.3
+  digital_v: 1.8
+budget_a: 2.0e-3

@@ -1,0 +1,2 @@
+- name: top_level_list
+- kit: sky130A

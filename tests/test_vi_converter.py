@@ -1,0 +1,72 @@
+import math
+
+import pytest
+
+from arrhythmic_sizer import devices, loop
+from arrhythmic_sizer.cells import vi_converter as vc
+
+
+def test_ports_and_topology():
+    cell = vc.build(vc.Sizes())
+    assert cell.ports == vc.PORTS
+    names = {d.name for d in cell.devices}
+    assert {"m1_0", "m2_3", "m3_0", "m4_0", "mc1", "mpc2", "ma1", "mly"} <= names
+    nets = cell.nets()
+    # the cross-coupled pair's drains are crossed onto the main pair's
+    drains = {d.name: d.nets["d"] for d in cell.devices if d.name in ("m1_0", "m3_0", "m4_0")}
+    assert drains == {"m1_0": "d1", "m3_0": "d2", "m4_0": "d1"}
+    assert "ibias" in nets and "vref" in nets
+
+
+def test_fingers_split_a_width_into_whole_fingers():
+    assert vc.fingers(20.0) == (4, 5.0)
+    assert vc.fingers(16.0) == (3, 16.0 / 3)
+    assert vc.fingers(0.8) == (1, 0.8)
+
+
+def test_supply_current_by_hand():
+    # 2 x (4 + 1) units in the output branches, four bias branches, two half-unit cmfb tails
+    assert vc.supply_current(vc.Sizes()) == pytest.approx(150e-6)
+
+
+def test_pair_gain_by_hand():
+    # 4 units of 150 uS gm and 30 uS gmb over 24 kohm, no tail conductance
+    gain = vc.pair_gain(150e-6, 30e-6, 0.0, 4, 24e3)
+    assert gain == pytest.approx(4 * 150e-6 / (1 + 4 * 180e-6 * 12e3), rel=1e-9)
+    assert vc.pair_gain(150e-6, 30e-6, 1e-6, 4, 24e3) > gain
+
+
+@pytest.mark.parametrize("ratios, expected", [
+    ([-2e-4, -1e-4, 1e-4, 2e-4], 15.0),
+    ([2e-4, 1e-4, -1e-4, -2e-4], 15.0),
+    ([-3e-4, -1e-4, 3e-4, 4e-4], 14.5),
+])
+def test_null_is_found_in_either_sense(ratios, expected):
+    assert vc.null([13.0, 14.0, 16.0, 17.0], ratios) == pytest.approx(expected)
+
+
+def test_no_null_without_a_sign_change():
+    assert vc.null([13.0, 14.0, 15.0], [1e-4, 2e-4, 3e-4]) is None
+
+
+def test_transconductance_against_a_hand_calculation_from_the_table():
+    # one point: the sized converter at tt, with gm and gmb of the unit read once from the
+    # table and the resistors from its res_high_po figures, as a designer would by hand
+    table = devices.load("tt")
+    sizes = vc.Sizes(r1_segment_l=19.5, r2_segment_l=19.2)
+    point = vc.operating_point(sizes, table, 1.65)
+    unit = table.nfet(1.65 - point.nodes["s1"], point.nodes["d1"] - point.nodes["s1"],
+                      point.nodes["s1"], 1.0, 5.0, 4)
+    r1 = 5 * float(table.res_ohm(19.5))
+    r2 = 15 * float(table.res_ohm(19.2))
+    gm, gmb = float(unit["gm"]), float(unit["gmb"])
+    hand = 4 * gm / (1 + 4 * (gm + gmb) * r1 / 2) - gm / (1 + (gm + gmb) * r2 / 2)
+    # the hand figure leaves out the tails' output conductance, about 1%
+    assert point.g == pytest.approx(hand, rel=0.02)
+    assert 1e6 * point.g == pytest.approx(1e6 * loop.I_DAC_A / 1.0, rel=0.05)
+
+
+def test_operating_point_outside_the_table_fails():
+    table = devices.load("tt")
+    with pytest.raises(vc.OperatingPointError):
+        vc.operating_point(vc.Sizes(vcn_w=0.05), table, 1.65)

@@ -1,0 +1,47 @@
+# arrhythmic_sizer
+
+arrhythmic_sizer sizes clock-free (asynchronous) sigma-delta modulators on SKY130. From a YAML
+target it characterises the kit's devices with ngspice at every corner, sizes the cells of the
+modulator, and writes their SPICE netlists, ngspice testbenches and Magic Tcl layouts. Its first
+product is asdm1, a first-order current-mode modulator on a 3.3 V analog rail beside a 1.8 V
+decimator. Design notes are in doc/, with the review table in doc/design_review.rst.
+
+The input V-I converter (vi_converter) is built so far, through layout and sign-off. The cells
+and benches not built yet are listed in signoff/pending.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | sizes asdm1 (`arrhythmic-sizer size targets/asdm1.yaml`) and builds every netlist, bench and layout from source into build/ |
+| `make check` | the tests: pytest, then `signoff run signoff/asdm1.toml` |
+
+`make copy` refreshes the committed copies in netlist/, layout/ and bench/ after a change of
+the generator, and `arrhythmic-sizer report` writes reports/vi_converter.md from the last
+sizing and sign-off run.
+
+## Tools
+
+The project needs these on the machine, with the PDK in $PDK_ROOT (sky130A):
+
+- ngspice, for the device tables, the sizing's trim sweeps and the testbenches;
+- Magic, which runs the generated layout scripts with the kit's device generators;
+- `signoff`, the sign-off command. It runs the DRC (Magic and KLayout), LVS (netgen) and
+  extraction, simulates the benches on the extracted netlists at every corner and holds each
+  figure to the specification. Its last line decides. Only SIGNOFF PASS is signed off.
+  SIGNOFF OPEN means that everything that failed is on the list of open items,
+  signoff/pending.
+
+The Python package needs NumPy and PyYAML, and its tests pytest. `pip install .` installs the
+command `arrhythmic-sizer`. `.ci/run` installs what is missing and runs `make check`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| arrhythmic_sizer/ | the package: target, device tables, cells, layout, benches, reports |
+| targets/ | YAML targets |
+| netlist/, layout/, bench/ | committed copies of the generated views, held equal to build/views by the sign-off |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | pytest, with inputs written here in tests/cases |
+| doc/, reports/ | design notes, the review table and the cells' reports |
