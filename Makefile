@@ -9,7 +9,7 @@ VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tc
         build/views/bench/vi.sp build/views/bench/vi_converter.json
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views gds check tests signoff copy clean
+.PHONY: all views gds check copy study-vi-accuracy clean
 
 all: views gds
 
@@ -39,6 +39,15 @@ copy: views
 	cp build/views/netlist/*.spice netlist/
 	cp build/views/layout/*.tcl layout/
 	cp build/views/bench/* bench/
+
+# the vi bench at reltol=1e-5 and a 2 ns step, outside CI; its figures must not move
+study-vi-accuracy: all
+	mkdir -p build/study/signoff build/study/bench
+	sed 's/reltol=1e-4/reltol=1e-5/; s|deck = "bench/vi.sp"|deck = "build/study/bench/vi.sp"|' \
+	    signoff/asdm1.toml > build/study/signoff/asdm1.toml
+	sed 's/^tran 10n \(.*\) 10n$$/tran 2n \1 2n/' bench/vi.sp > build/study/bench/vi.sp
+	grep -q '^tran 2n' build/study/bench/vi.sp
+	signoff sim build/study/signoff/asdm1.toml vi
 
 clean:
 	rm -rf build

@@ -47,6 +47,8 @@ def run(deck, folder, name="run", ngspice="ngspice"):
 def read_columns(path, vectors):
     """Sweep variable and vectors of a wrdata file written with several vectors."""
     path = Path(path)
+    if path.is_file() and not path.read_text().strip():
+        raise SimulationError(f"{path}: empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of asdm1 was reviewed before design work began, by reviewers who were given only the
-statement of work and the plan. Each finding below was shown with a failing case, and the plan
-was mended for each. No limit of the specification was eased. The table keeps the finding, its
+The findings below come from a review of the plan of asdm1 against the statement of work,
+made before design work began. Each was shown with a failing case, and the plan was mended
+for each. No limit of the specification was eased. The table keeps the finding, its
 severity, the fix and the test or run that covers it. Where the covering test is not written
 yet, the table says so, and the part stays on the pending list (signoff/pending).
 
@@ -59,9 +59,11 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        which alone is -59 dBc of second harmonic.
      - sign-off passes or fails for numerical reasons
      - every bench runs with reltol=1e-4 ([spice] options of signoff/asdm1.toml)
-     - the option is set for every bench. The vi bench read the same HD3 and HD5 to 0.1 dB at
-       reltol=1e-5 and at a 2 ns step in a run outside CI on the schematic. The delay-stage
-       check against a 1 ps step and the tone bench at reltol=1e-5 are not written yet.
+     - the option is set for every bench. The vi bench read the same HD3, HD5 and
+       transconductance, to 0.001 dB and 0.001 uS, at reltol=1e-5 and a 2 ns step
+       (make study-vi-accuracy, outside CI, run on 2026-12-20 with the views of commit
+       ca38c8f). The delay-stage check against a 1 ps step and the tone bench at
+       reltol=1e-5 are not written yet.
    * - D6
      - At reltol=1e-4 the planned runs took 65 minutes on 2 cores with the build, over the
        hour, before the faults' rebuilds.

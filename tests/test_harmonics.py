@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from arrhythmic_sizer import harmonics
 from arrhythmic_sizer.harmonics import HarmonicsError, figures, fit, read_wrdata
 
 ROOT = Path(__file__).parent.parent
@@ -265,3 +266,41 @@ def test_command_refuses_quadrature(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "degrees from the input" in done.stderr
+
+
+# static transfer curves
+
+def cubic_curve(c3, c1=40e-6):
+    level = np.linspace(-0.6, 0.6, 601)
+    return level, c1 * level + c3 * level ** 3
+
+
+@pytest.mark.parametrize("c3", [-40e-6 * 0.004, 40e-6 * 0.004])
+def test_static_cubic_against_the_closed_form_in_either_sense(c3):
+    level, value = cubic_curve(c3)
+    amplitude, c1 = 0.5, 40e-6
+    fitted = harmonics.static(level, value, amplitude)
+    b1 = c1 * amplitude + 3 * c3 * amplitude ** 3 / 4
+    b3 = -c3 * amplitude ** 3 / 4
+    assert harmonics.signed_ratio(fitted, 3) == pytest.approx(b3 / b1, rel=1e-4)
+    assert fitted.hd_dbc(3) == pytest.approx(20 * np.log10(abs(b3 / b1)), abs=0.01)
+
+
+def test_static_curve_that_does_not_cover_the_amplitude_fails():
+    level, value = cubic_curve(1e-7)
+    with pytest.raises(harmonics.HarmonicsError, match="cover"):
+        harmonics.static(level, value, 0.61)
+    assert harmonics.static(level, value, 0.6).fundamental > 0
+
+
+def test_static_curve_that_does_not_rise_fails():
+    level, value = cubic_curve(1e-7)
+    with pytest.raises(harmonics.HarmonicsError, match="rise"):
+        harmonics.static(level[::-1], value[::-1], 0.5)
+
+
+def test_static_curve_with_nan_fails():
+    level, value = cubic_curve(1e-7)
+    value[300] = np.nan
+    with pytest.raises(harmonics.HarmonicsError, match="NaN"):
+        harmonics.static(level, value, 0.5)

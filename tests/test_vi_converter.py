@@ -51,7 +51,7 @@ def test_no_null_without_a_sign_change():
 
 def test_transconductance_against_a_hand_calculation_from_the_table():
     # one point: the sized converter at tt, with gm and gmb of the unit read once from the
-    # table and the resistors from its res_high_po figures, as a designer would by hand
+    # table and the resistors from its res_high_po figures, in the closed form of the doc
     table = devices.load("tt")
     sizes = vc.Sizes(r1_segment_l=19.5, r2_segment_l=19.2)
     point = vc.operating_point(sizes, table, 1.65)
