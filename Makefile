@@ -1,6 +1,5 @@
 PYTHON ?= python3
 SIZER = $(PYTHON) -m arrhythmic_sizer
-MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = vi_converter
 SOURCES = $(wildcard arrhythmic_sizer/*.py arrhythmic_sizer/cells/*.py) targets/asdm1.yaml \
           signoff/asdm1.limits.toml
@@ -22,9 +21,7 @@ build/views/.stamp: $(SOURCES)
 gds: $(GDS)
 
 build/gds/%.gds: build/views/.stamp
-	mkdir -p build/gds build/magic
-	cd build/magic && $(MAGIC) ../views/layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
-	test -s $@
+	$(SIZER) gds $*
 
 check: all
 	@start=$$(date +%s); \

@@ -72,6 +72,16 @@ def report(args):
     write(Path("reports") / "vi_converter.md", text)
 
 
+def gds(args):
+    script = args.build / "views" / "layout" / f"{args.cell}.tcl"
+    if not script.is_file():
+        raise SystemExit(f"arrhythmic-sizer: no layout script {script}; run size first")
+    try:
+        layout.run_script(script, f"build/gds/{args.cell}.gds", args.cell)
+    except RuntimeError as error:
+        raise SystemExit(f"arrhythmic-sizer: {error}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arrhythmic-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -82,11 +92,11 @@ def main(argv=None):
     reporting_command = commands.add_parser(
         "report", help="write reports/vi_converter.md from the sizing and the last sign-off run")
     reporting_command.add_argument("--build", type=Path, default=Path("build"))
+    drawing = commands.add_parser("gds", help="run a cell's layout script through batch Magic")
+    drawing.add_argument("cell")
+    drawing.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
-    if args.command == "size":
-        size(args)
-    else:
-        report(args)
+    {"size": size, "report": report, "gds": gds}[args.command](args)
 
 
 if __name__ == "__main__":

@@ -996,20 +996,28 @@ def write_layout(cell, floorplan, gds_path, generator, script_path, root="."):
     router = route(cell, floorplan, device_shapes(cell.devices, work))
     Path(script_path).parent.mkdir(parents=True, exist_ok=True)
     Path(script_path).write_text(_script(router, gds_path, generator))
+    run_script(script_path, gds_path, cell.name, root)
+    return router.width / 1000, router.height / 1000
+
+
+def run_script(script_path, gds_path, top, root="."):
+    """Runs a layout script from build/magic and checks that its GDS holds the top cell whole."""
+    root = Path(root)
+    work = root / "build" / "magic"
+    work.mkdir(parents=True, exist_ok=True)
     gds = root / gds_path
     gds.parent.mkdir(parents=True, exist_ok=True)
     if gds.exists():
         gds.unlink()
-    run_magic(script_path, work, work / f"{cell.name}.log")
+    run_magic(script_path, work, work / f"{top}.log")
     if not gds.is_file():
         raise RuntimeError(f"magic wrote no {gds}")
     structures = gds_structures(gds)
-    if cell.name not in structures:
-        raise RuntimeError(f"{gds} holds no top cell {cell.name}")
+    if top not in structures:
+        raise RuntimeError(f"{gds} holds no top cell {top}")
     empty = sorted(name for name, count in structures.items() if count == 0)
     if empty:
         raise RuntimeError(f"{gds}: cells without shapes: {' '.join(empty)}")
-    return router.width / 1000, router.height / 1000
 
 
 def gds_structures(path):
