@@ -73,7 +73,8 @@ def report(args):
 
 
 def gds(args):
-    script = args.build / "views" / "layout" / f"{args.cell}.tcl"
+    # the scripts write build/gds from the project root, whatever --build the sizing had
+    script = Path("build") / "views" / "layout" / f"{args.cell}.tcl"
     if not script.is_file():
         raise SystemExit(f"arrhythmic-sizer: no layout script {script}; run size first")
     try:
@@ -94,7 +95,6 @@ def main(argv=None):
     reporting_command.add_argument("--build", type=Path, default=Path("build"))
     drawing = commands.add_parser("gds", help="run a cell's layout script through batch Magic")
     drawing.add_argument("cell")
-    drawing.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
     {"size": size, "report": report, "gds": gds}[args.command](args)
 
