@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
+
 ORDERS = 7
 POINTS = 8
 SENSE_LIMIT_DEG = 45.0
@@ -50,35 +52,13 @@ class Harmonics:
 
 
 def read_wrdata(path, vector=1):
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise HarmonicsError(f"{path}: cannot read: {error.strerror}") from None
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if rows and len(fields) != len(rows[0]):
-            raise HarmonicsError(f"{path}: line {number}: {len(fields)} fields, "
-                                 f"expected {len(rows[0])}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise HarmonicsError(f"{path}: line {number}: not a number: {line.strip()!r}") from None
-    if not rows:
-        raise HarmonicsError(f"{path}: no data")
-
-    data = np.array(rows)
-    if data.shape[1] % 2:
-        raise HarmonicsError(f"{path}: {data.shape[1]} columns, expected time and value pairs")
-    if not 1 <= vector <= data.shape[1] // 2:
-        raise HarmonicsError(f"{path}: no vector {vector}, the file holds {data.shape[1] // 2}")
-    if np.any(data[:, 0::2] != data[:, :1]):
-        raise HarmonicsError(f"{path}: the time columns differ")
-    return data[:, 0], data[:, 2 * vector - 1]
+        time, values = spice.read_wrdata(path)
+    except spice.SimulationError as error:
+        raise HarmonicsError(str(error)) from None
+    if not 1 <= vector <= values.shape[1]:
+        raise HarmonicsError(f"{path}: no vector {vector}, the file holds {values.shape[1]}")
+    return time, values[:, vector - 1]
 
 
 def fit(time, value, f0, periods, orders=ORDERS):

@@ -57,3 +57,34 @@ def read_columns(path, vectors):
         raise SimulationError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
                               f"expected {2 * vectors} columns")
     return data[:, 0], data[:, 1::2]
+
+
+def read_wrdata(path):
+    """Time and the vectors of a wrdata file of time and value pairs, read line by line."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{path}: cannot read: {error.strerror}") from None
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if rows and len(fields) != len(rows[0]):
+            raise SimulationError(f"{path}: line {number}: {len(fields)} fields, "
+                                  f"expected {len(rows[0])}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationError(f"{path}: line {number}: not a number: {line.strip()!r}") from None
+    if not rows:
+        raise SimulationError(f"{path}: no data")
+
+    data = np.array(rows)
+    if data.shape[1] % 2:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected time and value pairs")
+    if np.any(data[:, 0::2] != data[:, :1]):
+        raise SimulationError(f"{path}: the time columns differ")
+    return data[:, 0], data[:, 1::2]

@@ -25,8 +25,10 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - level_down is driven by the DAC driver pair, the delay stage is differential, the
        outputs are a complementary pair and the skew from the DAC drivers to the pins is
        budgeted at 10 ps at every corner
-     - skew_ps of the idle bench, the tone and PSRR benches read at the pins, and the event
-       simulation of a 40 ps skew reading -58.1 dBc: none is written yet
+     - the event simulation with 40 ps more rising than falling delay on the read path, at
+       62.5 MHz and M = 0.5, reads -58.1 dBc of second harmonic, and the same skew inside the
+       loop leaves the DAC balanced (tests/test_measure.py). skew_ps of the idle bench and the
+       tone and PSRR benches read at the pins are not written yet
    * - D2
      - Full scale is I_dac times the converter's effective resistance. With I_dac from a
        constant-gm reference it spans 0.78 V at ff_cold to 1.38 V at ss_hot, so a fixed tone
@@ -35,8 +37,9 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - I_dac is made as a reference voltage over res_high_po matched to the degeneration, and
        the tool predicts the converter's effective resistance at every corner
      - the vi bench holds the measured transconductance to the prediction of its corner
-       (row vi_gm, written); the tone_level row and the DC phase of the tone bench are not
-       written yet
+       (row vi_gm). full_scale_v from the duty cycle at two DC levels reads back the full
+       scale of the event simulation (tests/test_measure.py). The tone_level row and the DC
+       phase of the tone bench are not written yet
    * - D3
      - The locked corners pair high resistors with 125 C and low with -40 C. At -40 C with
        high resistors, or 125 C with low ones, the idle frequency lands 2% inside the window,
@@ -51,9 +54,11 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - erodes the SNDR margin and makes the simulated SNDR optimistic
      - a budget of 130 nV/rtHz with the summing-node sources long and large, and the trrandom
        density set from a noise run of the whole front end
-     - the noise estimate against a noise run of vi_converter and gmc_integrator, and the
-       trrandom density check: not written yet. The converter's tail sinks sit on the source
-       nodes and reach the summing nodes too, so the estimate must count them.
+     - a Gaussian trrandom source of 20 ns step and sigma = en/sqrt(2 Ts) reads an in-band
+       density within 10% of en^2 in ngspice (tests/test_behavioural.py). The noise estimate
+       against a noise run of vi_converter and gmc_integrator is not written yet. The
+       converter's tail sinks sit on the source nodes and reach the summing nodes too, so the
+       estimate must count them.
    * - D5
      - At default tolerances the rise and fall delays of a starved stage were off by 34 ps,
        which alone is -59 dBc of second harmonic.
@@ -77,19 +82,26 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        3.63 gives beta = M^2 fc/(4 fm) = 2.
      - wrong predictions
      - the tool uses M^2, and the printed figure stays a listed miss
-     - the worked-case test and the sideband weights of the event simulation: not written yet
+     - the worked-case tests reproduce the printed beta = 4 and beta_M = 0.79 and give the
+       tool's beta = 2, whose sideband weights the event simulation follows within 0.015 of
+       the carrier's 4/pi, where beta = 4 misses by more than 0.3 (tests/test_theory.py). The
+       statement of work's beta = 4 is the listed miss miss:test:worked_case_beta
    * - D8
      - The oscillation check K Td >= pi/2 took K as a gain without unit, so it passed or failed
        every design.
      - the oscillation check is meaningless
      - K = g_c/C_int in rad/s, so asdm1 needs g_c of at least 0.63 mA/V
-     - unit cases just below and above 0.63 mA/V: not written yet
+     - unit cases at 0.628 and 0.629 mA/V either side of pi C_int/(2 Td) = 0.6283 mA/V at
+       4 ns and 1.6 pF, and K = 3.94e8 rad/s at 0.63 mA/V (tests/test_theory.py)
    * - D9
      - The idle bench needed 40 edges in its record, so a slow or stopped loop gave an error
        and a planted fault that stops the loop counted as no catch.
      - breaks fault catching
      - fc from the whole periods found, and fc_mhz = nan with its reason under three edges
-     - the behavioural loop at four times the delay and the fault's catch: not written yet
+     - a behavioural ngspice loop of 4 ns reads 62.5 MHz, the same loop at 16 ns reads
+       15.6 MHz, and a loop overdriven until it stops prints fc_mhz = nan with its reason,
+       each with exit status 0 (tests/test_behavioural.py). The catch of
+       comparator_input_shrunk waits for the idle bench
    * - D10
      - Copying the locked pending list whole fails CI at once, because the sign-off fails a
        row under which nothing fails.
@@ -113,8 +125,8 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
 Second review
 -------------
 
-A second reading of the plan against the specification gave the case below. It was checked
-against the plan only, because the part it concerns is not built yet.
+A second reading of the plan against the specification gave the cases below. Each was
+checked against the plan, and R3 against the measurement as well.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +147,11 @@ against the plan only, because the part it concerns is not built yet.
        input load on the pin, and level_down is sized for equal rise and fall delays on that
        pin at every corner
      - not written yet: the rule stands in the pending rows of level_down and the tone bench
+   * - R3
+     - A signed error of the idle frequency (simulated less predicted, over predicted) meets
+       a maximum of 15% by being negative, so a loop slowed by extraction or by a shrunk
+       comparator input, 45 MHz against 63 MHz, would pass.
+     - a wrong prediction passes
+     - fc_error_pct is the magnitude of simulated less predicted, over simulated, in percent
+     - predictions 14.9% and 15.1% off on each side of the simulated figure, and 45 MHz
+       against 63 MHz reading 40% (tests/test_measure.py)

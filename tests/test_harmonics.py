@@ -1,16 +1,14 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
+import entry_points
 import numpy as np
 import pytest
 
 from arrhythmic_sizer import harmonics
+from entry_points import parse
 from arrhythmic_sizer.harmonics import HarmonicsError, figures, fit, read_wrdata
 
-ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "harmonics"
 F0 = 312.5e3
 PEAK = 20e-6
@@ -46,17 +44,7 @@ def write(path, time, *values):
 
 
 def run(*args, signoff=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if signoff:
-        env["SIGNOFF_DIR"] = str(signoff)
-    return subprocess.run([sys.executable, "-m", "arrhythmic_sizer.harmonics", *args],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def parse(stdout):
-    return {name: float(number) for name, number in
-            (line.split(" = ") for line in stdout.splitlines())}
+    return entry_points.run("harmonics", *args, folder=signoff)
 
 
 # read-back of known spurs

@@ -6,8 +6,10 @@ modulator, and writes their SPICE netlists, ngspice testbenches and Magic Tcl la
 product is asdm1, a first-order current-mode modulator on a 3.3 V analog rail beside a 1.8 V
 decimator. Design notes are in doc/, with the review table in doc/design_review.rst.
 
-The input V-I converter (vi_converter) is built so far, through layout and sign-off. The cells
-and benches not built yet are listed in signoff/pending.
+The input V-I converter (vi_converter) is built so far, through layout and sign-off, with the
+loop analysis (`theory`) and the measurement of figures from PWM edge times (`measure`) that
+the benches and predictions rest on (doc/loop_and_measurement.md). The cells and benches not
+built yet are listed in signoff/pending.
 
 ## Commands
 
@@ -32,7 +34,7 @@ The project needs these on the machine, with the PDK in $PDK_ROOT (sky130A):
   SIGNOFF OPEN means that everything that failed is on the list of open items,
   signoff/pending.
 
-The Python package needs NumPy and PyYAML, and its tests pytest. `pip install .` installs the
+The Python package needs NumPy, SciPy and PyYAML, and its tests pytest. `pip install .` installs the
 command `arrhythmic-sizer`. `.ci/run` installs what is missing and runs `make check`.
 
 ## Files
