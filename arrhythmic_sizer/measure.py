@@ -77,11 +77,6 @@ def read_record(path, vectors=1):
         raise MeasureError(f"{path}: {values.shape[1]} vectors, expected {vectors}")
     if time.size < 2:
         raise MeasureError(f"{path}: {time.size} time point, a record needs two")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError(f"{path}: holds NaN or infinite values")
-    if np.any(np.diff(time) < 0):
-        index = int(np.argmax(np.diff(time) < 0)) + 1
-        raise MeasureError(f"{path}: time goes backwards at point {index} ({time[index]:g} s)")
     return time, values
 
 

@@ -46,21 +46,18 @@ def run(deck, folder, name="run", ngspice="ngspice"):
 
 def read_columns(path, vectors):
     """Sweep variable and vectors of a wrdata file written with several vectors."""
-    path = Path(path)
-    if path.is_file() and not path.read_text().strip():
-        raise SimulationError(f"{path}: empty")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"{path}: unreadable: {error}") from None
-    if data.shape[1] != 2 * vectors or data.shape[0] < 2:
-        raise SimulationError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
+    sweep, values = read_wrdata(path)
+    if values.shape[1] != vectors or sweep.size < 2:
+        raise SimulationError(f"{path}: {2 * values.shape[1]} columns and {sweep.size} rows, "
                               f"expected {2 * vectors} columns")
-    return data[:, 0], data[:, 1::2]
+    return sweep, values
 
 
 def read_wrdata(path):
-    """Time and the vectors of a wrdata file of time and value pairs, read line by line."""
+    """Time and the vectors of a wrdata file of time and value pairs, read line by line.
+
+    The scale must be finite and must not fall, so a DC sweep is read from low to high.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -87,4 +84,11 @@ def read_wrdata(path):
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected time and value pairs")
     if np.any(data[:, 0::2] != data[:, :1]):
         raise SimulationError(f"{path}: the time columns differ")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: holds NaN or infinite values")
+    backwards = np.flatnonzero(np.diff(data[:, 0]) < 0)
+    if backwards.size:
+        index = int(backwards[0]) + 1
+        raise SimulationError(f"{path}: time goes backwards at point {index} "
+                              f"({data[index, 0]:g} s)")
     return data[:, 0], data[:, 1::2]

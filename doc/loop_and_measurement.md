@@ -28,7 +28,8 @@ series of equation 3.25 (`tsypkin_series` gives the series cut after a number of
 Its imaginary part is the output at the upward switching instant and its real part the
 output's slope just before it. For the delayed integrator the Tsypkin value, the describing
 function and the closed form all give 1/(4 Td). With hysteresis alone the describing
-function lies a factor π²/8 below the exact value. The thesis gives this gap as 15.1%,
+function lies a factor π²/8 below the exact value (test_exact_gap_is_pi_squared_over_eight in
+tests/test_theory.py). The thesis gives this gap as 15.1%,
 which is the series cut after three terms.
 
 The deviation index follows the deviation fc M²/2 of equation 3.63, so the tool's β is
@@ -62,7 +63,8 @@ points in the record and go to an unwindowed FFT. The droop of the cascade, sinc
 divided out. `cascade_order` picks the least order N whose bound on folded power is below
 -90 dBFS, taking all power of the signal above the lowest carrier frequency at the
 frequency that folds into the band with the least attenuation. For samples at 10 MHz, a
-1 MHz band and a carrier that dips to 30 MHz (40 MHz at -6 dBFS) this is N = 4, and the
+1 MHz band and a carrier that dips to 30 MHz (40 MHz at -6 dBFS) this is N = 4
+(test_cascade_order_for_the_tone_bench in tests/test_measure.py), and the
 cascade must see N sample periods of record before the first sample.
 
 | Figure | Definition |
