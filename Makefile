@@ -1,11 +1,12 @@
 PYTHON ?= python3
 SIZER = $(PYTHON) -m arrhythmic_sizer
-CELLS = vi_converter
+CELLS = vi_converter gmc_integrator
 SOURCES = $(wildcard arrhythmic_sizer/*.py arrhythmic_sizer/cells/*.py) targets/asdm1.yaml \
           signoff/asdm1.limits.toml
 
 VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tcl) \
-        build/views/bench/vi.sp build/views/bench/vi_converter.json
+        build/views/bench/vi.sp build/views/bench/vi_converter.json \
+        build/views/bench/gmc.sp build/views/bench/gmc_integrator.json
 GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all views gds check copy study-vi-accuracy clean

@@ -4,10 +4,13 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
-from . import harmonics, loop
+import numpy as np
+
+from . import harmonics, loop, spice
 
 GENERATOR = "arrhythmic_sizer.bench"
 
@@ -80,13 +83,197 @@ def vi_post(root=Path("."), environ=os.environ):
             "gm_error_pct": 100 * (result["gm_us"] - expected) / expected}
 
 
+GMC_AC_RECORD = "gmc_ac.txt"
+GMC_DC_RECORD = "gmc_dc.txt"
+GMC_SWEEP_V = 0.2
+GMC_RAMP_S = 4e-6
+GMC_RAMP_STEP = "20n"
+GMC_SLOPE_V = 0.005
+GMC_LEAK_HZ = 1.0
+GMC_CAPACITANCE_HZ = 1e6
+GMC_SERVO_H = 1e9
+
+
+def gmc_deck(unit=loop.UNIT_A, cm=1.65, out_fraction=0.5):
+    sweep = GMC_SWEEP_V
+    return f"""* gmc_integrator testbench, written by {GENERATOR}
+* vi_converter and gmc_integrator joined at the summing nodes (xvi, xg), fed a differential
+* ac current there; a second integrator (xh) reads a swept differential voltage on the
+* first one's summing-node common mode. The transconductors' outputs are held at vdd/2.
+* The voltage is swept by a slow ramp in a transient, because a dc sweep in the kit's
+* compatibility mode restarts gmin stepping at every point and took 77 s at ff_cold.
+vdda vdda 0 {{vdd}}
+vddg vddg 0 {{vdd}}
+vddh vddh 0 {{vdd}}
+vbias vbias 0 {{vdd}}
+ibv vbias ibv {unit:g}
+ibg vbias ibg {unit:g}
+ibh vbias ibh {unit:g}
+vinp inp 0 {cm:g}
+vinn inn 0 {cm:g}
+xvi vdda 0 inp inn sump sumn ibv vi_converter
+xg vddg 0 sump sumn outp outn ibg gmc_integrator
+* a dc short across the summing nodes that is open above a millihertz
+lservo sump sumn {GMC_SERVO_H:g}
+iinp 0 sump dc 0 ac 0.5
+iinn 0 sumn dc 0 ac -0.5
+vop outp 0 {{vdd*{out_fraction:g}}}
+von outn 0 {{vdd*{out_fraction:g}}}
+vd vd 0 pwl(0 {-sweep:g} {GMC_RAMP_S:g} {sweep:g})
+bp sumh_p 0 v = (v(sump) + v(sumn)) / 2 + v(vd) / 2
+bn sumh_n 0 v = (v(sump) + v(sumn)) / 2 - v(vd) / 2
+xh vddh 0 sumh_p sumh_n outh_p outh_n ibh gmc_integrator
+voph outh_p 0 {{vdd*{out_fraction:g}}}
+vonh outh_n 0 {{vdd*{out_fraction:g}}}
+.control
+op
+let sum_cm_v = (v(sump) + v(sumn)) / 2
+let idda_ua = -1e6 * i(vddg)
+let offset_ua = 1e6 * (i(vop) + i(von)) / 2
+echo "sum_cm_v = $&sum_cm_v"
+echo "idda_ua = $&idda_ua"
+echo "offset_ua = $&offset_ua"
+ac dec 20 {GMC_LEAK_HZ:g} 1g
+let zmag = mag(v(sump) - v(sumn))
+let gainmag = mag(i(vop) - i(von))
+wrdata {GMC_AC_RECORD} zmag gainmag
+tran {GMC_RAMP_STEP} {GMC_RAMP_S:g} 0 {GMC_RAMP_STEP}
+let idiff = i(voph) - i(vonh)
+wrdata {GMC_DC_RECORD} v(vd) idiff
+rusage time
+.endc
+.end
+"""
+
+
+def predictions(root, name, corner):
+    path = Path(root) / "bench" / name
+    try:
+        table = json.loads(path.read_text())["predicted"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: no predictions: {error}") from None
+    if not isinstance(table, dict) or corner not in table:
+        raise BenchError(f"{path}: no prediction for corner {corner}")
+    return table[corner]
+
+
+def crossing_down(x, y, level):
+    """First x where y falls through level, interpolated on log x."""
+    below = np.nonzero(y < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise BenchError(f"the curve does not fall through {level:g} inside the record")
+    k = below[0]
+    fraction = (y[k - 1] - level) / (y[k - 1] - y[k])
+    return float(10 ** (math.log10(x[k - 1]) + fraction * (math.log10(x[k]) - math.log10(x[k - 1]))))
+
+
+def at(x, y, point):
+    if not x[0] <= point <= x[-1]:
+        raise BenchError(f"{point:g} is outside the record ({x[0]:g} to {x[-1]:g})")
+    return float(np.interp(math.log10(point), np.log10(x), y))
+
+
+def gmc_figures(ac, dc, swing=loop.SWING_V):
+    """Integrator figures from the ac magnitudes and the swept transconductor.
+
+    ac holds frequency, |v(sump) - v(sumn)| and |i(outp) - i(outn)| for a unit
+    differential current; dc holds the swept differential voltage and output current.
+    g_c is the slope of a straight line fitted within GMC_SLOPE_V of zero, and the
+    deviation is the largest departure from that line over the swing, in percent of
+    the line's current change at full swing.
+    """
+    frequency, impedance, gain = ac
+    level, current = dc
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0):
+        raise BenchError("the ac record needs three or more rising frequencies")
+    if np.any(impedance <= 0) or np.any(gain <= 0):
+        raise BenchError("the ac record holds a zero magnitude")
+    leak = 1 / at(frequency, impedance, GMC_LEAK_HZ)
+    capacitance = 1 / (2 * math.pi * GMC_CAPACITANCE_HZ
+                       * at(frequency, impedance, GMC_CAPACITANCE_HZ))
+    unity = crossing_down(frequency, gain, 1.0)
+
+    if level.size < 5 or np.any(np.diff(level) <= 0):
+        raise BenchError("the swept voltage must rise through the record")
+    if not (level[0] < -swing and level[-1] > swing):
+        raise BenchError(f"the sweep must span more than +-{swing:g} V")
+    near = np.abs(level) <= GMC_SLOPE_V
+    if np.count_nonzero(near) < 3 or level[near][0] > 0 or level[near][-1] < 0:
+        raise BenchError(f"the sweep holds fewer than three points within {GMC_SLOPE_V:g} V "
+                         "of zero on both sides")
+    gc, intercept = np.polyfit(level[near], current[near], 1)
+    if not gc > 0:
+        raise BenchError(f"the transconductance reads {gc:g} S, not positive")
+    inside = np.abs(level) <= swing * (1 + 1e-9)
+    spread = np.max(np.abs(current[inside] - gc * level[inside] - intercept)) / (gc * swing)
+    return {"gc_ma_v": 1e3 * float(gc), "deviation_pct": 100 * float(spread),
+            "fu_mhz": unity / 1e6, "capacitance_pf": 1e12 * capacitance,
+            "leak_ns": 1e9 * leak, "leak_pole_hz": leak / (2 * math.pi * capacitance),
+            "dc_gain_db": 20 * math.log10(at(frequency, gain, GMC_LEAK_HZ))}
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def printed_figures(path, names):
+    """Figures that the deck printed as name = number, each of names required."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: unreadable: {error.strerror}") from None
+    found = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{path}: {line.strip()!r} is not a number") from None
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise BenchError(f"{path}: no finite {', '.join(missing)}")
+    return found
+
+
+def percent(value, expected):
+    return 100 * (value - expected) / expected
+
+
+def gmc_post(root=Path("."), environ=os.environ):
+    """Figures of a gmc run and their errors against the prediction of the corner."""
+    folder = environ.get("SIGNOFF_DIR")
+    corner = environ.get("SIGNOFF_CORNER")
+    if not folder or not corner:
+        raise BenchError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
+    expected = predictions(root, "gmc_integrator.json", corner)
+    frequency, values = spice.read_columns(Path(folder) / GMC_AC_RECORD, 2)
+    _, swept = spice.read_columns(Path(folder) / GMC_DC_RECORD, 2)
+    figures = gmc_figures((frequency, values[:, 0], values[:, 1]), (swept[:, 0], swept[:, 1]))
+    printed = printed_figures(Path(folder) / "run.log", ("sum_cm_v", "idda_ua"))
+    try:
+        figures.update({
+            "sum_cm_error_mv": 1e3 * (printed["sum_cm_v"] - expected["sum_cm_v"]),
+            "idda_error_pct": percent(printed["idda_ua"], expected["supply_ua"]),
+            "gc_error_pct": percent(figures["gc_ma_v"], expected["gc_ma_v"]),
+            "fu_error_pct": percent(figures["fu_mhz"], expected["fu_mhz"]),
+            "capacitance_error_pct": percent(figures["capacitance_pf"], expected["capacitance_pf"]),
+            "dc_gain_error_db": figures["dc_gain_db"] - expected["dc_gain_db"],
+        })
+    except (KeyError, TypeError, ZeroDivisionError) as error:
+        raise BenchError(f"prediction for {corner} lacks a figure: {error}") from None
+    return figures
+
+
+POSTS = {"vi": vi_post, "gmc": gmc_post}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arrhythmic_sizer.bench")
-    parser.add_argument("bench", choices=["vi"])
+    parser.add_argument("bench", choices=sorted(POSTS))
     args = parser.parse_args(argv)
     try:
-        figures = vi_post()
-    except (BenchError, harmonics.HarmonicsError) as error:
+        figures = POSTS[args.bench]()
+    except (BenchError, harmonics.HarmonicsError, spice.SimulationError) as error:
         sys.exit(f"bench {args.bench}: {error}")
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")

@@ -7,9 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-from . import bench, devices, headroom, layout, spice, target
+from . import bench, devices, floorplans, headroom, layout, spice, target
 from . import report as reporting
-from .cells import vi_converter
+from .cells import gmc_integrator, vi_converter
 
 GENERATOR = "arrhythmic_sizer"
 
@@ -34,8 +34,10 @@ def size(args):
             loaded = pool.map(lambda name: devices.load(name, limits, build / "devices"), names)
             tables = dict(zip(names, loaded))
         design = vi_converter.size(goal, tables, build / "sizing" / "vi_converter")
+        integrator = gmc_integrator.size(goal, tables, design)
     except (devices.DeviceError, spice.SimulationError, headroom.HeadroomError,
-            vi_converter.TrimError) as error:
+            vi_converter.TrimError, vi_converter.OperatingPointError,
+            gmc_integrator.OperatingPointError) as error:
         raise SystemExit(f"arrhythmic-sizer: {error}")
 
     # views, each with its generator in the first line; the floorplan adds the dummies
@@ -62,14 +64,75 @@ def size(args):
           f"worst margin {1e3 * worst.volts:.0f} mV ({worst.device} at {worst.corner}, "
           f"{worst.point})")
 
+    try:
+        write_integrator(goal, tables, design, integrator, cell.spice(GENERATOR), build)
+    except (spice.SimulationError, ValueError) as error:
+        raise SystemExit(f"arrhythmic-sizer: {error}")
+
+
+def write_integrator(goal, tables, converter, design, converter_netlist, build):
+    """Views, predictions and sizing record of gmc_integrator, with the noise check at tt."""
+    cell = gmc_integrator.build(design.sizes)
+    plan = floorplans.gmc_integrator(cell)
+    netlist = cell.spice(GENERATOR)
+    views = build / "views"
+    write(views / "netlist" / "gmc_integrator.spice", netlist)
+    write(views / "layout" / "gmc_integrator.tcl",
+          layout.magic_tcl(cell, plan, "build/gds/gmc_integrator.gds", GENERATOR))
+    write(views / "bench" / "gmc.sp", bench.gmc_deck(cm=goal.input.common_mode_v,
+                                                     out_fraction=gmc_integrator.OUT_FRACTION))
+    kept = ("gc_ma_v", "deviation_pct", "fu_mhz", "capacitance_pf", "dc_gain_db", "sum_cm_v",
+            "supply_ua")
+    predicted = {name: {key: round(value, 4) for key, value in summary.items() if key in kept}
+                 for name, summary in design.predictions().items()}
+    write(views / "bench" / "gmc_integrator.json",
+          json.dumps({"written_by": GENERATOR, "predicted": predicted}, indent=1) + "\n")
+
+    # noise of the front end: the estimate at every corner, and ngspice's .noise at tt
+    vin_cm = goal.input.common_mode_v
+    noise = {}
+    for name, table in tables.items():
+        total, shares = gmc_integrator.noise_estimate(design, converter.points[name],
+                                                      converter.sizes, table, vin_cm,
+                                                      goal.band_hz)
+        noise[name] = {"estimate_nv": 1e9 * total ** 0.5,
+                       "shares_nv": {k: 1e9 * v ** 0.5 for k, v in shares.items()}}
+    reference = tables["tt"]
+    simulated = gmc_integrator.simulated_noise(
+        spice.header(reference.corner), [converter_netlist, netlist], vin_cm,
+        reference.corner.vdd, goal.band_hz, build / "sizing" / "gmc_integrator" / "noise")
+    noise["tt"]["simulated_nv"] = 1e9 * simulated ** 0.5
+
+    record = {"written_by": GENERATOR, "target": goal.name, "sizes": asdict(design.sizes),
+              "tail_units": design.sizes.tail_units, "load_units": design.sizes.load_units,
+              "c_int_pf": 1e12 * design.c_int, "gc_row_ma_v": 1e3 * design.gc_row,
+              "gc_margin": gmc_integrator.GC_MARGIN, "wiring_pf": 1e12 * gmc_integrator.WIRING_F,
+              "tolerances": gmc_integrator.tolerances(),
+              "predicted": design.predictions(),
+              "margins": [dict(asdict(m), volts=m.volts) for p in design.points.values()
+                          for m in p.margins],
+              "noise": noise, "noise_band_hz": [gmc_integrator.NOISE_LOW_HZ, goal.band_hz],
+              "search": design.search}
+    write(build / "sizing" / "gmc_integrator.json", json.dumps(record, indent=1) + "\n")
+    tt = design.points["tt"]
+    worst = design.worst_margin()
+    print(f"gmc_integrator: g_c {1e3 * tt.gc:.3f} mA/V and C {1e12 * tt.capacitance:.3f} pF at "
+          f"tt, noise {noise['tt']['estimate_nv']:.1f} nV/rtHz estimated and "
+          f"{noise['tt']['simulated_nv']:.1f} simulated, worst margin {1e3 * worst.volts:.0f} mV "
+          f"({worst.device} at {worst.corner})")
+
 
 def report(args):
-    try:
-        text = reporting.vi_converter(args.build / "sizing" / "vi_converter.json",
-                                      args.build / "signoff" / "asdm1")
-    except reporting.ReportError as error:
-        raise SystemExit(f"arrhythmic-sizer: {error}")
-    write(Path("reports") / "vi_converter.md", text)
+    writers = {"vi_converter": reporting.vi_converter, "gmc_integrator": reporting.gmc_integrator}
+    texts = {}
+    for name, writer in writers.items():
+        try:
+            texts[name] = writer(args.build / "sizing" / f"{name}.json",
+                                 args.build / "signoff" / "asdm1")
+        except reporting.ReportError as error:
+            raise SystemExit(f"arrhythmic-sizer: {name}: {error}")
+    for name, text in texts.items():
+        write(Path("reports") / f"{name}.md", text)
 
 
 def gds(args):
@@ -91,7 +154,7 @@ def main(argv=None):
     sizing.add_argument("--limits", type=Path, help="default: signoff/NAME.limits.toml")
     sizing.add_argument("--build", type=Path, default=Path("build"))
     reporting_command = commands.add_parser(
-        "report", help="write reports/vi_converter.md from the sizing and the last sign-off run")
+        "report", help="write the cells' reports from the sizing and the last sign-off run")
     reporting_command.add_argument("--build", type=Path, default=Path("build"))
     drawing = commands.add_parser("gds", help="run a cell's layout script through batch Magic")
     drawing.add_argument("cell")

@@ -1,7 +1,8 @@
 """Floorplans of the cells, one function for each, named after the cell."""
 
 from .circuit import Cell
-from .layout import Floorplan, array, array_rows, estimated_height, remaining, stack, unit_groups
+from .layout import (Floorplan, array, array_rows, cap_array, estimated_array_width, estimated_cap_width,
+                     estimated_height, fitting_rows, remaining, stack, unit_groups)
 
 
 def vi_converter(cell: Cell) -> Floorplan:
@@ -25,3 +26,21 @@ def vi_converter(cell: Cell) -> Floorplan:
     if pfets:
         bands[2].append(stack(cell, "pmos", pfets, height_um=estimated_height(cell, sources)))
     return Floorplan(bands)
+
+
+def gmc_integrator(cell: Cell) -> Floorplan:
+    """Loads, pair and mirror from the bottom up, capacitors on top.
+
+    The dummies are added to the cell, so write its netlist after this.
+    """
+    caps = cap_array(cell, "caps", unit_groups(cell, r"c\d+"))
+    units = {"loads": unit_groups(cell, r"mp\d+|mpr"), "pair": unit_groups(cell, r"m[12]"),
+             "mirror": unit_groups(cell, r"m[tbr]")}
+
+    # every array as wide as the capacitors or the widest array at its squarest, whichever is wider
+    width = max([estimated_cap_width(cell, caps)]
+                + [estimated_array_width(cell, u, array_rows(cell, u)) for u in units.values()])
+    arrays = {name: array(cell, name, u, fitting_rows(cell, u, width)) for name, u in units.items()}
+
+    # mirror on top, so that the summing nodes pass only quiet nets on their way up to the capacitors
+    return Floorplan([[arrays["loads"]], [arrays["pair"]], [arrays["mirror"]]], caps)

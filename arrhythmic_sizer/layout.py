@@ -1,4 +1,4 @@
-"""Magic Tcl layout of a cell: generated devices in guarded arrays, routed in channels."""
+"""Magic Tcl layout of a cell: generated devices in guarded arrays, routed in channels, MIM units in a grid above."""
 
 import math
 import os
@@ -39,6 +39,22 @@ MIN_STUB = 140
 LABEL_LENGTH = 600
 EDGE = 1000
 
+# mim capacitor array above the routed block
+CAP_COLUMN_GAP = 2000
+CAP_ROW_GAP = 1000
+SHEET_MARGIN = 500
+SHEET_CLEAR = 2500
+VIA3 = 320
+VIA4 = 1180
+VIA4_SURROUND = 120
+JOG_WIDTH = 500
+JOG_CLEAR = 1000
+JOG_PITCH = 2000
+STRAP_WIDTH = 1600
+STRAP_OFFSET = 1700
+BAR_GAP = 2000
+OVERLAP = 100
+
 RING_LAYERS = {
     "nfet": ("mvpsd", "mvpsc"),
     "pfet": ("mvnsd", "mvnsc"),
@@ -47,6 +63,8 @@ RING_LAYERS = {
 ROUTED_KINDS = ("nfet", "pfet", "res")
 RES_PITCH_UM = 2.0
 ROW_ALLOWANCE_UM = 4.0
+CAP_ALLOWANCE_UM = (1.9, 0.4)
+CAP_SIDE_MAX_UM = 20.0
 
 
 @dataclass(frozen=True)
@@ -107,10 +125,19 @@ class Group:
 
 
 @dataclass
+class CapArray:
+    """Matched MIM units in a grid above the routed block; rows bottom first, None for an empty slot."""
+
+    name: str
+    rows: list
+
+
+@dataclass
 class Floorplan:
-    """Bands of groups, bottom band first and groups left to right."""
+    """Bands of groups, bottom band first and groups left to right, and the capacitors above them."""
 
     bands: list
+    caps: CapArray = None
 
 
 # patterns and dummies
@@ -253,6 +280,49 @@ def array(cell, name, units, rows):
     return Group(name, add_dummies(cell, common_centroid(units, rows), name))
 
 
+def cap_array(cell, name, units):
+    """A common-centroid grid of MIM units, the one nearest to a square.
+
+    Whole rows of one device, in an order that reads the same from both ends,
+    keep each node's strap off the other node's plates. Where the counts allow
+    no such order, the devices share rows.
+    """
+    devices = {d.name: d for d in cell.devices}
+    names = [n for u in units for n in u]
+    for n in names:
+        if n not in devices:
+            raise ValueError(f"cap array {name}: {n} is not in cell {cell.name}")
+        if devices[n].kind != "cap":
+            raise ValueError(f"cap array {name}: {n} is a {devices[n].kind}, not a cap")
+    if not names:
+        raise ValueError(f"cap array {name}: no units")
+    pitch_x = max(devices[n].w for n in names) + CAP_ALLOWANCE_UM[0] + CAP_COLUMN_GAP / 1000
+    pitch_y = max(devices[n].l for n in names) + CAP_ALLOWANCE_UM[1] + CAP_ROW_GAP / 1000
+
+    def cost(rows, columns):
+        empty = rows * columns - len(names)
+        return abs(math.log(columns * pitch_x / (rows * pitch_y))) + empty / len(names)
+
+    whole = [c for c in range(1, len(names) + 1) if _whole_rows(units, c) is not None]
+    if whole:
+        columns = min(whole, key=lambda c: (cost(len(names) // c, c), c))
+        return CapArray(name, _whole_rows(units, columns))
+    rows = min(range(1, len(names) + 1), key=lambda r: (cost(r, -(-len(names) // r)), r))
+    return CapArray(name, common_centroid(units, rows))
+
+
+def _whole_rows(units, columns):
+    """Rows of one device each, ordered to read the same from both ends; None where the counts forbid it."""
+    lists = [list(u) for u in units if u]
+    if any(len(u) % columns for u in lists):
+        return None
+    tokens = [[(k, r) for r in range(len(u) // columns)] for k, u in enumerate(lists)]
+    if sum(len(t) % 2 for t in tokens) > 1:
+        return None
+    order = common_centroid(tokens, 1)[0]
+    return [lists[k][r * columns:(r + 1) * columns] for k, r in order]
+
+
 def estimated_width(device):
     """Width in um that the generator will draw, near enough to balance rows."""
     if device.kind in ("nfet", "pfet"):
@@ -260,21 +330,53 @@ def estimated_width(device):
     return RES_PITCH_UM - DEVICE_GAP / 1000
 
 
-def array_rows(cell, units, least=2):
-    """The row count, from least on, that brings an array with its dummies nearest to a square."""
+def _row_width(cell, units):
+    """Width in um of one row of an array against its column count, dummies included."""
     devices = {d.name: d for d in cell.devices}
     names = [n for u in units for n in u]
     gap = DEVICE_GAP / 1000
     pitch = max(estimated_width(devices[n]) for n in names) + gap
     finger = max(estimated_width(devices[n]) / devices[n].nf for n in names) + gap
+    return lambda columns: columns * pitch + 2 * finger
+
+
+def array_rows(cell, units, least=2):
+    """The row count, from least on, that brings an array with its dummies nearest to a square."""
+    devices = {d.name: d for d in cell.devices}
+    names = [n for u in units for n in u]
+    row_width = _row_width(cell, units)
     height = max(_tall(devices[n]) for n in names) + ROW_ALLOWANCE_UM
 
     def cost(rows):
         columns = -(-len(names) // rows)
-        width = columns * pitch + 2 * finger
+        width = row_width(columns)
         return abs(math.log(width / (rows * height))) + (rows * columns - len(names)) / len(names)
 
     return min(range(least, max(least, len(names)) + 1), key=lambda rows: (cost(rows), rows))
+
+
+def estimated_array_width(cell, units, rows):
+    """Width in um of an array with its dummies, ring aside."""
+    return _row_width(cell, units)(-(-sum(len(u) for u in units) // rows))
+
+
+def fitting_rows(cell, units, width_um, least=2):
+    """The fewest rows, from least on, that keep an array with its dummies within width_um."""
+    count = sum(len(u) for u in units)
+    row_width = _row_width(cell, units)
+    for rows in range(least, count + 1):
+        if row_width(-(-count // rows)) <= width_um:
+            return rows
+    return max(least, count)
+
+
+def estimated_cap_width(cell, caps):
+    """Width in um of a cap array with its bars, near enough to size the block under it."""
+    devices = {d.name: d for d in cell.devices}
+    side = max(devices[n].w for row in caps.rows for n in row if n is not None)
+    pitch = side + CAP_ALLOWANCE_UM[0] + CAP_COLUMN_GAP / 1000
+    bars = 2 * (STRAP_WIDTH + BAR_GAP) + VIA4_SURROUND + VIA4
+    return len(caps.rows[0]) * pitch - CAP_COLUMN_GAP / 1000 + bars / 1000
 
 
 def estimated_height(cell, group):
@@ -347,12 +449,50 @@ def check_floorplan(cell, floorplan):
                     seen[name] = group.name
                     kinds.add(devices[name].kind)
             kind = _one(group.name, "kind", kinds)
+            if kind == "cap":
+                raise ValueError(f"floorplan: group {group.name} holds capacitors, which belong in the cap array")
             _one(group.name, "body net", {devices[n].nets.get("b") for row in group.rows for n in row})
             if kind not in ROUTED_KINDS:
                 raise ValueError(f"floorplan: group {group.name} holds {kind} devices, which are not routed yet")
+    if floorplan.caps is not None:
+        _check_caps(cell, floorplan.caps, seen)
     missing = [name for name in devices if name not in seen]
     if missing:
         raise ValueError(f"floorplan: devices not placed: {' '.join(missing)}")
+
+
+def _check_caps(cell, caps, seen):
+    """MIM units of one size, with one bottom net and at most two top nets, each once in the grid."""
+    devices = {d.name: d for d in cell.devices}
+    name = caps.name
+    if not caps.rows or len({len(row) for row in caps.rows}) != 1:
+        raise ValueError(f"cap array {name}: rows must be of one length")
+    units = []
+    for row in caps.rows:
+        for unit in row:
+            if unit is None:
+                continue
+            if unit not in devices:
+                raise ValueError(f"cap array {name}: {unit} is not in cell {cell.name}")
+            if unit in seen:
+                raise ValueError(f"floorplan: {unit} placed in {seen[unit]} and {name}")
+            if devices[unit].kind != "cap":
+                raise ValueError(f"cap array {name}: {unit} is a {devices[unit].kind}, not a cap")
+            seen[unit] = name
+            units.append(devices[unit])
+    if not units:
+        raise ValueError(f"cap array {name}: no units")
+    w, l = _one(name, "unit size", {(d.w, d.l) for d in units})
+    if max(w, l) > CAP_SIDE_MAX_UM:
+        raise ValueError(f"cap array {name}: units of {fmt(w)} x {fmt(l)} um exceed the {fmt(CAP_SIDE_MAX_UM)} um "
+                         "side that capm.6 allows")
+    bottom = _one(name, "bottom net", {d.nets["bottom"] for d in units})
+    tops = sorted({d.nets["top"] for d in units})
+    if len(tops) > 2:
+        raise ValueError(f"cap array {name}: top plates on {len(tops)} nets ({' '.join(tops)}), "
+                         "but the straps reach two at most")
+    if bottom in tops:
+        raise ValueError(f"cap array {name}: {bottom} is on both plates")
 
 
 # device generators
@@ -495,6 +635,13 @@ def read_shape(path, kind, cell):
         if len(ends) != 2:
             raise RuntimeError(f"generated cell {cell}: found {len(ends)} resistor contacts")
         pins += [Pin("bottom", ends[0], "down"), Pin("top", ends[1], "up")]
+    elif kind == "cap":
+        contacts = layers.get("mimcapcontact", [])
+        plates = [m for m in merge(layers.get("metal4", []) + contacts) if any(m.touches(r) for r in contacts)]
+        sheets = merge(layers.get("metal3", []))
+        if len(plates) != 1 or len(sheets) != 1:
+            raise RuntimeError(f"generated cell {cell}: found {len(plates)} top and {len(sheets)} bottom plates")
+        pins += [Pin("top", plates[0], "up"), Pin("bottom", sheets[0], "down")]
     else:
         raise RuntimeError(f"generated cell {cell}: {kind} pins are not read yet")
     return Shape(cell, bbox, pins)
@@ -592,6 +739,18 @@ class _Router:
                         device = self.devices[name]
                         self.placed.append(_Placed(device, shapes[shape_key(device)], group, b, r))
         self.nets = _orient_resistors(self.placed)
+
+        # the array's nets leave at the top edge, every other port at the bottom
+        self.caps = floorplan.caps
+        self.edges = {}
+        self.spans = {}
+        if self.caps is not None:
+            units = [self.devices[n] for row in self.caps.rows for n in row if n is not None]
+            self.cap_shape = shapes[shape_key(units[0])]
+            self.cap_bottom = units[0].nets["bottom"]
+            self.cap_tops = list(dict.fromkeys(d.nets["top"] for d in units))
+            self.edges = {net: "bottom" for net in cell.ports}
+            self.edges.update({net: "top" for net in [self.cap_bottom] + self.cap_tops})
 
         self.ordinal = {}
         k = 0
@@ -698,7 +857,7 @@ class _Router:
                 if h[0] == "l":
                     local.setdefault(h[1], []).append(h)
             shared = [h for h in halves if h[0] == "g"]
-            port = net in self.cell.ports
+            port = net in self.cell.ports or net in self.edges
 
             # group trunks: inner channels down or up to the band's channel
             for name, inner in sorted(local.items()):
@@ -721,8 +880,8 @@ class _Router:
 
             # shared trunk: channels between bands, and the edge for a port
             shared.sort(key=self.ordinal.get)
-            edge = None
-            if port:
+            edge = self.edges.get(net)
+            if port and edge is None:
                 low, high = self.ordinal[shared[0]], self.ordinal[shared[-1]]
                 edge = "bottom" if low <= self.top_ordinal - high else "top"
             if len(shared) < 2 and edge is None:
@@ -731,7 +890,8 @@ class _Router:
                         + [x for h in shared for x in self.landings.get((h, net), [])])
             low = -1 if edge == "bottom" else None
             high = self.top_ordinal + 1 if edge == "top" else None
-            column = allocate(net, shared, xs[len(xs) // 2], 0, self.width, low, high)
+            low_x, high_x = self.spans.get(net, (0, self.width))
+            column = allocate(net, shared, xs[len(xs) // 2], low_x, high_x, low, high)
             self.trunks.append((net, column, shared, edge))
             for h in shared:
                 self.landings.setdefault((h, net), []).append(column)
@@ -865,11 +1025,136 @@ class _Router:
             for y in ys:
                 vias.paint("via2", Rect(column - VIA2 // 2, y - VIA2 // 2, column + VIA2 // 2, y + VIA2 // 2))
             if edge == "bottom":
-                self.labels.append((net, Rect(column - half, 0, column + half, LABEL_LENGTH)))
+                self.labels.append((net, Rect(column - half, 0, column + half, LABEL_LENGTH), "metal3"))
             elif edge == "top":
-                self.labels.append((net, Rect(column - half, top - LABEL_LENGTH, column + half, top)))
+                self.labels.append((net, Rect(column - half, top - LABEL_LENGTH, column + half, top), "metal3"))
         out.layers += vias.layers
         return out
+
+    # mim capacitor array
+    def cap_grid(self):
+        """Pitches of the cap grid and its width and height."""
+        bbox = self.cap_shape.bbox
+        rows = self.caps.rows
+        pitch_x, pitch_y = bbox.width + CAP_COLUMN_GAP, bbox.height + CAP_ROW_GAP
+        return pitch_x, pitch_y, len(rows[0]) * pitch_x - CAP_COLUMN_GAP, len(rows) * pitch_y - CAP_ROW_GAP
+
+    def place_caps_x(self):
+        """Centres the cap grid and its bars over the block, widening the cell where they are wider."""
+        _, _, width, _ = self.cap_grid()
+        left = STRAP_WIDTH + BAR_GAP + VIA4_SURROUND + VIA4
+        span = left + width + BAR_GAP + STRAP_WIDTH
+        shift = max(0, -(-(span + 2 * EDGE - self.width) // (2 * GRID)) * GRID)
+        if shift:
+            for item in self.placed:
+                item.x += shift
+            for box in self.group_box.values():
+                box[0] += shift
+                box[2] += shift
+            self.width += 2 * shift
+        self.grid_x0 = _snap((self.width - span) / 2) + left
+        self.bar_x = (self.grid_x0 - left, self.grid_x0 + width + BAR_GAP)
+
+        # the bottom net's trunk runs straight up into the sheet
+        self.spans[self.cap_bottom] = (self.grid_x0 + TRUNK_WIDTH, self.grid_x0 + width - TRUNK_WIDTH)
+
+    def draw_caps(self):
+        caps = self.caps
+        shape = self.cap_shape
+        bbox = shape.bbox
+        plate = next(pin.rect for pin in shape.pins if pin.terminal == "top")
+        pitch_x, pitch_y, width, height = self.cap_grid()
+        columns = {net: column for net, column, _, edge in self.trunks if edge == "top"}
+        for net in [self.cap_bottom] + self.cap_tops:
+            if net not in columns:
+                raise ValueError(f"cap array {caps.name}: net {net} reaches no transistor")
+        tops = sorted(self.cap_tops, key=columns.get)
+
+        # a row shared by both nodes takes two straps, one above the other
+        shared = any(len({self.devices[n].nets["top"] for n in row if n is not None}) > 1 for row in caps.rows)
+        offsets = dict(zip(tops, (STRAP_OFFSET, -STRAP_OFFSET) if shared else (0, 0)))
+        if max(offsets.values()) + VIA4 // 2 > plate.height // 2:
+            raise ValueError(f"cap array {caps.name}: top plates {plate.height / 1000} um high "
+                             "are too short for their straps")
+        out = _Drawing()
+        vias = _Drawing()
+
+        # jog levels over the block, then the grid
+        block = self.height
+        jogs = {net: block + JOG_CLEAR + k * JOG_PITCH for k, net in enumerate(tops)}
+        x0 = self.grid_x0
+        y0 = block + JOG_CLEAR + (len(tops) - 1) * JOG_PITCH + SHEET_CLEAR + SHEET_MARGIN
+        x1, y1 = x0 + width, y0 + height
+        sheet = Rect(x0 - SHEET_MARGIN, y0 - SHEET_MARGIN, x1 + SHEET_MARGIN, y1 + SHEET_MARGIN)
+        self.height = sheet.y1 + EDGE
+        bars = {net: Rect(x, jogs[net] - VIA4 // 2 - VIA4_SURROUND, x + STRAP_WIDTH, self.height)
+                for net, x in zip(tops, self.bar_x)}
+
+        # units, each top plate led out to a via4 on its left, since Magic does not stack via4 on a mimcap contact
+        reach = {}
+        for r, row in enumerate(caps.rows):
+            for c, name in enumerate(row):
+                slot = Rect(x0 + c * pitch_x, y0 + r * pitch_y,
+                            x0 + c * pitch_x + bbox.width, y0 + r * pitch_y + bbox.height)
+                if name is None:
+                    out.paint("m3", slot)
+                    continue
+                device = self.devices[name]
+                item = _Placed(device, shape, caps, len(self.floorplan.bands), r,
+                               slot.x0 - bbox.x0, slot.y0 - bbox.y0)
+                self.placed.append(item)
+                net = device.nets["top"]
+                top = plate.moved(item.x, item.y)
+                y = _snap((top.y0 + top.y1) / 2) + offsets[net]
+                pad = Rect(slot.x0 - VIA4, y - VIA4 // 2, slot.x0, y + VIA4 // 2)
+                out.paint("m4", Rect(pad.x0, pad.y0, top.x0 + OVERLAP, pad.y1))
+                vias.paint("via4", pad)
+                low, high, _ = reach.get((r, net), (pad.x0, pad.x1, y))
+                reach[(r, net)] = (min(low, pad.x0), max(high, pad.x1), y)
+
+        # metal5 straps along the rows to a bar at each side
+        for (r, net), (low, high, y) in sorted(reach.items()):
+            bar = bars[net]
+            if net == tops[0]:
+                out.paint("m5", Rect(bar.x0, y - STRAP_WIDTH // 2, high + VIA4_SURROUND, y + STRAP_WIDTH // 2))
+            else:
+                out.paint("m5", Rect(low - VIA4_SURROUND, y - STRAP_WIDTH // 2, bar.x1, y + STRAP_WIDTH // 2))
+        for bar in bars.values():
+            out.paint("m5", bar)
+
+        # bottom plates joined into one metal3 sheet
+        inner = OVERLAP
+        out.paint("m3", Rect(sheet.x0, sheet.y0, sheet.x1, y0 + inner))
+        out.paint("m3", Rect(sheet.x0, y1 - inner, sheet.x1, sheet.y1))
+        for r in range(len(caps.rows) - 1):
+            out.paint("m3", Rect(sheet.x0, y0 + r * pitch_y + bbox.height - inner,
+                                 sheet.x1, y0 + (r + 1) * pitch_y + inner))
+        out.paint("m3", Rect(sheet.x0, y0, x0 + inner, y1))
+        for c in range(len(caps.rows[0]) - 1):
+            out.paint("m3", Rect(x0 + c * pitch_x + bbox.width - inner, y0, x0 + (c + 1) * pitch_x + inner, y1))
+        out.paint("m3", Rect(x1 - inner, y0, sheet.x1, y1))
+
+        # trunks up to the sheet and jogs over to the bars
+        half = TRUNK_WIDTH // 2
+        column = columns[self.cap_bottom]
+        out.paint("m3", Rect(column - half, block, column + half, sheet.y0 + SHEET_MARGIN))
+        for net in tops:
+            column, y, bar = columns[net], jogs[net], bars[net]
+            out.paint("m3", Rect(column - half, block, column + half, y + TRUNK_END))
+            out.paint("m4", Rect(min(column, bar.cx) - JOG_WIDTH // 2, y - JOG_WIDTH // 2,
+                                 max(column, bar.cx) + JOG_WIDTH // 2, y + JOG_WIDTH // 2))
+            vias.paint("via3", Rect(column - VIA3 // 2, y - VIA3 // 2, column + VIA3 // 2, y + VIA3 // 2))
+            vias.paint("via4", Rect(bar.cx - VIA4 // 2, y - VIA4 // 2, bar.cx + VIA4 // 2, y + VIA4 // 2))
+
+        # ports at the top edge, on the bars and on a tab of the sheet
+        tab = Rect(sheet.cx - half, sheet.y1 - SHEET_MARGIN, sheet.cx + half, self.height)
+        out.paint("m3", tab)
+        self.labels = [label for label in self.labels if label[0] not in columns]
+        ends = [(net, bars[net], "metal5") for net in tops] + [(self.cap_bottom, tab, "metal3")]
+        for net, rect, layer in ends:
+            if net in self.cell.ports:
+                self.labels.append((net, Rect(rect.x0, self.height - LABEL_LENGTH, rect.x1, self.height), layer))
+        self.drawing.layers += out.layers + vias.layers
 
 
 def _ring(out, vias, box, diffusion, contact):
@@ -929,11 +1214,15 @@ def route(cell, floorplan, shapes):
     check_floorplan(cell, floorplan)
     router = _Router(cell, floorplan, shapes)
     router.place_x()
+    if router.caps is not None:
+        router.place_caps_x()
     router.collect_pins()
     router.plan_trunks()
     router.pack_tracks()
     router.place_y()
     router.drawing = router.draw()
+    if router.caps is not None:
+        router.draw_caps()
     return router
 
 
@@ -977,9 +1266,9 @@ def _script(router, gds_path, generator):
     lines.append("")
 
     # ports
-    for net, rect in router.labels:
+    for net, rect, layer in router.labels:
         lines.append(f"box values {_um(rect.x0)} {_um(rect.y0)} {_um(rect.x1)} {_um(rect.y1)}")
-        lines.append(f"label {net} c metal3")
+        lines.append(f"label {net} c {layer}")
         lines.append(f"port make {cell.ports.index(net) + 1}")
     lines.append("")
 

@@ -3,9 +3,12 @@
 import csv
 import datetime
 import json
+import math
 import re
 import subprocess
 from pathlib import Path
+
+from . import loop
 
 GENERATOR = "arrhythmic_sizer.report"
 RUN_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -147,4 +150,110 @@ def vi_converter(sizing_path, signoff_dir, root="."):
     lines += ["", "## Cost of the bench", "",
               f"At ff_cold the vi bench took {number(slow['analysis_s'], 2)} s of analysis "
               f"time and {slow['tran_points']:.0f} time points, at reltol=1e-4.", ""]
+    return "\n".join(lines)
+
+
+def gmc_integrator(sizing_path, signoff_dir, root="."):
+    record = read_json(sizing_path)
+    signoff_dir = Path(signoff_dir)
+    predicted = record["predicted"]
+    corners = list(predicted)
+    runs = {corner: run_figures(signoff_dir / "spec" / "gmc" / corner) for corner in corners}
+    label = run_label(signoff_dir, root)
+    needed = ("gc_ma_v", "deviation_pct", "capacitance_pf", "fu_mhz", "dc_gain_db",
+              "leak_pole_hz", "sum_cm_v", "idda_ua", "offset_ua")
+    for corner, run in runs.items():
+        missing = [name for name in needed if name not in run]
+        if missing:
+            raise ReportError(f"the gmc run at {corner} printed no {', '.join(missing)}")
+
+    def error(value, expected):
+        return f"{100 * (value - expected) / expected:+.1f} %"
+
+    lines = [f"<!-- written by {GENERATOR} from the sizing record and a sign-off run -->",
+             "# gmc_integrator: predicted against simulated", "",
+             "The predictions come from the sizing run (`arrhythmic-sizer size "
+             f"targets/{record['target']}.yaml`), from the device tables alone. Every simulated "
+             "figure but the noise is from the gmc bench on the extracted netlists of "
+             f"vi_converter and gmc_integrator (capacitance only) in the run {label}.", "",
+             "## Transconductor", "",
+             f"The row asks for g_c of at least {record['gc_row_ma_v']:.4f} mA/V, the plan's "
+             f"0.63 mA/V times the margin of {record['gc_margin']:g}. The deviation is the "
+             "largest departure of the output current from its tangent at zero input, over "
+             "+-150 mV, in percent of the tangent's current change at 150 mV.",
+             "", "| Corner | g_c predicted (mA/V) | Simulated (mA/V) | Error | "
+             "Deviation predicted (%) | Simulated (%) |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        p, run = predicted[corner], runs[corner]
+        lines.append(f"| {corner} | {number(p['gc_ma_v'], 3)} | {number(run['gc_ma_v'], 3)} | "
+                     f"{error(run['gc_ma_v'], p['gc_ma_v'])} | {number(p['deviation_pct'])} | "
+                     f"{number(run['deviation_pct'])} |")
+
+    lines += ["", "## Integrator", "",
+              "The capacitance of each summing node is read at 1 MHz, the DC gain at 1 Hz, and "
+              "the unity-gain frequency where the current gain from the summing nodes to the "
+              "transconductor's outputs falls through one. The prediction counts the MIM units, "
+              "the transconductor's gates, the converter's cascode overlap and its CMFB gate, "
+              f"and an allowance of {record['wiring_pf']:g} pF for the wiring and the drain "
+              "junctions, which the device tables do not give. "
+              "K Td is 2 pi f_u times the plan's 4 ns, and must be at least pi/2.", "",
+              "| Corner | C predicted (pF) | Simulated (pF) | f_u predicted (MHz) | "
+              "Simulated (MHz) | DC gain predicted (dB) | Simulated (dB) | "
+              "Leak pole simulated (kHz) | K Td simulated |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        p, run = predicted[corner], runs[corner]
+        ktd = 2 * math.pi * run["fu_mhz"] * 1e6 * loop.DELAY_S
+        lines.append(f"| {corner} | {number(p['capacitance_pf'], 3)} | "
+                     f"{number(run['capacitance_pf'], 3)} | {number(p['fu_mhz'])} | "
+                     f"{number(run['fu_mhz'])} | {number(p['dc_gain_db'])} | "
+                     f"{number(run['dc_gain_db'])} | {number(run['leak_pole_hz'] / 1e3, 2)} | "
+                     f"{number(ktd, 2)} |")
+
+    lines += ["", "## Operating point", "",
+              "The summing-node common mode is the converter's vref, which its CMFB holds. The "
+              "supply current is the tail's and the replica branch's, with the bias pin's own "
+              "10 uA left out. The offset is the quiescent current that each output leaves to "
+              "its load, the loads' current less half the tail's.", "",
+              "| Corner | Common mode predicted (V) | Simulated (V) | Supply predicted (uA) | "
+              "Simulated (uA) | Offset predicted (uA) | Simulated (uA) | Worst margin (mV) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        p, run = predicted[corner], runs[corner]
+        worst = min((m for m in record["margins"] if m["corner"] == corner),
+                    key=lambda m: m["volts"])
+        lines.append(f"| {corner} | {number(p['sum_cm_v'], 3)} | {number(run['sum_cm_v'], 3)} | "
+                     f"{number(p['supply_ua'])} | {number(run['idda_ua'])} | "
+                     f"{number(p['offset_ua'], 2)} | {number(run['offset_ua'], 2)} | "
+                     f"{number(1e3 * worst['volts'], 0)} ({worst['device']}, {worst['point']}) |")
+
+    noise = record["noise"]
+    low, high = record["noise_band_hz"]
+    if "simulated_nv" not in noise.get("tt", {}):
+        raise ReportError("the sizing record holds no simulated noise at tt")
+    lines += ["", "## Noise", "",
+              f"Input-referred density of vi_converter and gmc_integrator together, averaged "
+              f"over {low / 1e3:g} kHz to {high / 1e6:g} MHz, flicker included. The simulated figure is "
+              "ngspice's .noise of the two schematics at tt, run by the sizing. The plan's "
+              "budget is 130 nV/rtHz.", "",
+              "| Source | Estimate at tt (nV/rtHz) |", "|---|---|"]
+    for name, value in sorted(noise["tt"]["shares_nv"].items(), key=lambda item: -item[1]):
+        lines.append(f"| {name} | {number(value)} |")
+    lines += [f"| all, estimated | {number(noise['tt']['estimate_nv'])} |",
+              f"| all, .noise | {number(noise['tt']['simulated_nv'])} |", "",
+              "| Corner | Estimate (nV/rtHz) |", "|---|---|"]
+    for corner in corners:
+        lines.append(f"| {corner} | {number(noise[corner]['estimate_nv'])} |")
+
+    slow = runs.get("ff_cold", {})
+    if "analysis_s" not in slow:
+        raise ReportError("the gmc run at ff_cold printed no analysis time")
+    figures = read_json(signoff_dir / "report.json").get("figures", {})
+    if "gmc_integrator.area_um2" not in figures:
+        raise ReportError("the sign-off run gives no area of gmc_integrator")
+    lines += ["", "## Cost and area", "",
+              f"At ff_cold the gmc bench took {number(slow['analysis_s'], 2)} s of analysis time "
+              "for its operating point, AC sweep and 4 us ramp, at reltol=1e-4. The cell's "
+              f"layout covers {figures['gmc_integrator.area_um2']:,.0f} um2 against the plan's "
+              "4,000 um2.", ""]
     return "\n".join(lines)

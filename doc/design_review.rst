@@ -55,10 +55,12 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - a budget of 130 nV/rtHz with the summing-node sources long and large, and the trrandom
        density set from a noise run of the whole front end
      - a Gaussian trrandom source of 20 ns step and sigma = en/sqrt(2 Ts) reads an in-band
-       density within 10% of en^2 in ngspice (tests/test_behavioural.py). The noise estimate
-       against a noise run of vi_converter and gmc_integrator is not written yet. The
-       converter's tail sinks sit on the source nodes and reach the summing nodes too, so the
-       estimate must count them.
+       density within 10% of en^2 in ngspice (tests/test_behavioural.py). The tool's estimate
+       of the input-referred noise of vi_converter and gmc_integrator, flicker and the
+       converter's tail sinks included, is held within 10% of a .noise run of the two
+       schematics at tt (tests/test_gmc_integrator.py). Both give 154 nV/rtHz averaged over
+       1 kHz to 1 MHz, above the budget of 130, and the tail sinks give 126 of it, so the
+       budget stands as the listed miss miss:noise:front_end_budget (doc/gmc_integrator.md)
    * - D5
      - At default tolerances the rise and fall delays of a starved stage were off by 34 ps,
        which alone is -59 dBc of second harmonic.
@@ -92,7 +94,10 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - the oscillation check is meaningless
      - K = g_c/C_int in rad/s, so asdm1 needs g_c of at least 0.63 mA/V
      - unit cases at 0.628 and 0.629 mA/V either side of pi C_int/(2 Td) = 0.6283 mA/V at
-       4 ns and 1.6 pF, and K = 3.94e8 rad/s at 0.63 mA/V (tests/test_theory.py)
+       4 ns and 1.6 pF, and K = 3.94e8 rad/s at 0.63 mA/V (tests/test_theory.py). The gmc
+       bench holds g_c of gmc_integrator to at least 0.7875 mA/V, the plan's 0.63 mA/V times
+       a margin of 1.25, on the extracted netlist at every corner (row gmc_gc), and prints the
+       unity-gain frequency from which K Td follows (reports/gmc_integrator.md)
    * - D9
      - The idle bench needed 40 edges in its record, so a slow or stopped loop gave an error
        and a planted fault that stops the loop counted as no catch.

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from arrhythmic_sizer import bench, harmonics, loop
+from arrhythmic_sizer import bench, harmonics, loop, spice
 
 
 def record(folder, gm_us, hd3=-80.0, points=2000):
@@ -102,3 +102,155 @@ def test_deck_names_its_generator_and_the_cell():
     deck = bench.vi_deck()
     assert deck.splitlines()[0].startswith("* ") and bench.GENERATOR in deck.splitlines()[0]
     assert " vi_converter\n" in deck and bench.VI_RECORD in deck
+
+
+# gmc bench
+
+def integrator_records(folder, gc=1.2e-3, capacitance=1.6e-12, leak=80e-9, compression=0.1,
+                       bump=(0.0, 0.0)):
+    """ac and dc records of an integrator with a cubic transconductor."""
+    frequency = np.logspace(0, 9, 181)
+    admittance = np.abs(leak + 2j * np.pi * frequency * capacitance)
+    impedance = 1 / admittance
+    gain = abs(gc) / admittance
+    np.savetxt(folder / bench.GMC_AC_RECORD,
+               np.column_stack([frequency, impedance, frequency, gain]))
+    time = np.linspace(0, bench.GMC_RAMP_S, 201)
+    level = -0.2 + 0.4 * time / bench.GMC_RAMP_S
+    current = gc * level * (1 - compression * (level / loop.SWING_V) ** 2)
+    current[np.argmin(np.abs(level + loop.SWING_V))] += bump[0]
+    current[np.argmin(np.abs(level - loop.SWING_V))] += bump[1]
+    np.savetxt(folder / bench.GMC_DC_RECORD, np.column_stack([time, level, time, current]))
+    (folder / "run.log").write_text("sum_cm_v = 2.0\nidda_ua = 250\noffset_ua = 1.5\n")
+
+
+def integrator_predictions(root, **changes):
+    figures = {"gc_ma_v": 1.2, "fu_mhz": 1.2e-3 / (2 * np.pi * 1.6e-12) / 1e6,
+               "capacitance_pf": 1.6, "dc_gain_db": 20 * np.log10(1.2e-3 / 80e-9),
+               "sum_cm_v": 2.0, "supply_ua": 250.0}
+    figures.update(changes)
+    (root / "bench").mkdir(exist_ok=True)
+    (root / "bench" / "gmc_integrator.json").write_text(json.dumps({"predicted": {"tt": figures}}))
+
+
+def test_integrator_figures_by_hand(tmp_path):
+    integrator_records(tmp_path)
+    integrator_predictions(tmp_path)
+    figures = bench.gmc_post(tmp_path, environ(tmp_path))
+    assert figures["gc_ma_v"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["deviation_pct"] == pytest.approx(slope_corrected(0.1), rel=1e-9)
+    assert figures["capacitance_pf"] == pytest.approx(1.6, rel=1e-3)
+    assert figures["leak_ns"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["leak_pole_hz"] == pytest.approx(80e-9 / (2 * np.pi * 1.6e-12), rel=1e-3)
+    assert figures["fu_mhz"] == pytest.approx(119.37, rel=2e-3)
+    assert figures["dc_gain_db"] == pytest.approx(83.52, abs=0.01)
+    for name in ("gc_error_pct", "fu_error_pct", "capacitance_error_pct", "dc_gain_error_db",
+                 "sum_cm_error_mv", "idda_error_pct"):
+        assert figures[name] == pytest.approx(0.0, abs=0.3), name
+
+
+@pytest.mark.parametrize("name, changes, figure, expected", [
+    ("gc", {"gc_ma_v": 1.2 / 1.151}, "gc_error_pct", 15.1),
+    ("gc", {"gc_ma_v": 1.2 / 0.849}, "gc_error_pct", -15.1),
+    ("capacitance", {"capacitance_pf": 1.6 / 1.151}, "capacitance_error_pct", 15.1),
+    ("common mode", {"sum_cm_v": 2.0 - 0.0501}, "sum_cm_error_mv", 50.1),
+    ("common mode", {"sum_cm_v": 2.0 + 0.0501}, "sum_cm_error_mv", -50.1),
+    ("supply", {"supply_ua": 250 / 1.101}, "idda_error_pct", 10.1),
+    ("dc gain", {"dc_gain_db": 20 * np.log10(1.2e-3 / 80e-9) - 6.1}, "dc_gain_error_db", 6.1),
+])
+def test_errors_just_past_each_tolerance(tmp_path, name, changes, figure, expected):
+    integrator_records(tmp_path)
+    integrator_predictions(tmp_path, **changes)
+    assert bench.gmc_post(tmp_path, environ(tmp_path))[figure] == pytest.approx(expected, abs=0.02)
+
+
+def slope_corrected(compression):
+    """Deviation of a cubic whose slope is fitted to the points within GMC_SLOPE_V of zero."""
+    level = -0.2 + 0.4 * np.linspace(0, 1, 201)
+    near = np.abs(level) <= bench.GMC_SLOPE_V
+    cubic = level * (1 - compression * (level / loop.SWING_V) ** 2)
+    slope = np.polyfit(level[near], cubic[near], 1)[0]
+    return 100 * (slope - (1 - compression)) / slope
+
+
+@pytest.mark.parametrize("compression, passes", [(0.2003, False), (0.1999, True)])
+def test_deviation_either_side_of_its_limit(tmp_path, compression, passes):
+    integrator_records(tmp_path, compression=compression)
+    integrator_predictions(tmp_path)
+    figure = bench.gmc_post(tmp_path, environ(tmp_path))["deviation_pct"]
+    assert figure == pytest.approx(slope_corrected(compression), rel=1e-9)
+    assert abs(figure - 20.0) < 0.05 and bool(figure <= 20.0) == passes
+
+
+@pytest.mark.parametrize("bump", [(-3e-6, 6e-6), (6e-6, -3e-6)])
+def test_deviation_takes_the_worse_end_in_either_order(tmp_path, bump):
+    integrator_records(tmp_path, compression=0.0, bump=bump)
+    integrator_predictions(tmp_path)
+    # 6 uA over the line's 180 uA at full swing
+    assert bench.gmc_post(tmp_path, environ(tmp_path))["deviation_pct"] == pytest.approx(
+        100 * 6e-6 / (1.2e-3 * loop.SWING_V), rel=1e-6)
+
+
+def test_least_transconductance_either_side_of_its_row(tmp_path):
+    for gc, passes in ((0.7874e-3, False), (0.7876e-3, True)):
+        integrator_records(tmp_path, gc=gc)
+        integrator_predictions(tmp_path)
+        figure = bench.gmc_post(tmp_path, environ(tmp_path))["gc_ma_v"]
+        assert bool(figure >= 0.7875) == passes
+
+
+def test_inverted_transconductor_fails(tmp_path):
+    integrator_records(tmp_path, gc=-1.2e-3)
+    integrator_predictions(tmp_path)
+    with pytest.raises(bench.BenchError, match="not positive"):
+        bench.gmc_post(tmp_path, environ(tmp_path))
+
+
+def test_gain_that_never_falls_to_one_fails(tmp_path):
+    integrator_records(tmp_path, gc=1e3)
+    integrator_predictions(tmp_path)
+    with pytest.raises(bench.BenchError, match="does not fall"):
+        bench.gmc_post(tmp_path, environ(tmp_path))
+
+
+@pytest.mark.parametrize("record", [bench.GMC_AC_RECORD, bench.GMC_DC_RECORD])
+def test_missing_or_garbled_integrator_record_fails(tmp_path, record):
+    integrator_records(tmp_path)
+    integrator_predictions(tmp_path)
+    (tmp_path / record).unlink()
+    with pytest.raises(spice.SimulationError):
+        bench.gmc_post(tmp_path, environ(tmp_path))
+    (tmp_path / record).write_text("1 2 3\n4 five 6\n")
+    with pytest.raises(spice.SimulationError):
+        bench.gmc_post(tmp_path, environ(tmp_path))
+
+
+@pytest.mark.parametrize("level, message", [
+    (np.linspace(-0.1, 0.1, 41), "span"),
+    (np.linspace(-0.2, 0.2, 41), "three points"),
+    (np.linspace(0.2, -0.2, 201), "rise"),
+])
+def test_short_coarse_or_falling_sweep_fails(tmp_path, level, message):
+    integrator_records(tmp_path)
+    integrator_predictions(tmp_path)
+    time = np.linspace(0, 1e-6, level.size)
+    np.savetxt(tmp_path / bench.GMC_DC_RECORD, np.column_stack([time, level, time, 1e-3 * level]))
+    with pytest.raises(bench.BenchError, match=message):
+        bench.gmc_post(tmp_path, environ(tmp_path))
+
+
+@pytest.mark.parametrize("log", ["sum_cm_v = 2.0\n", "sum_cm_v = 2.0\nidda_ua = nan\n",
+                                 "sum_cm_v = two\nidda_ua = 250\n"])
+def test_missing_or_garbled_printed_figure_fails(tmp_path, log):
+    integrator_records(tmp_path)
+    integrator_predictions(tmp_path)
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(bench.BenchError):
+        bench.gmc_post(tmp_path, environ(tmp_path))
+
+
+def test_missing_integrator_prediction_fails(tmp_path):
+    integrator_records(tmp_path)
+    integrator_predictions(tmp_path)
+    with pytest.raises(bench.BenchError, match="ss_hot"):
+        bench.gmc_post(tmp_path, environ(tmp_path, "ss_hot"))

@@ -4,9 +4,9 @@ import pytest
 
 from arrhythmic_sizer import layout
 from arrhythmic_sizer import floorplans
-from arrhythmic_sizer.cells import vi_converter
+from arrhythmic_sizer.cells import gmc_integrator, vi_converter
 from arrhythmic_sizer.circuit import Cell
-from arrhythmic_sizer.layout import Floorplan, Group
+from arrhythmic_sizer.layout import Floorplan, Group, Pin, Rect, Shape
 
 
 def units(prefix, count):
@@ -126,7 +126,7 @@ def test_floorplan_refuses_unknown_device_mixed_group_and_capacitor():
         layout.check_floorplan(cell, Floorplan([[Group("g", [units("a", 2) + ["p_0"]])]]))
     cell = nfet_cell(("a", 1))
     cell.add("c_0", "cap", {"top": "a", "bottom": "vss"}, w=10, l=10)
-    with pytest.raises(ValueError, match="not routed yet"):
+    with pytest.raises(ValueError, match="belong in the cap array"):
         layout.check_floorplan(cell, Floorplan([[Group("g", [["a_0"]]), Group("c", [["c_0"]])]]))
 
 
@@ -145,6 +145,148 @@ def test_vi_converter_floorplan_holds_every_device(change):
     for name in ("mirror", "pair", "degeneration", "sources"):
         for row in groups[name].rows:
             assert row[0].startswith(name + "_dummy") and row[-1].startswith(name + "_dummy")
+
+
+# capacitor array
+
+def cap_cell(counts=(4, 2), tops=("a", "b"), side=9.5):
+    cell = Cell("probe", ["vss", "a", "b", "o"])
+    for prefix, gate in (("m1", "a"), ("m2", "b")):
+        for name in units(prefix, 2):
+            cell.add(name, "nfet", {"d": "o", "g": gate, "s": "vss", "b": "vss"}, w=2, l=1)
+    for prefix, count, top in zip(("c1", "c2"), counts, tops):
+        for name in units(prefix, count):
+            cell.add(name, "cap", {"top": top, "bottom": "vss"}, w=side, l=side)
+    return cell
+
+
+def cap_plan(cell):
+    caps = layout.cap_array(cell, "caps", layout.unit_groups(cell, r"c\d"))
+    return Floorplan([[layout.array(cell, "pair", layout.unit_groups(cell, r"m\d"), rows=1)]], caps)
+
+
+def generator_like(cell):
+    """Shapes of the generators' proportions, so that routing runs without Magic."""
+    shapes = {}
+    for device in cell.devices:
+        if device.kind == "cap":
+            bbox = Rect(-5680, -4950, 5680, 4950)
+            pins = [Pin("top", Rect(-5285, -4755, 3825, 4755), "up"), Pin("bottom", bbox, "down")]
+        else:
+            bbox = Rect(0, 0, 1600, 2400)
+            pins = [Pin("g", Rect(600, 2000, 1000, 2300), "up"), Pin("d", Rect(100, 100, 400, 600), "down"),
+                    Pin("s", Rect(1200, 100, 1500, 600), "down")]
+        shapes[layout.shape_key(device)] = Shape(device.name, bbox, pins)
+    return shapes
+
+
+@pytest.mark.parametrize("counts", [(8, 8), (8, 4), (4, 12), (6, 2), (16, 16)])
+def test_cap_array_places_each_unit_once_about_one_centroid(counts):
+    cell = cap_cell(counts)
+    caps = layout.cap_array(cell, "caps", [units("c1", counts[0]), units("c2", counts[1])])
+    assert len({len(row) for row in caps.rows}) == 1
+    placed = [name for row in caps.rows for name in row if name is not None]
+    assert sorted(placed) == sorted(units("c1", counts[0]) + units("c2", counts[1]))
+    centre = (Fraction(len(caps.rows[0]) - 1, 2), Fraction(len(caps.rows) - 1, 2))
+    assert centroid(caps.rows, "c1") == centroid(caps.rows, "c2") == centre
+
+
+@pytest.mark.parametrize("counts, whole", [((8, 8), True), ((8, 4), True), ((6, 6), True), ((5, 5), False)])
+def test_cap_array_gives_each_node_whole_rows_where_the_counts_allow(counts, whole):
+    cell = cap_cell(counts)
+    caps = layout.cap_array(cell, "caps", [units("c1", counts[0]), units("c2", counts[1])])
+    prefixes = [{name[:2] for name in row if name is not None} for row in caps.rows]
+    assert all(len(p) == 1 for p in prefixes) == whole
+
+
+def test_cap_array_refuses_a_transistor_and_an_unknown_unit():
+    cell = cap_cell()
+    with pytest.raises(ValueError, match="m1_0 is a nfet, not a cap"):
+        layout.cap_array(cell, "caps", [units("c1", 4), ["m1_0"]])
+    with pytest.raises(ValueError, match="c9_0 is not in cell"):
+        layout.cap_array(cell, "caps", [units("c1", 4), ["c9_0"]])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: c.add("c3_0", "cap", {"top": "z", "bottom": "vss"}, w=9.5, l=9.5), "two at most"),
+    (lambda c: c.add("c3_0", "cap", {"top": "a", "bottom": "vdd"}, w=9.5, l=9.5), "one bottom net"),
+    (lambda c: c.add("c3_0", "cap", {"top": "a", "bottom": "vss"}, w=5, l=5), "one unit size"),
+])
+def test_cap_array_refuses_a_third_net_or_a_second_size(change, message):
+    cell = cap_cell()
+    change(cell)
+    with pytest.raises(ValueError, match=message):
+        layout.check_floorplan(cell, cap_plan(cell))
+
+
+def test_cap_array_refuses_oversized_units_and_a_missing_unit():
+    cell = cap_cell(side=25)
+    with pytest.raises(ValueError, match="capm.6"):
+        layout.check_floorplan(cell, cap_plan(cell))
+    cell = cap_cell()
+    plan = cap_plan(cell)
+    row = next(row for row in plan.caps.rows if "c2_0" in row)
+    row[row.index("c2_0")] = None
+    with pytest.raises(ValueError, match="not placed: c2_0"):
+        layout.check_floorplan(cell, plan)
+
+
+def test_caps_sit_above_the_block_with_their_ports_at_the_top():
+    cell = cap_cell((4, 2))
+    router = layout.route(cell, cap_plan(cell), generator_like(cell))
+    caps = [item for item in router.placed if item.device.kind == "cap"]
+    fets = [item for item in router.placed if item.device.kind != "cap"]
+    assert sorted(item.device.name for item in caps) == sorted(units("c1", 4) + units("c2", 2))
+    assert min(item.y + item.shape.bbox.y0 for item in caps) > max(item.y + item.shape.bbox.y1 for item in fets)
+
+    # both nodes' units share one centre in the drawn cell
+    centres = {}
+    for item in caps:
+        box = item.shape.bbox.moved(item.x, item.y)
+        centres.setdefault(item.device.nets["top"], []).append((box.x0 + box.x1, box.y0 + box.y1))
+    means = {net: tuple(Fraction(sum(p[k] for p in spots), 2 * len(spots)) for k in range(2))
+             for net, spots in centres.items()}
+    assert means["a"] == means["b"]
+
+    labels = {net: (layer, rect) for net, rect, layer in router.labels}
+    assert set(labels) == set(cell.ports)
+    assert labels["a"][0] == labels["b"][0] == "metal5" and labels["vss"][0] == "metal3"
+    for net in ("a", "b", "vss"):
+        assert labels[net][1].y1 == router.height
+    assert labels["o"][0] == "metal3" and labels["o"][1].y0 == 0
+
+
+def test_caps_refuse_a_node_that_reaches_no_transistor():
+    cell = cap_cell((4, 2), tops=("a", "q"))
+    with pytest.raises(ValueError, match="net q reaches no transistor"):
+        layout.route(cell, cap_plan(cell), generator_like(cell))
+
+
+def test_cap_shape_needs_both_plates_and_a_known_kind(tmp_path):
+    path = tmp_path / "cap.mag"
+    path.write_text("magic\ntech sky130A\nmagscale 1 2\n<< metal3 >>\nrect -1136 -990 1136 990\n<< end >>\n")
+    with pytest.raises(RuntimeError, match="found 0 top and 1 bottom plates"):
+        layout.read_shape(path, "cap", "cap")
+    with pytest.raises(RuntimeError, match="ind pins are not read yet"):
+        layout.read_shape(path, "ind", "ind")
+
+
+@pytest.mark.parametrize("change", [{}, {"cap_units": 6}, {"cap_side": 6}, {"pair_units": 8}])
+def test_gmc_integrator_floorplan_holds_every_device(change):
+    sizes = gmc_integrator.Sizes(**change)
+    cell = gmc_integrator.build(sizes)
+    plan = floorplans.gmc_integrator(cell)
+    layout.check_floorplan(cell, plan)
+    groups = {g.name: g for band in plan.bands for g in band}
+    assert len(groups["pair"].rows) >= 2
+    for name in ("loads", "pair", "mirror"):
+        for row in groups[name].rows:
+            assert row[0].startswith(name + "_dummy") and row[-1].startswith(name + "_dummy")
+
+    # an odd count leaves each node one unit off the centre
+    (x1, y1), (x2, y2) = centroid(plan.caps.rows, "c1"), centroid(plan.caps.rows, "c2")
+    bound = 0 if sizes.cap_units % 2 == 0 else Fraction(2, sizes.cap_units)
+    assert abs(x1 - x2) + abs(y1 - y2) <= bound
 
 
 # gds reading
@@ -218,3 +360,18 @@ def test_magic_writes_the_small_cell(tmp_path):
     # the script refuses to run from anywhere but build/magic
     with pytest.raises(RuntimeError, match="build/magic"):
         layout.run_magic(script, tmp_path, tmp_path / "elsewhere.log")
+
+
+def test_magic_writes_a_cell_with_caps(tmp_path):
+    cell = cap_cell((2, 2), side=5)
+    plan = cap_plan(cell)
+    script = tmp_path / "probe.tcl"
+    width, height = layout.write_layout(cell, plan, "build/gds/probe.gds", "test_layout", script, tmp_path)
+
+    text = script.read_text()
+    assert text.count("magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ") == 4
+    assert "label a c metal5" in text and "label vss c metal3" in text
+    structures = layout.gds_structures(tmp_path / "build/gds/probe.gds")
+    assert any(name.startswith("sky130_fd_pr__cap_mim_m3_1") for name in structures)
+    assert set(cell.ports) <= set(gds_strings(tmp_path / "build/gds/probe.gds"))
+    assert 10 < width < 60 and 20 < height < 80

@@ -6,10 +6,11 @@ modulator, and writes their SPICE netlists, ngspice testbenches and Magic Tcl la
 product is asdm1, a first-order current-mode modulator on a 3.3 V analog rail beside a 1.8 V
 decimator. Design notes are in doc/, with the review table in doc/design_review.rst.
 
-The input V-I converter (vi_converter) is built so far, through layout and sign-off, with the
-loop analysis (`theory`) and the measurement of figures from PWM edge times (`measure`) that
-the benches and predictions rest on (doc/loop_and_measurement.md). The cells and benches not
-built yet are listed in signoff/pending.
+The input V-I converter (vi_converter) and the gm-C integrator (gmc_integrator) are built so
+far, through layout and sign-off, with the loop analysis (`theory`) and the measurement of
+figures from PWM edge times (`measure`) that the benches and predictions rest on
+(doc/loop_and_measurement.md). The cells and benches not built yet are listed in
+signoff/pending.
 
 ## Commands
 
@@ -19,8 +20,8 @@ built yet are listed in signoff/pending.
 | `make check` | the tests: pytest, then `signoff run signoff/asdm1.toml` |
 
 `make copy` refreshes the committed copies in netlist/, layout/ and bench/ after a change of
-the generator, and `arrhythmic-sizer report` writes reports/vi_converter.md from the last
-sizing and sign-off run.
+the generator, and `arrhythmic-sizer report` writes the cells' reports in reports/ from the
+last sizing and sign-off run.
 
 ## Tools
 
