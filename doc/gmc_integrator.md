@@ -75,7 +75,10 @@ conductance. The DC current gain is g_c over the leak and the leak pole is the l
 2 pi C_int.
 
 Every source of the cell keeps 150 mV of drain-source voltage above vdsat at every corner,
-judged at both ends of the swing for the pair.
+judged at both ends of the swing for the pair. With the outputs at vdd/2 the least margin is
+the tail's 261 mV at ss_hot. The pair keeps 150 mV down to an output voltage of 1.17 V and the
+loads up to 2.68 V, at the worst corner of each, so the comparator's inputs must sit between
+the two.
 
 ## Bench and tolerances
 
