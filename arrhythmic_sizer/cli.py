@@ -83,7 +83,8 @@ def write_integrator(goal, tables, converter, design, converter_netlist, build):
                                                      out_fraction=gmc_integrator.OUT_FRACTION))
     kept = ("gc_ma_v", "deviation_pct", "fu_mhz", "capacitance_pf", "dc_gain_db", "sum_cm_v",
             "supply_ua")
-    predicted = {name: {key: round(value, 4) for key, value in summary.items() if key in kept}
+    # four digits serve tolerances of 10 to 20% and 6 dB
+    predicted = {name: {key: float(f"{value:.4g}") for key, value in summary.items() if key in kept}
                  for name, summary in design.predictions().items()}
     write(views / "bench" / "gmc_integrator.json",
           json.dumps({"written_by": GENERATOR, "predicted": predicted}, indent=1) + "\n")

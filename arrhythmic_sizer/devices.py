@@ -761,13 +761,20 @@ def load(name, limits=LIMITS, cache=CACHE, grid=None, ngspice="ngspice", scratch
 
     tables, meta = characterise(corner, grid, ngspice, scratch)
     store(name, cache, tables, meta)
-    return Table(corner, grid, tables, meta)
+    # the table is made from the stored precision, so that a fresh build and one from
+    # the cache give the same sizes and predictions to the last digit
+    return Table(corner, grid, stored_form(tables), meta)
+
+
+def stored_form(tables):
+    """The arrays as the cache keeps them: the 5-D device grids in single precision."""
+    return {k: v.astype(np.float32) if v.ndim == 5 else v for k, v in tables.items()}
 
 
 def store(name, cache, tables, meta):
     arrays_path, meta_path = cache_paths(name, cache)
     arrays_path.parent.mkdir(parents=True, exist_ok=True)
-    arrays = {k: v.astype(np.float32) if v.ndim == 5 else v for k, v in tables.items()}
+    arrays = stored_form(tables)
     partial = arrays_path.with_name(f"{name}.partial.npz")
     np.savez_compressed(partial, written_by=np.array(GENERATOR), **arrays)
     os.replace(partial, arrays_path)

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import shutil
@@ -518,3 +519,18 @@ def test_garbled_cache_is_run_again(tt_cache, tmp_path, monkeypatch):
     with pytest.raises(DeviceError, match="exited with 3"):
         devices.load("tt", cache=cache, grid=QUICK, scratch=tmp_path)
     assert (cache / "tt.npz").read_bytes() == b"garbled"
+
+
+def test_a_fresh_table_equals_the_one_read_back_from_the_cache(tt_cache, tmp_path, monkeypatch):
+    # the arrays of a fresh run, a little off their single-precision copies in the cache
+    with np.load(tt_cache / "tt.npz") as stored:
+        arrays = {k: stored[k].astype(float) * (1 + 1e-12) if stored[k].ndim == 5 else stored[k]
+                  for k in stored.files if k != "written_by"}
+    meta = json.loads((tt_cache / "tt.json").read_text())
+    meta.pop("written_by")
+    monkeypatch.setattr(devices, "characterise", lambda *args, **kwargs: (arrays, meta))
+    fresh = devices.load("tt", cache=tmp_path / "cache", grid=QUICK)
+    cached = devices.load("tt", cache=tmp_path / "cache", grid=QUICK)
+    for name in ("id", "gm", "gds"):
+        assert fresh.nfet(0.93, 1.37, 0.3, 1.1, w=5.0)[name] == \
+            cached.nfet(0.93, 1.37, 0.3, 1.1, w=5.0)[name], name
