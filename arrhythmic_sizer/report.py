@@ -199,15 +199,16 @@ def gmc_integrator(sizing_path, signoff_dir, root="."):
               "K Td is 2 pi f_u times the plan's 4 ns, and must be at least pi/2.", "",
               "| Corner | C predicted (pF) | Simulated (pF) | f_u predicted (MHz) | "
               "Simulated (MHz) | DC gain predicted (dB) | Simulated (dB) | "
-              "Leak pole simulated (kHz) | K Td simulated |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "Leak pole predicted (kHz) | Simulated (kHz) | K Td simulated |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         p, run = predicted[corner], runs[corner]
         ktd = 2 * math.pi * run["fu_mhz"] * 1e6 * loop.DELAY_S
         lines.append(f"| {corner} | {number(p['capacitance_pf'], 3)} | "
                      f"{number(run['capacitance_pf'], 3)} | {number(p['fu_mhz'])} | "
                      f"{number(run['fu_mhz'])} | {number(p['dc_gain_db'])} | "
-                     f"{number(run['dc_gain_db'])} | {number(run['leak_pole_hz'] / 1e3, 2)} | "
+                     f"{number(run['dc_gain_db'])} | {number(p['leak_pole_hz'] / 1e3, 2)} | "
+                     f"{number(run['leak_pole_hz'] / 1e3, 2)} | "
                      f"{number(ktd, 2)} |")
 
     lines += ["", "## Operating point", "",
