@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # gmc_integrator: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), from the device tables alone. Every simulated figure but the noise is from the gmc bench on the extracted netlists of vi_converter and gmc_integrator (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-20 21:05 UTC at commit 2a107fd.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), from the device tables alone. Every simulated figure but the noise is from the gmc bench on the extracted netlists of vi_converter and gmc_integrator (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-20 21:29 UTC at commit f4d9642.
 
 ## Transconductor
 
@@ -17,11 +17,11 @@ The row asks for g_c of at least 0.7875 mA/V, the plan's 0.63 mA/V times the mar
 
 The capacitance of each summing node is read at 1 MHz, the DC gain at 1 Hz, and the unity-gain frequency where the current gain from the summing nodes to the transconductor's outputs falls through one. The prediction counts the MIM units, the transconductor's gates, the converter's cascode overlap and its CMFB gate, and an allowance of 0.23 pF for the wiring and the drain junctions, which the device tables do not give. K Td is 2 pi f_u times the plan's 4 ns, and must be at least pi/2.
 
-| Corner | C predicted (pF) | Simulated (pF) | f_u predicted (MHz) | Simulated (MHz) | DC gain predicted (dB) | Simulated (dB) | Leak pole simulated (kHz) | K Td simulated |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.605 | 1.593 | 119.6 | 120.3 | 84.0 | 83.9 | 7.63 | 3.02 |
-| ss_hot | 1.779 | 1.768 | 82.9 | 83.3 | 79.8 | 80.6 | 7.74 | 2.09 |
-| ff_cold | 1.444 | 1.433 | 167.3 | 167.8 | 86.8 | 86.3 | 8.07 | 4.22 |
+| Corner | C predicted (pF) | Simulated (pF) | f_u predicted (MHz) | Simulated (MHz) | DC gain predicted (dB) | Simulated (dB) | Leak pole predicted (kHz) | Simulated (kHz) | K Td simulated |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.605 | 1.593 | 119.6 | 120.3 | 84.0 | 83.9 | 7.58 | 7.63 | 3.02 |
+| ss_hot | 1.779 | 1.768 | 82.9 | 83.3 | 79.8 | 80.6 | 8.45 | 7.74 | 2.09 |
+| ff_cold | 1.444 | 1.433 | 167.3 | 167.8 | 86.8 | 86.3 | 7.65 | 8.07 | 4.22 |
 
 ## Operating point
 
@@ -60,4 +60,4 @@ Input-referred density of vi_converter and gmc_integrator together, averaged ove
 
 ## Cost and area
 
-At ff_cold the gmc bench took 5.00 s of analysis time for its operating point, AC sweep and 4 us ramp, at reltol=1e-4. The cell's layout covers 7,209 um2 against the plan's 4,000 um2.
+At ff_cold the gmc bench took 4.33 s of analysis time for its operating point, AC sweep and 4 us ramp, at reltol=1e-4. The cell's layout covers 7,209 um2 against the plan's 4,000 um2.
