@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -70,3 +71,10 @@ def test_operating_point_outside_the_table_fails():
     table = devices.load("tt")
     with pytest.raises(vc.OperatingPointError):
         vc.operating_point(vc.Sizes(vcn_w=0.05), table, 1.65)
+
+
+def test_degeneration_factors_by_hand():
+    point = SimpleNamespace(r1=24e3, r2=80e3)
+    # four main units and one cross-coupled unit of 180 uS gm + gmb
+    a1, a2 = vc.degeneration(vc.Sizes(), point, 180e-6)
+    assert (a1, a2) == pytest.approx((1 + 4 * 180e-6 * 12e3, 1 + 180e-6 * 40e3))

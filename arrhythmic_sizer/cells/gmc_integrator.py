@@ -232,9 +232,7 @@ def converter_leak(point, sizes, table, vin_cm):
     n = point.nodes
     bias = vi_converter.bias_of(table)
     pair = bias.fet("nfet", vin_cm - n["s1"], n["d1"] - n["s1"], n["s1"], s.pair_l, s.pair_w)
-    total = pair["gm"] + pair["gmb"]
-    a1 = 1 + s.pair_units * total * point.r1 / 2
-    a2 = 1 + s.aux_units * total * point.r2 / 2
+    a1, a2 = vi_converter.degeneration(s, point, pair["gm"] + pair["gmb"])
     below_n = s.pair_units * pair["gds"] / a1 + s.aux_units * pair["gds"] / a2
     cascode = bias.fet("nfet", n["vcn"] - n["d1"], n["out"] - n["d1"], n["d1"], s.cascode_l,
                        s.cascode_w)
@@ -423,7 +421,6 @@ def noise_sources(design, converter_point, converter_sizes, table, vin_cm):
     cs = converter_sizes
     n = converter_point.nodes
     vdd = table.corner.vdd
-    bias = vi_converter.bias_of(table)
     sources = []
 
     def fet(kind, vgs, vds, vsb, l, w):
@@ -431,9 +428,7 @@ def noise_sources(design, converter_point, converter_sizes, table, vin_cm):
         return table.fet(kind, vgs, vds, vsb, l, finger, count)
 
     pair = fet("nfet", vin_cm - n["s1"], n["d1"] - n["s1"], n["s1"], cs.pair_l, cs.pair_w)
-    total = float(pair["gm"] + pair["gmb"])
-    a1 = 1 + cs.pair_units * total * converter_point.r1 / 2
-    a2 = 1 + cs.aux_units * total * converter_point.r2 / 2
+    a1, a2 = vi_converter.degeneration(cs, converter_point, float(pair["gm"] + pair["gmb"]))
     tail = fet("nfet", n["ibias"], n["s1"], 0.0, cs.tail_l, cs.tail_w)
     source = fet("pfet", vdd - n["vpb"], vdd - n["pc1"], 0.0, cs.source_l, cs.source_w)
     trim = fet("pfet", vdd - n["vcm"], vdd - n["pc1"], 0.0, cs.trim_l, cs.trim_w)

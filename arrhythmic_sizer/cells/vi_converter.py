@@ -217,6 +217,12 @@ def resistance(table, sizes):
     return r1, r2
 
 
+def degeneration(sizes, point, gm_total):
+    """A = 1 + N (g_m + g_mb) R / 2 of the main and of the cross-coupled pair."""
+    return (1 + sizes.pair_units * gm_total * point.r1 / 2,
+            1 + sizes.aux_units * gm_total * point.r2 / 2)
+
+
 def pair_gain(gm, gmb, gt, units, r):
     """Differential transconductance of a source-degenerated pair with its tails' conductance."""
     return units * gm * (2 / r + gt) / (2 / r + gt + units * (gm + gmb))
