@@ -58,8 +58,9 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        density within 10% of en^2 in ngspice (tests/test_behavioural.py). The tool's estimate
        of the input-referred noise of vi_converter and gmc_integrator, flicker and the
        converter's tail sinks included, is held within 10% of a .noise run of the two
-       schematics at tt (tests/test_gmc_integrator.py). Both give 154 nV/rtHz averaged over
-       1 kHz to 1 MHz, above the budget of 130, and the tail sinks give 126 of it, so the
+       schematics at tt (tests/test_gmc_integrator.py). In the sizing at commit f4d9642 both
+       give 154 nV/rtHz averaged over 1 kHz to 1 MHz, above the budget of 130, and the tail
+       sinks give 126 of it, so the
        budget stands as the listed miss miss:noise:front_end_budget (doc/gmc_integrator.md)
    * - D5
      - At default tolerances the rise and fall delays of a starved stage were off by 34 ps,

@@ -35,7 +35,8 @@ nodes (doc/vi_converter.md). A second common-mode loop on the same nodes would d
 the two to the end of its range, so the integrator has none. The transconductor's outputs need
 no CMFB either, because their voltage is set by the comparator's inputs, and the replica keeps
 the current that each output leaves to its load near zero. That offset current is predicted
-and printed by the bench (1 to 3 uA against the 120 uA that each side of the pair carries).
+and printed by the bench (1.6 to 3.2 uA against the 120 uA that each side of the pair carries,
+in the sign-off run at commit f4d9642 of 2026-12-20 that reports/gmc_integrator.md gives).
 
 ## Sizing
 
@@ -49,8 +50,9 @@ on each node. The MIM units are sized so that the node carries C_int at tt with 
 parasitics: the pair's gates, the converter's cascode overlap and CMFB gate from the device
 tables, and 0.23 pF for the wiring and the converter's drain junctions, which the tables do
 not give. That allowance is what the first extraction of the cell added over the table figure
-at tt. The capacitance then follows the MIM's corner, 11% high at ss_hot and 10% low at
-ff_cold.
+at tt, in a sign-off run of 2026-12-20 on the views of the first sizing, whose commit was not
+kept. The capacitance then follows the MIM's corner, 11% high at ss_hot and 10% low at
+ff_cold in the sizing at commit f4d9642.
 
 The loop oscillates only if K Td >= pi/2, which asks for g_c >= pi C_int / (2 Td) = 0.628
 mA/V, rounded to 0.63 mA/V in the plan. The integrator is sized for a margin of 1.25 over
@@ -75,8 +77,8 @@ conductance. The DC current gain is g_c over the leak and the leak pole is the l
 2 pi C_int.
 
 Every source of the cell keeps 150 mV of drain-source voltage above vdsat at every corner,
-judged at both ends of the swing for the pair. With the outputs at vdd/2 the least margin is
-the tail's 261 mV at ss_hot. The pair keeps 150 mV down to an output voltage of 1.17 V and the
+judged at both ends of the swing for the pair. In the sizing at commit f4d9642, with the
+outputs at vdd/2, the least margin is the tail's 261 mV at ss_hot. The pair keeps 150 mV down to an output voltage of 1.17 V and the
 loads up to 2.68 V, at the worst corner of each, so the comparator's inputs must sit between
 the two.
 
@@ -126,7 +128,8 @@ the transconductor's tail and replica) and the cascodes, whose noise the high im
 them degenerates, are left out. The sizing runs ngspice's .noise on the two schematics at tt
 and records it beside the estimate, and a test holds the estimate within 10% of that run.
 
-The estimate is 153.9 nV/rtHz against 154.8 nV/rtHz from .noise, above the plan's 130. The
+In the sizing at commit f4d9642 the estimate is 153.9 nV/rtHz at tt against 154.8 nV/rtHz
+from .noise, above the plan's 130. The
 converter's tail sinks give 126 nV/rtHz of it, mostly thermal, because their noise reaches the
 output almost whole through the degenerated pairs. Lowering their g_m at the same current needs
 more drain-source voltage than the source nodes leave at ss_hot, so the miss is listed in
@@ -142,5 +145,6 @@ plates form one metal3 sheet on vss. Each top plate is taken up through via4 to 
 strap along its row, and the sump and sumn rows are joined by metal5 bars at opposite sides.
 The summing nodes reach the pair's gates through the mirror band, which carries only quiet
 nets, and are labelled on metal5 at the top edge. vss is labelled on the sheet and the other
-ports on metal3 at the bottom edge. The cell is 7,209 um2 against the plan's 4,000, most of it
+ports on metal3 at the bottom edge. The cell is 7,209 um2 in the sign-off run at commit
+f4d9642, against the plan's 4,000, most of it
 the MIM array and the dummies of three arrays.
