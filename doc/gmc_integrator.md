@@ -50,8 +50,8 @@ on each node. The MIM units are sized so that the node carries C_int at tt with 
 parasitics: the pair's gates, the converter's cascode overlap and CMFB gate from the device
 tables, and 0.23 pF for the wiring and the converter's drain junctions, which the tables do
 not give. That allowance is what the first extraction of the cell added over the table figure
-at tt, in a sign-off run of 2026-12-20 on the views of the first sizing, whose commit was not
-kept. The capacitance then follows the MIM's corner, 11% high at ss_hot and 10% low at
+at tt, in a sign-off run of 2026-12-20 on the uncommitted views of the first sizing on top of
+commit f4bf7d1. The capacitance then follows the MIM's corner, 11% high at ss_hot and 10% low at
 ff_cold in the sizing at commit f4d9642.
 
 The loop oscillates only if K Td >= pi/2, which asks for g_c >= pi C_int / (2 Td) = 0.628
