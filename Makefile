@@ -1,15 +1,19 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIZER = $(PYTHON) -m arrhythmic_sizer
-CELLS = vi_converter gmc_integrator
+CELLS = vi_converter gmc_integrator current_comparator
 SOURCES = $(wildcard arrhythmic_sizer/*.py arrhythmic_sizer/cells/*.py) targets/asdm1.yaml \
           signoff/asdm1.limits.toml
 
 VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tcl) \
         build/views/bench/vi.sp build/views/bench/vi_converter.json \
-        build/views/bench/gmc.sp build/views/bench/gmc_integrator.json
+        build/views/bench/gmc.sp build/views/bench/gmc_integrator.json \
+        build/views/bench/comparator.sp build/views/bench/current_comparator.json \
+        build/views/bench/loop.sp
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views gds check copy study-vi-accuracy clean
+.PHONY: all views gds check check-ring copy study-vi-accuracy study-comparator-accuracy \
+        study-loop clean
 
 all: views gds
 
@@ -24,7 +28,11 @@ gds: $(GDS)
 build/gds/%.gds: build/views/.stamp
 	$(SIZER) gds $*
 
-check: all
+# the comparator's substrate ring, which extraction cannot see
+check-ring: build/gds/current_comparator.gds
+	$(KLAYOUT_PYTHON) -m arrhythmic_sizer.ring_check $< current_comparator
+
+check: all check-ring
 	@start=$$(date +%s); \
 	$(PYTHON) -m pytest -q; status=$$?; \
 	echo "tests: $$(( $$(date +%s) - start )) s wall"; exit $$status
@@ -46,6 +54,25 @@ study-vi-accuracy: all
 	sed 's/^tran 10n \(.*\) 10n$$/tran 2n \1 2n/' bench/vi.sp > build/study/bench/vi.sp
 	grep -q '^tran 2n' build/study/bench/vi.sp
 	signoff sim build/study/signoff/asdm1.toml vi
+
+# the comparator bench's delays at a 1 ps step against the bench's own settings, outside CI
+study-comparator-accuracy: all
+	mkdir -p build/study/signoff build/study/bench
+	sed 's|deck = "bench/comparator.sp"|deck = "build/study/bench/comparator.sp"|' \
+	    signoff/asdm1.toml > build/study/signoff/asdm1.toml
+	sed 's/^tran \(.*\) 50p$$/tran \1 1p/' bench/comparator.sp > build/study/bench/comparator.sp
+	grep -q '^tran .* 1p$$' build/study/bench/comparator.sp
+	signoff sim build/study/signoff/asdm1.toml comparator
+
+# the three cells joined as in asdm1, idle at every corner, on their schematics and then on
+# their extracted netlists, outside CI
+study-loop: all
+	mkdir -p build/study/signoff
+	cp signoff/asdm1.toml build/study/signoff/loop.toml
+	printf '\n[[bench]]\nname = "loop"\ndeck = "bench/loop.sp"\npost = "python3 -m arrhythmic_sizer.bench loop"\n' \
+	    >> build/study/signoff/loop.toml
+	signoff sim build/study/signoff/loop.toml loop --schematic
+	signoff sim build/study/signoff/loop.toml loop
 
 clean:
 	rm -rf build

@@ -264,7 +264,224 @@ def gmc_post(root=Path("."), environ=os.environ):
     return figures
 
 
-POSTS = {"vi": vi_post, "gmc": gmc_post}
+COMPARATOR_RECORD = "comparator.txt"
+COMPARATOR_STEP = "10p"
+COMPARATOR_MAX_STEP = "50p"
+COMPARATOR_SETTLE_S = 10e-9
+COMPARATOR_PLATEAU_S = 5e-9
+
+# a held node still rings in its current for a few time points around each edge, so
+# crossings closer than this are taken as one edge
+COMPARATOR_GUARD_S = 0.5e-9
+COMPARATOR_HOLD_OHM = 100.0
+
+
+def comparator_timing(step=None, period=None, periods=None, ramp=None):
+    """Edge times of the step phase and the span of the ramp phase of the comparator bench."""
+    from .cells import current_comparator as cc
+    step = cc.STEP_A if step is None else step
+    period = cc.STEP_PERIOD_S if period is None else period
+    periods = cc.STEP_PERIODS if periods is None else periods
+    ramp = cc.RAMP_S if ramp is None else ramp
+    edges = [COMPARATOR_SETTLE_S + k * period / 2 for k in range(2 * periods)]
+    ramp_start = COMPARATOR_SETTLE_S + periods * period
+    return edges, ramp_start, ramp_start + 2 * ramp
+
+
+def comparator_stimulus():
+    """PWL of the current into inp: steps of +-STEP_A, then a slow triangle of +-RAMP_A."""
+    from .cells import current_comparator as cc
+    edges, ramp_start, stop = comparator_timing()
+    half = cc.STEP_EDGE_S / 2
+    level = -cc.STEP_A
+    points = [(0.0, level)]
+    for time in edges:
+        points += [(time - half, level), (time + half, -level)]
+        level = -level
+    points += [(ramp_start - 1e-9, level), (ramp_start, -cc.RAMP_A),
+               (ramp_start + cc.RAMP_S, cc.RAMP_A), (stop, -cc.RAMP_A)]
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points), stop
+
+
+def comparator_deck(vref, sum_v, unit=loop.UNIT_A):
+    stimulus, stop = comparator_stimulus()
+    edges, ramp_start, _ = comparator_timing()
+    return f"""* current_comparator testbench, written by {GENERATOR}
+* differential current steps into the inputs, then a slow triangle for the hysteresis;
+* the dac's outputs are held at the summing nodes' level by vsp and vsn through 100 ohm,
+* so that the sources do not ring in their current after each edge
+vdda vdda 0 {{vdd}}
+vbias vbias 0 {{vdd}}
+ibias vbias ibias {unit:g}
+vref vref 0 {vref:.6g}
+iinp 0 xp pwl({stimulus})
+binn 0 xn i = -i(vmp)
+vmp xp inp 0
+vmn xn inn 0
+xdut vdda 0 inp inn dacp dacn drvp drvn ibias vref current_comparator
+vsp dacq 0 {sum_v:.6g}
+vsn dacm 0 {sum_v:.6g}
+rsp dacp dacq {COMPARATOR_HOLD_OHM:g}
+rsn dacn dacm {COMPARATOR_HOLD_OHM:g}
+.control
+tran {COMPARATOR_STEP} {stop:.6g} 0 {COMPARATOR_MAX_STEP}
+let iin = i(vmp) - i(vmn)
+let idac = i(vsn) - i(vsp)
+let drive = v(drvn) - v(drvp)
+wrdata {COMPARATOR_RECORD} iin idac drive
+meas tran idda avg i(vdda) from={edges[0]:.6g} to={ramp_start:.6g}
+let idda_ua = -1e6 * idda
+let tran_points = length(time)
+echo "idda_ua = $&idda_ua"
+echo "tran_points = $&tran_points"
+rusage time
+.endc
+.end
+"""
+
+
+def comparator_figures(time, iin, idac, drive, timing=None):
+    """Delays, hysteresis and dac current of a comparator run.
+
+    The step phase gives the rising and falling delays from the input current's zero
+    crossing to the dac current's and to the driver pair's crossing, and the dac current
+    from the plateaus before each edge. The ramp phase gives the input currents at which
+    the dac current crosses on the way up and down.
+    """
+    from . import measure
+    edges, ramp_start, stop = timing or comparator_timing()
+    steps = (time >= edges[0] - COMPARATOR_SETTLE_S / 2) & (time < ramp_start)
+    if np.count_nonzero(steps) < 10 or time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the record ends at {time[-1]:g} s, before the bench's {stop:g} s")
+    def settled(value, keep):
+        return measure.debounced(measure.crossings(time[keep], value[keep]), COMPARATOR_GUARD_S)
+
+    try:
+        reference = settled(iin, steps)
+        rise, fall = measure.delays(reference, settled(idac, steps))
+        drive_rise, drive_fall = measure.delays(reference, settled(drive, steps))
+    except measure.MeasureError as error:
+        raise BenchError(f"the step phase gives no delay: {error}") from None
+    if reference.times.size != len(edges):
+        raise BenchError(f"{reference.times.size} input edges in the step phase, expected "
+                         f"{len(edges)}")
+
+    highs, lows = [], []
+    for k, edge in enumerate(edges):
+        window = (time > edge - COMPARATOR_PLATEAU_S) & (time < edge - 0.5e-9)
+        if np.count_nonzero(window) < 3:
+            raise BenchError(f"too few points on the plateau before the edge at {edge:g} s")
+        (lows if k % 2 == 0 else highs).append(float(np.mean(idac[window])))
+    idac_half = (np.mean(highs) - np.mean(lows)) / 2
+    if not idac_half > 0:
+        raise BenchError("the dac current does not follow the input's sign")
+
+    ramp = time >= ramp_start
+    crossed = settled(idac, ramp)
+    if crossed.times.size != 2:
+        raise BenchError(f"the dac current crosses {crossed.times.size} times during the "
+                         "ramp, expected twice")
+    at = np.interp(crossed.times, time, iin)
+    up, down = (at[0], at[1]) if crossed.initial == 0 else (at[1], at[0])
+    return {"delay_rise_ns": 1e9 * rise, "delay_fall_ns": 1e9 * fall,
+            "delay_difference_ps": 1e12 * (rise - fall),
+            "driver_rise_ns": 1e9 * drive_rise, "driver_fall_ns": 1e9 * drive_fall,
+            "driver_skew_ps": 1e12 * (drive_rise - drive_fall),
+            "idac_ua": 1e6 * idac_half, "hysteresis_ua": 1e6 * (up - down) / 2}
+
+
+def comparator_post(root=Path("."), environ=os.environ):
+    """Figures of a comparator run and their errors against the prediction of the corner."""
+    folder = environ.get("SIGNOFF_DIR")
+    corner = environ.get("SIGNOFF_CORNER")
+    if not folder or not corner:
+        raise BenchError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
+    expected = predictions(root, "current_comparator.json", corner)
+    time, values = spice.read_columns(Path(folder) / COMPARATOR_RECORD, 3)
+    figures = comparator_figures(time, values[:, 0], values[:, 1], values[:, 2])
+    printed = printed_figures(Path(folder) / "run.log", ("idda_ua",))
+    try:
+        figures.update({
+            "hysteresis_mv": figures["hysteresis_ua"] / expected["gc_ma_v"],
+            "delay_rise_error_pct": percent(figures["delay_rise_ns"], expected["delay_rise_ns"]),
+            "delay_fall_error_pct": percent(figures["delay_fall_ns"], expected["delay_fall_ns"]),
+            "idac_error_pct": percent(figures["idac_ua"], expected["idac_ua"]),
+            "idda_ua": printed["idda_ua"],
+        })
+    except (KeyError, TypeError, ZeroDivisionError) as error:
+        raise BenchError(f"prediction for {corner} lacks a figure: {error}") from None
+    return figures
+
+
+LOOP_RECORD = "loop.txt"
+LOOP_RAMP_S = 0.2e-6
+LOOP_KICK_V = 0.01
+LOOP_KICK_S = 10e-9
+LOOP_SETTLE_S = 0.5e-6
+LOOP_SPAN_S = 1e-6
+LOOP_STEP = "20p"
+
+
+def loop_deck(vref, cm=1.65, unit=loop.UNIT_A):
+    """vi_converter, gmc_integrator and current_comparator joined as in asdm1, biased and
+    referenced from bench sources, at zero input after the start kick."""
+    kick = LOOP_RAMP_S + 50e-9
+    stop = LOOP_SETTLE_S + LOOP_SPAN_S
+    return f"""* loop of asdm1 on the bench, written by {GENERATOR}
+* supply ramp, a {1e3 * LOOP_KICK_V:g} mV differential kick for {1e9 * LOOP_KICK_S:g} ns, then zero input
+vdda vdda 0 pwl(0 0 {LOOP_RAMP_S:g} {{vdd}})
+vbias vbias 0 {{vdd}}
+ibv vbias ibv {unit:g}
+ibg vbias ibg {unit:g}
+ibc vbias ibc {unit:g}
+vref vref 0 {vref:.6g}
+vcm cm 0 {cm:g}
+vkick kick 0 pwl(0 0 {kick:.6g} 0 {kick + 0.1e-9:.6g} {LOOP_KICK_V:g} {kick + LOOP_KICK_S:.6g} {LOOP_KICK_V:g} {kick + LOOP_KICK_S + 0.1e-9:.6g} 0)
+ep inp cm kick 0 0.5
+en inn cm kick 0 -0.5
+xvi vdda 0 inp inn sump sumn ibv vi_converter
+xg vdda 0 sump sumn outp outn ibg gmc_integrator
+xc vdda 0 outp outn sump sumn drvp drvn ibc vref current_comparator
+.control
+tran {LOOP_STEP} {stop:.6g} 0 {LOOP_STEP}
+wrdata {LOOP_RECORD} v(drvn) v(drvp)
+meas tran idda avg i(vdda) from={LOOP_SETTLE_S:g} to={stop:.6g}
+let idda_ma = -1e3 * idda
+let tran_points = length(time)
+echo "idda_ma = $&idda_ma"
+echo "tran_points = $&tran_points"
+rusage time
+.endc
+.end
+"""
+
+
+def loop_post(root=Path("."), environ=os.environ):
+    """Idle frequency of a loop run from the driver pair's crossings, against the prediction."""
+    from . import measure
+    folder = environ.get("SIGNOFF_DIR")
+    corner = environ.get("SIGNOFF_CORNER")
+    temp = environ.get("SIGNOFF_TEMP")
+    if not folder or not corner or temp is None:
+        raise BenchError("SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_TEMP must be set")
+    expected = predictions(root, "current_comparator.json", corner)
+    try:
+        predicted = float(expected["idle_mhz"][f"{float(temp):g}"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"no predicted idle frequency for {corner} at {temp} C: {error}") from None
+    time, values = spice.read_columns(Path(folder) / LOOP_RECORD, 2)
+
+    # the start-up may chatter, so only the settled record is read
+    keep = time >= LOOP_SETTLE_S
+    edges = measure.pair_crossings(time[keep], values[keep, 0], values[keep, 1])
+    fc, reason = measure.idle_frequency(edges, LOOP_SETTLE_S, LOOP_SETTLE_S + LOOP_SPAN_S)
+    if reason:
+        print(f"* {reason}")
+    return {"fc_mhz": fc / 1e6, "predicted_mhz": predicted,
+            "fc_error_pct": measure.frequency_error_pct(fc, predicted * 1e6)}
+
+
+POSTS = {"vi": vi_post, "gmc": gmc_post, "comparator": comparator_post, "loop": loop_post}
 
 
 def main(argv=None):
@@ -273,7 +490,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         figures = POSTS[args.bench]()
-    except (BenchError, harmonics.HarmonicsError, spice.SimulationError) as error:
+    except (BenchError, harmonics.HarmonicsError, spice.SimulationError, ValueError) as error:
         sys.exit(f"bench {args.bench}: {error}")
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")

@@ -18,6 +18,9 @@ TERMINALS = {
 
 RES_WIDTH_UM = 1.41
 
+# length of a source or drain diffusion of the thick-oxide devices as the generators draw them
+DIFFUSION_UM = 0.29
+
 
 @dataclass
 class Device:
@@ -38,13 +41,19 @@ class Device:
         if missing:
             raise ValueError(f"device {self.name}: terminals {sorted(missing)} have no net")
 
-    def spice(self):
+    def spice(self, junctions=False):
+        """The device's line; with junctions, the source and drain diffusions of each finger
+        are given, unshared, so that a schematic run sees the junction capacitance."""
         nets = " ".join(self.nets[t] for t in TERMINALS[self.kind])
         model = MODELS[self.kind]
         if self.kind in ("nfet", "pfet"):
             size = f"w={fmt(self.w * self.nf)} l={fmt(self.l)}"
             if self.nf > 1:
                 size += f" nf={self.nf}"
+            if junctions:
+                area = fmt(self.nf * self.w * DIFFUSION_UM)
+                perimeter = fmt(self.nf * 2 * (self.w + DIFFUSION_UM))
+                size += f" ad={area} as={area} pd={perimeter} ps={perimeter}"
         elif self.kind == "res":
             size = f"l={fmt(self.l)}"
         else:
@@ -73,10 +82,14 @@ class Cell:
                     found.append(net)
         return found
 
-    def spice(self, generator):
+    def spice(self, generator, junctions=False, wiring=None):
+        """The cell's subcircuit. junctions and wiring (net to farads, drawn to vss) are for
+        the sizing's own runs, which stand in for the layout before it exists."""
         lines = [f"* {self.name}, written by {generator}",
                  f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [d.spice() for d in self.devices]
+        lines += [d.spice(junctions) for d in self.devices]
+        for net, farads in sorted((wiring or {}).items()):
+            lines.append(f"cwire_{net} {net} vss {farads:.4g}")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 

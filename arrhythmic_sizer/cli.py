@@ -7,9 +7,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
+import numpy as np
+
 from . import bench, devices, floorplans, headroom, layout, spice, target
 from . import report as reporting
-from .cells import gmc_integrator, vi_converter
+from .cells import current_comparator, gmc_integrator, vi_converter
 
 GENERATOR = "arrhythmic_sizer"
 
@@ -65,8 +67,10 @@ def size(args):
           f"{worst.point})")
 
     try:
-        write_integrator(goal, tables, design, integrator, cell.spice(GENERATOR), build)
-    except (spice.SimulationError, ValueError) as error:
+        gmc_cell = write_integrator(goal, tables, design, integrator, cell.spice(GENERATOR),
+                                    build)
+        write_comparator(goal, tables, design, integrator, gmc_cell, build)
+    except (spice.SimulationError, bench.BenchError, ValueError) as error:
         raise SystemExit(f"arrhythmic-sizer: {error}")
 
 
@@ -121,10 +125,77 @@ def write_integrator(goal, tables, converter, design, converter_netlist, build):
           f"tt, noise {noise['tt']['estimate_nv']:.1f} nV/rtHz estimated and "
           f"{noise['tt']['simulated_nv']:.1f} simulated, worst margin {1e3 * worst.volts:.0f} mV "
           f"({worst.device} at {worst.corner})")
+    return cell
+
+
+def write_comparator(goal, tables, converter, integrator, gmc_cell, build):
+    """Sizing, views and predictions of current_comparator, with the idle frequency of the loop."""
+    folder = build / "sizing" / "current_comparator"
+    design = current_comparator.size(tables, integrator, gmc_cell, folder / "forward")
+    cell = current_comparator.build(design.sizes)
+    plan = floorplans.current_comparator(cell)
+    views = build / "views"
+    write(views / "netlist" / "current_comparator.spice", cell.spice(GENERATOR))
+    write(views / "layout" / "current_comparator.tcl",
+          layout.magic_tcl(cell, plan, "build/gds/current_comparator.gds", GENERATOR))
+
+    # the bench holds the dac's outputs at the summing nodes' level of the typical corner
+    sum_v = round(integrator.points["tt"].nodes["sum"], 2)
+    write(views / "bench" / "comparator.sp", bench.comparator_deck(design.vref, sum_v))
+    write(views / "bench" / "loop.sp", bench.loop_deck(design.vref, cm=goal.input.common_mode_v))
+    expected = current_comparator.bench_predictions(tables, design, integrator, sum_v,
+                                                    folder / "bench")
+    idle = design.predictions()
+    predicted = {name: {key: float(f"{value:.4g}") for key, value in figures.items()}
+                 for name, figures in expected.items()}
+    for name in predicted:
+        predicted[name]["idle_mhz"] = {temp: float(f"{point['fc_mhz']:.4g}")
+                                       for temp, point in idle[name].items()}
+    write(views / "bench" / "current_comparator.json",
+          json.dumps({"written_by": GENERATOR, "vref_v": float(f"{design.vref:.4g}"),
+                      "predicted": predicted}, indent=1) + "\n")
+
+    # noise of the dac on the summing nodes, with the front end's estimate beside it
+    vin_cm = goal.input.common_mode_v
+    noise = {}
+    for name, table in tables.items():
+        point = integrator.points[name]
+        sources = current_comparator.noise_sources(table, design.sizes, design.vref,
+                                                   point.nodes["sum"])
+        front, _ = gmc_integrator.noise_estimate(integrator, converter.points[name],
+                                                 converter.sizes, table, vin_cm, goal.band_hz)
+        frequency = np.logspace(np.log10(gmc_integrator.NOISE_LOW_HZ), np.log10(goal.band_hz),
+                                gmc_integrator.NOISE_POINTS)
+        args = (converter.points[name].g, point.gc, point.capacitance, point.leak)
+        shares = {source[0]: 1e9 * gmc_integrator.band_average(
+            frequency, gmc_integrator.input_noise([source], frequency, *args),
+            gmc_integrator.NOISE_LOW_HZ, goal.band_hz) ** 0.5 for source in sources}
+        dac = gmc_integrator.band_average(
+            frequency, gmc_integrator.input_noise(sources, frequency, *args),
+            gmc_integrator.NOISE_LOW_HZ, goal.band_hz)
+        noise[name] = {"dac_nv": 1e9 * dac ** 0.5, "front_end_nv": 1e9 * front ** 0.5,
+                       "total_nv": 1e9 * (front + dac) ** 0.5, "shares_nv": shares}
+
+    record = {"written_by": GENERATOR, "target": goal.name, "sizes": asdict(design.sizes),
+              "vref_v": design.vref, "r_dac_kohm": 1e-3 * current_comparator.r_dac(
+                  tables["tt"], design.sizes),
+              "tolerances": current_comparator.tolerances(),
+              "window_mhz": [f / 1e6 for f in current_comparator.WINDOW_HZ],
+              "idle": idle, "bench": expected, "bench_sum_v": sum_v,
+              "bench_step_ua": 1e6 * current_comparator.STEP_A, "noise": noise,
+              "search": design.search}
+    write(build / "sizing" / "current_comparator.json", json.dumps(record, indent=1) + "\n")
+    (corner, temp), margin = design.worst()
+    tt = idle["tt"]["27"]
+    print(f"current_comparator: idle {tt['fc_mhz']:.1f} MHz at tt, least margin to the window "
+          f"{100 * margin:.1f}% ({corner} at {temp:g} C), mim load {design.sizes.load_side:g} um, "
+          f"vref {design.vref:.4f} V, dac noise {noise['tt']['dac_nv']:.1f} nV/rtHz at tt")
+    design.check()
 
 
 def report(args):
-    writers = {"vi_converter": reporting.vi_converter, "gmc_integrator": reporting.gmc_integrator}
+    writers = {"vi_converter": reporting.vi_converter, "gmc_integrator": reporting.gmc_integrator,
+               "current_comparator": reporting.current_comparator}
     texts = {}
     for name, writer in writers.items():
         try:

@@ -392,6 +392,15 @@ def deck(corner, grid, header):
 
 # ngspice
 
+def single_thread(folder):
+    """An init file that keeps ngspice to one thread in runs started from folder.
+
+    ngspice built with OpenMP takes two threads unless told otherwise, whatever
+    OMP_NUM_THREADS says, and the runs share two cores with each other.
+    """
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+
+
 def run_ngspice(text, folder, ngspice="ngspice"):
     """Runs a deck in folder and returns the cpu seconds that ngspice took."""
     program = shutil.which(ngspice)
@@ -399,6 +408,7 @@ def run_ngspice(text, folder, ngspice="ngspice"):
         raise DeviceError(f"{ngspice} is not on PATH")
     folder = Path(folder)
     (folder / "devices.sp").write_text(text)
+    single_thread(folder)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     log_path = folder / "devices.log"
     try:

@@ -1,8 +1,14 @@
 """Floorplans of the cells, one function for each, named after the cell."""
 
+import re
+
 from .circuit import Cell
-from .layout import (Floorplan, array, array_rows, cap_array, estimated_array_width, estimated_cap_width,
-                     estimated_height, fitting_rows, remaining, stack, unit_groups)
+from .layout import (Floorplan, Group, array, array_rows, cap_array, estimated_array_width, estimated_cap_width,
+                     estimated_height, estimated_width, fitting_rows, mirror, remaining, stack, unit_groups)
+
+# the comparator's signal nets keep other trunks off their sides; supplies and bias lines run at the edges
+COMPARATOR_SIGNALS = ("inp", "inn", "yp", "yn", "zp", "zn", "dp", "dn", "ep", "en", "drvp", "drvn")
+COMPARATOR_RAILS = ("vss", "vdda", "ibias", "vbp", "vbn")
 
 
 def vi_converter(cell: Cell) -> Floorplan:
@@ -44,3 +50,75 @@ def gmc_integrator(cell: Cell) -> Floorplan:
 
     # mirror on top, so that the summing nodes pass only quiet nets on their way up to the capacitors
     return Floorplan([[arrays["loads"]], [arrays["pair"]], [arrays["mirror"]]], caps)
+
+
+def current_comparator(cell: Cell) -> Floorplan:
+    """The two channels as mirror images about the cell's axis, with the dac and its reference above them.
+
+    Gates are reached from above and drains from below, so each stage sits in the band below the stage
+    that drives it and most signal nets stay within one channel: the loads, buffers and drivers at the
+    bottom next to the ports, then the starved stage, the latch with the followers, and the input inverters
+    with the feedback gates. The hysteresis mirror with the bias, the reference amplifier, the dac's source,
+    its sinks and the resistor chains follow upwards, and a guard ring on vss closes around the cell. The
+    dummies are added to the cell, so write its netlist after this.
+    """
+    chains = unit_groups(cell, r"rr|rkp|rkn")
+    width = estimated_array_width(cell, chains, 1)
+
+    def fitted(name, pattern):
+        units = unit_groups(cell, pattern)
+        return array(cell, name, units, fitting_rows(cell, units, width, least=1))
+
+    def centred(name, pattern, inner=()):
+        units = sorted(unit_groups(cell, pattern), key=lambda u: u[0].rsplit("_", 1)[0] not in inner)
+        return array(cell, name, units, 1, mirrored=True)
+
+    # the input arrays stay in one row, because a second row leaves too few trunk columns in their rings
+    inputs = centred("inputs", r"mia[pn]")
+    inverters = centred("inverters", r"mib[pn]")
+    hysteresis = centred("mirror", r"mbi|mh[pn]|mbc", inner=("mhp", "mhn"))
+    dac = [fitted("source", r"mds|mpd"), fitted("sinks", r"mr|mk[pn]"), array(cell, "chains", chains, 1)]
+
+    # p channel from the left edge inwards, the n channel as its mirror image
+    channel_p = []
+
+    def mirrored(*stacks, middle=()):
+        left = [Group(f"{name}_p", [devices]) for name, devices in stacks]
+        channel_p.extend(left)
+        return left + list(middle) + [mirror(group, group.name[:-1] + "n", twin) for group in reversed(left)]
+
+    # the feedback nfets keep a ring of their own, since their hvi leaves notches beside taller devices
+    bands = [mirrored(("load", ["clp_0"]), ("pdrive", ["mswp", "mdbp", "mebp"]), ("ndrive", ["mdap", "meap"])),
+             mirrored(("pstarve", ["mspp", "mwpp"]), ("nstarve", ["mwnp", "msnp"])),
+             mirrored(("platch", ["mfpp", "mlap", "mlbp"]), ("nlatch", ["mfnp", "mlcp", "mldp"])),
+             mirrored(("nfeedback", ["mtnp"]), middle=[inputs]),
+             mirrored(("pfeedback", ["mtpp"]), middle=[inverters])]
+
+    # bias nfets split either side of the mirror, the reference amplifier's pfets in a band of their own
+    devices = {d.name: d for d in cell.devices}
+    placed = [group for band in bands for group in band] + [hysteresis] + dac
+    sides = ([], [])
+    for name in sorted(remaining(cell, placed, "nfet"), key=lambda n: -estimated_width(devices[n])):
+        min(sides, key=lambda names: sum(estimated_width(devices[n]) for n in names)).append(name)
+    bias = [Group(f"bias_{k}", [names]) for k, names in enumerate(sides) if names]
+    bands.append(bias[:1] + [hysteresis] + bias[1:])
+    pfets = remaining(cell, placed, "pfet")
+    if pfets:
+        bands.append([Group("reference", [pfets])])
+    bands += [[group] for group in dac]
+
+    # nets on twin terminals of the two channels are routed as mirror images
+    twins = set()
+    for group in channel_p:
+        for name in group.rows[0]:
+            for terminal, net in devices[name].nets.items():
+                other = devices[twin(name)].nets[terminal]
+                if net != other:
+                    twins.add(tuple(sorted((net, other))))
+    return Floorplan(bands, guard="vss", symmetric=True, quiet=COMPARATOR_SIGNALS, rails=COMPARATOR_RAILS,
+                     twins=tuple(sorted(twins)))
+
+
+def twin(name):
+    """The n channel's device of a p channel's device: the p before its unit number becomes n."""
+    return re.sub(r"p(?=(_\d+)?$)", "n", name)

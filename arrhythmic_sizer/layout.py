@@ -1,4 +1,7 @@
-"""Magic Tcl layout of a cell: generated devices in guarded arrays, routed in channels, MIM units in a grid above."""
+"""Magic Tcl layout of a cell: generated devices in guarded arrays, routed in channels, MIM units in a grid above.
+
+MIM units can also sit in a band as a group of their own, and a cell can be closed in a substrate tap ring.
+"""
 
 import math
 import os
@@ -39,6 +42,16 @@ MIN_STUB = 140
 LABEL_LENGTH = 600
 EDGE = 1000
 
+# guard ring inside the outline, clear of every well and ring within
+GUARD_CLEAR = 1200
+TIE_OFFSET = 600
+
+# mim units in a band drop to the tracks on their own columns; every other metal3 keeps MIM_CLEAR from
+# their sheets (capm.2b, and capm.11 as Magic has it), and the via stack on a top plate's track is
+# widened to 2 MIM_PAD square for met3.6
+MIM_CLEAR = 1200
+MIM_PAD = 250
+
 # mim capacitor array above the routed block
 CAP_COLUMN_GAP = 2000
 CAP_ROW_GAP = 1000
@@ -60,7 +73,7 @@ RING_LAYERS = {
     "pfet": ("mvnsd", "mvnsc"),
     "res": ("psd", "psc"),
 }
-ROUTED_KINDS = ("nfet", "pfet", "res")
+ROUTED_KINDS = ("nfet", "pfet", "res", "cap")
 RES_PITCH_UM = 2.0
 ROW_ALLOWANCE_UM = 4.0
 CAP_ALLOWANCE_UM = (1.9, 0.4)
@@ -118,10 +131,14 @@ class Shape:
 
 @dataclass
 class Group:
-    """An array of devices of one kind inside its own guard ring; rows bottom first."""
+    """An array of devices of one kind inside its own guard ring; rows bottom first.
+
+    The devices named in flipped are drawn as their mirror images.
+    """
 
     name: str
     rows: list
+    flipped: frozenset = frozenset()
 
 
 @dataclass
@@ -134,10 +151,25 @@ class CapArray:
 
 @dataclass
 class Floorplan:
-    """Bands of groups, bottom band first and groups left to right, and the capacitors above them."""
+    """Bands of groups, bottom band first and groups left to right, and the capacitors above them.
+
+    With guard set to the substrate net, a p-tap ring closes around the whole cell.
+
+    With symmetric set, every band is centred on the cell's axis and the trunk columns and track lines are
+    handed out in an order that reads the same from both sides, so that a floorplan drawn as its own mirror
+    image is routed as one. The nets of each pair in twins then take mirrored columns where they are free and
+    share their track lines. Quiet nets get their columns first and keep the columns on either side free of
+    other trunks. Each net in rails, outermost first, runs in two trunks at the outermost free columns
+    instead of one near its pins, with its tracks across the cell between them.
+    """
 
     bands: list
     caps: CapArray = None
+    guard: str = None
+    symmetric: bool = False
+    quiet: tuple = ()
+    rails: tuple = ()
+    twins: tuple = ()
 
 
 # patterns and dummies
@@ -275,9 +307,21 @@ def _nearest(row, index):
     return best[1]
 
 
-def array(cell, name, units, rows):
-    """A common-centroid group with its dummies, which are added to the cell."""
-    return Group(name, add_dummies(cell, common_centroid(units, rows), name))
+def array(cell, name, units, rows, mirrored=False):
+    """A common-centroid group with its dummies, which are added to the cell.
+
+    A mirrored array draws the units right of each row's middle as mirror images, so that each row
+    reads the same from both ends.
+    """
+    filled = add_dummies(cell, common_centroid(units, rows), name)
+    flipped = frozenset(n for row in filled for n in row[(len(row) + 1) // 2:]) if mirrored else frozenset()
+    return Group(name, filled, flipped)
+
+
+def mirror(group, name, twin):
+    """The mirror image of a group: rows read backwards, each device replaced by twin(device) and flipped."""
+    rows = [[twin(n) for n in reversed(row)] for row in group.rows]
+    return Group(name, rows, frozenset(n for row in rows for n in row))
 
 
 def cap_array(cell, name, units):
@@ -327,6 +371,8 @@ def estimated_width(device):
     """Width in um that the generator will draw, near enough to balance rows."""
     if device.kind in ("nfet", "pfet"):
         return device.nf * (device.l + 0.29) + 0.29
+    if device.kind == "cap":
+        return device.w + CAP_ALLOWANCE_UM[0]
     return RES_PITCH_UM - DEVICE_GAP / 1000
 
 
@@ -449,13 +495,16 @@ def check_floorplan(cell, floorplan):
                     seen[name] = group.name
                     kinds.add(devices[name].kind)
             kind = _one(group.name, "kind", kinds)
-            if kind == "cap":
-                raise ValueError(f"floorplan: group {group.name} holds capacitors, which belong in the cap array")
+            if kind == "cap" and len(group.rows) > 1:
+                raise ValueError(f"floorplan: group {group.name} holds capacitors in more than one row; "
+                                 "a grid of them belongs in the cap array")
             _one(group.name, "body net", {devices[n].nets.get("b") for row in group.rows for n in row})
             if kind not in ROUTED_KINDS:
                 raise ValueError(f"floorplan: group {group.name} holds {kind} devices, which are not routed yet")
     if floorplan.caps is not None:
         _check_caps(cell, floorplan.caps, seen)
+    if floorplan.guard is not None and floorplan.guard not in cell.ports:
+        raise ValueError(f"floorplan: guard ring net {floorplan.guard} is not a port of cell {cell.name}")
     missing = [name for name in devices if name not in seen]
     if missing:
         raise ValueError(f"floorplan: devices not placed: {' '.join(missing)}")
@@ -666,6 +715,7 @@ class _Placed:
     row: int
     x: int = 0
     y: int = 0
+    flipped: bool = False
 
 
 @dataclass
@@ -675,12 +725,17 @@ class _Wire:
     side: str
     half: tuple
     owner: object = None
+    column: int = None
 
     @property
     def rect(self):
         if self.owner is None:
             return self.local
         return self.local.moved(self.owner.x, self.owner.y)
+
+    @property
+    def x(self):
+        return self.rect.cx if self.column is None else self.column
 
 
 @dataclass
@@ -733,17 +788,25 @@ class _Router:
                 self.groups[group.name] = group
                 self.band_of[group.name] = b
                 self.kinds[group.name] = self.devices[group.rows[0][0]].kind
-                self.bodies[group.name] = self.devices[group.rows[0][0]].nets["b"]
+                self.bodies[group.name] = self.devices[group.rows[0][0]].nets.get("b")
                 for r, row in enumerate(group.rows):
                     for name in row:
                         device = self.devices[name]
-                        self.placed.append(_Placed(device, shapes[shape_key(device)], group, b, r))
+                        self.placed.append(_Placed(device, shapes[shape_key(device)], group, b, r,
+                                                   flipped=name in group.flipped))
         self.nets = _orient_resistors(self.placed)
+        self.twin = {}
+        for first, second in floorplan.twins:
+            self.twin[first], self.twin[second] = second, first
+        self.guard = floorplan.guard
+        self.edge = EDGE + RING_WIDTH + GUARD_CLEAR if self.guard else EDGE
+        self.ring_ties = []
 
         # the array's nets leave at the top edge, every other port at the bottom
         self.caps = floorplan.caps
         self.edges = {}
         self.spans = {}
+        self.sheet_on_ring = False
         if self.caps is not None:
             units = [self.devices[n] for row in self.caps.rows for n in row if n is not None]
             self.cap_shape = shapes[shape_key(units[0])]
@@ -751,6 +814,12 @@ class _Router:
             self.cap_tops = list(dict.fromkeys(d.nets["top"] for d in units))
             self.edges = {net: "bottom" for net in cell.ports}
             self.edges.update({net: "top" for net in [self.cap_bottom] + self.cap_tops})
+
+            # a sheet on the ring's net is tied to the ring at the top instead of by a trunk of its own,
+            # which would need a column free from the bottom band to the sheet
+            if self.guard == self.cap_bottom:
+                self.sheet_on_ring = True
+                self.edges[self.cap_bottom] = "bottom"
 
         self.ordinal = {}
         k = 0
@@ -782,8 +851,9 @@ class _Router:
     def place_x(self):
         self.group_box = {}
         right = 0
+        ends = []
         for band in self.floorplan.bands:
-            x = EDGE
+            x = self.edge
             previous = None
             for group in band:
                 kind = self.kinds[group.name]
@@ -792,7 +862,7 @@ class _Router:
                 for item in items:
                     widths.setdefault(item.row, []).append(item.shape.bbox.width)
                 inner = max(sum(w) + DEVICE_GAP * (len(w) - 1) for w in widths.values())
-                margin = RING_WIDTH + RING_CLEAR
+                margin = MIM_CLEAR if kind == "cap" else RING_WIDTH + RING_CLEAR
                 if kind == "pfet":
                     x += WELL_SURROUND
                 if previous is not None:
@@ -810,17 +880,51 @@ class _Router:
             if previous == "pfet":
                 x += WELL_SURROUND
             right = max(right, x)
-        self.width = _snap(right + EDGE)
+            ends.append(x)
+        self.width = _snap(right + self.edge)
+        if self.floorplan.symmetric:
+            self.width += self.width % (2 * GRID)
+            shifts = [_snap((self.width - self.edge - end) / 2) for end in ends]
+            for band, shift in zip(self.floorplan.bands, shifts):
+                for group in band:
+                    self.group_box[group.name][0] += shift
+                    self.group_box[group.name][2] += shift
+            for item in self.placed:
+                item.x += shifts[item.band]
+
+    def columns(self):
+        if not self.floorplan.symmetric:
+            return list(range(self.edge + TRUNK_PITCH, self.width - self.edge, TRUNK_PITCH))
+        axis = self.width // 2
+        reach = (axis - self.edge - TRUNK_PITCH) // TRUNK_PITCH
+        return [axis + k * TRUNK_PITCH for k in range(-reach, reach + 1)]
+
+    def middle(self, xs):
+        """The median of xs, or for a symmetric floorplan the mean of the two middle values, which mirrors."""
+        xs = sorted(xs)
+        if not self.floorplan.symmetric:
+            return xs[len(xs) // 2]
+        return (xs[(len(xs) - 1) // 2] + xs[len(xs) // 2]) // 2
 
     def collect_pins(self):
         self.wires = []
+        columns = self.columns()
         for item in self.placed:
             nets = self.nets[item.device.name]
+            box = item.shape.bbox
             for pin in item.shape.pins:
                 half = self.half_of(item.group, item.row, pin.side)
-                self.wires.append(_Wire(nets[pin.terminal], pin.rect, pin.side, half, item))
+                rect = pin.rect
+                if item.flipped:
+                    rect = Rect(box.x0 + box.x1 - rect.x1, rect.y0, box.x0 + box.x1 - rect.x0, rect.y1)
+                wire = _Wire(nets[pin.terminal], rect, pin.side, half, item)
+                if item.device.kind == "cap":
+                    wire.column = _mim_column(item.device.name, wire.rect, pin.side, columns, self.width // 2)
+                self.wires.append(wire)
         self.ties = []
         for name, group in self.groups.items():
+            if self.kinds[name] == "cap":
+                continue
             x0, _, x1, _ = self.group_box[name]
             for cx in (x0 + RING_WIDTH // 2, x1 - RING_WIDTH // 2):
                 tie = _Wire(self.bodies[name], Rect(cx - 115, 0, cx + 115, 0), "down",
@@ -831,26 +935,63 @@ class _Router:
     def plan_trunks(self):
         pins = {}
         for wire in self.wires:
-            pins.setdefault(wire.net, {}).setdefault(wire.half, []).append(wire.rect.cx)
+            pins.setdefault(wire.net, {}).setdefault(wire.half, []).append(wire.x)
         for net in self.cell.ports:
             if net not in pins:
                 raise ValueError(f"port {net} of cell {self.cell.name} reaches no device")
-        columns = list(range(EDGE + TRUNK_PITCH, self.width - EDGE, TRUNK_PITCH))
+        columns = self.columns()
         taken = {c: [] for c in columns}
+
+        # mim units: their drops hold their columns in the channel, and no trunk crosses a sheet
+        for wire in self.wires:
+            if wire.column is not None:
+                taken[wire.column].append((self.ordinal[wire.half],) * 2)
+        for item in self.placed:
+            if item.device.kind == "cap":
+                sheet = item.shape.bbox.moved(item.x, item.y)
+                across = (self.ordinal[("g", item.band, 1)] + 0.5, self.ordinal[("g", item.band + 1, 0)] - 0.5)
+                reach = TRUNK_WIDTH // 2 + MIM_CLEAR
+                for column in columns:
+                    if sheet.x0 - reach < column < sheet.x1 + reach:
+                        taken[column].append(across)
+
+        axis = self.width // 2
+        symmetric = self.floorplan.symmetric
 
         def allocate(net, halves, prefer, low_x, high_x, low=None, high=None):
             ordinals = [self.ordinal[h] for h in halves]
             low = min(ordinals) if low is None else low
             high = max(ordinals) if high is None else high
-            for column in sorted(columns, key=lambda c: (abs(c - prefer), c)):
-                if low_x <= column <= high_x and all(high < a or low > b for a, b in taken[column]):
-                    taken[column].append((low, high))
+            if symmetric:
+                order = sorted(columns, key=lambda c: (abs(c - prefer), abs(c - axis)))
+            else:
+                order = sorted(columns, key=lambda c: (abs(c - prefer), c))
+            spread = (-TRUNK_PITCH, 0, TRUNK_PITCH) if net in self.floorplan.quiet else (0,)
+            for column in order:
+                if low_x <= column <= high_x and all(high < a or low > b for d in spread
+                                                     for a, b in taken.get(column + d, [])):
+                    for d in spread:
+                        taken.setdefault(column + d, []).append((low, high))
                     return column
             raise ValueError(f"no free trunk column for net {net}")
 
         self.trunks = []
         self.landings = {}
-        for net in sorted(pins):
+        nets = sorted(pins)
+        if symmetric:
+            # quiet nets first, then those nearest the axis, so that twins meet the same taken columns
+            # on either side
+            nets.sort(key=lambda net: (net not in self.floorplan.quiet,
+                                       round(abs(self.middle([x for xs in pins[net].values() for x in xs]) - axis)
+                                             / TRUNK_PITCH)))
+        rails = [net for net in self.floorplan.rails if net in pins]
+        ordered = []
+        for net in rails + nets:
+            for name in (net, self.twin.get(net)):
+                if name in pins and name not in ordered:
+                    ordered.append(name)
+        shared_column = {}
+        for net in ordered:
             halves = pins[net]
             local = {}
             for h in halves:
@@ -871,9 +1012,9 @@ class _Router:
                         shared.append(landing)
                 if len(connect) < 2:
                     continue
-                xs = sorted(x for h in inner for x in halves[h])
+                xs = [x for h in inner for x in halves[h]]
                 x0, _, x1, _ = self.group_box[name]
-                column = allocate(net, connect, xs[len(xs) // 2], x0 + TRUNK_WIDTH, x1 - TRUNK_WIDTH)
+                column = allocate(net, connect, self.middle(xs), x0 + TRUNK_WIDTH, x1 - TRUNK_WIDTH)
                 self.trunks.append((net, column, connect, None))
                 for h in connect:
                     self.landings.setdefault((h, net), []).append(column)
@@ -886,15 +1027,23 @@ class _Router:
                 edge = "bottom" if low <= self.top_ordinal - high else "top"
             if len(shared) < 2 and edge is None:
                 continue
-            xs = sorted([x for h in shared for x in halves.get(h, [])]
-                        + [x for h in shared for x in self.landings.get((h, net), [])])
+            xs = ([x for h in shared for x in halves.get(h, [])]
+                  + [x for h in shared for x in self.landings.get((h, net), [])])
             low = -1 if edge == "bottom" else None
             high = self.top_ordinal + 1 if edge == "top" else None
             low_x, high_x = self.spans.get(net, (0, self.width))
-            column = allocate(net, shared, xs[len(xs) // 2], low_x, high_x, low, high)
-            self.trunks.append((net, column, shared, edge))
-            for h in shared:
-                self.landings.setdefault((h, net), []).append(column)
+            if net in rails:
+                prefers = [columns[0], columns[-1]]
+            elif self.twin.get(net) in shared_column:
+                prefers = [self.width - shared_column[self.twin[net]]]
+            else:
+                prefers = [self.middle(xs)]
+            for prefer in prefers:
+                column = allocate(net, shared, prefer, low_x, high_x, low, high)
+                self.trunks.append((net, column, shared, edge))
+                for h in shared:
+                    self.landings.setdefault((h, net), []).append(column)
+            shared_column[net] = column
 
     def pack_tracks(self):
         spans = {}
@@ -904,12 +1053,16 @@ class _Router:
             spans[key] = (min(x0, old[0]), max(x1, old[1])) if old else (x0, x1)
 
         for wire in self.wires:
-            extend((wire.half, wire.net), wire.rect.cx - VIA1_PAD, wire.rect.cx + VIA1_PAD)
+            pad = VIA1_PAD if wire.column is None else VIA2_PAD
+            extend((wire.half, wire.net), wire.x - pad, wire.x + pad)
         for key, columns in self.landings.items():
             for column in columns:
                 extend(key, column - VIA2_PAD, column + VIA2_PAD)
         self.lines = {}
         self.line_of = {}
+        if self.floorplan.symmetric:
+            self.pack_outside_in(spans)
+            return
         for h in sorted({h for h, _ in spans}, key=self.order):
             ends = []
             for net, (x0, x1) in sorted(((n, v) for (hh, n), v in spans.items() if hh == h),
@@ -923,6 +1076,43 @@ class _Router:
                     ends.append(x1)
                 self.line_of[(h, net)] = (index, x0, x1)
             self.lines[h] = len(ends)
+
+    def pack_outside_in(self, spans):
+        """Track lines of a symmetric floorplan, on which mirrored spans meet the same lines.
+
+        Spans are taken by how far their far end lies from the axis, each on the first line where it fits,
+        together with its twin where the two do not overlap. Line 0 lies farthest from the pins, so that the
+        short spans, which come last, lie nearest them.
+        """
+        axis = self.width // 2
+
+        def clear(line, x0, x1):
+            return all(x1 + SPAN_GAP <= a or b + SPAN_GAP <= x0 for a, b in line)
+
+        for h in sorted({h for h, _ in spans}, key=self.order):
+            lines = []
+            for net, (x0, x1) in sorted(((n, v) for (hh, n), v in spans.items() if hh == h),
+                                        key=lambda t: (-max(axis - t[1][0], t[1][1] - axis), t[0])):
+                if (h, net) in self.line_of:
+                    continue
+                group = [(net, x0, x1)]
+                partner = self.twin.get(net)
+                if (h, partner) in spans and clear([(x0, x1)], *spans[(h, partner)]):
+                    group.append((partner, *spans[(h, partner)]))
+                index = next((k for k, line in enumerate(lines) if all(clear(line, a, b) for _, a, b in group)),
+                             len(lines))
+                if index == len(lines):
+                    lines.append([])
+                for name, a, b in group:
+                    lines[index].append((a, b))
+                    self.line_of[(h, name)] = (index, a, b)
+            self.lines[h] = len(lines)
+
+            # the pins of a lower half come from below, where its line 0 would lie
+            if h[-1] == 0:
+                for key in [key for key in self.line_of if key[0] == h]:
+                    index, a, b = self.line_of[key]
+                    self.line_of[key] = (len(lines) - 1 - index, a, b)
 
     def channel(self, lower, upper, y):
         """Track lines of two facing halves above y; returns the top of the last track."""
@@ -943,7 +1133,7 @@ class _Router:
         self.line_y = {}
         self.strips = []
         row_bottom = {}
-        y = EDGE
+        y = self.edge
         for b, band in enumerate(self.floorplan.bands):
             start = y
             y = self.channel(("g", b, 0), ("g", b, 1), y) + ROW_CLEAR
@@ -956,7 +1146,8 @@ class _Router:
                 for item in self.placed:
                     if item.group is group:
                         heights[item.row] = max(heights[item.row], item.shape.bbox.height)
-                inner = bottom + ring
+                margin = MIM_CLEAR if self.kinds[group.name] == "cap" else ring
+                inner = bottom + margin
                 for r in range(len(group.rows)):
                     row_bottom[(group.name, r)] = _snap(inner)
                     inner = _snap(inner) + heights[r]
@@ -967,12 +1158,12 @@ class _Router:
                         self.strips.append((group.name, _snap((inner + above - RING_WIDTH) // 2)))
                         inner = above
                 box = self.group_box[group.name]
-                box[1], box[3] = bottom, _snap(inner + ring)
+                box[1], box[3] = bottom, _snap(inner + margin)
                 top = max(top, box[3])
             y = top
         bands = len(self.floorplan.bands)
         end = self.channel(("g", bands, 0), ("g", bands, 1), y)
-        self.height = _snap(end + (ROW_CLEAR if end > y else 0) + EDGE)
+        self.height = _snap(end + (ROW_CLEAR if end > y else 0) + self.edge)
         for item in self.placed:
             item.y = row_bottom[(item.group.name, item.row)] - item.shape.bbox.y0
         for name, tie in self.ties:
@@ -987,6 +1178,8 @@ class _Router:
         wells = []
         for name in self.groups:
             kind = self.kinds[name]
+            if kind == "cap":
+                continue
             x0, y0, x1, y1 = self.group_box[name]
             if kind == "pfet":
                 wells.append(Rect(x0 - WELL_SURROUND, y0 - WELL_SURROUND,
@@ -1002,6 +1195,9 @@ class _Router:
         for wire in self.wires:
             line, _, _ = self.line_of[(wire.half, wire.net)]
             y = self.line_y[(wire.half, line)]
+            if wire.column is not None:
+                _mim_drop(out, vias, wire, y)
+                continue
             cx = wire.rect.cx
             half = max(MIN_STUB, min(wire.rect.width, STUB_WIDTH)) // 2
             if wire.side == "up":
@@ -1016,6 +1212,7 @@ class _Router:
             y = self.line_y[(h, line)]
             out.paint("m2", Rect(x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2))
         self.labels = []
+        labelled = set()
         for net, column, halves, edge in self.trunks:
             ys = [self.line_y[(h, self.line_of[(h, net)][0])] for h in halves]
             bottom = 0 if edge == "bottom" else min(ys) - TRUNK_END
@@ -1024,10 +1221,16 @@ class _Router:
             out.paint("m3", Rect(column - half, bottom, column + half, top))
             for y in ys:
                 vias.paint("via2", Rect(column - VIA2 // 2, y - VIA2 // 2, column + VIA2 // 2, y + VIA2 // 2))
+            if net == self.guard and edge is not None:
+                self.ring_ties.append((column, edge))
+            if net in labelled:
+                continue
             if edge == "bottom":
                 self.labels.append((net, Rect(column - half, 0, column + half, LABEL_LENGTH), "metal3"))
+                labelled.add(net)
             elif edge == "top":
                 self.labels.append((net, Rect(column - half, top - LABEL_LENGTH, column + half, top), "metal3"))
+                labelled.add(net)
         out.layers += vias.layers
         return out
 
@@ -1044,7 +1247,7 @@ class _Router:
         _, _, width, _ = self.cap_grid()
         left = STRAP_WIDTH + BAR_GAP + VIA4_SURROUND + VIA4
         span = left + width + BAR_GAP + STRAP_WIDTH
-        shift = max(0, -(-(span + 2 * EDGE - self.width) // (2 * GRID)) * GRID)
+        shift = max(0, -(-(span + 2 * self.edge - self.width) // (2 * GRID)) * GRID)
         if shift:
             for item in self.placed:
                 item.x += shift
@@ -1056,7 +1259,8 @@ class _Router:
         self.bar_x = (self.grid_x0 - left, self.grid_x0 + width + BAR_GAP)
 
         # the bottom net's trunk runs straight up into the sheet
-        self.spans[self.cap_bottom] = (self.grid_x0 + TRUNK_WIDTH, self.grid_x0 + width - TRUNK_WIDTH)
+        if not self.sheet_on_ring:
+            self.spans[self.cap_bottom] = (self.grid_x0 + TRUNK_WIDTH, self.grid_x0 + width - TRUNK_WIDTH)
 
     def draw_caps(self):
         caps = self.caps
@@ -1065,7 +1269,7 @@ class _Router:
         plate = next(pin.rect for pin in shape.pins if pin.terminal == "top")
         pitch_x, pitch_y, width, height = self.cap_grid()
         columns = {net: column for net, column, _, edge in self.trunks if edge == "top"}
-        for net in [self.cap_bottom] + self.cap_tops:
+        for net in ([] if self.sheet_on_ring else [self.cap_bottom]) + self.cap_tops:
             if net not in columns:
                 raise ValueError(f"cap array {caps.name}: net {net} reaches no transistor")
         tops = sorted(self.cap_tops, key=columns.get)
@@ -1086,7 +1290,7 @@ class _Router:
         y0 = block + JOG_CLEAR + (len(tops) - 1) * JOG_PITCH + SHEET_CLEAR + SHEET_MARGIN
         x1, y1 = x0 + width, y0 + height
         sheet = Rect(x0 - SHEET_MARGIN, y0 - SHEET_MARGIN, x1 + SHEET_MARGIN, y1 + SHEET_MARGIN)
-        self.height = sheet.y1 + EDGE
+        self.height = sheet.y1 + self.edge
         bars = {net: Rect(x, jogs[net] - VIA4 // 2 - VIA4_SURROUND, x + STRAP_WIDTH, self.height)
                 for net, x in zip(tops, self.bar_x)}
 
@@ -1136,8 +1340,9 @@ class _Router:
 
         # trunks up to the sheet and jogs over to the bars
         half = TRUNK_WIDTH // 2
-        column = columns[self.cap_bottom]
-        out.paint("m3", Rect(column - half, block, column + half, sheet.y0 + SHEET_MARGIN))
+        if not self.sheet_on_ring:
+            column = columns[self.cap_bottom]
+            out.paint("m3", Rect(column - half, block, column + half, sheet.y0 + SHEET_MARGIN))
         for net in tops:
             column, y, bar = columns[net], jogs[net], bars[net]
             out.paint("m3", Rect(column - half, block, column + half, y + TRUNK_END))
@@ -1146,15 +1351,51 @@ class _Router:
             vias.paint("via3", Rect(column - VIA3 // 2, y - VIA3 // 2, column + VIA3 // 2, y + VIA3 // 2))
             vias.paint("via4", Rect(bar.cx - VIA4 // 2, y - VIA4 // 2, bar.cx + VIA4 // 2, y + VIA4 // 2))
 
-        # ports at the top edge, on the bars and on a tab of the sheet
+        # ports at the top edge, on the bars and on a tab of the sheet; a sheet on the ring's net is tied
+        # to the ring by its tab and keeps its port at the bottom
         tab = Rect(sheet.cx - half, sheet.y1 - SHEET_MARGIN, sheet.cx + half, self.height)
         out.paint("m3", tab)
         self.labels = [label for label in self.labels if label[0] not in columns]
-        ends = [(net, bars[net], "metal5") for net in tops] + [(self.cap_bottom, tab, "metal3")]
+        ends = [(net, bars[net], "metal5") for net in tops]
+        if self.sheet_on_ring:
+            self.ring_ties.append((tab.cx, "top"))
+        else:
+            ends.append((self.cap_bottom, tab, "metal3"))
         for net, rect, layer in ends:
             if net in self.cell.ports:
                 self.labels.append((net, Rect(rect.x0, self.height - LABEL_LENGTH, rect.x1, self.height), layer))
         self.drawing.layers += out.layers + vias.layers
+
+    def draw_guard(self):
+        if not self.ring_ties:
+            raise ValueError(f"guard ring: net {self.guard} reaches no edge of cell {self.cell.name}")
+        out = _Drawing()
+        vias = _Drawing()
+        _guard(out, vias, Rect(EDGE, EDGE, self.width - EDGE, self.height - EDGE), self.ring_ties)
+        self.drawing.layers += out.layers + vias.layers
+
+
+def _mim_column(name, rect, side, columns, axis):
+    """The trunk column nearest the middle of a mim plate that leaves room for its drop, on a tie the one
+    nearer the cell's axis, so that mirrored units take mirrored columns."""
+    margin = JOG_WIDTH // 2 if side == "up" else TRUNK_WIDTH // 2
+    fitting = [c for c in columns if rect.x0 + margin <= c <= rect.x1 - margin]
+    if not fitting:
+        raise ValueError(f"mim unit {name}: its {'top' if side == 'up' else 'bottom'} plate spans no trunk column")
+    return min(fitting, key=lambda c: (abs(c - rect.cx), abs(c - axis)))
+
+
+def _mim_drop(out, vias, wire, y):
+    """A metal3 tab from the bottom plate down to its track, or a metal4 lead from the top plate up to a via stack."""
+    c = wire.column
+    half = TRUNK_WIDTH // 2
+    if wire.side == "down":
+        out.paint("m3", Rect(c - half, y - TRUNK_END, c + half, wire.rect.y0 + OVERLAP))
+    else:
+        out.paint("m4", Rect(c - JOG_WIDTH // 2, wire.rect.y1 - OVERLAP, c + JOG_WIDTH // 2, y + JOG_WIDTH // 2))
+        out.paint("m3", Rect(c - MIM_PAD, y - MIM_PAD, c + MIM_PAD, y + MIM_PAD))
+        vias.paint("via3", Rect(c - VIA3 // 2, y - VIA3 // 2, c + VIA3 // 2, y + VIA3 // 2))
+    vias.paint("via2", Rect(c - VIA2 // 2, y - VIA2 // 2, c + VIA2 // 2, y + VIA2 // 2))
 
 
 def _ring(out, vias, box, diffusion, contact):
@@ -1181,6 +1422,35 @@ def _ring(out, vias, box, diffusion, contact):
         out.paint("li", Rect(cx - w // 2, cy - w // 2, cx + w // 2, cy + w // 2))
         out.paint("m1", Rect(cx - 115, cy - 145, cx + 115, cy + 145))
         vias.paint("mcon", Rect(cx - 85, cy - 85, cx + 85, cy + 85))
+
+
+def _guard(out, vias, box, ties):
+    """A substrate tap ring whose outer edge is box, with li and metal1 closed over it.
+
+    Ties are (x, edge) where a metal3 wire of the ring's net crosses the bottom or top side.
+    """
+    _ring(out, vias, box, "mvpsd", "mvpsc")
+    w = RING_WIDTH
+    sides = [Rect(box.x0, box.y0, box.x1, box.y0 + w), Rect(box.x0, box.y1 - w, box.x1, box.y1),
+             Rect(box.x0, box.y0, box.x0 + w, box.y1), Rect(box.x1 - w, box.y0, box.x1, box.y1)]
+    for side in sides:
+        out.paint("m1", side)
+
+    # mcon over the licon strips, so that no point of the ring is far from either
+    inset = (w - CONTACT) // 2
+    for k, side in enumerate(sides):
+        if k < 2:
+            strip = Rect(side.x0 + CONTACT_INSET, side.y0 + inset, side.x1 - CONTACT_INSET, side.y1 - inset)
+        else:
+            strip = Rect(side.x0 + inset, side.y0 + CONTACT_INSET, side.x1 - inset, side.y1 - CONTACT_INSET)
+        vias.paint("mcon", strip)
+
+    # via2 on the crossing wire, via1 beside it on the ring
+    for x, edge in ties:
+        y = box.y0 + w // 2 if edge == "bottom" else box.y1 - w // 2
+        out.paint("m2", Rect(x - VIA2_PAD, y - TRACK_WIDTH // 2, x + TIE_OFFSET + VIA1_PAD, y + TRACK_WIDTH // 2))
+        vias.paint("via2", Rect(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2))
+        vias.paint("via1", Rect(x + TIE_OFFSET - VIA1 // 2, y - VIA1 // 2, x + TIE_OFFSET + VIA1 // 2, y + VIA1 // 2))
 
 
 def _strip(out, vias, box, diffusion, contact):
@@ -1223,6 +1493,8 @@ def route(cell, floorplan, shapes):
     router.drawing = router.draw()
     if router.caps is not None:
         router.draw_caps()
+    if router.guard is not None:
+        router.draw_guard()
     return router
 
 
@@ -1257,6 +1529,8 @@ def _script(router, gds_path, generator):
         ll = item.shape.bbox.moved(item.x, item.y)
         lines.append(f"box values {_um(ll.x0)} {_um(ll.y0)} {_um(ll.x0)} {_um(ll.y0)}")
         lines += _gencell_lines(model, params, item.device.name)
+        if item.flipped:
+            lines += [f"select cell {item.device.name}", "sideways", "select clear"]
     lines.append("")
 
     # wells, rings and wiring

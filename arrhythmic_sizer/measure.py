@@ -98,6 +98,27 @@ def crossings(time, value, threshold=0.0):
     return Edges(times, int(above[0]), float(time[0]), float(time[-1]))
 
 
+def debounced(edges, guard):
+    """Edges with every burst of crossings closer than guard taken as one.
+
+    A burst of odd length is one edge at its first crossing, and one of even length, a
+    glitch that returns to where it started, is dropped, so the edges still alternate.
+    """
+    if not guard > 0:
+        raise MeasureError(f"guard {guard} must be positive")
+    kept = []
+    times = edges.times
+    start = 0
+    while start < times.size:
+        end = start + 1
+        while end < times.size and times[end] - times[end - 1] < guard:
+            end += 1
+        if (end - start) % 2:
+            kept.append(times[start])
+        start = end
+    return Edges(np.array(kept), edges.initial, edges.start, edges.stop)
+
+
 def pair_crossings(time, value, complement):
     """Edges where a complementary pair crosses."""
     return crossings(time, np.asarray(value) - np.asarray(complement), 0.0)

@@ -258,3 +258,118 @@ def gmc_integrator(sizing_path, signoff_dir, root="."):
               f"layout covers {figures['gmc_integrator.area_um2']:,.0f} um2 against the plan's "
               "4,000 um2.", ""]
     return "\n".join(lines)
+
+
+def current_comparator(sizing_path, signoff_dir, root="."):
+    record = read_json(sizing_path)
+    signoff_dir = Path(signoff_dir)
+    expected = record["bench"]
+    idle = record["idle"]
+    corners = list(expected)
+    runs = {corner: run_figures(signoff_dir / "spec" / "comparator" / corner)
+            for corner in corners}
+    label = run_label(signoff_dir, root)
+    needed = ("delay_rise_ns", "delay_fall_ns", "delay_difference_ps", "driver_skew_ps",
+              "hysteresis_ua", "hysteresis_mv", "idac_ua", "idda_ua")
+    for corner, run in runs.items():
+        missing = [name for name in needed if name not in run]
+        if missing:
+            raise ReportError(f"the comparator run at {corner} printed no {', '.join(missing)}")
+
+    def error(value, predicted):
+        return f"{100 * (value - predicted) / predicted:+.1f} %"
+
+    tolerance = record["tolerances"]
+    low, high = record["window_mhz"]
+    lines = [f"<!-- written by {GENERATOR} from the sizing record and a sign-off run -->",
+             "# current_comparator: predicted against simulated", "",
+             "The predictions come from the sizing run (`arrhythmic-sizer size "
+             f"targets/{record['target']}.yaml`). The idle frequency is Tsypkin's, from the "
+             "forward path's delay at the idle slope, which the sizing runs in ngspice on the "
+             "schematics of gmc_integrator and current_comparator at every corner and "
+             "temperature, and from the slope, leak and hysteresis of the device tables. The "
+             "bench's delays are predicted by the same bench on the schematic, and the DAC "
+             "current and the hysteresis from the device tables alone. Every simulated figure "
+             "is from the comparator bench on the extracted netlist (capacitance only) in the "
+             f"run {label}.", "",
+             "## Idle frequency", "",
+             f"The window is {low:g} to {high:g} MHz, and every point must keep "
+             f"{100 * tolerance['window_margin']:.0f}% to it. The hysteresis is referred to the "
+             "capacitor voltage, and the period of a pure integrator would be 4 (Td + eps/S).",
+             "", "| Corner | Temperature (C) | I_dac (uA) | S (mV/ns) | Td (ns) | eps (mV) | "
+             "eps/S (ns) | fc predicted (MHz) |", "|---|---|---|---|---|---|---|---|"]
+    for corner, points in idle.items():
+        for temp, p in points.items():
+            lines.append(f"| {corner} | {temp} | {number(p['idac_ua'])} | "
+                         f"{number(p['slope_mv_ns'], 2)} | {number(p['delay_ns'], 3)} | "
+                         f"{number(p['hysteresis_mv'], 2)} | "
+                         f"{number(p['hysteresis_delay_ns'], 3)} | {number(p['fc_mhz'], 2)} |")
+
+    lines += ["", "## Delays", "",
+              "Each delay runs from the zero crossing of the differential input current, "
+              f"steps of +-{record['bench_step_ua']:g} uA a side, to the zero crossing of the DAC's "
+              "differential current. The driver skew is the rising less the falling delay to "
+              "the crossing of the DAC driver pair. The rows hold each delay within "
+              f"{tolerance['delay_error_pct']:g}% of the schematic's.", "",
+              "| Corner | Rise predicted (ns) | Simulated (ns) | Error | Fall predicted (ns) | "
+              "Simulated (ns) | Error | Rise less fall (ps) | Driver skew (ps) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        p, run = expected[corner], runs[corner]
+        lines.append(f"| {corner} | {number(p['delay_rise_ns'], 3)} | "
+                     f"{number(run['delay_rise_ns'], 3)} | "
+                     f"{error(run['delay_rise_ns'], p['delay_rise_ns'])} | "
+                     f"{number(p['delay_fall_ns'], 3)} | {number(run['delay_fall_ns'], 3)} | "
+                     f"{error(run['delay_fall_ns'], p['delay_fall_ns'])} | "
+                     f"{number(run['delay_difference_ps'], 1)} | "
+                     f"{number(run['driver_skew_ps'], 1)} |")
+
+    lines += ["", "## DAC, hysteresis and supply", "",
+              f"vref is {record['vref_v']:.4f} V and R_dac {record['r_dac_kohm']:.2f} kOhm at "
+              "tt. The DAC current is predicted as vref over R_dac through the source mirror at "
+              f"the bench's summing-node level of {record['bench_sum_v']:g} V, and held within "
+              f"{tolerance['idac_error_pct']:g}%. The hysteresis is half the difference of the "
+              "differential input currents at which the DAC switches on a slow ramp, predicted "
+              "as twice one input's sink, and referred to the capacitor voltage through the "
+              "integrator's g_c. The supply current leaves the bias pin's 10 uA out, and its "
+              f"budget is {tolerance['idda_ua']:g} uA.", "",
+              "| Corner | I_dac predicted (uA) | Simulated (uA) | Error | Hysteresis predicted "
+              "(uA) | Simulated (uA) | Simulated (mV) | Supply (uA) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        p, run = expected[corner], runs[corner]
+        lines.append(f"| {corner} | {number(p['idac_ua'], 2)} | {number(run['idac_ua'], 2)} | "
+                     f"{error(run['idac_ua'], p['idac_ua'])} | {number(p['hysteresis_ua'], 2)} | "
+                     f"{number(run['hysteresis_ua'], 2)} | {number(run['hysteresis_mv'], 2)} | "
+                     f"{number(run['idda_ua'])} |")
+
+    noise = record["noise"]
+    lines += ["", "## Noise", "",
+              "Input-referred density of the DAC's devices on the summing nodes, averaged over "
+              "the band like the front end's estimate. The source and its mirror diode are "
+              "steered at the idle frequency, so only their white noise is counted.", "",
+              "| Corner | DAC (nV/rtHz) | vi_converter and gmc_integrator (nV/rtHz) | "
+              "All (nV/rtHz) |", "|---|---|---|---|"]
+    for corner in corners:
+        n = noise[corner]
+        lines.append(f"| {corner} | {number(n['dac_nv'])} | {number(n['front_end_nv'])} | "
+                     f"{number(n['total_nv'])} |")
+
+    slow = runs.get("ff_cold", {})
+    if "analysis_s" not in slow or "tran_points" not in slow:
+        raise ReportError("the comparator run at ff_cold printed no analysis time or time points")
+    figures = read_json(signoff_dir / "report.json").get("figures", {})
+    areas = {}
+    for cell in ("vi_converter", "gmc_integrator", "current_comparator"):
+        if f"{cell}.area_um2" not in figures:
+            raise ReportError(f"the sign-off run gives no area of {cell}")
+        areas[cell] = figures[f"{cell}.area_um2"]
+    lines += ["", "## Cost and area", "",
+              f"At ff_cold the comparator bench took {number(slow['analysis_s'], 2)} s of "
+              f"analysis time and {slow['tran_points']:.0f} time points, at reltol=1e-4. The "
+              f"cell covers {areas['current_comparator']:,.0f} um2 inside its guard ring, "
+              "against the plan's 5,000 um2. With vi_converter "
+              f"({areas['vi_converter']:,.0f} um2, plan 5,000) and gmc_integrator "
+              f"({areas['gmc_integrator']:,.0f} um2, plan 4,000) the three cells take "
+              f"{sum(areas.values()):,.0f} um2 of the 60,000 um2 that asdm1 may cover.", ""]
+    return "\n".join(lines)

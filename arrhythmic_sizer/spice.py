@@ -31,6 +31,7 @@ def run(deck, folder, name="run", ngspice="ngspice"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
+    devices.single_thread(folder)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, env=environment,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)

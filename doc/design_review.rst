@@ -27,8 +27,11 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        budgeted at 10 ps at every corner
      - the event simulation with 40 ps more rising than falling delay on the read path, at
        62.5 MHz and M = 0.5, reads -58.1 dBc of second harmonic, and the same skew inside the
-       loop leaves the DAC balanced (tests/test_measure.py). skew_ps of the idle bench and the
-       tone and PSRR benches read at the pins are not written yet
+       loop leaves the DAC balanced (tests/test_measure.py). current_comparator's delay stage
+       and DAC drivers are two channels that mirror each other device for device
+       (tests/test_current_comparator.py), and its bench prints the skew of the driver pair's
+       crossing at every corner (reports/current_comparator.md). skew_ps of the idle bench and
+       the tone and PSRR benches read at the pins are not written yet
    * - D2
      - Full scale is I_dac times the converter's effective resistance. With I_dac from a
        constant-gm reference it spans 0.78 V at ff_cold to 1.38 V at ss_hot, so a fixed tone
@@ -37,7 +40,9 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - I_dac is made as a reference voltage over res_high_po matched to the degeneration, and
        the tool predicts the converter's effective resistance at every corner
      - the vi bench holds the measured transconductance to the prediction of its corner
-       (row vi_gm). full_scale_v from the duty cycle at two DC levels reads back the full
+       (row vi_gm). current_comparator makes I_dac as vref over R_dac, a chain of the
+       degeneration's own segments, and the comparator bench holds the DAC current within 5%
+       of vref over R_dac through the source mirror at every corner (row comparator_dac). full_scale_v from the duty cycle at two DC levels reads back the full
        scale of the event simulation (tests/test_measure.py). The tone_level row and the DC
        phase of the tone bench are not written yet
    * - D3
@@ -70,8 +75,9 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - the option is set for every bench. The vi bench read the same HD3, HD5 and
        transconductance, to 0.001 dB and 0.001 uS, at reltol=1e-5 and a 2 ns step
        (make study-vi-accuracy, outside CI, run on 2026-12-20 with the views of commit
-       ca38c8f). The delay-stage check against a 1 ps step and the tone bench at
-       reltol=1e-5 are not written yet.
+       ca38c8f). The comparator bench's rising and falling delays at its maximum step of 50 ps
+       and at 1 ps differ by less than 5 ps (make study-comparator-accuracy, outside CI,
+       reports/current_comparator.md). The tone bench at reltol=1e-5 is not written yet.
    * - D6
      - At reltol=1e-4 the planned runs took 65 minutes on 2 cores with the build, over the
        hour, before the faults' rebuilds.
@@ -153,6 +159,18 @@ checked against the plan, and R3 against the measurement as well.
        input load on the pin, and level_down is sized for equal rise and fall delays on that
        pin at every corner
      - not written yet: the rule stands in the pending rows of level_down and the tone bench
+   * - R2
+     - Start-up was counted as tested because every bench starts from a supply ramp. A ramp
+       short enough for the benches injects enough current through the mirror gates to start
+       a self-biased reference whose start-up circuit does nothing, while a real rail rising
+       in 1 ms does not.
+     - a dead modulator on silicon
+     - bias_reference gets a bench with a 1 ms VDDA ramp and one started from the forced
+       zero-current state at full VDDA, each at every corner and at -40 C, each required to
+       reach the nominal current
+     - not written yet: bias_reference, its start-up benches and the fault
+       bias_startup_removed stand in the pending rows unbuilt:cell:bias_reference,
+       unbuilt:bench:bias_startup and unbuilt:fault:bias_startup_removed
    * - R3
      - A signed error of the idle frequency (simulated less predicted, over predicted) meets
        a maximum of 15% by being negative, so a loop slowed by extraction or by a shrunk

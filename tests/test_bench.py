@@ -254,3 +254,192 @@ def test_missing_integrator_prediction_fails(tmp_path):
     integrator_predictions(tmp_path)
     with pytest.raises(bench.BenchError, match="ss_hot"):
         bench.gmc_post(tmp_path, environ(tmp_path, "ss_hot"))
+
+
+# comparator bench
+
+def comparator_records(folder, rise=2.5e-9, fall=2.4e-9, drive_rise=2.45e-9, drive_fall=2.35e-9,
+                       idac=40e-6, hysteresis=24e-6, idda=290.0):
+    """A comparator run: the bench's own stimulus, and a dac and driver pair that follow the
+    input's sign after the given delays, and switch at +-hysteresis on the ramp."""
+    edges, ramp_start, stop = bench.comparator_timing()
+    time = np.arange(0, stop + 1e-12, 10e-12)
+    stimulus, _ = bench.comparator_stimulus()
+    points = np.array(stimulus.split(), float).reshape(-1, 2)
+    iin = 2 * np.interp(time, points[:, 0], points[:, 1])
+
+    def follow(up_delay, down_delay, amplitude):
+        # steps 40 ps long, so that a crossing falls on its midpoint exactly
+        value = np.full(time.shape, -amplitude)
+
+        def switch(at, level):
+            fraction = np.clip((time - at) / 40e-12 + 0.5, 0.0, 1.0)
+            value[:] = np.where(time >= at - 20e-12, value + (level - value) * fraction, value)
+
+        for k, edge in enumerate(edges):
+            switch(edge + (up_delay if k % 2 == 0 else down_delay),
+                   amplitude if k % 2 == 0 else -amplitude)
+        ramp = time >= ramp_start
+        peak = ramp_start + (stop - ramp_start) / 2
+        value[ramp & (time < peak) & (iin > hysteresis)] = amplitude
+        value[ramp & (time < peak) & (iin <= hysteresis)] = -amplitude
+        value[ramp & (time >= peak) & (iin >= -hysteresis)] = amplitude
+        value[ramp & (time >= peak) & (iin < -hysteresis)] = -amplitude
+        return value
+
+    idac_wave = follow(rise, fall, idac)
+    drive = follow(drive_rise, drive_fall, 3.3)
+    np.savetxt(folder / bench.COMPARATOR_RECORD,
+               np.column_stack([time, iin, time, idac_wave, time, drive]))
+    (folder / "run.log").write_text(f"idda_ua = {idda}\ntran_points = 1000\n")
+
+
+def comparator_predictions(root, corner="tt", **changes):
+    figures = {"delay_rise_ns": 2.5, "delay_fall_ns": 2.4, "idac_ua": 40.0, "gc_ma_v": 1.2,
+               "idle_mhz": {"27": 63.0, "-40": 70.0, "125": 55.0}}
+    figures.update(changes)
+    (root / "bench").mkdir(exist_ok=True)
+    (root / "bench" / "current_comparator.json").write_text(
+        json.dumps({"predicted": {corner: figures}}))
+
+
+def test_comparator_figures_by_hand(tmp_path):
+    comparator_records(tmp_path)
+    comparator_predictions(tmp_path)
+    figures = bench.comparator_post(tmp_path, environ(tmp_path))
+    assert figures["delay_rise_ns"] == pytest.approx(2.5, abs=0.01)
+    assert figures["delay_fall_ns"] == pytest.approx(2.4, abs=0.01)
+    assert figures["delay_difference_ps"] == pytest.approx(100, abs=10)
+    assert figures["driver_skew_ps"] == pytest.approx(100, abs=10)
+    assert figures["idac_ua"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["hysteresis_ua"] == pytest.approx(24.0, abs=0.1)
+    assert figures["hysteresis_mv"] == pytest.approx(20.0, abs=0.1)
+    assert figures["idda_ua"] == 290.0
+    assert figures["delay_rise_error_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("changes, figure, expected", [
+    ({"rise": 3.0025e-9}, "delay_rise_error_pct", 20.1),
+    ({"rise": 1.9975e-9}, "delay_rise_error_pct", -20.1),
+    ({"fall": 2.8824e-9}, "delay_fall_error_pct", 20.1),
+    ({"fall": 1.9176e-9}, "delay_fall_error_pct", -20.1),
+    ({"idac": 42.04e-6}, "idac_error_pct", 5.1),
+    ({"idac": 37.96e-6}, "idac_error_pct", -5.1),
+])
+def test_comparator_errors_just_past_each_tolerance(tmp_path, changes, figure, expected):
+    comparator_records(tmp_path, **changes)
+    comparator_predictions(tmp_path)
+    figures = bench.comparator_post(tmp_path, environ(tmp_path))
+    assert figures[figure] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(2.0e-9, 3.0e-9), (3.0e-9, 2.0e-9)])
+def test_comparator_delays_keep_their_edge_in_either_order(tmp_path, order):
+    comparator_records(tmp_path, rise=order[0], fall=order[1])
+    comparator_predictions(tmp_path)
+    figures = bench.comparator_post(tmp_path, environ(tmp_path))
+    assert (figures["delay_rise_ns"], figures["delay_fall_ns"]) == pytest.approx(
+        (1e9 * order[0], 1e9 * order[1]), abs=0.01)
+    assert figures["delay_difference_ps"] == pytest.approx(1e12 * (order[0] - order[1]), abs=10)
+
+
+def test_inverted_dac_fails(tmp_path):
+    comparator_records(tmp_path, idac=-40e-6)
+    comparator_predictions(tmp_path)
+    with pytest.raises(bench.BenchError):
+        bench.comparator_post(tmp_path, environ(tmp_path))
+
+
+def test_short_comparator_record_fails(tmp_path):
+    comparator_records(tmp_path)
+    data = np.loadtxt(tmp_path / bench.COMPARATOR_RECORD)
+    np.savetxt(tmp_path / bench.COMPARATOR_RECORD, data[: len(data) // 2])
+    comparator_predictions(tmp_path)
+    with pytest.raises(bench.BenchError, match="record ends"):
+        bench.comparator_post(tmp_path, environ(tmp_path))
+
+
+@pytest.mark.parametrize("text", ["", "0 1 2\n", "0 x 0 1 0 2\n"])
+def test_missing_or_garbled_comparator_record_fails(tmp_path, text):
+    comparator_records(tmp_path)
+    (tmp_path / bench.COMPARATOR_RECORD).write_text(text)
+    comparator_predictions(tmp_path)
+    with pytest.raises((bench.BenchError, spice.SimulationError)):
+        bench.comparator_post(tmp_path, environ(tmp_path))
+
+
+@pytest.mark.parametrize("log", ["tran_points = 1\n", "idda_ua = nan\n", "idda_ua = lots\n"])
+def test_missing_or_garbled_supply_fails(tmp_path, log):
+    comparator_records(tmp_path)
+    comparator_predictions(tmp_path)
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(bench.BenchError, match="idda_ua"):
+        bench.comparator_post(tmp_path, environ(tmp_path))
+
+
+def test_missing_comparator_prediction_fails(tmp_path):
+    comparator_records(tmp_path)
+    comparator_predictions(tmp_path)
+    with pytest.raises(bench.BenchError, match="ff_cold"):
+        bench.comparator_post(tmp_path, environ(tmp_path, "ff_cold"))
+
+
+def test_comparator_deck_names_its_generator_and_the_cell():
+    deck = bench.comparator_deck(0.955, 1.97)
+    assert bench.GENERATOR in deck.splitlines()[0]
+    assert " current_comparator\n" in deck and "vref vref 0 0.955" in deck
+
+
+# loop study
+
+def loop_record(folder, fc, stop=bench.LOOP_SETTLE_S + bench.LOOP_SPAN_S):
+    time = np.arange(0, stop, 0.05e-9)
+    wave = np.where(np.sin(2 * np.pi * fc * time + 0.3) > 0, 3.3, 0.0)
+    np.savetxt(folder / bench.LOOP_RECORD, np.column_stack([time, wave, time, 3.3 - wave]))
+
+
+def loop_environ(folder, corner="tt", temp="27"):
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": temp}
+
+
+@pytest.mark.parametrize("fc, error", [(63e6 / 0.851, 14.9), (63e6 / 0.849, 15.1),
+                                       (63e6 / 1.149, 14.9), (63e6 / 1.151, 15.1)])
+def test_loop_error_either_side_of_fifteen_percent(tmp_path, fc, error):
+    loop_record(tmp_path, fc)
+    comparator_predictions(tmp_path)
+    figures = bench.loop_post(tmp_path, loop_environ(tmp_path))
+    assert figures["fc_mhz"] == pytest.approx(fc / 1e6, rel=1e-3)
+    assert figures["fc_error_pct"] == pytest.approx(error, abs=0.1)
+
+
+def test_loop_reads_the_prediction_of_its_temperature(tmp_path):
+    loop_record(tmp_path, 70e6)
+    comparator_predictions(tmp_path)
+    figures = bench.loop_post(tmp_path, loop_environ(tmp_path, temp="-40"))
+    assert figures["predicted_mhz"] == 70.0 and figures["fc_error_pct"] < 0.2
+
+
+def test_stopped_loop_reads_nan(tmp_path):
+    loop_record(tmp_path, 0.5e6)
+    comparator_predictions(tmp_path)
+    figures = bench.loop_post(tmp_path, loop_environ(tmp_path))
+    assert np.isnan(figures["fc_mhz"]) and np.isnan(figures["fc_error_pct"])
+
+
+def test_loop_without_a_temperature_prediction_fails(tmp_path):
+    loop_record(tmp_path, 63e6)
+    comparator_predictions(tmp_path)
+    with pytest.raises(bench.BenchError, match="85"):
+        bench.loop_post(tmp_path, loop_environ(tmp_path, temp="85"))
+
+
+def test_start_up_chatter_before_the_record_is_ignored(tmp_path):
+    loop_record(tmp_path, 63e6)
+    data = np.loadtxt(tmp_path / bench.LOOP_RECORD)
+    # three points on one time step, which cross twice in zero time
+    data[1000:1003, 0] = data[:, 2][1000:1003] = data[1000, 0]
+    data[1000:1003, 1] = [3.3, 0.0, 3.3]
+    data[1000:1003, 3] = [0.0, 3.3, 0.0]
+    np.savetxt(tmp_path / bench.LOOP_RECORD, data)
+    comparator_predictions(tmp_path)
+    assert bench.loop_post(tmp_path, loop_environ(tmp_path))["fc_mhz"] == pytest.approx(63, rel=1e-3)

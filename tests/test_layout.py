@@ -2,9 +2,8 @@ from fractions import Fraction
 
 import pytest
 
-from arrhythmic_sizer import layout
-from arrhythmic_sizer import floorplans
-from arrhythmic_sizer.cells import gmc_integrator, vi_converter
+from arrhythmic_sizer import floorplans, layout, ring_check
+from arrhythmic_sizer.cells import current_comparator, gmc_integrator, vi_converter
 from arrhythmic_sizer.circuit import Cell
 from arrhythmic_sizer.layout import Floorplan, Group, Pin, Rect, Shape
 
@@ -126,8 +125,10 @@ def test_floorplan_refuses_unknown_device_mixed_group_and_capacitor():
         layout.check_floorplan(cell, Floorplan([[Group("g", [units("a", 2) + ["p_0"]])]]))
     cell = nfet_cell(("a", 1))
     cell.add("c_0", "cap", {"top": "a", "bottom": "vss"}, w=10, l=10)
-    with pytest.raises(ValueError, match="belong in the cap array"):
-        layout.check_floorplan(cell, Floorplan([[Group("g", [["a_0"]]), Group("c", [["c_0"]])]]))
+    cell.add("c_1", "cap", {"top": "a", "bottom": "vss"}, w=10, l=10)
+    layout.check_floorplan(cell, Floorplan([[Group("g", [["a_0"]]), Group("c", [["c_0", "c_1"]])]]))
+    with pytest.raises(ValueError, match="belongs in the cap array"):
+        layout.check_floorplan(cell, Floorplan([[Group("g", [["a_0"]]), Group("c", [["c_0"], ["c_1"]])]]))
 
 
 def test_floorplan_refuses_two_groups_of_one_name():
@@ -289,6 +290,272 @@ def test_gmc_integrator_floorplan_holds_every_device(change):
     assert abs(x1 - x2) + abs(y1 - y2) <= bound
 
 
+@pytest.mark.parametrize("change", [{}, {"inverter_units": 3}, {"sink_units": 2}, {"r_segments": 4},
+                                    {"source_units": 6}, {"load_side": 3.0}, {"hysteresis_units": 2}])
+def test_current_comparator_floorplan_holds_every_device(change):
+    cell = current_comparator.build(current_comparator.Sizes(**change))
+    plan = floorplans.current_comparator(cell)
+    layout.check_floorplan(cell, plan)
+    assert plan.guard == "vss" and plan.symmetric and plan.caps is None
+
+    # each array ends its rows in dummies and centres its devices
+    groups = {g.name: g for band in plan.bands for g in band}
+    devices = {d.name: d for d in cell.devices}
+    arrays = {"chains": r"rr|rkp|rkn", "sinks": r"mr|mk[pn]", "mirror": r"mbi|mh[pn]|mbc",
+              "inputs": r"mia[pn]", "inverters": r"mib[pn]", "source": r"mds|mpd"}
+    for name, pattern in arrays.items():
+        rows = groups[name].rows
+        for row in rows:
+            assert devices[row[0]].dummy and devices[row[-1]].dummy
+        centre = (Fraction(len(rows[0]) - 1, 2), Fraction(len(rows) - 1, 2))
+        for units in layout.unit_groups(cell, pattern):
+            x, y = centroid(rows, units[0].rsplit("_", 1)[0])
+            if len(units) % 2 == 0:
+                assert (x, y) == centre, (name, units[0])
+            else:
+                assert abs(x - centre[0]) + abs(y - centre[1]) <= Fraction(len(rows[0]), 2 * len(units))
+    assert {devices[n].kind for row in groups["inputs"].rows for n in row} == {"nfet"}
+    assert {devices[n].kind for row in groups["inverters"].rows for n in row} == {"pfet"}
+
+    # the n channel mirrors the p channel, and its nets are routed as the twins of the p channel's
+    pairs = [(g, groups[g.name[:-1] + "n"]) for g in groups.values() if g.name.endswith("_p")]
+    assert {g.name for g, _ in pairs} >= {"load_p", "pdrive_p", "ndrive_p", "pstarve_p", "nstarve_p",
+                                          "platch_p", "nlatch_p", "nfeedback_p", "pfeedback_p"}
+    for left, right in pairs:
+        assert right.rows == [[floorplans.twin(n) for n in reversed(row)] for row in left.rows]
+        assert right.flipped == {n for row in right.rows for n in row} and not left.flipped
+        assert any(left in band and right in band for band in plan.bands)
+    assert {("inn", "inp"), ("yn", "yp"), ("zn", "zp"), ("dn", "dp"), ("en", "ep"), ("drvn", "drvp"),
+            ("sumn", "sump")} <= set(plan.twins)
+    assert set(plan.quiet) == {"inp", "inn", "yp", "yn", "zp", "zn", "dp", "dn", "ep", "en", "drvp", "drvn"}
+
+
+# guard ring
+
+def guard_sides(router, layer):
+    """The sides of the outer ring that are drawn on one layer, named by edge."""
+    box = Rect(layout.EDGE, layout.EDGE, router.width - layout.EDGE, router.height - layout.EDGE)
+    w = layout.RING_WIDTH
+    wanted = {"bottom": Rect(box.x0, box.y0, box.x1, box.y0 + w), "top": Rect(box.x0, box.y1 - w, box.x1, box.y1),
+              "left": Rect(box.x0, box.y0, box.x0 + w, box.y1), "right": Rect(box.x1 - w, box.y0, box.x1, box.y1)}
+    drawn = {rect for name, rect in router.drawing.layers if name == layer}
+    return {side for side, rect in wanted.items() if rect in drawn}
+
+
+def inside_guard(router, rect):
+    edge = layout.EDGE + layout.RING_WIDTH
+    return edge < rect.x0 and rect.x1 < router.width - edge and edge < rect.y0 and rect.y1 < router.height - edge
+
+
+def small_plan(cell, guard=None):
+    return Floorplan([[layout.array(cell, "pair", [units("a", 2), units("b", 2)], rows=1)]], guard=guard)
+
+
+def test_guard_ring_closes_around_every_device_and_well():
+    cell = nfet_cell(("a", 2), ("b", 2))
+    cell.add("p_0", "pfet", {"d": "a", "g": "b", "s": "vdd", "b": "vdd"}, w=2, l=1)
+    plan = Floorplan([[layout.array(cell, "pair", [units("a", 2), units("b", 2)], rows=1)], [Group("p", [["p_0"]])]],
+                     guard="vss")
+    router = layout.route(cell, plan, generator_like(cell))
+    assert guard_sides(router, "mvpsd") == guard_sides(router, "m1") == {"bottom", "top", "left", "right"}
+    for item in router.placed:
+        assert inside_guard(router, item.shape.bbox.moved(item.x, item.y)), item.device.name
+    wells = [rect for name, rect in router.drawing.layers if name == "nwell"]
+    assert wells and all(inside_guard(router, rect) for rect in wells)
+
+    # contacts along every side and a tie where the vss trunk leaves at the bottom
+    for name in ("mvpsc", "mcon"):
+        strips = [rect for layer, rect in router.drawing.layers
+                  if layer == name and not inside_guard(router, rect) and max(rect.width, rect.height) > 1000]
+        assert len(strips) == 4, name
+    column = next(c for net, c, _, edge in router.trunks if net == "vss" and edge == "bottom")
+    y = layout.EDGE + layout.RING_WIDTH // 2
+    vias = {(layer, rect.cx, (rect.y0 + rect.y1) // 2) for layer, rect in router.drawing.layers}
+    assert ("via2", column, y) in vias and ("via1", column + layout.TIE_OFFSET, y) in vias
+
+
+def test_no_guard_ring_unless_asked():
+    cell = nfet_cell(("a", 2), ("b", 2))
+    plain = layout.route(cell, small_plan(cell), generator_like(cell))
+    cell = nfet_cell(("a", 2), ("b", 2))
+    guarded = layout.route(cell, small_plan(cell, "vss"), generator_like(cell))
+    assert guard_sides(plain, "mvpsd") == guard_sides(plain, "m1") == set()
+    assert not plain.ring_ties
+    grown = 2 * (layout.RING_WIDTH + layout.GUARD_CLEAR)
+    assert (guarded.width - plain.width, guarded.height - plain.height) == (grown, grown)
+
+
+def test_guard_ring_takes_the_cap_sheet_and_leaves_its_port_at_the_bottom():
+    cell = cap_cell((4, 2))
+    plan = cap_plan(cell)
+    plan.guard = "vss"
+    router = layout.route(cell, plan, generator_like(cell))
+    assert guard_sides(router, "mvpsd") == guard_sides(router, "m1") == {"bottom", "top", "left", "right"}
+    assert all(inside_guard(router, item.shape.bbox.moved(item.x, item.y)) for item in router.placed)
+    labels = {net: (layer, rect) for net, rect, layer in router.labels}
+    assert labels["vss"][0] == "metal3" and labels["vss"][1].y0 == 0
+    assert {edge for _, edge in router.ring_ties} == {"bottom", "top"}
+
+
+def test_guard_ring_needs_a_port():
+    cell = nfet_cell(("a", 2), ("b", 2))
+    with pytest.raises(ValueError, match="guard ring net gnd is not a port"):
+        layout.check_floorplan(cell, small_plan(cell, "gnd"))
+
+
+# mirror images and symmetric routing
+
+def twin_cell():
+    """Two channels of two stages, cross-coupled at the outputs."""
+    cell = Cell("twins", ["vss", "ip", "in", "op", "on"])
+    for side, other in (("p", "n"), ("n", "p")):
+        cell.add(f"ma{side}", "nfet", {"d": f"x{side}", "g": f"i{side}", "s": "vss", "b": "vss"}, w=2, l=1)
+        cell.add(f"mb{side}", "nfet", {"d": f"o{side}", "g": f"x{side}", "s": "vss", "b": "vss"}, w=2, l=1)
+        cell.add(f"mc{side}", "nfet", {"d": f"o{side}", "g": f"o{other}", "s": "vss", "b": "vss"}, w=2, l=1)
+    return cell
+
+
+def twin(name):
+    return name[:-1] + "n"
+
+
+def twin_plan(cell, **options):
+    first = Group("a_p", [["map", "mbp"]])
+    second = Group("c_p", [["mcp"]])
+    bands = [[first, layout.mirror(first, "a_n", twin)], [second, layout.mirror(second, "c_n", twin)]]
+    return Floorplan(bands, symmetric=True, twins=(("ip", "in"), ("xp", "xn"), ("op", "on")), **options)
+
+
+def trunk_columns(router, net):
+    return sorted(column for name, column, _, _ in router.trunks if name == net)
+
+
+def test_mirror_reads_backwards_with_twins_flipped():
+    image = layout.mirror(Group("a_p", [["map", "mbp"], ["mcp"]]), "a_n", twin)
+    assert image.rows == [["mbn", "man"], ["mcn"]]
+    assert image.flipped == {"man", "mbn", "mcn"}
+
+
+@pytest.mark.parametrize("counts", [(2, 2), (3, 3)])
+def test_mirrored_array_flips_the_units_right_of_the_middle(counts):
+    cell = nfet_cell(("a", counts[0]), ("b", counts[1]))
+    group = layout.array(cell, "pair", [units("a", counts[0]), units("b", counts[1])], rows=1, mirrored=True)
+    row = group.rows[0]
+    assert group.flipped == set(row[(len(row) + 1) // 2:])
+    assert not layout.array(cell, "plain", [units("a", counts[0])], rows=1).flipped
+
+
+def test_symmetric_floorplan_routes_twins_as_mirror_images():
+    cell = twin_cell()
+    router = layout.route(cell, twin_plan(cell), generator_like(cell))
+    width = router.width
+    assert width % (2 * layout.GRID) == 0
+    for left, right in (("a_p", "a_n"), ("c_p", "c_n")):
+        x0, y0, x1, y1 = router.group_box[left]
+        assert router.group_box[right] == [width - x1, y0, width - x0, y1]
+
+    # a flipped device's pins mirror its twin's
+    xs = {}
+    for wire in router.wires:
+        if wire.owner is not None:
+            xs.setdefault(wire.owner.device.name, []).append(wire.x)
+    for name in ("map", "mbp", "mcp"):
+        assert sorted(xs[name]) == sorted(width - x for x in xs[twin(name)])
+
+    # twin nets take mirrored columns, and the same line wherever their spans keep apart
+    for net in ("ip", "xp", "op"):
+        assert trunk_columns(router, net) == sorted(width - c for c in trunk_columns(router, twin(net)))
+    for (half, net), (line, x0, x1) in router.line_of.items():
+        if net in ("ip", "xp", "op"):
+            other = router.line_of[(half, twin(net))]
+            if x1 + layout.SPAN_GAP <= other[1] or other[2] + layout.SPAN_GAP <= x0:
+                assert other[0] == line, (half, net)
+    assert router.line_of[(("g", 1, 0), "xp")][0] == router.line_of[(("g", 1, 0), "xn")][0]
+
+
+def test_quiet_trunks_keep_their_neighbouring_columns_free():
+    cell = twin_cell()
+    router = layout.route(cell, twin_plan(cell, quiet=("xp", "xn")), generator_like(cell))
+
+    def extent(halves, edge):
+        ordinals = [router.ordinal[h] for h in halves]
+        return (-1 if edge == "bottom" else min(ordinals),
+                router.top_ordinal + 1 if edge == "top" else max(ordinals))
+
+    for net, column, halves, edge in router.trunks:
+        if net not in ("xp", "xn"):
+            continue
+        low, high = extent(halves, edge)
+        for other, beside, others, other_edge in router.trunks:
+            if other != net and abs(beside - column) <= layout.TRUNK_PITCH:
+                a, b = extent(others, other_edge)
+                assert high < a or low > b, (net, other)
+
+
+def test_rails_run_at_the_outermost_columns_and_keep_one_port_label():
+    cell = twin_cell()
+    router = layout.route(cell, twin_plan(cell, rails=("vss",)), generator_like(cell))
+    columns = router.columns()
+    assert trunk_columns(router, "vss") == [columns[0], columns[-1]]
+    assert [net for net, _, _ in router.labels].count("vss") == 1
+    for (half, net), (_, x0, x1) in router.line_of.items():
+        if net == "vss":
+            assert x0 < columns[0] and x1 > columns[-1]
+
+
+# mim units in a band
+
+def mim_cell():
+    cell = Cell("loads", ["vss", "a", "b"])
+    cell.add("m1", "nfet", {"d": "o", "g": "a", "s": "vss", "b": "vss"}, w=2, l=1)
+    cell.add("m2", "nfet", {"d": "b", "g": "o", "s": "vss", "b": "vss"}, w=2, l=1)
+    cell.add("c_0", "cap", {"top": "o", "bottom": "vss"}, w=9.5, l=9.5)
+    return cell
+
+
+def mim_plan():
+    return Floorplan([[Group("n", [["m1"]]), Group("c", [["c_0"]])], [Group("m", [["m2"]])]])
+
+
+def test_mim_unit_in_a_band_drops_to_its_tracks_and_keeps_other_trunks_off_its_sheet():
+    cell = mim_cell()
+    router = layout.route(cell, mim_plan(), generator_like(cell))
+    unit = next(item for item in router.placed if item.device.name == "c_0")
+    sheet = unit.shape.bbox.moved(unit.x, unit.y)
+    drops = {wire.side: wire for wire in router.wires if wire.owner is unit}
+    assert drops["up"].net == "o" and drops["down"].net == "vss"
+    drawn = router.drawing.layers
+
+    # the top plate leads up on metal4 to a via stack on its track, the bottom plate down on a metal3 tab
+    top = drops["up"]
+    y = router.line_y[(top.half, router.line_of[(top.half, "o")][0])]
+    assert any(layer == "m4" and rect.cx == top.column and rect.y0 < sheet.y1 < y < rect.y1 for layer, rect in drawn)
+    for via in ("via3", "via2"):
+        assert any(layer == via and rect.cx == top.column and (rect.y0 + rect.y1) // 2 == y for layer, rect in drawn)
+    bottom = drops["down"]
+    y = router.line_y[(bottom.half, router.line_of[(bottom.half, "vss")][0])]
+    assert any(layer == "m3" and rect.cx == bottom.column and rect.y0 < y and rect.y1 > sheet.y0
+               for layer, rect in drawn)
+
+    # no other trunk runs across the band within reach of the sheet
+    band = (router.ordinal[("g", 0, 1)], router.ordinal[("g", 1, 0)])
+    reach = layout.TRUNK_WIDTH // 2 + layout.MIM_CLEAR
+    for net, column, halves, edge in router.trunks:
+        ordinals = [router.ordinal[h] for h in halves] + ([-1] if edge == "bottom" else [])
+        if sheet.x0 - reach < column < sheet.x1 + reach:
+            assert not (min(ordinals) <= band[0] and max(ordinals) >= band[1]), net
+
+
+def test_mim_unit_needs_a_column_across_its_plate():
+    cell = mim_cell()
+    shapes = generator_like(cell)
+    key = layout.shape_key(next(d for d in cell.devices if d.kind == "cap"))
+    narrow = Rect(-200, -4755, 200, 4755)
+    shapes[key] = Shape("cap", shapes[key].bbox, [Pin("top", narrow, "up"), shapes[key].pins[1]])
+    with pytest.raises(ValueError, match="top plate spans no trunk column"):
+        layout.route(cell, mim_plan(), shapes)
+
+
 # gds reading
 
 def record(kind, body=b""):
@@ -375,3 +642,38 @@ def test_magic_writes_a_cell_with_caps(tmp_path):
     assert any(name.startswith("sky130_fd_pr__cap_mim_m3_1") for name in structures)
     assert set(cell.ports) <= set(gds_strings(tmp_path / "build/gds/probe.gds"))
     assert 10 < width < 60 and 20 < height < 80
+
+
+def test_magic_writes_a_guarded_cell_that_passes_the_ring_check(tmp_path):
+    cell = Cell("guarded", ["vdd", "vss", "a", "y"])
+    for k in range(2):
+        cell.add(f"mn_{k}", "nfet", {"d": "y", "g": "a", "s": "vss", "b": "vss"}, w=2, l=0.5)
+    cell.add("mp", "pfet", {"d": "y", "g": "a", "s": "vdd", "b": "vdd"}, w=3, l=0.5)
+    plan = Floorplan([[layout.array(cell, "n", [units("mn", 2)], rows=1)], [Group("p", [["mp"]])]], guard="vss")
+    script = tmp_path / "guarded.tcl"
+    layout.write_layout(cell, plan, "build/gds/guarded.gds", "test_layout", script, tmp_path)
+    gds = tmp_path / "build/gds/guarded.gds"
+    assert ring_check.check(gds, "guarded") == "ring: closed p-tap ring around 5 devices of guarded"
+
+    plan.guard = None
+    layout.write_layout(cell, plan, "build/gds/guarded.gds", "test_layout", script, tmp_path)
+    with pytest.raises(ring_check.RingError, match="outside the p-tap ring"):
+        ring_check.check(gds, "guarded")
+
+
+def test_magic_writes_flipped_devices_and_a_mim_unit_in_a_band(tmp_path):
+    cell = Cell("mirrored", ["vss", "a", "b"])
+    cell.add("mlp", "nfet", {"d": "o", "g": "a", "s": "vss", "b": "vss"}, w=2, l=0.5)
+    cell.add("mln", "nfet", {"d": "o", "g": "b", "s": "vss", "b": "vss"}, w=2, l=0.5)
+    cell.add("c_0", "cap", {"top": "o", "bottom": "vss"}, w=3, l=3)
+    left = Group("l_p", [["mlp"]])
+    plan = Floorplan([[left, Group("c", [["c_0"]]), layout.mirror(left, "l_n", twin)]], symmetric=True,
+                     twins=(("a", "b"),))
+    script = tmp_path / "mirrored.tcl"
+    layout.write_layout(cell, plan, "build/gds/mirrored.gds", "test_layout", script, tmp_path)
+
+    text = script.read_text()
+    assert "select cell mln\nsideways\n" in text and "select cell mlp\n" not in text
+    structures = layout.gds_structures(tmp_path / "build/gds/mirrored.gds")
+    assert any(name.startswith("sky130_fd_pr__cap_mim_m3_1") for name in structures)
+    assert set(cell.ports) <= set(gds_strings(tmp_path / "build/gds/mirrored.gds"))

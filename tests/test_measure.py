@@ -472,3 +472,28 @@ def test_tone_off_its_bin_fails():
 def test_tone_outside_the_band_fails():
     with pytest.raises(MeasureError, match="band"):
         measure.tone_figures(tone(), SAMPLE_HZ, START, POINTS, ORDER, TONE_HZ, 0.2e6)
+
+
+# bursts of crossings
+
+def test_an_odd_burst_is_one_edge_at_its_first_crossing():
+    edges = measure.Edges(np.array([1e-9, 1.1e-9, 1.2e-9, 10e-9]), 0, 0.0, 20e-9)
+    kept = measure.debounced(edges, 0.5e-9)
+    assert list(kept.times) == [1e-9, 10e-9] and kept.initial == 0
+
+
+def test_an_even_burst_is_a_glitch_and_is_dropped():
+    edges = measure.Edges(np.array([1e-9, 5e-9, 5.2e-9, 10e-9]), 1, 0.0, 20e-9)
+    kept = measure.debounced(edges, 0.5e-9)
+    assert list(kept.times) == [1e-9, 10e-9] and kept.initial == 1
+
+
+@pytest.mark.parametrize("gap, count", [(0.49e-9, 1), (0.51e-9, 3)])
+def test_burst_guard_either_side(gap, count):
+    edges = measure.Edges(np.array([1e-9, 1e-9 + gap, 1e-9 + 2 * gap]), 0, 0.0, 20e-9)
+    assert measure.debounced(edges, 0.5e-9).times.size == count
+
+
+def test_burst_guard_must_be_positive():
+    with pytest.raises(measure.MeasureError):
+        measure.debounced(measure.Edges(np.array([1e-9]), 0, 0.0, 2e-9), 0.0)

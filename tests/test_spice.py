@@ -40,3 +40,8 @@ def test_missing_simulator_fails(tmp_path):
 def test_simulator_error_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* deck\nr1 a 0 nonsense_value\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def test_each_run_is_held_to_one_thread(tmp_path):
+    spice.run("* one resistor\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n", tmp_path, "one")
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"

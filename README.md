@@ -6,22 +6,24 @@ modulator, and writes their SPICE netlists, ngspice testbenches and Magic Tcl la
 product is asdm1, a first-order current-mode modulator on a 3.3 V analog rail beside a 1.8 V
 decimator. Design notes are in doc/, with the review table in doc/design_review.rst.
 
-The input V-I converter (vi_converter) and the gm-C integrator (gmc_integrator) are built so
-far, through layout and sign-off, with the loop analysis (`theory`) and the measurement of
-figures from PWM edge times (`measure`) that the benches and predictions rest on
-(doc/loop_and_measurement.md). The cells and benches not built yet are listed in
-signoff/pending.
+The input V-I converter (vi_converter), the gm-C integrator (gmc_integrator) and the
+quantizer with its delay stage and DAC (current_comparator) are built so far, through layout
+and sign-off, with the loop analysis (`theory`) and the measurement of figures from PWM edge
+times (`measure`) that the benches and predictions rest on (doc/loop_and_measurement.md). The
+cells and benches not built yet are listed in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | sizes asdm1 (`arrhythmic-sizer size targets/asdm1.yaml`) and builds every netlist, bench and layout from source into build/ |
-| `make check` | the tests: pytest, then `signoff run signoff/asdm1.toml` |
+| `make check` | the tests: the comparator's guard ring check, pytest, then `signoff run signoff/asdm1.toml` |
 
 `make copy` refreshes the committed copies in netlist/, layout/ and bench/ after a change of
 the generator, and `arrhythmic-sizer report` writes the cells' reports in reports/ from the
-last sizing and sign-off run.
+last sizing and sign-off run. Two studies run outside CI: `make study-loop` joins the three
+cells' schematics as in asdm1 and prints the idle frequency against the prediction at every
+corner, and `make study-comparator-accuracy` reruns the comparator bench at a 1 ps step.
 
 ## Tools
 
@@ -29,6 +31,8 @@ The project needs these on the machine, with the PDK in $PDK_ROOT (sky130A):
 
 - ngspice, for the device tables, the sizing's trim sweeps and the testbenches;
 - Magic, which runs the generated layout scripts with the kit's device generators;
+- KLayout's Python module, for the guard ring check (`$PYTHON_EXE`, or python3 where it has
+  the module);
 - `signoff`, the sign-off command. It runs the DRC (Magic and KLayout), LVS (netgen) and
   extraction, simulates the benches on the extracted netlists at every corner and holds each
   figure to the specification. Its last line decides. Only SIGNOFF PASS is signed off.

@@ -1,0 +1,130 @@
+# current_comparator
+
+The comparator cell holds the quantizer of asdm1 and everything between it and the summing
+nodes: two Traff current comparators with a cross-coupled latch (thesis section 5.5), the
+differential current-starved delay stage (section 5.7), the complementary DAC drivers and the
+current-steering feedback DAC with its reference. Its input is the differential output
+current of gmc_integrator, and its output is the DAC current on the summing nodes, so the
+cell closes the loop. The forward path from the capacitor voltage to the DAC current sets
+the loop delay, and with it the idle frequency.
+
+## Circuit
+
+Each input carries one Traff comparator. An inverter reads the input node, and two
+followers from the inverter's output, an NMOS to vdda and a PMOS to vss, return large input
+currents to the rails. A transmission gate of minimum width from the inverter's output back
+to its input, the resistive feedback of thesis section 5.5.1, makes the stage a
+transimpedance amplifier near zero current, so the inverter's output moves at once with
+the input current instead of waiting for the input node to cross a dead band. The feedback
+holds the input near the inverter's threshold, so the integrator's outputs stay inside their
+headroom of 1.17 to 2.68 V (doc/gmc_integrator.md). One sink of 7.5 uA on each input shifts
+the point where that channel's current changes sign, so each channel switches at its own
+threshold of the differential current and the pair has a hysteresis of about twice the sink
+in differential current. Any common-mode current that the integrator leaves on its outputs
+moves both thresholds by the same amount and is referred to the capacitor voltage with the
+hysteresis. The sink must exceed that current, up to 3.2 uA in the integrator's sign-off
+runs, or both channels rest in the same state.
+
+The latch is a pair of NAND gates cross-coupled between the channels. A falling inverter
+output sets its own side, and both inverter outputs high hold the state, so the latch's
+outputs are complementary at every input and the DAC never stands with both switches on.
+The NAND gates' switching point must stay below the inverter outputs' level at rest with the
+integrator's offset on both inputs. A test holds the latch's state at every corner with
++-3.2 uA of common-mode current on both inputs, and a NAND skewed for speed (PMOS of 10 um)
+failed it at tt and ff_cold. From the latch on, each channel has a current-starved inverter
+loaded by a square cap_mim_m3_1, a buffer and the DAC driver. Both channels are drawn alike
+and mirror each other device for device, in the schematic and in the layout, so the rising
+edge of one is the falling edge of the other and the pair's crossing carries no systematic
+skew (D1).
+
+The DAC's source is a PMOS mirror of long units at low gm/ID whose input diode carries
+I_dac = vref / R_dac. An amplifier holds the top of R_dac at vref through an NMOS follower.
+Both of the amplifier's inputs are shifted up by matched PMOS followers, so that its NMOS
+pair can drive the follower's gate, which sits a gate voltage above vref. R_dac is a chain
+of res_high_po segments of the same width and length as the converter's degeneration, so
+full scale, the DAC current times the converter's effective resistance, follows vref
+alone (D2). Two PMOS switches steer the source to sump or sumn. Each summing node also
+carries a sink of I_dac/2, an NMOS of half the follower's width under a resistor of twice
+R_dac, which returns the DAC's common-mode current, because the converter's CMFB can trim
+only about 10 uA a side.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdda | supply | 3.3 V |
+| vss | ground | also the substrate ring |
+| inp, inn | input | differential current from the integrator's outp and outn |
+| sump, sumn | output | DAC current into the summing nodes |
+| drvp, drvn | output | DAC driver pair, for level_down |
+| ibias | input | bias current of 10 uA into the cell |
+| vref | input | reference voltage of the DAC, from a bench source until bias_reference exists |
+
+A rising sump - sumn raises the current into inp and sets zp, which ends with drvp low, so
+the source feeds sumn and the loop is negative.
+
+## Sizing
+
+The idle frequency is predicted with Tsypkin's locus (thesis section 3.3), for a loop of
+slope S = I_dac / C, delay Td, hysteresis eps referred to the capacitor voltage and the
+summing nodes' leak. A pure integrator would give the period 4 (Td + eps/S). C is the
+integrator's node capacitance from its sizing plus the DAC's drain overlap, I_dac comes from
+vref, R_dac at the point's temperature and the mirror from the device tables, and eps is
+2 (I_s - i_cm) / g_c, with i_cm the integrator's predicted output offset.
+
+The delay of the Traff comparator depends on how fast its input current crosses its
+threshold, and no closed form of the device tables gives it to a few percent. The sizing
+therefore runs the forward path, the schematics of gmc_integrator and current_comparator,
+in ngspice with the summing nodes driven by a triangle at the point's idle slope, and reads
+the delay from the triangle's zero crossing to the DAC current's. That delay holds eps/S, and
+Td is what is left of it. The schematics carry every device's junctions and the wiring
+capacitance of each net from an extraction of the layout (WIRING_FF in the cell's module,
+and the integrator's outputs), because the wiring alone made the forward path twice as slow
+as the bare schematic in the first extraction. Two runs at tt with two MIM loads, refined
+until the reference point is within 1% of 63 MHz, give the load by interpolation in
+capacitance, and the chosen load is then run at every corner at -40, 27 and 125 C. The
+sizing fails unless every point keeps 15% to the window of 40 to 100 MHz.
+
+The wiring table must come from an extraction of the floorplan that the sizing draws. A
+change of the floorplan, or of a device that it places, needs a new table, and the
+comparator bench's delay rows, which compare the extracted cell with the annotated
+schematic, show when the table has gone stale.
+
+vref is chosen as I_dac times R_dac at tt, so that the DAC carries 40 uA there. The DAC's
+noise joins the front end's estimate of doc/gmc_integrator.md. The source and its diode
+are steered from node to node at the idle frequency, so their flicker noise leaves the band
+and only their white noise is counted, while the sinks and their resistors stay on their
+nodes.
+
+## Layout
+
+The comparator's input inverters, their PMOS halves and the DAC's source are
+common-centroid arrays with dummies. A closed substrate ring of p-tap, with its contacts, li
+and metal1 all round and tied to vss, encloses every device of the cell. Extraction cannot
+see that ring, so `make check-ring` runs arrhythmic_sizer/ring_check.py on the built GDS in
+`make check`. The check finds the cell by name, the cell itself today and its instance in
+asdm1 later, and fails unless a closed p-tap ring with closed li and metal1 and contacts
+along its whole length encloses every gate, resistor body and MIM plate of the cell. The
+fault guard_ring_deleted leaves the ring out of the generated layout, and the sign-off's
+faults check requires the ring check to fail on it.
+
+## Bench
+
+The comparator bench drives the extracted cell with differential current steps of +-30 uA a
+side and then with a slow triangle of +-40 uA a side, holds the DAC's outputs at the
+summing nodes' level of tt through 100 ohm, and prints the rising and falling delays from the input
+current's zero crossing to the DAC current's, their difference, the same delays to the
+driver pair's crossing and their skew, the hysteresis as a current and referred to the
+capacitor voltage, the DAC current and the supply current.
+
+| Row | Figure | Bound |
+|---|---|---|
+| comparator_delay_rise | rising delay against the schematic's | +-20% |
+| comparator_delay_fall | falling delay against the schematic's | +-20% |
+| comparator_dac | DAC current against vref over R_dac through the mirror | +-5% |
+| comparator_supply | supply current, bias pin left out | 450 uA |
+
+The delays are predicted by the same bench on the schematic annotated with its junctions and
+the wiring table, in the sizing run, so their rows hold the table to the layout. The holding
+sources would ring in their current for a few time points after each edge without the
+resistor, and crossings of the DAC current within 0.5 ns of each other are taken as one
+edge. The delays at the bench's maximum step of 50 ps are compared with a
+run at 1 ps by `make study-comparator-accuracy` (D5).
