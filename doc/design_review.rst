@@ -66,7 +66,11 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        schematics at tt (tests/test_gmc_integrator.py). In the sizing at commit f4d9642 both
        give 154 nV/rtHz averaged over 1 kHz to 1 MHz, above the budget of 130, and the tail
        sinks give 126 of it, so the
-       budget stands as the listed miss miss:noise:front_end_budget (doc/gmc_integrator.md)
+       budget stands as the listed miss miss:noise:front_end_budget (doc/gmc_integrator.md).
+       current_comparator's DAC source, its mirror diode, its sinks and their resistors add
+       48.5 nV/rtHz at tt by the tool's estimate, for 161.4 with the front end, in the sizing
+       at commit 77481c6 (reports/current_comparator.md). The DAC's own estimate has no
+       .noise check, because the DAC is switched and .noise sees one state
    * - D5
      - At default tolerances the rise and fall delays of a starved stage were off by 34 ps,
        which alone is -59 dBc of second harmonic.

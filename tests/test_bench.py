@@ -319,10 +319,10 @@ def test_comparator_figures_by_hand(tmp_path):
 
 
 @pytest.mark.parametrize("changes, figure, expected", [
-    ({"rise": 3.0025e-9}, "delay_rise_error_pct", 20.1),
-    ({"rise": 1.9975e-9}, "delay_rise_error_pct", -20.1),
-    ({"fall": 2.8824e-9}, "delay_fall_error_pct", 20.1),
-    ({"fall": 1.9176e-9}, "delay_fall_error_pct", -20.1),
+    ({"rise": 2.7525e-9}, "delay_rise_error_pct", 10.1),
+    ({"rise": 2.2475e-9}, "delay_rise_error_pct", -10.1),
+    ({"fall": 2.6424e-9}, "delay_fall_error_pct", 10.1),
+    ({"fall": 2.1576e-9}, "delay_fall_error_pct", -10.1),
     ({"idac": 42.04e-6}, "idac_error_pct", 5.1),
     ({"idac": 37.96e-6}, "idac_error_pct", -5.1),
 ])

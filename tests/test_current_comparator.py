@@ -256,3 +256,16 @@ def test_the_latch_holds_its_state_under_the_integrators_offset(tmp_path, corner
     for preset, expected in ((20e-6, (True, False)), (-20e-6, (False, True))):
         zp, zn = rest_state(corner, common_mode, preset, tmp_path / f"{preset:g}")
         assert (zp > 2.8, zn > 2.8) == expected and min(zp, zn) < 0.5, (zp, zn)
+
+
+def test_sink_resistor_share_by_hand(table):
+    # two sinks, each of current noise 4kT/R with R twice r_dac, referred through 40 uS
+    from arrhythmic_sizer.cells import gmc_integrator
+    s = cc.Sizes()
+    sources = [source for source in cc.noise_sources(table, s, 0.95, 1.95)
+               if source[0] == "current_comparator rk"]
+    frequency = np.logspace(3, 6, 31)
+    density = gmc_integrator.input_noise(sources, frequency, 40e-6, 1.2e-3, 1.6e-12, 80e-9)
+    expected = 2 * table.four_kt / (2 * cc.r_dac(table, s)) / (40e-6) ** 2
+    assert density == pytest.approx(np.full(31, expected), rel=1e-9)
+    assert math.sqrt(expected) == pytest.approx(20.7e-9, rel=0.02)

@@ -21,7 +21,7 @@ WINDOW_MARGIN = 0.15
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
 # tolerances of the bench's figures around their predictions
-DELAY_TOLERANCE_PCT = 20.0
+DELAY_TOLERANCE_PCT = 10.0
 DAC_TOLERANCE_PCT = 5.0
 SUPPLY_BUDGET_UA = 450.0
 

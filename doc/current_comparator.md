@@ -117,8 +117,8 @@ capacitor voltage, the DAC current and the supply current.
 
 | Row | Figure | Bound |
 |---|---|---|
-| comparator_delay_rise | rising delay against the schematic's | +-20% |
-| comparator_delay_fall | falling delay against the schematic's | +-20% |
+| comparator_delay_rise | rising delay against the annotated schematic's | +-10% |
+| comparator_delay_fall | falling delay against the annotated schematic's | +-10% |
 | comparator_dac | DAC current against vref over R_dac through the mirror | +-5% |
 | comparator_supply | supply current, bias pin left out | 450 uA |
 
