@@ -477,8 +477,15 @@ def loop_post(root=Path("."), environ=os.environ):
     fc, reason = measure.idle_frequency(edges, LOOP_SETTLE_S, LOOP_SETTLE_S + LOOP_SPAN_S)
     if reason:
         print(f"* {reason}")
-    return {"fc_mhz": fc / 1e6, "predicted_mhz": predicted,
-            "fc_error_pct": measure.frequency_error_pct(fc, predicted * 1e6)}
+    figures = {"fc_mhz": fc / 1e6, "predicted_mhz": predicted,
+               "fc_error_pct": measure.frequency_error_pct(fc, predicted * 1e6)}
+
+    # the same loop equations on the bare schematics, for a run on the schematics
+    bare = expected.get("idle_bare_mhz")
+    if bare is not None:
+        figures.update({"bare_predicted_mhz": float(bare),
+                        "bare_error_pct": measure.frequency_error_pct(fc, float(bare) * 1e6)})
+    return figures
 
 
 POSTS = {"vi": vi_post, "gmc": gmc_post, "comparator": comparator_post, "loop": loop_post}

@@ -151,6 +151,7 @@ def write_comparator(goal, tables, converter, integrator, gmc_cell, build):
     for name in predicted:
         predicted[name]["idle_mhz"] = {temp: float(f"{point['fc_mhz']:.4g}")
                                        for temp, point in idle[name].items()}
+        predicted[name]["idle_bare_mhz"] = float(f"{design.bare[name].fc / 1e6:.4g}")
     write(views / "bench" / "current_comparator.json",
           json.dumps({"written_by": GENERATOR, "vref_v": float(f"{design.vref:.4g}"),
                       "predicted": predicted}, indent=1) + "\n")
@@ -181,7 +182,8 @@ def write_comparator(goal, tables, converter, integrator, gmc_cell, build):
                   tables["tt"], design.sizes),
               "tolerances": current_comparator.tolerances(),
               "window_mhz": [f / 1e6 for f in current_comparator.WINDOW_HZ],
-              "idle": idle, "bench": expected, "bench_sum_v": sum_v,
+              "idle": idle, "idle_bare": {name: point.summary() for name, point in design.bare.items()},
+              "bench": expected, "bench_sum_v": sum_v,
               "bench_step_ua": 1e6 * current_comparator.STEP_A, "noise": noise,
               "search": design.search}
     write(build / "sizing" / "current_comparator.json", json.dumps(record, indent=1) + "\n")

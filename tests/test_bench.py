@@ -443,3 +443,11 @@ def test_start_up_chatter_before_the_record_is_ignored(tmp_path):
     np.savetxt(tmp_path / bench.LOOP_RECORD, data)
     comparator_predictions(tmp_path)
     assert bench.loop_post(tmp_path, loop_environ(tmp_path))["fc_mhz"] == pytest.approx(63, rel=1e-3)
+
+
+def test_loop_reads_the_bare_schematics_prediction_beside_its_own(tmp_path):
+    loop_record(tmp_path, 100e6)
+    comparator_predictions(tmp_path, idle_bare_mhz=100.0)
+    figures = bench.loop_post(tmp_path, loop_environ(tmp_path))
+    assert figures["bare_predicted_mhz"] == 100.0 and figures["bare_error_pct"] < 0.2
+    assert figures["fc_error_pct"] == pytest.approx(37.0, abs=0.1)

@@ -342,10 +342,10 @@ def annotated(cell, wiring_ff):
                       wiring={net: 1e-15 * value for net, value in wiring_ff.items()})
 
 
-def characterise_point(header, netlists, vdd, vref, sum_cm, slope, folder):
+def characterise_point(header, netlists, vdd, vref, sum_cm, slope, folder, period=1 / DESIGN_HZ):
     """Rising and falling delays of the forward path; a slow point is run again on a
     triangle of twice the period, so that its delay stays inside half a period."""
-    for period in (1 / DESIGN_HZ, 2 / DESIGN_HZ):
+    for period in (period, 2 * period):
         deck, start = forward_deck(header, netlists, vdd, vref, sum_cm, slope, period)
         spice.run(deck, folder, "forward")
         time, values = spice.read_columns(Path(folder) / "forward.txt", 2)
@@ -450,6 +450,7 @@ class Design:
     vref: float
     points: list
     search: list = field(default_factory=list)
+    bare: dict = field(default_factory=dict)
 
     def predictions(self):
         result = {}
@@ -484,15 +485,26 @@ def size(tables, integrator, gmc_cell, folder, reference="tt", workers=2):
     vref = reference_voltage(table, sizes)
     reference_point = integrator.points[reference]
 
-    def forward(trial, name, temp):
+    def forward(trial, name, temp, bare=False, again=False):
+        """The point's prediction; with again, the forward path is run a second time on a
+        triangle of the predicted period, because the swing before each crossing moves the
+        comparator's delay."""
         point_table = tables[name]
         slope = slope_of(point_table, trial, integrator.points[name], vref, temp)
-        netlists = [annotated(gmc_cell, INTEGRATOR_WIRING_FF), annotated(build(trial), WIRING_FF)]
+        if bare:
+            netlists = [gmc_cell.spice("arrhythmic_sizer"), build(trial).spice("arrhythmic_sizer")]
+        else:
+            netlists = [annotated(gmc_cell, INTEGRATOR_WIRING_FF), annotated(build(trial), WIRING_FF)]
         header = point_header(point_table.corner, temp)
-        delays = characterise_point(header, netlists, point_table.corner.vdd, vref,
-                                    integrator.points[name].nodes["sum"], slope,
-                                    folder / f"{name}_{temp:g}_{trial.load_side:g}")
-        return loop_point(point_table, trial, integrator.points[name], vref, temp, delays)
+        label = "bare" if bare else f"{trial.load_side:g}"
+        period = 1 / DESIGN_HZ
+        for turn in range(2 if again else 1):
+            delays = characterise_point(header, netlists, point_table.corner.vdd, vref,
+                                        integrator.points[name].nodes["sum"], slope,
+                                        folder / f"{name}_{temp:g}_{label}_{turn}", period)
+            point = loop_point(point_table, trial, integrator.points[name], vref, temp, delays)
+            period = 1 / point.fc
+        return point
 
     # two loads at the reference point, then the load for the design frequency by
     # interpolation in capacitance, refined while the reference point misses it by 1%
@@ -521,11 +533,15 @@ def size(tables, integrator, gmc_cell, folder, reference="tt", workers=2):
                "rise_ns": point.rise * 1e9, "fall_ns": point.fall * 1e9} for trial, point in runs]
     sizes = min(runs, key=lambda run: abs(run[1].fc - DESIGN_HZ))[0]
 
-    # every corner at every temperature
-    jobs = [(name, temp) for name in tables for temp in TEMPERATURES]
+    # every corner at every temperature, and the bare schematics at each corner's own
+    # temperature, which the loop study on the schematics is held to
+    jobs = [(name, temp, False) for name in tables for temp in TEMPERATURES]
+    jobs += [(name, tables[name].corner.temp, True) for name in tables]
     with ThreadPoolExecutor(workers) as pool:
-        points = list(pool.map(lambda job: forward(sizes, *job), jobs))
-    return Design(sizes, vref, points, search)
+        found = list(pool.map(lambda job: forward(sizes, *job, again=True), jobs))
+    points = [point for point, job in zip(found, jobs) if not job[2]]
+    bare = {job[0]: point for point, job in zip(found, jobs) if job[2]}
+    return Design(sizes, vref, points, search, bare)
 
 
 # the bench's figures on the schematic, the prediction that the bench is held to
