@@ -287,9 +287,11 @@ def current_comparator(sizing_path, signoff_dir, root="."):
              f"targets/{record['target']}.yaml`). The idle frequency is Tsypkin's, from the "
              "forward path's delay at the idle slope, which the sizing runs in ngspice on the "
              "schematics of gmc_integrator and current_comparator at every corner and "
-             "temperature, and from the slope, leak and hysteresis of the device tables. The "
-             "bench's delays are predicted by the same bench on the schematic, and the DAC "
-             "current and the hysteresis from the device tables alone. Every simulated figure "
+             "temperature, with every device's junctions and the wiring table of the last "
+             "extraction, and from the slope, leak and hysteresis of the device tables. The "
+             "bench's delays are predicted by the same bench on the schematic with the same "
+             "junctions and wiring, and the DAC current and the hysteresis from the device "
+             "tables alone. Every simulated figure "
              "is from the comparator bench on the extracted netlist (capacitance only) in the "
              f"run {label}.", "",
              "## Idle frequency", "",
@@ -310,7 +312,7 @@ def current_comparator(sizing_path, signoff_dir, root="."):
               f"steps of +-{record['bench_step_ua']:g} uA a side, to the zero crossing of the DAC's "
               "differential current. The driver skew is the rising less the falling delay to "
               "the crossing of the DAC driver pair. The rows hold each delay within "
-              f"{tolerance['delay_error_pct']:g}% of the schematic's.", "",
+              f"{tolerance['delay_error_pct']:g}% of the annotated schematic's.", "",
               "| Corner | Rise predicted (ns) | Simulated (ns) | Error | Fall predicted (ns) | "
               "Simulated (ns) | Error | Rise less fall (ps) | Driver skew (ps) |",
               "|---|---|---|---|---|---|---|---|---|"]
@@ -329,17 +331,20 @@ def current_comparator(sizing_path, signoff_dir, root="."):
               "tt. The DAC current is predicted as vref over R_dac through the source mirror at "
               f"the bench's summing-node level of {record['bench_sum_v']:g} V, and held within "
               f"{tolerance['idac_error_pct']:g}%. The hysteresis is half the difference of the "
-              "differential input currents at which the DAC switches on a slow ramp, predicted "
-              "as twice one input's sink, and referred to the capacitor voltage through the "
-              "integrator's g_c. The supply current leaves the bias pin's 10 uA out, and its "
-              f"budget is {tolerance['idda_ua']:g} uA.", "",
-              "| Corner | I_dac predicted (uA) | Simulated (uA) | Error | Hysteresis predicted "
-              "(uA) | Simulated (uA) | Simulated (mV) | Supply (uA) |",
-              "|---|---|---|---|---|---|---|---|"]
+              "differential input currents at which the DAC switches on a slow ramp. The table "
+              "predicts it as twice one input's sink; the schematic column is the bench on the "
+              "annotated schematic, where the feedback gate and the ramp's own rate add to it. "
+              "It is referred to the capacitor voltage through the integrator's g_c. The "
+              "supply current leaves the bias pin's 10 uA out, and its budget is "
+              f"{tolerance['idda_ua']:g} uA.", "",
+              "| Corner | I_dac predicted (uA) | Simulated (uA) | Error | Hysteresis, table "
+              "(uA) | Schematic (uA) | Simulated (uA) | Simulated (mV) | Supply (uA) |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         p, run = expected[corner], runs[corner]
         lines.append(f"| {corner} | {number(p['idac_ua'], 2)} | {number(run['idac_ua'], 2)} | "
                      f"{error(run['idac_ua'], p['idac_ua'])} | {number(p['hysteresis_ua'], 2)} | "
+                     f"{number(p['hysteresis_schematic_ua'], 2)} | "
                      f"{number(run['hysteresis_ua'], 2)} | {number(run['hysteresis_mv'], 2)} | "
                      f"{number(run['idda_ua'])} |")
 
@@ -367,8 +372,8 @@ def current_comparator(sizing_path, signoff_dir, root="."):
     lines += ["", "## Cost and area", "",
               f"At ff_cold the comparator bench took {number(slow['analysis_s'], 2)} s of "
               f"analysis time and {slow['tran_points']:.0f} time points, at reltol=1e-4. The "
-              f"cell covers {areas['current_comparator']:,.0f} um2 inside its guard ring, "
-              "against the plan's 5,000 um2. With vi_converter "
+              f"cell covers {areas['current_comparator']:,.0f} um2 with its guard ring, "
+              "against the plan's 5,000 um2 inside the ring. With vi_converter "
               f"({areas['vi_converter']:,.0f} um2, plan 5,000) and gmc_integrator "
               f"({areas['gmc_integrator']:,.0f} um2, plan 4,000) the three cells take "
               f"{sum(areas.values()):,.0f} um2 of the 60,000 um2 that asdm1 may cover.", ""]

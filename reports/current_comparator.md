@@ -1,0 +1,54 @@
+<!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
+# current_comparator: predicted against simulated
+
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the forward path's delay at the idle slope, which the sizing runs in ngspice on the schematics of gmc_integrator and current_comparator at every corner and temperature, with every device's junctions and the wiring table of the last extraction, and from the slope, leak and hysteresis of the device tables. The bench's delays are predicted by the same bench on the schematic with the same junctions and wiring, and the DAC current and the hysteresis from the device tables alone. Every simulated figure is from the comparator bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 01:03 UTC at commit 429af56 with uncommitted changes.
+
+## Idle frequency
+
+The window is 40 to 100 MHz, and every point must keep 15% to it. The hysteresis is referred to the capacitor voltage, and the period of a pure integrator would be 4 (Td + eps/S).
+
+| Corner | Temperature (C) | I_dac (uA) | S (mV/ns) | Td (ns) | eps (mV) | eps/S (ns) | fc predicted (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 40.9 | 25.45 | 3.115 | 10.33 | 0.406 | 71.02 |
+| tt | 27 | 39.8 | 24.76 | 3.563 | 10.33 | 0.417 | 62.82 |
+| tt | 125 | 37.6 | 23.40 | 4.246 | 10.33 | 0.441 | 53.34 |
+| ss_hot | -40 | 36.4 | 20.41 | 3.441 | 11.72 | 0.574 | 62.27 |
+| ss_hot | 27 | 35.4 | 19.86 | 3.948 | 11.72 | 0.590 | 55.09 |
+| ss_hot | 125 | 33.4 | 18.77 | 4.704 | 11.72 | 0.625 | 46.92 |
+| ff_cold | -40 | 47.5 | 32.81 | 2.786 | 8.45 | 0.258 | 82.15 |
+| ff_cold | 27 | 46.2 | 31.92 | 3.162 | 8.45 | 0.265 | 72.97 |
+| ff_cold | 125 | 43.6 | 30.17 | 3.750 | 8.45 | 0.280 | 62.03 |
+
+## Delays
+
+Each delay runs from the zero crossing of the differential input current, steps of +-30 uA a side, to the zero crossing of the DAC's differential current. The driver skew is the rising less the falling delay to the crossing of the DAC driver pair. The rows hold each delay within 10% of the annotated schematic's.
+
+| Corner | Rise predicted (ns) | Simulated (ns) | Error | Fall predicted (ns) | Simulated (ns) | Error | Rise less fall (ps) | Driver skew (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.578 | 2.731 | +5.9 % | 2.582 | 2.712 | +5.0 % | 19.1 | 20.2 |
+| ss_hot | 3.214 | 3.377 | +5.1 % | 3.218 | 3.364 | +4.6 % | 13.0 | 20.3 |
+| ff_cold | 2.151 | 2.295 | +6.7 % | 2.154 | 2.278 | +5.8 % | 17.5 | 17.0 |
+
+## DAC, hysteresis and supply
+
+vref is 0.9547 V and R_dac 23.87 kOhm at tt. The DAC current is predicted as vref over R_dac through the source mirror at the bench's summing-node level of 1.99 V, and held within 5%. The hysteresis is half the difference of the differential input currents at which the DAC switches on a slow ramp. The table predicts it as twice one input's sink; the schematic column is the bench on the annotated schematic, where the feedback gate and the ramp's own rate add to it. It is referred to the capacitor voltage through the integrator's g_c. The supply current leaves the bias pin's 10 uA out, and its budget is 450 uA.
+
+| Corner | I_dac predicted (uA) | Simulated (uA) | Error | Hysteresis, table (uA) | Schematic (uA) | Simulated (uA) | Simulated (mV) | Supply (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 39.80 | 39.61 | -0.5 % | 15.04 | 16.53 | 16.44 | 13.63 | 350.8 |
+| ss_hot | 33.33 | 33.15 | -0.5 % | 15.04 | 16.78 | 16.68 | 17.99 | 302.6 |
+| ff_cold | 47.53 | 47.34 | -0.4 % | 15.04 | 16.54 | 16.51 | 10.88 | 412.7 |
+
+## Noise
+
+Input-referred density of the DAC's devices on the summing nodes, averaged over the band like the front end's estimate. The source and its mirror diode are steered at the idle frequency, so only their white noise is counted.
+
+| Corner | DAC (nV/rtHz) | vi_converter and gmc_integrator (nV/rtHz) | All (nV/rtHz) |
+|---|---|---|---|
+| tt | 48.5 | 153.9 | 161.4 |
+| ss_hot | 60.6 | 185.1 | 194.7 |
+| ff_cold | 39.8 | 129.7 | 135.7 |
+
+## Cost and area
+
+At ff_cold the comparator bench took 21.12 s of analysis time and 18721 time points, at reltol=1e-4. The cell covers 9,052 um2 with its guard ring, against the plan's 5,000 um2 inside the ring. With vi_converter (10,484 um2, plan 5,000) and gmc_integrator (7,209 um2, plan 4,000) the three cells take 26,745 um2 of the 60,000 um2 that asdm1 may cover.
