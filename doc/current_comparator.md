@@ -128,3 +128,29 @@ sources would ring in their current for a few time points after each edge withou
 resistor, and crossings of the DAC current within 0.5 ns of each other are taken as one
 edge. The delays at the bench's maximum step of 50 ps are compared with a
 run at 1 ps by `make study-comparator-accuracy` (D5).
+
+## Loop study
+
+`make study-loop` joins vi_converter, gmc_integrator and current_comparator as in asdm1, with
+bias currents and vref from bench sources, ramps the supply, kicks the input by 10 mV for
+10 ns and reads the idle frequency from the whole periods of the DAC driver pair's crossings
+between 0.5 and 1.5 us, with the `measure` module. It runs on the bare schematics and on the
+extracted netlists. The bare schematics carry neither junctions nor wiring, so they are held
+to the sizing's second prediction, made by the same loop equations on the bare schematics.
+The figures below are from the runs of 2026-12-21 on the views of commit 77481c6, which are
+the views of commit 429af56 unchanged, against the predictions of commit 429af56.
+
+| Corner | Extracted (MHz) | Predicted (MHz) | Error | Bare schematic (MHz) | Predicted bare (MHz) | Error |
+|---|---|---|---|---|---|---|
+| tt | 62.03 | 62.82 | 1.3% | 103.13 | 96.32 | 6.6% |
+| ss_hot | 47.25 | 46.92 | 0.7% | 80.10 | 73.77 | 7.9% |
+| ff_cold | 80.33 | 82.15 | 2.3% | 132.06 | 123.7 | 6.3% |
+
+Every error is within the 15% of the sign-off's prediction row, and the extracted loop, which
+the idle bench will hold, is within the plan's goal of 5%. The wiring is what separates the
+two columns. Without it the forward path is about 40% faster, and a prediction made from the
+bare schematics for the layout would have been 37 to 42% off (fc_error_pct of the same runs
+against the annotated prediction). Running each point's forward path a second time on a
+triangle of its own predicted period moved the annotated errors from 1.3, 1.1 and 2.8% to the
+figures above, and the bare ones from 3.9, 7.5 and 1.6%. The bare schematic's remaining 6 to
+8% has not been traced.
