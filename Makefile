@@ -60,7 +60,7 @@ study-comparator-accuracy: all
 	mkdir -p build/study/signoff build/study/bench
 	sed 's|deck = "bench/comparator.sp"|deck = "build/study/bench/comparator.sp"|' \
 	    signoff/asdm1.toml > build/study/signoff/asdm1.toml
-	sed 's/^tran \(.*\) 50p$$/tran \1 1p/' bench/comparator.sp > build/study/bench/comparator.sp
+	sed 's/^tran \(.*\) 20p$$/tran \1 1p/' bench/comparator.sp > build/study/bench/comparator.sp
 	grep -q '^tran .* 1p$$' build/study/bench/comparator.sp
 	signoff sim build/study/signoff/asdm1.toml comparator
 

@@ -266,7 +266,7 @@ def gmc_post(root=Path("."), environ=os.environ):
 
 COMPARATOR_RECORD = "comparator.txt"
 COMPARATOR_STEP = "10p"
-COMPARATOR_MAX_STEP = "50p"
+COMPARATOR_MAX_STEP = "20p"
 COMPARATOR_SETTLE_S = 10e-9
 COMPARATOR_PLATEAU_S = 5e-9
 

@@ -16,7 +16,7 @@ vsn dacm 0 1.99
 rsp dacp dacq 100
 rsn dacn dacm 100
 .control
-tran 10p 9.3e-07 0 50p
+tran 10p 9.3e-07 0 20p
 let iin = i(vmp) - i(vmn)
 let idac = i(vsn) - i(vsp)
 let drive = v(drvn) - v(drvp)

@@ -79,9 +79,11 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - the option is set for every bench. The vi bench read the same HD3, HD5 and
        transconductance, to 0.001 dB and 0.001 uS, at reltol=1e-5 and a 2 ns step
        (make study-vi-accuracy, outside CI, run on 2026-12-20 with the views of commit
-       ca38c8f). The comparator bench's rising and falling delays at its maximum step of 50 ps
-       and at 1 ps differ by less than 5 ps (make study-comparator-accuracy, outside CI,
-       reports/current_comparator.md). The tone bench at reltol=1e-5 is not written yet.
+       ca38c8f). The comparator bench's rising and falling delays at its maximum step of 20 ps
+       and at 1 ps differ by at most 3.1 ps at every corner on the extracted netlist (make
+       study-comparator-accuracy, outside CI, run on 2026-12-21 on the views of commit
+       134c1de, doc/current_comparator.md). At 50 ps they differed by up to 12.3 ps, so the
+       step was cut. The tone bench at reltol=1e-5 is not written yet.
    * - D6
      - At reltol=1e-4 the planned runs took 65 minutes on 2 cores with the build, over the
        hour, before the faults' rebuilds.

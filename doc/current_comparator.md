@@ -126,8 +126,19 @@ The delays are predicted by the same bench on the schematic annotated with its j
 the wiring table, in the sizing run, so their rows hold the table to the layout. The holding
 sources would ring in their current for a few time points after each edge without the
 resistor, and crossings of the DAC current within 0.5 ns of each other are taken as one
-edge. The delays at the bench's maximum step of 50 ps are compared with a
-run at 1 ps by `make study-comparator-accuracy` (D5).
+edge. 
+
+The bench runs with a maximum step of 20 ps. `make study-comparator-accuracy` reruns it at
+1 ps on the extracted netlist (D5). At a step of 50 ps the delays came out up to 12.3 ps
+shorter than at 1 ps (tt, rising), over the 5 ps allowed, so the step was cut to 20 ps, where
+the largest difference is 3.1 ps (ff_cold, falling delay). Both runs were made on 2026-12-21 on the views
+of commit 134c1de, with the deck at 20 ps run in a copy of the configuration.
+
+| Corner | Rise at 20 ps (ns) | Rise at 1 ps (ns) | Fall at 20 ps (ns) | Fall at 1 ps (ns) |
+|---|---|---|---|---|
+| tt | 2.7443 | 2.7434 | 2.7241 | 2.7229 |
+| ss_hot | 3.3844 | 3.3844 | 3.3612 | 3.3615 |
+| ff_cold | 2.2961 | 2.2980 | 2.2770 | 2.2801 |
 
 ## Loop study
 
