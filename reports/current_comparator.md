@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # current_comparator: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the forward path's delay at the idle slope, which the sizing runs in ngspice on the schematics of gmc_integrator and current_comparator at every corner and temperature, with every device's junctions and the wiring table of the last extraction, and from the slope, leak and hysteresis of the device tables. The bench's delays are predicted by the same bench on the schematic with the same junctions and wiring, and the DAC current and the hysteresis from the device tables alone. Every simulated figure is from the comparator bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 01:13 UTC at commit 134c1de.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the forward path's delay at the idle slope, which the sizing runs in ngspice on the schematics of gmc_integrator and current_comparator at every corner and temperature, with every device's junctions and the wiring table of the last extraction, and from the slope, leak and hysteresis of the device tables. The bench's delays are predicted by the same bench on the schematic with the same junctions and wiring, and the DAC current and the hysteresis from the device tables alone. Every simulated figure is from the comparator bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 01:30 UTC at commit 5106be7.
 
 ## Idle frequency
 
@@ -25,9 +25,9 @@ Each delay runs from the zero crossing of the differential input current, steps 
 
 | Corner | Rise predicted (ns) | Simulated (ns) | Error | Fall predicted (ns) | Simulated (ns) | Error | Rise less fall (ps) | Driver skew (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.578 | 2.731 | +5.9 % | 2.582 | 2.712 | +5.0 % | 19.1 | 20.2 |
-| ss_hot | 3.214 | 3.377 | +5.1 % | 3.218 | 3.364 | +4.6 % | 13.0 | 20.3 |
-| ff_cold | 2.151 | 2.295 | +6.7 % | 2.154 | 2.278 | +5.8 % | 17.5 | 17.0 |
+| tt | 2.577 | 2.744 | +6.5 % | 2.580 | 2.724 | +5.6 % | 20.3 | 19.4 |
+| ss_hot | 3.212 | 3.384 | +5.4 % | 3.214 | 3.361 | +4.6 % | 23.2 | 22.0 |
+| ff_cold | 2.148 | 2.296 | +6.9 % | 2.154 | 2.277 | +5.7 % | 19.1 | 17.3 |
 
 ## DAC, hysteresis and supply
 
@@ -35,9 +35,9 @@ vref is 0.9547 V and R_dac 23.87 kOhm at tt. The DAC current is predicted as vre
 
 | Corner | I_dac predicted (uA) | Simulated (uA) | Error | Hysteresis, table (uA) | Schematic (uA) | Simulated (uA) | Simulated (mV) | Supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 39.80 | 39.61 | -0.5 % | 15.04 | 16.53 | 16.44 | 13.63 | 350.8 |
-| ss_hot | 33.33 | 33.15 | -0.5 % | 15.04 | 16.78 | 16.68 | 17.99 | 302.6 |
-| ff_cold | 47.53 | 47.34 | -0.4 % | 15.04 | 16.54 | 16.51 | 10.88 | 412.7 |
+| tt | 39.80 | 39.61 | -0.5 % | 15.04 | 16.66 | 16.55 | 13.72 | 350.8 |
+| ss_hot | 33.33 | 33.15 | -0.5 % | 15.04 | 16.86 | 16.68 | 18.00 | 302.6 |
+| ff_cold | 47.53 | 47.34 | -0.4 % | 15.04 | 16.78 | 16.65 | 10.97 | 412.7 |
 
 ## Noise
 
@@ -51,4 +51,4 @@ Input-referred density of the DAC's devices on the summing nodes, averaged over 
 
 ## Cost and area
 
-At ff_cold the comparator bench took 23.46 s of analysis time and 18721 time points, at reltol=1e-4. The cell covers 9,052 um2 with its guard ring, against the plan's 5,000 um2 inside the ring. With vi_converter (10,484 um2, plan 5,000) and gmc_integrator (7,209 um2, plan 4,000) the three cells take 26,745 um2 of the 60,000 um2 that asdm1 may cover.
+At ff_cold the comparator bench took 49.45 s of analysis time and 46562 time points, at reltol=1e-4. The cell covers 9,052 um2 with its guard ring, against the plan's 5,000 um2 inside the ring. With vi_converter (10,484 um2, plan 5,000) and gmc_integrator (7,209 um2, plan 4,000) the three cells take 26,745 um2 of the 60,000 um2 that asdm1 may cover.
