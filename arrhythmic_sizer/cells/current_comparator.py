@@ -37,8 +37,8 @@ RAMP_S = 400e-9
 TRIANGLE_PERIODS = 3
 CHARACTERISATION_STEP_S = 20e-12
 
-# wiring of each net in fF, which the schematic lacks: the extraction of the cell and of
-# gmc_integrator's outputs in the sign-off run named in doc/current_comparator.md. The
+# wiring of each net in fF, which the schematic lacks, summed from `signoff extract` of the
+# cell and of gmc_integrator's outputs (doc/current_comparator.md names the extraction). The
 # sizing's runs add it, with every device's junctions, so that the prediction holds for the
 # layout; a change of the floorplan needs a new table
 WIRING_FF = {
