@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import harmonics, loop, spice
+from . import harmonics, loop, measure, spice
 
 GENERATOR = "arrhythmic_sizer.bench"
 
@@ -270,36 +270,41 @@ COMPARATOR_MAX_STEP = "20p"
 COMPARATOR_SETTLE_S = 10e-9
 COMPARATOR_PLATEAU_S = 5e-9
 
-# a held node still rings in its current for a few time points around each edge, so
-# crossings closer than this are taken as one edge
-COMPARATOR_GUARD_S = 0.5e-9
+# stimulus: differential current steps of +-COMPARATOR_STEP_A a side, then a slow triangle
+# of +-COMPARATOR_RAMP_A a side for the hysteresis
+COMPARATOR_STEP_A = 30e-6
+COMPARATOR_STEP_PERIOD_S = 40e-9
+COMPARATOR_STEP_EDGE_S = 0.2e-9
+COMPARATOR_STEP_PERIODS = 3
+COMPARATOR_RAMP_A = 40e-6
+COMPARATOR_RAMP_S = 400e-9
+
+# the dac's outputs are held through a small resistor, because an ideal source on the node
+# rings in its current for a few time points after each edge; crossings of the dac current
+# closer than the guard are one edge all the same
 COMPARATOR_HOLD_OHM = 100.0
+COMPARATOR_GUARD_S = 0.5e-9
 
 
-def comparator_timing(step=None, period=None, periods=None, ramp=None):
+def comparator_timing():
     """Edge times of the step phase and the span of the ramp phase of the comparator bench."""
-    from .cells import current_comparator as cc
-    step = cc.STEP_A if step is None else step
-    period = cc.STEP_PERIOD_S if period is None else period
-    periods = cc.STEP_PERIODS if periods is None else periods
-    ramp = cc.RAMP_S if ramp is None else ramp
-    edges = [COMPARATOR_SETTLE_S + k * period / 2 for k in range(2 * periods)]
-    ramp_start = COMPARATOR_SETTLE_S + periods * period
-    return edges, ramp_start, ramp_start + 2 * ramp
+    period = COMPARATOR_STEP_PERIOD_S
+    edges = [COMPARATOR_SETTLE_S + k * period / 2 for k in range(2 * COMPARATOR_STEP_PERIODS)]
+    ramp_start = COMPARATOR_SETTLE_S + COMPARATOR_STEP_PERIODS * period
+    return edges, ramp_start, ramp_start + 2 * COMPARATOR_RAMP_S
 
 
 def comparator_stimulus():
-    """PWL of the current into inp: steps of +-STEP_A, then a slow triangle of +-RAMP_A."""
-    from .cells import current_comparator as cc
+    """PWL of the current into inp: the steps, then the slow triangle."""
     edges, ramp_start, stop = comparator_timing()
-    half = cc.STEP_EDGE_S / 2
-    level = -cc.STEP_A
+    half = COMPARATOR_STEP_EDGE_S / 2
+    level = -COMPARATOR_STEP_A
     points = [(0.0, level)]
     for time in edges:
         points += [(time - half, level), (time + half, -level)]
         level = -level
-    points += [(ramp_start - 1e-9, level), (ramp_start, -cc.RAMP_A),
-               (ramp_start + cc.RAMP_S, cc.RAMP_A), (stop, -cc.RAMP_A)]
+    points += [(ramp_start - 1e-9, level), (ramp_start, -COMPARATOR_RAMP_A),
+               (ramp_start + COMPARATOR_RAMP_S, COMPARATOR_RAMP_A), (stop, -COMPARATOR_RAMP_A)]
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points), stop
 
 
@@ -348,7 +353,6 @@ def comparator_figures(time, iin, idac, drive, timing=None):
     from the plateaus before each edge. The ramp phase gives the input currents at which
     the dac current crosses on the way up and down.
     """
-    from . import measure
     edges, ramp_start, stop = timing or comparator_timing()
     steps = (time >= edges[0] - COMPARATOR_SETTLE_S / 2) & (time < ramp_start)
     if np.count_nonzero(steps) < 10 or time[-1] < stop * (1 - 1e-6):
@@ -458,7 +462,6 @@ rusage time
 
 def loop_post(root=Path("."), environ=os.environ):
     """Idle frequency of a loop run from the driver pair's crossings, against the prediction."""
-    from . import measure
     folder = environ.get("SIGNOFF_DIR")
     corner = environ.get("SIGNOFF_CORNER")
     temp = environ.get("SIGNOFF_TEMP")

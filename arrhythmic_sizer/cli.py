@@ -7,8 +7,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-import numpy as np
-
 from . import bench, devices, floorplans, headroom, layout, spice, target
 from . import report as reporting
 from .cells import current_comparator, gmc_integrator, vi_converter
@@ -165,15 +163,9 @@ def write_comparator(goal, tables, converter, integrator, gmc_cell, build):
                                                    point.nodes["sum"])
         front, _ = gmc_integrator.noise_estimate(integrator, converter.points[name],
                                                  converter.sizes, table, vin_cm, goal.band_hz)
-        frequency = np.logspace(np.log10(gmc_integrator.NOISE_LOW_HZ), np.log10(goal.band_hz),
-                                gmc_integrator.NOISE_POINTS)
-        args = (converter.points[name].g, point.gc, point.capacitance, point.leak)
-        shares = {source[0]: 1e9 * gmc_integrator.band_average(
-            frequency, gmc_integrator.input_noise([source], frequency, *args),
-            gmc_integrator.NOISE_LOW_HZ, goal.band_hz) ** 0.5 for source in sources}
-        dac = gmc_integrator.band_average(
-            frequency, gmc_integrator.input_noise(sources, frequency, *args),
-            gmc_integrator.NOISE_LOW_HZ, goal.band_hz)
+        dac, shares = gmc_integrator.band_noise(sources, point, converter.points[name].g,
+                                                goal.band_hz)
+        shares = {source: 1e9 * value ** 0.5 for source, value in shares.items()}
         noise[name] = {"dac_nv": 1e9 * dac ** 0.5, "front_end_nv": 1e9 * front ** 0.5,
                        "total_nv": 1e9 * (front + dac) ** 0.5, "shares_nv": shares}
 
@@ -184,7 +176,7 @@ def write_comparator(goal, tables, converter, integrator, gmc_cell, build):
               "window_mhz": [f / 1e6 for f in current_comparator.WINDOW_HZ],
               "idle": idle, "idle_bare": {name: point.summary() for name, point in design.bare.items()},
               "bench": expected, "bench_sum_v": sum_v,
-              "bench_step_ua": 1e6 * current_comparator.STEP_A, "noise": noise,
+              "bench_step_ua": 1e6 * bench.COMPARATOR_STEP_A, "noise": noise,
               "search": design.search}
     write(build / "sizing" / "current_comparator.json", json.dumps(record, indent=1) + "\n")
     (corner, temp), margin = design.worst()

@@ -10,12 +10,16 @@ CASES = Path(__file__).parent / "cases" / "ring"
 CELL = "current_comparator"
 
 
-def test_committed_cases_are_those_the_generator_writes(tmp_path):
-    subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], check=True)
-    written = sorted(path.name for path in tmp_path.iterdir())
-    assert written == sorted(path.name for path in CASES.glob("*.gds"))
-    for name in written:
-        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+@pytest.fixture(scope="module", autouse=True)
+def cases():
+    # the small GDS cases are written here by their generator, and never committed
+    subprocess.run([sys.executable, str(CASES / "make_cases.py")], check=True)
+
+
+def test_the_generator_writes_every_case():
+    written = sorted(path.name for path in CASES.glob("*.gds"))
+    assert written == ["gap.gds", "garbled.gds", "good.gds", "hierarchy.gds", "no_mcon_side.gds",
+                       "no_met1.gds", "no_ring.gds", "outside.gds"]
 
 
 def test_closed_ring_around_gate_and_resistor_passes():

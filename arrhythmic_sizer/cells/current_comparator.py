@@ -1,16 +1,14 @@
 """Quantizer of asdm1: Traff comparators with a cross-coupled latch, the starved delay, the DAC drivers and the DAC."""
 
-import math
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-import numpy as np
 
-from .. import loop, measure, spice, theory
+from .. import bench, loop, measure, spice, theory
 from ..circuit import Cell
-from . import vi_converter
+from . import gmc_integrator, vi_converter
 
 PORTS = ["vdda", "vss", "inp", "inn", "sump", "sumn", "drvp", "drvn", "ibias", "vref"]
 
@@ -24,14 +22,6 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 DELAY_TOLERANCE_PCT = 10.0
 DAC_TOLERANCE_PCT = 5.0
 SUPPLY_BUDGET_UA = 450.0
-
-# bench stimulus: differential current steps of +-STEP_A a side, and a slow ramp for the hysteresis
-STEP_A = 30e-6
-STEP_PERIOD_S = 40e-9
-STEP_EDGE_S = 0.2e-9
-STEP_PERIODS = 3
-RAMP_A = 40e-6
-RAMP_S = 400e-9
 
 # forward-path characterisation: a triangle on the integrator at the idle slope
 TRIANGLE_PERIODS = 3
@@ -52,12 +42,6 @@ INTEGRATOR_WIRING_FF = {"outp": 61.4, "outn": 60.8}
 # refinements of the mim load, and how near the design frequency they stop
 REFINEMENTS = 4
 REFINED = 0.01
-
-# the dac's outputs are held through a small resistor, because an ideal source on the node
-# rings in its current for a few time points after each edge; crossings of the dac current
-# closer than GUARD_S are one edge all the same
-HOLD_OHM = 100.0
-GUARD_S = 0.5e-9
 
 
 @dataclass
@@ -319,7 +303,8 @@ def forward_deck(header, netlists, vdd, vref, sum_cm, slope, period=1 / DESIGN_H
               "xg vdda 0 sump sumn outp outn ibg gmc_integrator",
               "xc vdda 0 outp outn dacp dacn drvp drvn ibc vref current_comparator",
               f"vdp dacq 0 {sum_cm:.6g}", f"vdn dacm 0 {sum_cm:.6g}",
-              f"rdp dacp dacq {HOLD_OHM:g}", f"rdn dacn dacm {HOLD_OHM:g}",
+              f"rdp dacp dacq {bench.COMPARATOR_HOLD_OHM:g}",
+              f"rdn dacn dacm {bench.COMPARATOR_HOLD_OHM:g}",
               ".control",
               f"tran {CHARACTERISATION_STEP_S:g} {stop:.6g} 0 {CHARACTERISATION_STEP_S:g}",
               "let idac = i(vdn) - i(vdp)",
@@ -332,7 +317,8 @@ def forward_delays(time, vd, idac, start):
     """Rising and falling delays from the triangle's zero crossings to the dac current's."""
     keep = time >= start
     reference = measure.crossings(time[keep], vd[keep])
-    response = measure.debounced(measure.crossings(time[keep], idac[keep]), GUARD_S)
+    response = measure.debounced(measure.crossings(time[keep], idac[keep]),
+                                  bench.COMPARATOR_GUARD_S)
     return measure.delays(reference, response)
 
 
@@ -391,23 +377,22 @@ class Point:
                 "fc_mhz": 1e-6 * self.fc}
 
 
-def loop_point(table, sizes, integrator_point, vref, temp, delays):
-    """The idle frequency of a point from its forward-path delays and the loop equations."""
+def slope_terms(table, sizes, integrator_point, vref, temp):
+    """Capacitance of a summing node with the dac's overlap, and the dac current."""
     sum_cm = integrator_point.nodes["sum"]
     capacitance = integrator_point.capacitance + summing_capacitance(table, sizes, sum_cm)
-    idac = dac_current(table, sizes, vref, sum_cm, temp)
+    return capacitance, dac_current(table, sizes, vref, sum_cm, temp)
+
+
+def loop_point(table, sizes, integrator_point, vref, temp, delays):
+    """The idle frequency of a point from its forward-path delays and the loop equations."""
+    capacitance, idac = slope_terms(table, sizes, integrator_point, vref, temp)
     sink = hysteresis_current(table, sizes, integrator_point.nodes["out"])
     hysteresis = 2 * (sink - integrator_point.offset_current) / integrator_point.gc
     point = Point(table.corner.name, temp, idac, capacitance, idac / capacitance, *delays,
                   hysteresis, integrator_point.leak)
     point.fc = theory.idle_frequency(point.loop())
     return point
-
-
-def slope_of(table, sizes, integrator_point, vref, temp):
-    sum_cm = integrator_point.nodes["sum"]
-    capacitance = integrator_point.capacitance + summing_capacitance(table, sizes, sum_cm)
-    return dac_current(table, sizes, vref, sum_cm, temp) / capacitance
 
 
 def delay_for(frequency, point):
@@ -430,18 +415,12 @@ def delay_for(frequency, point):
     return (low + high) / 2
 
 
-def load_side(table, capacitance, low=1.5, high=10.0, grid=0.05):
+def load_side(table, capacitance, low=1.5, high=10.0):
     """Side of the square mim load with the given capacitance."""
     if not table.cap_f(low, low) <= capacitance <= table.cap_f(high, high):
         raise SizingError(f"a load of {capacitance * 1e15:.1f} fF is outside the mim sides "
                           f"{low} to {high} um")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if table.cap_f(middle, middle) < capacitance:
-            low = middle
-        else:
-            high = middle
-    return round(round(low / grid) * grid, 2)
+    return gmc_integrator.cap_side(capacitance, 0.0, 1, table, low=low, high=high)
 
 
 @dataclass
@@ -490,7 +469,8 @@ def size(tables, integrator, gmc_cell, folder, reference="tt", workers=2):
         triangle of the predicted period, because the swing before each crossing moves the
         comparator's delay."""
         point_table = tables[name]
-        slope = slope_of(point_table, trial, integrator.points[name], vref, temp)
+        capacitance, idac = slope_terms(point_table, trial, integrator.points[name], vref, temp)
+        slope = idac / capacitance
         if bare:
             netlists = [gmc_cell.spice("arrhythmic_sizer"), build(trial).spice("arrhythmic_sizer")]
         else:
@@ -548,7 +528,6 @@ def size(tables, integrator, gmc_cell, folder, reference="tt", workers=2):
 
 def bench_run(header, netlist, vdd, vref, sum_v, folder):
     """Figures of the comparator bench, run on the schematic with a corner's model lines."""
-    from .. import bench
     deck = bench.comparator_deck(vref, sum_v).replace("{vdd}", f"{vdd:g}")
     title, rest = deck.split("\n", 1)
     spice.run("\n".join([title, header.rstrip(), netlist.rstrip(), rest]), folder, "comparator")

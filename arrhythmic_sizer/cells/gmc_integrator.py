@@ -331,9 +331,8 @@ def gc_row():
     return loop.GC_MINIMUM_S * GC_MARGIN
 
 
-def cap_side(target, parasitic, units, table, grid=0.05):
+def cap_side(target, parasitic, units, table, grid=0.05, low=2.0, high=30.0):
     """Side of the square MIM unit that brings a node to target with its parasitics."""
-    low, high = 2.0, 30.0
     for _ in range(60):
         middle = (low + high) / 2
         if units * float(table.cap_f(middle, middle)) + parasitic < target:
@@ -482,18 +481,20 @@ def band_average(frequency, density, low, high):
     return float(np.sum((d[1:] + d[:-1]) / 2 * np.diff(f)) / (f[-1] - f[0]))
 
 
+def band_noise(sources, point, converter_g, band):
+    """Band-averaged input-referred density (V^2/Hz) of sources, and the share of each."""
+    f = np.logspace(math.log10(NOISE_LOW_HZ), math.log10(band), NOISE_POINTS)
+    args = (converter_g, point.gc, point.capacitance, point.leak)
+    total = band_average(f, input_noise(sources, f, *args), NOISE_LOW_HZ, band)
+    shares = {source[0]: band_average(f, input_noise([source], f, *args), NOISE_LOW_HZ, band)
+              for source in sources}
+    return total, shares
+
+
 def noise_estimate(design, converter_point, converter_sizes, table, vin_cm, band):
     """Band-averaged input-referred density (V^2/Hz) and the share of each source."""
     sources = noise_sources(design, converter_point, converter_sizes, table, vin_cm)
-    point = design.points[table.corner.name]
-    f = np.logspace(math.log10(NOISE_LOW_HZ), math.log10(band), NOISE_POINTS)
-    args = (converter_point.g, point.gc, point.capacitance, point.leak)
-    total = band_average(f, input_noise(sources, f, *args), NOISE_LOW_HZ, band)
-    shares = {}
-    for source in sources:
-        part = band_average(f, input_noise([source], f, *args), NOISE_LOW_HZ, band)
-        shares[source[0]] = part
-    return total, shares
+    return band_noise(sources, design.points[table.corner.name], converter_point.g, band)
 
 
 def noise_deck(header, netlists, vin_cm, vdd, band, unit=loop.UNIT_A):

@@ -1,8 +1,8 @@
 """Small GDS cases for tests/test_ring_check.py, written into a folder (this one by default).
 
 Each case is a 12 um by 9 um p-tap ring with li1, met1 and contacts around an nfet gate and a
-high-resistance poly resistor, or a copy of it with one fault. The files are committed with
-this script and the test holds them equal to what it writes.
+high-resistance poly resistor, or a copy of it with one fault. The tests write the files
+here before they run, and the files are not committed.
 """
 
 import sys
