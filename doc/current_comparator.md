@@ -22,8 +22,9 @@ the point where that channel's current changes sign, so each channel switches at
 threshold of the differential current and the pair has a hysteresis of about twice the sink
 in differential current. Any common-mode current that the integrator leaves on its outputs
 moves both thresholds by the same amount and is referred to the capacitor voltage with the
-hysteresis. The sink must exceed that current, up to 3.2 uA in the integrator's sign-off
-runs, or both channels rest in the same state.
+hysteresis. The sink must exceed that current, up to 3.2 uA (ss_hot, gmc bench in the
+sign-off run at commit 5106be7, reports/gmc_integrator.md), or both channels rest in the
+same state.
 
 The latch is a pair of NAND gates cross-coupled between the channels. A falling inverter
 output sets its own side, and both inverter outputs high hold the state, so the latch's
@@ -31,7 +32,8 @@ outputs are complementary at every input and the DAC never stands with both swit
 The NAND gates' switching point must stay below the inverter outputs' level at rest with the
 integrator's offset on both inputs. A test holds the latch's state at every corner with
 +-3.2 uA of common-mode current on both inputs, and a NAND skewed for speed (PMOS of 10 um)
-failed it at tt and ff_cold. From the latch on, each channel has a current-starved inverter
+failed it at tt and ff_cold in a run of 2026-12-21 on the sizes of that round, before the
+first commit of the cell. From the latch on, each channel has a current-starved inverter
 loaded by a square cap_mim_m3_1, a buffer and the DAC driver. Both channels are drawn alike
 and mirror each other device for device, in the schematic and in the layout, so the rising
 edge of one is the falling edge of the other and the pair's crossing carries no systematic
@@ -77,8 +79,9 @@ in ngspice with the summing nodes driven by a triangle at the point's idle slope
 the delay from the triangle's zero crossing to the DAC current's. That delay holds eps/S, and
 Td is what is left of it. The schematics carry every device's junctions and the wiring
 capacitance of each net from an extraction of the layout (WIRING_FF in the cell's module,
-and the integrator's outputs), because the wiring alone made the forward path twice as slow
-as the bare schematic in the first extraction. Two runs at tt with two MIM loads, refined
+and the integrator's outputs), because in the first extraction of the cell (sign-off run of
+2026-12-20 on its first views, which were not committed) the wiring made the comparator
+bench's rising delay at tt 6.1 ns against 2.5 ns on the bare schematic. Two runs at tt with two MIM loads, refined
 until the reference point is within 1% of 63 MHz, give the load by interpolation in
 capacitance, and the chosen load is then run at every corner at -40, 27 and 125 C. The
 sizing fails unless every point keeps 15% to the window of 40 to 100 MHz.
