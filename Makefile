@@ -1,7 +1,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIZER = $(PYTHON) -m arrhythmic_sizer
-CELLS = vi_converter gmc_integrator current_comparator
+CELLS = vi_converter gmc_integrator current_comparator bias_reference level_down
 SOURCES = $(wildcard arrhythmic_sizer/*.py arrhythmic_sizer/cells/*.py) targets/asdm1.yaml \
           signoff/asdm1.limits.toml
 
@@ -9,11 +9,13 @@ VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tc
         build/views/bench/vi.sp build/views/bench/vi_converter.json \
         build/views/bench/gmc.sp build/views/bench/gmc_integrator.json \
         build/views/bench/comparator.sp build/views/bench/current_comparator.json \
-        build/views/bench/loop.sp
+        build/views/bench/loop.sp build/views/bench/bias.sp build/views/bench/bias_ramp.sp \
+        build/views/bench/bias_forced.sp build/views/bench/bias_reference.json \
+        build/views/bench/level.sp
 GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all views gds check check-ring copy study-vi-accuracy study-comparator-accuracy \
-        study-loop clean
+        study-level-accuracy study-loop clean
 
 all: views gds
 
@@ -63,6 +65,15 @@ study-comparator-accuracy: all
 	sed 's/^tran \(.*\) 20p$$/tran \1 1p/' bench/comparator.sp > build/study/bench/comparator.sp
 	grep -q '^tran .* 1p$$' build/study/bench/comparator.sp
 	signoff sim build/study/signoff/asdm1.toml comparator
+
+# the level bench's delays at a 1 ps maximum step against the bench's own settings, outside CI
+study-level-accuracy: all
+	mkdir -p build/study/signoff build/study/bench
+	sed 's|deck = "bench/level.sp"|deck = "build/study/bench/level.sp"|' \
+	    signoff/asdm1.toml > build/study/signoff/asdm1.toml
+	sed 's/^tran \(.*\) 10p$$/tran \1 1p/' bench/level.sp > build/study/bench/level.sp
+	grep -q '^tran .* 1p$$' build/study/bench/level.sp
+	signoff sim build/study/signoff/asdm1.toml level
 
 # the three cells joined as in asdm1, idle at every corner, on their schematics and then on
 # their extracted netlists, outside CI

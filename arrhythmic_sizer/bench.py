@@ -460,13 +460,19 @@ rusage time
 """
 
 
-def loop_post(root=Path("."), environ=os.environ):
-    """Idle frequency of a loop run from the driver pair's crossings, against the prediction."""
+def run_point(environ):
+    """The run's folder, corner and temperature, as the sign-off sets them for a post."""
     folder = environ.get("SIGNOFF_DIR")
     corner = environ.get("SIGNOFF_CORNER")
     temp = environ.get("SIGNOFF_TEMP")
     if not folder or not corner or temp is None:
         raise BenchError("SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_TEMP must be set")
+    return folder, corner, temp
+
+
+def loop_post(root=Path("."), environ=os.environ):
+    """Idle frequency of a loop run from the driver pair's crossings, against the prediction."""
+    folder, corner, temp = run_point(environ)
     expected = predictions(root, "current_comparator.json", corner)
     try:
         predicted = float(expected["idle_mhz"][f"{float(temp):g}"])
@@ -491,7 +497,270 @@ def loop_post(root=Path("."), environ=os.environ):
     return figures
 
 
-POSTS = {"vi": vi_post, "gmc": gmc_post, "comparator": comparator_post, "loop": loop_post}
+BIAS_OUTPUTS = ("ibv", "ibg", "ibc")
+BIAS_RAMP_S = 1e-3
+BIAS_RAMP_STOP_S = 1.2e-3
+BIAS_RAMP_STEP = "1u"
+BIAS_RAMP_MAX_STEP = "10u"
+BIAS_RAMP_READ_S = 20e-6
+BIAS_HOLD_S = 1e-6
+BIAS_FORCED_STOP_S = 20e-6
+BIAS_FORCED_STEP = "10n"
+BIAS_FORCED_MAX_STEP = "100n"
+BIAS_FORCED_READ_S = 1e-6
+BIAS_KINDS = ("op", "ramp", "forced")
+
+
+def bias_loads(loads, prefix=""):
+    """Diodes like the cells' bias pins, one on each output behind an ammeter."""
+    lines = []
+    for port, load in loads.items():
+        size = f"w={load['w'] * load['nf']:g} l={load['l']:g}"
+        if load["nf"] > 1:
+            size += f" nf={load['nf']}"
+        lines += [f"vm{prefix}{port} {prefix}{port} {prefix}l{port} 0",
+                  f"xl{prefix}{port} {prefix}l{port} {prefix}l{port} 0 0 "
+                  f"sky130_fd_pr__nfet_g5v0d10v5 {size}"]
+    return lines
+
+
+def bias_deck(kind, loads):
+    """bias_reference alone, each output into a diode like its cell's bias pin.
+
+    op is the operating point at full VDDA. ramp raises VDDA from zero in a millisecond, and
+    forced holds the core's gates at the rails, so that it carries no current, and lets them
+    go after BIAS_HOLD_S; both read the outputs at the end of the run.
+    """
+    if kind not in BIAS_KINDS:
+        raise BenchError(f"no bias bench {kind!r}")
+    about = {"op": "operating point at full VDDA",
+             "ramp": f"VDDA ramped from zero in {BIAS_RAMP_S * 1e3:g} ms",
+             "forced": (f"the core held at zero current by switches on vbp and vbn for "
+                        f"{BIAS_HOLD_S * 1e6:g} us, then released")}[kind]
+    lines = [f"* bias_reference testbench, written by {GENERATOR}",
+             f"* {about}; each output into a diode like its cell's bias pin"]
+    if kind == "ramp":
+        lines.append(f"vdda vdda 0 pwl(0 0 {BIAS_RAMP_S:g} {{vdd}})")
+    else:
+        lines.append("vdda vdda 0 {vdd}")
+    lines.append("xdut vdda 0 ibv ibg ibc vref bias_reference")
+    lines += bias_loads(loads)
+    if kind == "forced":
+        release = BIAS_HOLD_S
+        lines += [f"vhold hold 0 pwl(0 1 {release:g} 1 {release * 1.001:g} 0)",
+                  ".model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+                  "shp xdut.vbp vdda hold 0 hold",
+                  "shn xdut.vbn 0 hold 0 hold"]
+    lines.append(".control")
+    values = [(f"{port}_ua", f"i(vm{port})", "1e6 * ") for port in loads]
+    values += [("vref_v", "v(vref)", ""), ("idda_ua", "i(vdda)", "-1e6 * ")]
+    if kind == "op":
+        lines.append("op")
+        lines += [f"let {name} = {scale}{vector}" for name, vector, scale in values]
+    else:
+        stop, read, step, most = ((BIAS_RAMP_STOP_S, BIAS_RAMP_READ_S, BIAS_RAMP_STEP,
+                                   BIAS_RAMP_MAX_STEP) if kind == "ramp" else
+                                  (BIAS_FORCED_STOP_S, BIAS_FORCED_READ_S, BIAS_FORCED_STEP,
+                                   BIAS_FORCED_MAX_STEP))
+        lines.append(f"tran {step} {stop:g} 0 {most}")
+        for name, vector, scale in values:
+            end = name.rsplit("_", 1)[0] + "_end"
+            lines += [f"meas tran {end} avg {vector} from={stop - read:g} to={stop:g}",
+                      f"let {name} = {scale}{end}"]
+        lines += ["let tran_points = length(time)", 'echo "tran_points = $&tran_points"']
+    lines += [f'echo "{name} = $&{name}"' for name, _, _ in values]
+    lines += ["rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_figures(printed, expected):
+    """Each output's error against its prediction, the largest of the currents' errors and
+    vref's, in percent; the largest is a magnitude, so that a low and a high output count
+    alike."""
+    figures = {}
+    errors = []
+    try:
+        for port in BIAS_OUTPUTS:
+            error = percent(printed[f"{port}_ua"], expected[f"{port}_ua"])
+            figures[f"{port}_error_pct"] = error
+            errors.append(abs(error))
+        vref_error = percent(printed["vref_v"], expected["vref_v"])
+    except (KeyError, TypeError, ZeroDivisionError) as error:
+        raise BenchError(f"the prediction or the run lacks a figure: {error}") from None
+    figures.update({"current_error_pct": max(errors), "vref_error_pct": abs(vref_error),
+                    "vref_signed_error_pct": vref_error})
+    return figures
+
+
+def bias_post(root=Path("."), environ=os.environ):
+    """Errors of a bias run's outputs against the prediction of its corner and temperature."""
+    folder, corner, temp = run_point(environ)
+    table = predictions(root, "bias_reference.json", corner)
+    try:
+        expected = table[f"{float(temp):g}"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"no prediction for {corner} at {temp} C: {error}") from None
+    names = tuple(f"{port}_ua" for port in BIAS_OUTPUTS) + ("vref_v", "idda_ua")
+    printed = printed_figures(Path(folder) / "run.log", names)
+    return bias_figures(printed, expected)
+
+
+LEVEL_RECORD = "level.txt"
+LEVEL_HZ = 63e6
+LEVEL_FIRST_S = 2e-9
+LEVEL_PERIODS = 3
+LEVEL_EDGE_S = 150e-12
+LEVEL_STEP = "1p"
+LEVEL_MAX_STEP = "10p"
+LEVEL_SUM_V = 2.0
+
+
+def level_timing():
+    """First input edge, start of the measured span and end of the run of the level bench."""
+    period = 1 / LEVEL_HZ
+    return LEVEL_FIRST_S, LEVEL_FIRST_S + period, LEVEL_FIRST_S + LEVEL_PERIODS * period
+
+
+def level_copy(drivers, load_ff, cell, suffix):
+    """One level_down with its own copies of the dac drivers, their steering switches and the
+    decimator's load; nets and sources carry suffix."""
+    d = drivers
+    n = "sky130_fd_pr__nfet_g5v0d10v5"
+    p = "sky130_fd_pr__pfet_g5v0d10v5"
+    k = suffix
+    return [f"vddd{k} vddd{k} 0 {{vddd}}",
+            f"xdap{k} drvp{k} ep 0 0 {n} w={d['n_w']:g} l={d['l']:g}",
+            f"xdbp{k} drvp{k} ep vdda vdda {p} w={d['p_w']:g} l={d['l']:g}",
+            f"xdan{k} drvn{k} en 0 0 {n} w={d['n_w']:g} l={d['l']:g}",
+            f"xdbn{k} drvn{k} en vdda vdda {p} w={d['p_w']:g} l={d['l']:g}",
+            f"xswp{k} sum drvp{k} dac{k} vdda {p} w={d['steer_w']:g} l={d['steer_l']:g}",
+            f"xswn{k} sum drvn{k} dac{k} vdda {p} w={d['steer_w']:g} l={d['steer_l']:g}",
+            f"idac{k} vdda dac{k} 40u",
+            f"xdut{k} vddd{k} 0 drvp{k} drvn{k} pwm{k} pwm_b{k} {cell}",
+            f"cpwm{k} pwm{k} 0 {load_ff:g}f",
+            f"cpwmb{k} pwm_b{k} 0 {load_ff:g}f"]
+
+
+def level_deck(drivers, load_ff, cells=None, max_step=LEVEL_MAX_STEP):
+    """Complementary edges at the idle frequency through copies of the dac drivers into
+    level_down; with cells, each named variant gets drivers of its own."""
+    first, start, stop = level_timing()
+    period = 1 / LEVEL_HZ
+    width = period / 2 - LEVEL_EDGE_S
+    if cells is None:
+        named = [("", "level_down")]
+    else:
+        named = [(f"_{k}", cell) for k, cell in enumerate(cells)]
+    lines = [f"* level_down testbench, written by {GENERATOR}",
+             f"* complementary edges at {LEVEL_HZ / 1e6:g} MHz through copies of the comparator's dac drivers,",
+             "* each loaded with its steering switch; pwm and pwm_b carry the decimator's input load",
+             "vdda vdda 0 {vdd}",
+             f"vep ep 0 pulse(0 {{vdd}} {first:.6g} {LEVEL_EDGE_S:g} {LEVEL_EDGE_S:g} {width:.6g} {period:.6g})",
+             f"ven en 0 pulse({{vdd}} 0 {first:.6g} {LEVEL_EDGE_S:g} {LEVEL_EDGE_S:g} {width:.6g} {period:.6g})",
+             f"vsum sum 0 {LEVEL_SUM_V:g}"]
+    for suffix, cell in named:
+        lines += level_copy(drivers, load_ff, cell, suffix)
+    lines += [".control", f"tran {LEVEL_STEP} {stop:.6g} 0 {max_step}"]
+    for suffix, _ in named:
+        record = LEVEL_RECORD if suffix == "" else f"level{suffix}.txt"
+        lines += [f"wrdata {record} v(drvp{suffix}) v(drvn{suffix}) v(pwm{suffix}) v(pwm_b{suffix})",
+                  f"meas tran iddd{suffix} avg i(vddd{suffix}) from={start:.6g} to={stop:.6g}",
+                  f"meas tran vddd_v{suffix} avg v(vddd{suffix}) from={start:.6g} to={stop:.6g}",
+                  f"let iddd_ua{suffix} = -1e6 * iddd{suffix}",
+                  f"echo \"iddd_ua{suffix} = $&iddd_ua{suffix}\"",
+                  f"echo \"vddd_v{suffix} = $&vddd_v{suffix}\""]
+    lines += ["let tran_points = length(time)", "echo \"tran_points = $&tran_points\"",
+              "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transition_times(time, value, low, high, start):
+    """Mean 10 to 90% rise and fall times of value over time >= start."""
+    keep = time >= start
+    lower = measure.crossings(time[keep], value[keep], low)
+    upper = measure.crossings(time[keep], value[keep], high)
+
+    def spans(begins, ends):
+        index = np.searchsorted(ends, begins)
+        usable = index < ends.size
+        if not np.any(usable):
+            raise BenchError("no edge crosses both levels")
+        lengths = ends[index[usable]] - begins[usable]
+        if np.any(lengths >= np.diff(np.append(begins, np.inf))[usable]):
+            raise BenchError("an edge does not reach the far level before the next edge")
+        return float(np.mean(lengths))
+
+    return spans(lower.rising(), upper.rising()), spans(upper.falling(), lower.falling())
+
+
+def level_figures(time, drvp, drvn, pwm, pwm_b, vddd, timing=None):
+    """Delays from the driver pair's crossing to pwm's and pwm_b's own VDDD/2 crossings and to
+    the output pair's crossing, their rise less fall differences, and the transition times.
+
+    pwm rises when drvp crosses above drvn, and pwm_b falls then, so pwm_b's delays are read
+    from the reversed pair.
+    """
+    _, start, stop = timing or level_timing()
+    if not (vddd > 0 and math.isfinite(vddd)):
+        raise BenchError(f"VDDD of {vddd} V is not a supply")
+    if time.size < 10 or time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the record ends at {time[-1]:g} s, before the bench's {stop:g} s")
+    keep = time >= start
+    try:
+        reference = measure.pair_crossings(time[keep], drvp[keep], drvn[keep])
+        reversed_pair = measure.pair_crossings(time[keep], drvn[keep], drvp[keep])
+        if reference.times.size < 3:
+            raise BenchError(f"{reference.times.size} driver edges after {start:g} s, the "
+                             "bench needs three")
+        figures = {}
+        for name, signal, base in (("pwm", measure.crossings(time[keep], pwm[keep], vddd / 2),
+                                    reference),
+                                   ("pwmb", measure.crossings(time[keep], pwm_b[keep], vddd / 2),
+                                    reversed_pair),
+                                   ("pair", measure.pair_crossings(time[keep], pwm[keep],
+                                                                   pwm_b[keep]), reference)):
+            rise, fall = measure.delays(base, signal)
+            figures.update({f"{name}_rise_ps": 1e12 * rise, f"{name}_fall_ps": 1e12 * fall,
+                            f"{name}_skew_ps": 1e12 * (rise - fall)})
+        for name, signal in (("pwm", pwm), ("pwmb", pwm_b)):
+            rise, fall = transition_times(time, signal, 0.1 * vddd, 0.9 * vddd, start)
+            figures.update({f"{name}_rise_time_ps": 1e12 * rise,
+                            f"{name}_fall_time_ps": 1e12 * fall})
+    except measure.MeasureError as error:
+        raise BenchError(f"the level record gives no delay: {error}") from None
+    return figures
+
+
+def level_figures_from(folder, log, index):
+    """Figures of one copy of a sized level deck, from its record and the run's log."""
+    path = Path(folder) / f"level_{index}.txt"
+    time, values = spice.read_columns(path, 4)
+    printed = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in (f"iddd_ua_{index}", f"vddd_v_{index}"):
+            printed[match.group(1)] = float(match.group(2))
+    if len(printed) != 2 or not all(math.isfinite(v) for v in printed.values()):
+        raise BenchError(f"{path}: the run printed no finite iddd_ua_{index} and vddd_v_{index}")
+    figures = level_figures(time, *values.T, printed[f"vddd_v_{index}"])
+    figures["iddd_ua"] = printed[f"iddd_ua_{index}"]
+    return figures
+
+
+def level_post(root=Path("."), environ=os.environ):
+    """Figures of a level run: delays, skews, transition times and VDDD's current."""
+    folder = environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR must be set")
+    printed = printed_figures(Path(folder) / "run.log", ("iddd_ua", "vddd_v"))
+    time, values = spice.read_columns(Path(folder) / LEVEL_RECORD, 4)
+    figures = level_figures(time, *values.T, printed["vddd_v"])
+    figures["iddd_ua"] = printed["iddd_ua"]
+    return figures
+
+
+POSTS = {"vi": vi_post, "gmc": gmc_post, "comparator": comparator_post, "loop": loop_post,
+         "bias": bias_post, "level": level_post}
 
 
 def main(argv=None):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import bench, devices, floorplans, headroom, layout, spice, target
 from . import report as reporting
-from .cells import current_comparator, gmc_integrator, vi_converter
+from .cells import bias_reference, current_comparator, gmc_integrator, level_down, vi_converter
 
 GENERATOR = "arrhythmic_sizer"
 
@@ -67,8 +67,13 @@ def size(args):
     try:
         gmc_cell = write_integrator(goal, tables, design, integrator, cell.spice(GENERATOR),
                                     build)
-        write_comparator(goal, tables, design, integrator, gmc_cell, build)
-    except (spice.SimulationError, bench.BenchError, ValueError) as error:
+        comparator, comparator_cell = write_comparator(goal, tables, design, integrator, gmc_cell,
+                                                       build)
+        cells = {"vi_converter": cell, "gmc_integrator": gmc_cell,
+                 "current_comparator": comparator_cell}
+        write_bias(goal, tables, design, integrator, comparator, cells, build)
+        write_level(goal, tables, comparator, build)
+    except (spice.SimulationError, bench.BenchError, bias_reference.TrimError, ValueError) as error:
         raise SystemExit(f"arrhythmic-sizer: {error}")
 
 
@@ -185,11 +190,71 @@ def write_comparator(goal, tables, converter, integrator, gmc_cell, build):
           f"{100 * margin:.1f}% ({corner} at {temp:g} C), mim load {design.sizes.load_side:g} um, "
           f"vref {design.vref:.4f} V, dac noise {noise['tt']['dac_nv']:.1f} nV/rtHz at tt")
     design.check()
+    return design, cell
+
+
+def write_bias(goal, tables, converter, integrator, comparator, cells, build):
+    """Sizing, views and predictions of bias_reference, with the full scale that its vref gives."""
+    folder = build / "sizing" / "bias_reference"
+    design = bias_reference.size(tables, cells, comparator.vref, folder)
+    cell = bias_reference.build(design.sizes)
+    plan = floorplans.bias_reference(cell)
+    views = build / "views"
+    write(views / "netlist" / "bias_reference.spice", cell.spice(GENERATOR))
+    write(views / "layout" / "bias_reference.tcl",
+          layout.magic_tcl(cell, plan, "build/gds/bias_reference.gds", GENERATOR))
+    for kind, name in (("op", "bias"), ("ramp", "bias_ramp"), ("forced", "bias_forced")):
+        write(views / "bench" / f"{name}.sp", bench.bias_deck(kind, design.loads))
+
+    # full scale: vref over R_dac through the dac's mirror, over the converter's transconductance
+    for point in design.points:
+        table = tables[point.corner]
+        point.full_scale_v = bias_reference.full_scale(
+            table, comparator.sizes, point.vref_v, integrator.points[point.corner].nodes["sum"],
+            converter.points[point.corner].g, converter.sizes.r1_segment_l, point.temp)
+    for name, point in design.table_points.items():
+        point.full_scale_v = bias_reference.full_scale(
+            tables[name], comparator.sizes, point.vref_v, integrator.points[name].nodes["sum"],
+            converter.points[name].g, converter.sizes.r1_segment_l, point.temp)
+
+    kept = ("ibv_ua", "ibg_ua", "ibc_ua", "vref_v", "idda_ua")
+    predicted = {corner: {temp: {key: float(f"{figures[key]:.5g}") for key in kept}
+                          for temp, figures in points.items()}
+                 for corner, points in design.predictions().items()}
+    write(views / "bench" / "bias_reference.json",
+          json.dumps({"written_by": GENERATOR, "predicted": predicted}, indent=1) + "\n")
+    record = {"written_by": GENERATOR, "target": goal.name, **bias_reference.record(design)}
+    write(build / "sizing" / "bias_reference.json", json.dumps(record, indent=1) + "\n")
+    tt = design.predictions()["tt"]["27"]
+    spread = [p.full_scale_v for p in design.points]
+    print(f"bias_reference: outputs {tt['ibc_ua']:.2f} uA and vref {tt['vref_v']:.4f} V at tt, "
+          f"{tt['idda_ua']:.1f} uA from vdda, full scale {min(spread):.3f} to "
+          f"{max(spread):.3f} V over the corners and temperatures, "
+          f"resistor segments {design.sizes.r_segment_l:g} um")
+
+
+def write_level(goal, tables, comparator, build):
+    """Sizing and views of level_down, from the level bench on the schematic at every corner."""
+    design = level_down.size(tables, comparator.sizes, build / "sizing" / "level_down")
+    cell = level_down.build(design.sizes)
+    plan = floorplans.level_down(cell)
+    views = build / "views"
+    write(views / "netlist" / "level_down.spice", cell.spice(GENERATOR))
+    write(views / "layout" / "level_down.tcl",
+          layout.magic_tcl(cell, plan, "build/gds/level_down.gds", GENERATOR))
+    write(views / "bench" / "level.sp", bench.level_deck(design.drivers, level_down.LOAD_FF))
+    record = {"written_by": GENERATOR, "target": goal.name, **design.record()}
+    write(build / "sizing" / "level_down.json", json.dumps(record, indent=1) + "\n")
+    skews = ", ".join(f"{p['pwm_skew_ps']:+.1f}" for p in design.predicted.values())
+    print(f"level_down: pull-up {design.sizes.up_w:g} um against pull-down "
+          f"{design.sizes.down_w:g} um, pwm's rise less fall {skews} ps at "
+          f"{', '.join(design.predicted)}, load {level_down.LOAD_FF:g} fF")
 
 
 def report(args):
     writers = {"vi_converter": reporting.vi_converter, "gmc_integrator": reporting.gmc_integrator,
-               "current_comparator": reporting.current_comparator}
+               "current_comparator": reporting.current_comparator,
+               "bias_reference": reporting.bias_reference, "level_down": reporting.level_down}
     texts = {}
     for name, writer in writers.items():
         try:

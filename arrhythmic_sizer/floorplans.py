@@ -3,24 +3,27 @@
 import re
 
 from .circuit import Cell
-from .layout import (Floorplan, Group, array, array_rows, cap_array, estimated_array_width, estimated_cap_width,
-                     estimated_height, estimated_width, fitting_rows, mirror, remaining, stack, unit_groups)
+from .layout import (Floorplan, Group, add_dummies, array, array_rows, cap_array, estimated_array_width,
+                     estimated_cap_width, estimated_height, estimated_width, fitting_rows, mirror, remaining, stack,
+                     unit_groups)
 
 # the comparator's signal nets keep other trunks off their sides; supplies and bias lines run at the edges
 COMPARATOR_SIGNALS = ("inp", "inn", "yp", "yn", "zp", "zn", "dp", "dn", "ep", "en", "drvp", "drvn")
 COMPARATOR_RAILS = ("vss", "vdda", "ibias", "vbp", "vbn")
 
 
+def matched(cell, name, pattern, least=2):
+    """A common-centroid array of the units whose prefix matches pattern, at its squarest."""
+    units = unit_groups(cell, pattern)
+    return array(cell, name, units, array_rows(cell, units, least))
+
+
 def vi_converter(cell: Cell) -> Floorplan:
     """Arrays and their dummies; the dummies are added to the cell, so write its netlist after this."""
-    def matched(name, pattern, least=2):
-        units = unit_groups(cell, pattern)
-        return array(cell, name, units, array_rows(cell, units, least))
-
-    mirrors = matched("mirror", r"mt\w+|mb0")
-    pair = matched("pair", r"m[1-4]")
-    degeneration = matched("degeneration", r"r\d+", least=1)
-    sources = matched("sources", r"mp\d+|mq\d+")
+    mirrors = matched(cell, "mirror", r"mt\w+|mb0")
+    pair = matched(cell, "pair", r"m[1-4]")
+    degeneration = matched(cell, "degeneration", r"r\d+", least=1)
+    sources = matched(cell, "sources", r"mp\d+|mq\d+")
     arrays = [mirrors, pair, degeneration, sources]
 
     # unmatched devices fill the height beside the arrays
@@ -117,6 +120,36 @@ def current_comparator(cell: Cell) -> Floorplan:
                     twins.add(tuple(sorted((net, other))))
     return Floorplan(bands, guard="vss", symmetric=True, quiet=COMPARATOR_SIGNALS, rails=COMPARATOR_RAILS,
                      twins=tuple(sorted(twins)))
+
+
+def bias_reference(cell: Cell) -> Floorplan:
+    """The core's nfets beside the resistor chain, below the pmos mirror, each matched set a common-centroid array.
+
+    The vref diode and the start-up devices fill the bands beside the arrays. The dummies are added to the cell,
+    so write its netlist after this.
+    """
+    core = matched(cell, "core", r"mn|mk")
+    chain = matched(cell, "chain", r"rs", least=1)
+    mirror_array = matched(cell, "mirror", r"mp[dn]|mo[vgcr]")
+    arrays = [core, chain, mirror_array]
+    bands = [[core, chain], [mirror_array]]
+    nfets = remaining(cell, arrays, "nfet")
+    pfets = remaining(cell, arrays, "pfet")
+    if nfets:
+        bands[0].append(stack(cell, "nmos", nfets, height_um=estimated_height(cell, core)))
+    if pfets:
+        bands[1].append(stack(cell, "pmos", pfets, height_um=estimated_height(cell, mirror_array)))
+    return Floorplan(bands)
+
+
+def level_down(cell: Cell) -> Floorplan:
+    """The two stages in one row as mirror images, pwm's on the left, with a dummy at each end.
+
+    The dummies are added to the cell, so write its netlist after this.
+    """
+    rows = add_dummies(cell, [["mup_0", "mdn_0", "mdb_0", "mub_0"]], "stages")
+    flipped = frozenset(rows[0][(len(rows[0]) + 1) // 2:])
+    return Floorplan([[Group("stages", rows, flipped)]])
 
 
 def twin(name):

@@ -378,3 +378,189 @@ def current_comparator(sizing_path, signoff_dir, root="."):
               f"({areas['gmc_integrator']:,.0f} um2, plan 4,000) the three cells take "
               f"{sum(areas.values()):,.0f} um2 of the 60,000 um2 that asdm1 may cover.", ""]
     return "\n".join(lines)
+
+
+def area_line(signoff_dir, cell, plan_um2):
+    figures = read_json(Path(signoff_dir) / "report.json").get("figures", {})
+    if f"{cell}.area_um2" not in figures:
+        raise ReportError(f"the sign-off run gives no area of {cell}")
+    return (f"The cell's layout covers {figures[f'{cell}.area_um2']:,.0f} um2 against the "
+            f"plan's {plan_um2:,} um2.")
+
+
+def cost_line(run, bench, where):
+    if "analysis_s" not in run:
+        raise ReportError(f"the {bench} run at {where} printed no analysis time")
+    points = f" and {run['tran_points']:.0f} time points" if "tran_points" in run else ""
+    return (f"The {bench} bench took {number(run['analysis_s'], 2)} s of analysis time{points} "
+            f"at {where}.")
+
+
+def bias_reference(sizing_path, signoff_dir, root="."):
+    record = read_json(sizing_path)
+    signoff_dir = Path(signoff_dir)
+    values = spec_values(signoff_dir / "spec" / "values.csv")
+    predicted = record["predicted"]
+    tolerance = record["tolerances"]
+    label = run_label(signoff_dir, root)
+
+    def folder(bench, corner, temp):
+        return signoff_dir / "spec" / bench / f"{corner}_temp_{temp}"
+
+    def simulated(row, corner, temp):
+        key = (row, f"{corner} temp={temp}")
+        if key not in values:
+            raise ReportError(f"the sign-off run has no {row} at {corner}, {temp} C")
+        return values[key]
+
+    runs = {(corner, temp): run_figures(folder("bias", corner, temp))
+            for corner, points in predicted.items() for temp in points}
+    needed = ("ibv_ua", "ibg_ua", "ibc_ua", "vref_v", "idda_ua", "current_error_pct",
+              "vref_signed_error_pct")
+    for (corner, temp), run in runs.items():
+        missing = [name for name in needed if name not in run]
+        if missing:
+            raise ReportError(f"the bias run at {corner}, {temp} C printed no "
+                              f"{', '.join(missing)}")
+
+    lines = [f"<!-- written by {GENERATOR} from the sizing record and a sign-off run -->",
+             "# bias_reference: predicted against simulated", "",
+             "The predictions come from the sizing run (`arrhythmic-sizer size "
+             f"targets/{record['target']}.yaml`). The device tables give the core's current, "
+             "the outputs and vref at each corner's own temperature, and the sizing's operating "
+             "points of the schematic give them at every corner and temperature, which is what "
+             "the benches are held to. Every simulated figure is from the bias, bias_ramp and "
+             f"bias_forced benches on the extracted netlist (capacitance only) in the run {label}. "
+             "Each output drives a diode like the bias pin of the cell that it feeds.", "",
+             "## Outputs", "",
+             f"The rows hold each output current within {tolerance['current_error_pct']:g}% and "
+             f"vref within {tolerance['vref_error_pct']:g}% of the prediction of its point. The "
+             "error column is the largest of the three currents' errors.", "",
+             "| Corner | Temperature (C) | Output predicted (uA) | ibv (uA) | ibg (uA) | "
+             "ibc (uA) | Largest error | vref predicted (V) | Simulated (V) | Error | "
+             "Supply predicted (uA) | Simulated (uA) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, temp), run in runs.items():
+        p = predicted[corner][temp]
+        lines.append(f"| {corner} | {temp} | {number(p['ibc_ua'], 2)} | {number(run['ibv_ua'], 2)} | "
+                     f"{number(run['ibg_ua'], 2)} | {number(run['ibc_ua'], 2)} | "
+                     f"{number(run['current_error_pct'], 2)} % | {number(p['vref_v'], 4)} | "
+                     f"{number(run['vref_v'], 4)} | {run['vref_signed_error_pct']:+.2f} % | "
+                     f"{number(p['idda_ua'])} | {number(run['idda_ua'])} |")
+
+    lines += ["", "## Device tables against the schematic", "",
+              "The tables solve the core from the diode's and the multiplied device's currents "
+              "and the resistor's drop, and leave the start-up branch out, so their supply "
+              "current is the schematic's less the start-up pull-up's.", "",
+              "| Corner | Temperature (C) | Unit, table (uA) | Schematic (uA) | vref, table (V) | "
+              "Schematic (V) | Supply, table (uA) | Schematic (uA) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner, p in record["table"].items():
+        temp = record["corner_temps"][corner]
+        q = predicted[corner][temp]
+        lines.append(f"| {corner} | {temp} | {number(p['unit_ua'], 3)} | {number(q['unit_ua'], 3)} "
+                     f"| {number(p['vref_v'], 4)} | {number(q['vref_v'], 4)} | "
+                     f"{number(p['idda_ua'])} | {number(q['idda_ua'])} |")
+
+    lines += ["", "## Start-up", "",
+              "bias_ramp raises VDDA from zero to full value in 1 ms and reads the outputs over "
+              "the last 20 us of 1.2 ms. bias_forced holds the core's gates at the rails, so that "
+              "it carries no current, lets them go after 1 us, and reads the outputs over the "
+              "last 1 us of 20 us. Each figure is the largest error of the three currents "
+              "against the prediction of the point.", "",
+              "| Corner | Temperature (C) | After the ramp | After the forced state |",
+              "|---|---|---|---|"]
+    for corner, temp in runs:
+        lines.append(f"| {corner} | {temp} | "
+                     f"{number(simulated('bias_startup_ramp', corner, temp), 3)} % | "
+                     f"{number(simulated('bias_startup_forced', corner, temp), 3)} % |")
+
+    lines += ["", "## Full scale", "",
+              "Full scale is the peak differential input at which the converter's current equals "
+              "the DAC's: vref over R_dac through the DAC's mirror, over the converter's "
+              "transconductance, with the converter's effective resistance taken along its "
+              "res_high_po segments from the corner's temperature. It is predicted from the "
+              "schematic's vref at each point.", "",
+              "| Corner | -40 C (V) | 27 C (V) | 125 C (V) |", "|---|---|---|---|"]
+    for corner, points in predicted.items():
+        cells = " | ".join(number(points[t]["full_scale_v"], 3) for t in ("-40", "27", "125"))
+        lines.append(f"| {corner} | {cells} |")
+
+    ff = record["corner_temps"]["ff_cold"]
+    lines += ["", "## Cost and area", "",
+              cost_line(run_figures(folder("bias_ramp", "ff_cold", ff)), "bias_ramp",
+                        f"ff_cold, {ff} C") + " " +
+              cost_line(run_figures(folder("bias_forced", "ff_cold", ff)), "bias_forced",
+                        f"ff_cold, {ff} C") + " " +
+              area_line(signoff_dir, "bias_reference", 2500), ""]
+    return "\n".join(lines)
+
+
+def level_down(sizing_path, signoff_dir, root="."):
+    record = read_json(sizing_path)
+    signoff_dir = Path(signoff_dir)
+    values = spec_values(signoff_dir / "spec" / "values.csv")
+    predicted = record["predicted"]
+    corners = list(predicted)
+    runs = {corner: run_figures(signoff_dir / "spec" / "level" / corner) for corner in corners}
+    label = run_label(signoff_dir, root)
+    needed = ("pwm_rise_ps", "pwm_fall_ps", "pwm_skew_ps", "pwmb_skew_ps", "pair_skew_ps",
+              "pwm_rise_time_ps", "pwm_fall_time_ps", "iddd_ua")
+    for corner, run in runs.items():
+        missing = [name for name in needed if name not in run]
+        if missing:
+            raise ReportError(f"the level run at {corner} printed no {', '.join(missing)}")
+    load = record["load"]
+    sizes = record["sizes"]
+    lines = [f"<!-- written by {GENERATOR} from the sizing record and a sign-off run -->",
+             "# level_down: predicted against simulated", "",
+             "The predictions come from the sizing run (`arrhythmic-sizer size "
+             f"targets/{record['target']}.yaml`), which runs the level bench on the schematic "
+             "with its junctions at every corner. Every simulated figure is from the level bench "
+             f"on the extracted netlist (capacitance only) in the run {label}. The bench drives "
+             "copies of the comparator's DAC drivers, each loaded with its steering switch, "
+             "from complementary edges at 63 MHz, and loads each pin with the decimator's "
+             f"input, {record['load_ff']:g} fF: the D input of a sky130_fd_sc_hd__dfxtp_1 "
+             f"({load['flip_flop_ff']:g} fF) and {load['wire_um']:g} um of met2 at "
+             f"{load['wire_ff_per_um']:g} fF/um. The pull-ups are {sizes['up_w']:g} um and the "
+             f"pull-downs {sizes['down_w']:g} um, both {sizes['l']:g} um long.", "",
+             "## Delays at pwm", "",
+             "Each delay runs from the crossing of the DAC driver pair to pwm's own VDDD/2 "
+             "crossing. The skew is the rising less the falling delay, and its row holds it "
+             f"within {record['tolerances']['skew_ps']:g} ps.", "",
+             "| Corner | Rise predicted (ps) | Simulated (ps) | Fall predicted (ps) | "
+             "Simulated (ps) | Skew predicted (ps) | Simulated (ps) |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        p, run = predicted[corner], runs[corner]
+        lines.append(f"| {corner} | {number(p['pwm_rise_ps'])} | {number(run['pwm_rise_ps'])} | "
+                     f"{number(p['pwm_fall_ps'])} | {number(run['pwm_fall_ps'])} | "
+                     f"{p['pwm_skew_ps']:+.1f} | {run['pwm_skew_ps']:+.1f} |")
+
+    lines += ["", "## pwm_b, the pair and the edges", "",
+              "pwm_b's delays run from the same crossing to its own VDDD/2 crossing, and the "
+              "pair's to the crossing of pwm and pwm_b. Transition times are 10 to 90% of VDDD.",
+              "", "| Corner | pwm_b skew (ps) | Pair skew (ps) | pwm rise time (ps) | "
+              "pwm fall time (ps) | pwm_b rise time (ps) | pwm_b fall time (ps) | "
+              "VDDD current (uA) |", "|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        run = runs[corner]
+        lines.append(f"| {corner} | {run['pwmb_skew_ps']:+.1f} | {run['pair_skew_ps']:+.1f} | "
+                     f"{number(run['pwm_rise_time_ps'])} | {number(run['pwm_fall_time_ps'])} | "
+                     f"{number(run['pwmb_rise_time_ps'])} | {number(run['pwmb_fall_time_ps'])} "
+                     f"| {number(run['iddd_ua'], 2)} |")
+
+    samples = sorted((where, value) for (row, where), value in values.items()
+                     if row == "level_skew_mismatch")
+    if len(samples) != 6:
+        raise ReportError(f"the sign-off run has {len(samples)} mismatch samples of "
+                          "level_skew_mismatch, expected 6")
+    lines += ["", "## Mismatch", "",
+              "pwm's skew over the six mismatch samples at tt: " +
+              ", ".join(f"{value:+.2f} ps" for _, value in samples) + ".", ""]
+
+    slow = runs["ff_cold"]
+    lines += ["## Cost and area", "",
+              cost_line(slow, "level", "ff_cold") + " " + area_line(signoff_dir, "level_down", 400),
+              ""]
+    return "\n".join(lines)

@@ -138,7 +138,11 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - The level-down's last stage runs on VDDD, but every corner held VDDD at 1.8 V.
      - hides skew at the pin
      - vddd is a corner parameter: 1.8 V at tt, 1.62 V at ss_hot and 1.98 V at ff_cold
-     - every bench at every corner; level_down and its benches are not written yet
+     - the level bench runs at every corner, and its row level_skew holds pwm's rise less fall
+       delay within 10 ps at every corner with VDDD at 1.62, 1.8 and 1.98 V each, on the
+       extracted level_down (signoff/asdm1.toml, doc/level_down.md). level_down's pull-ups
+       and pull-downs are all NMOS gated by the 3.3 V driver pair, so their drive does not
+       follow VDDD. The modulator's benches, which will carry vddd too, are not written yet
 
 Second review
 -------------
@@ -164,7 +168,15 @@ checked against the plan, and R3 against the measurement as well.
      - the binding tone figures are read at pwm's own VDDD/2 crossing with the decimator's
        input load on the pin, and level_down is sized for equal rise and fall delays on that
        pin at every corner
-     - not written yet: the rule stands in the pending rows of level_down and the tone bench
+     - level_down is sized on the schematic for the least worst skew at pwm's own VDDD/2
+       crossing over the corners, with the decimator's input load of 15.3 fF on each pin
+       (a sky130_fd_sc_hd__dfxtp_1 D input and 100 um of met2). The level bench prints the
+       delays at pwm, at pwm_b and at the pair's crossing, and the rows level_skew (every
+       corner at each VDDD) and level_skew_mismatch (6 samples at tt) hold pwm's skew within
+       10 ps on the extracted cell (reports/level_down.md). The synthetic records of
+       tests/test_level_down.py read known rising and falling delays of pwm and pwm_b back
+       in both orders. The tone bench, read at pwm, is not written yet and stays in the
+       pending row unbuilt:bench:tone
    * - R2
      - Start-up was counted as tested because every bench starts from a supply ramp. A ramp
        short enough for the benches injects enough current through the mirror gates to start
@@ -174,9 +186,15 @@ checked against the plan, and R3 against the measurement as well.
      - bias_reference gets a bench with a 1 ms VDDA ramp and one started from the forced
        zero-current state at full VDDA, each at every corner and at -40 C, each required to
        reach the nominal current
-     - not written yet: bias_reference, its start-up benches and the fault
-       bias_startup_removed stand in the pending rows unbuilt:cell:bias_reference,
-       unbuilt:bench:bias_startup and unbuilt:fault:bias_startup_removed
+     - bias_reference's start-up benches bias_ramp (VDDA from zero in 1 ms) and bias_forced
+       (the core held at zero current by switches on its gates, then released at full VDDA)
+       run at every corner and at -40, 27 and 125 C, and their rows bias_startup_ramp and
+       bias_startup_forced hold every output within 5% of its prediction at the end of the
+       run (reports/bias_reference.md). The fault bias_startup_removed leaves the start-up
+       device out of the generated netlist and layout, and the faults check requires
+       bias_startup_forced to fail on it. Runs of the schematic without the start-up device
+       left the outputs at 3 pA after a 1 ms ramp at -40 and 27 C at every corner
+       (doc/bias_reference.md)
    * - R3
      - A signed error of the idle frequency (simulated less predicted, over predicted) meets
        a maximum of 15% by being negative, so a loop slowed by extraction or by a shrunk

@@ -58,7 +58,7 @@ only about 10 uA a side.
 | sump, sumn | output | DAC current into the summing nodes |
 | drvp, drvn | output | DAC driver pair, for level_down |
 | ibias | input | bias current of 10 uA into the cell |
-| vref | input | reference voltage of the DAC, from a bench source until bias_reference exists |
+| vref | input | reference voltage of the DAC, from bias_reference (a bench source in the comparator bench) |
 
 A rising sump - sumn raises the current into inp and sets zp, which ends with drvp low, so
 the source feeds sumn and the loop is negative.
