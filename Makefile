@@ -40,7 +40,9 @@ check: all check-ring
 	echo "tests: $$(( $$(date +%s) - start )) s wall"; exit $$status
 	@start=$$(date +%s); \
 	signoff run signoff/asdm1.toml; status=$$?; \
-	echo "sign-off: $$(( $$(date +%s) - start )) s wall"; exit $$status
+	echo "sign-off: $$(( $$(date +%s) - start )) s wall"; \
+	echo "sign-off: CPU time, user then system, of this shell and then of signoff run with every process it started:"; \
+	times; exit $$status
 
 # refresh the committed copies that the sign-off holds equal to the built views
 copy: views

@@ -444,7 +444,7 @@ def bias_reference(sizing_path, signoff_dir, root="."):
         p = predicted[corner][temp]
         lines.append(f"| {corner} | {temp} | {number(p['ibc_ua'], 2)} | {number(run['ibv_ua'], 2)} | "
                      f"{number(run['ibg_ua'], 2)} | {number(run['ibc_ua'], 2)} | "
-                     f"{number(run['current_error_pct'], 2)} % | {number(p['vref_v'], 4)} | "
+                     f"{number(run['current_error_pct'], 3)} % | {number(p['vref_v'], 4)} | "
                      f"{number(run['vref_v'], 4)} | {run['vref_signed_error_pct']:+.2f} % | "
                      f"{number(p['idda_ua'])} | {number(run['idda_ua'])} |")
 
@@ -549,6 +549,21 @@ def level_down(sizing_path, signoff_dir, root="."):
                      f"{number(run['pwm_rise_time_ps'])} | {number(run['pwm_fall_time_ps'])} | "
                      f"{number(run['pwmb_rise_time_ps'])} | {number(run['pwmb_fall_time_ps'])} "
                      f"| {number(run['iddd_ua'], 2)} |")
+
+    supplies = ("1.62", "1.8", "1.98")
+    lines += ["", "## Skew against VDDD", "",
+              "The row level_skew holds pwm's skew at every corner with VDDD at each of its "
+              "three values.", "", "| Corner | " +
+              " | ".join(f"{v} V (ps)" for v in supplies) + " |", "|---|---|---|---|"]
+    for corner in corners:
+        found = []
+        for supply in supplies:
+            key = ("level_skew", f"{corner} vddd={supply}")
+            if key not in values:
+                raise ReportError(f"the sign-off run has no level_skew at {corner} with VDDD "
+                                  f"at {supply} V")
+            found.append(f"{values[key]:+.2f}")
+        lines.append(f"| {corner} | " + " | ".join(found) + " |")
 
     samples = sorted((where, value) for (row, where), value in values.items()
                      if row == "level_skew_mismatch")

@@ -32,7 +32,8 @@ the vref diode, an nfet of two fingers of 6.27 by 4 um, whose width is trimmed s
 equals the comparator's vref at tt. The diode runs below the current density at which its
 gate voltage stands still with temperature, so vref falls by about 0.5 mV/K. The core's own
 diode, at four times that density, held vbn within 1.075 +- 0.004 V from -40 to 125 C at tt
-(operating points of the schematic of the committed views, run on 2026-12-21). A vref taken
+(operating points of the schematic of commit ba3c771, run on 2026-12-21 outside the make
+targets). A vref taken
 at that density would be about 1.07 V and flat, but would need R_dac 12% longer, which moves
 current_comparator's views, so it is left to the assembly of asdm1.
 
@@ -40,7 +41,7 @@ The start-up is three devices. msp, a stack of four pfets of 0.42/5 um with thei
 vss, pulls su up. mse, a unit nfet on vbn, pulls su down once the core carries current. While
 su is high, msu joins vbp to vbn, so that current flows from vdda through mpd into mn, and the
 loop regenerates from there. In operation su sits at 47 mV at tt, msu is off by about 1 V,
-and the start-up branch draws 1.6 uA (2.0 uA at -40 C).
+and the start-up branch draws 1.6 uA (2.0 uA at -40 C), in the same operating points.
 
 ## Start-up
 
@@ -56,7 +57,10 @@ this on the extracted netlist at every corner and at -40, 27 and 125 C:
 | bias_forced | VDDA at full value, vbp held at vdda and vbn at vss by switches for 1 us, then released | outputs over the last 1 us of 20 us |
 
 The fault bias_startup_removed leaves msu out of the generated netlist and layout, and the
-sign-off's faults check requires the row bias_startup_forced to fail on it.
+sign-off's faults check requires the row bias_startup_forced to fail on it. In the sign-off
+run of 2026-12-21 04:41 UTC at commit ba3c771 it did, with every output 100% low at all nine
+points, 125 C included, while on the built cell both start-up rows held every output within
+0.04% of its prediction (reports/bias_reference.md).
 
 ## Sizing
 
@@ -88,7 +92,8 @@ effective resistance carried from the corner's temperature along its res_high_po
 
 The plan's budget of 60 uA holds at the three corners at their own temperatures. The
 constant-gm current rises with temperature, so at 125 C the reference draws more: 63.6 uA at
-tt and 83.2 uA at ff (sizing of the committed views). The supply current of asdm1 is held to
+tt and 83.2 uA at ff (sizing run of commit ba3c771, and the bias bench of the sign-off run at
+the same commit). The supply current of asdm1 is held to
 its own limit at every corner and temperature by the idle bench.
 
 ## Layout

@@ -56,12 +56,14 @@ sizing holds the pull-down at 2 um and runs the level bench on the schematic, wi
 device's junctions, for pull-ups of 2.5 to 5 um at each corner. It interpolates each corner's
 skew in the width and takes the width with the least worst skew, then runs that width once
 more for the predictions. The sizing fails if pwm's skew is over 10 ps at any corner. In the
-sizing of the committed views the skew fell by about 2.5 ps for each 0.25 um of pull-up and
-crossed zero between 3.0 and 3.5 um at every corner.
+sizing run of commit ba3c771 the skew fell from about +6 ps at 2.5 um to between -4 and
+-8 ps at 5 um, crossed zero between 3.0 and 3.5 um at every corner, and the chosen 3.28 um
+left +0.1, -0.9 and +0.8 ps at tt, ss_hot and ff_cold.
 
 Because neither device's drive depends on VDDD, the skew moves little with the supply. The
 schematic at 3.28 um, run at every corner with VDDD at 1.62, 1.8 and 1.98 V (a run of
-2026-12-21 on the sizes of the committed views), gave these skews and VDDD currents:
+2026-12-21 on the sizes of commit ba3c771, outside the make targets), gave these skews and
+VDDD currents. The extracted cell's figures at the same points are in reports/level_down.md.
 
 | Corner | 1.62 V (ps) | 1.8 V (ps) | 1.98 V (ps) | VDDD current at 1.8 V (uA) |
 |---|---|---|---|---|
@@ -85,8 +87,16 @@ pwm_b, the 10 to 90% transition times of both pins and the average VDDD current.
 | level_supply | average VDDD current at 63 MHz | 40 uA |
 
 The bench runs at a maximum step of 10 ps. The tests run it on the schematic at every corner
-at 10 ps and at 1 ps, and hold the delays and the skew within 5 ps of each other (D5), and
-`make study-level-accuracy` does the same on the extracted netlist outside CI.
+at 10 ps and at 1 ps, and hold the delays and the skew within 5 ps of each other (D5).
+`make study-level-accuracy` reruns it at 1 ps on the extracted netlist outside CI. On the
+views of commit ba3c771 (run of 2026-12-21, against the sign-off run of 04:41 UTC at the same
+commit) the two steps agreed within 0.4 ps:
+
+| Corner | Rise at 10 ps (ps) | Rise at 1 ps (ps) | Fall at 10 ps (ps) | Fall at 1 ps (ps) | Skew at 10 ps (ps) | Skew at 1 ps (ps) |
+|---|---|---|---|---|---|---|
+| tt | 49.15 | 48.88 | 48.51 | 48.48 | +0.63 | +0.40 |
+| ss_hot | 54.81 | 54.61 | 55.28 | 55.16 | -0.47 | -0.55 |
+| ff_cold | 45.28 | 44.96 | 44.14 | 44.09 | +1.14 | +0.86 |
 
 ## Layout
 
