@@ -206,16 +206,17 @@ def op_log(lines):
 
 
 GOOD = ["0 27 ibv 1e-05", "0 27 ibg 1e-05", "0 27 ibc 1e-05", "0 27 vref 0.955",
-        "- 27 idda -4.6e-05"]
+        "0 27 core 4.99E-06", "- 27 idda -4.6e-05"]
 
 
 def test_the_operating_points_are_read_per_copy_and_temperature():
     found = br.read_ops(op_log(GOOD), 1, LOADS, [27.0])
     assert found[(0, 27.0)] == {"ibv": 1e-05, "ibg": 1e-05, "ibc": 1e-05, "vref": 0.955,
-                                "idda": 4.6e-05}
+                                "core": 4.99e-06, "idda": 4.6e-05}
 
 
-@pytest.mark.parametrize("lines", [GOOD[1:], GOOD[:-1], GOOD[:3] + ["0 27 vref nan"] + GOOD[4:],
+@pytest.mark.parametrize("lines", [GOOD[1:], GOOD[:-1], GOOD[:4] + GOOD[5:],
+                                   GOOD[:3] + ["0 27 vref nan"] + GOOD[4:],
                                    GOOD[:3] + ["0 27 vref garbled"] + GOOD[4:], []])
 def test_a_missing_or_garbled_operating_point_fails(lines):
     with pytest.raises(spice.SimulationError):
@@ -259,7 +260,7 @@ def test_full_scale_at_tt_against_vref_times_the_resistance_ratio(table):
 def test_the_predicted_spread_follows_the_reference():
     record = sizing_record()
     tt = record["predicted"]["tt"]
-    # a constant-gm core: more current when hot, and the outputs within 1% of the unit pair
+    # a constant-gm core: more current when hot, and the outputs within 1% of two units
     assert tt["-40"]["ibc_ua"] < tt["27"]["ibc_ua"] < tt["125"]["ibc_ua"]
     for points in record["predicted"].values():
         for figures in points.values():
@@ -349,3 +350,4 @@ def test_a_trim_that_never_settles_fails(monkeypatch, table):
     with pytest.raises(br.TrimError, match="after"):
         br.trim(br.Sizes(r_segment_l=18.0), table, LOADS, 0.95, "unused")
     assert len(calls) == br.TRIM_ROUNDS
+

@@ -7,7 +7,7 @@ from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 from .. import bench, headroom, loop, spice
-from ..circuit import Cell
+from ..circuit import MODELS, Cell
 from ..headroom import Margin
 from . import current_comparator, vi_converter
 
@@ -243,6 +243,8 @@ def op_deck(header, variants, loads, vdd, temps):
             for port in loads:
                 lines.append(f"echo \"{index} {temp:g} {port} $&i(vm{prefix}{port})\"")
             lines.append(f"echo \"{index} {temp:g} vref $&v({prefix}vref)\"")
+            lines += [f"let core{index} = abs(@m.x{index}.xmpd_0.m{MODELS['pfet']}[id])",
+                      f"echo \"{index} {temp:g} core $&core{index}\""]
         lines.append(f"echo \"- {temp:g} idda $&i(vdda)\"")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -252,8 +254,8 @@ OP_LINE = re.compile(r"^(\d+|-) (-?[\d.]+) (\w+) (\S+)$")
 
 
 def read_ops(log, count, loads, temps):
-    """Figures of an op_deck's log: per variant and temperature, each output and vref, and
-    the supply current of all variants together."""
+    """Figures of an op_deck's log: per variant and temperature, each output, vref and the
+    core's current in mpd, and the supply current of all variants together."""
     found = {}
     for line in log.splitlines():
         match = OP_LINE.match(line.strip())
@@ -267,7 +269,7 @@ def read_ops(log, count, loads, temps):
     result = {}
     for index in range(count):
         for temp in temps:
-            names = list(loads) + ["vref"]
+            names = list(loads) + ["vref", "core"]
             missing = [n for n in names if (str(index), float(temp), n) not in found]
             if missing or ("-", float(temp), "idda") not in found:
                 raise spice.SimulationError(f"operating point of copy {index} at {temp:g} C "
@@ -382,7 +384,7 @@ def size(tables, cells, vref_target, folder, reference="tt", workers=2):
     for name in tables:
         for temp in TEMPERATURES:
             values = ops[name][(0, float(temp))]
-            points.append(Point(name, float(temp), 1e6 * values["ibc"] / sizes.output_units,
+            points.append(Point(name, float(temp), 1e6 * values["core"],
                                 {port: 1e6 * values[port] for port in loads}, values["vref"],
                                 1e6 * values["idda"]))
     return Design(sizes, vref_target, loads, table_points, points, record)
