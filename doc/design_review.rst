@@ -193,7 +193,7 @@ checked against the plan, and R3 against the measurement as well.
        run (reports/bias_reference.md). The fault bias_startup_removed leaves the start-up
        device out of the generated netlist and layout, and the faults check requires
        bias_startup_forced to fail on it, which it did with every output 100% low at all nine
-       points in the sign-off run at commit ba3c771. Runs of the schematic without the
+       points in the sign-off run at commit 60fdd7a. Runs of the schematic without the
        start-up device left the outputs at 3 pA after a 1 ms ramp at -40 and 27 C at every
        corner (doc/bias_reference.md)
    * - R3

@@ -58,7 +58,7 @@ this on the extracted netlist at every corner and at -40, 27 and 125 C:
 
 The fault bias_startup_removed leaves msu out of the generated netlist and layout, and the
 sign-off's faults check requires the row bias_startup_forced to fail on it. In the sign-off
-run of 2026-12-21 04:41 UTC at commit ba3c771 it did, with every output 100% low at all nine
+run of 2026-12-21 04:57 UTC at commit 60fdd7a it did, with every output 100% low at all nine
 points, 125 C included, while on the built cell both start-up rows held every output within
 0.04% of its prediction (reports/bias_reference.md).
 
