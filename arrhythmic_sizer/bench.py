@@ -731,17 +731,10 @@ def level_figures(time, drvp, drvn, pwm, pwm_b, vddd, timing=None):
     return figures
 
 
-def level_figures_from(folder, log, index):
+def level_figures_from(folder, index):
     """Figures of one copy of a sized level deck, from its record and the run's log."""
-    path = Path(folder) / f"level_{index}.txt"
-    time, values = spice.read_columns(path, 4)
-    printed = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in (f"iddd_ua_{index}", f"vddd_v_{index}"):
-            printed[match.group(1)] = float(match.group(2))
-    if len(printed) != 2 or not all(math.isfinite(v) for v in printed.values()):
-        raise BenchError(f"{path}: the run printed no finite iddd_ua_{index} and vddd_v_{index}")
+    printed = printed_figures(Path(folder) / "level.log", (f"iddd_ua_{index}", f"vddd_v_{index}"))
+    time, values = spice.read_columns(Path(folder) / f"level_{index}.txt", 4)
     figures = level_figures(time, *values.T, printed[f"vddd_v_{index}"])
     figures["iddd_ua"] = printed[f"iddd_ua_{index}"]
     return figures

@@ -207,12 +207,8 @@ def write_bias(goal, tables, converter, integrator, comparator, cells, build):
         write(views / "bench" / f"{name}.sp", bench.bias_deck(kind, design.loads))
 
     # full scale: vref over R_dac through the dac's mirror, over the converter's transconductance
-    for point in design.points:
-        table = tables[point.corner]
-        point.full_scale_v = bias_reference.full_scale(
-            table, comparator.sizes, point.vref_v, integrator.points[point.corner].nodes["sum"],
-            converter.points[point.corner].g, converter.sizes.r1_segment_l, point.temp)
-    for name, point in design.table_points.items():
+    for point in design.points + list(design.table_points.values()):
+        name = point.corner
         point.full_scale_v = bias_reference.full_scale(
             tables[name], comparator.sizes, point.vref_v, integrator.points[name].nodes["sum"],
             converter.points[name].g, converter.sizes.r1_segment_l, point.temp)

@@ -80,11 +80,8 @@ def run_corner(corner, variants, drivers, folder, max_step=bench.LEVEL_MAX_STEP)
                             max_step=max_step)
     deck = deck.replace("{vdd}", f"{corner.vdd:g}").replace("{vddd}", f"{vddd:g}")
     title, rest = deck.split("\n", 1)
-    log = spice.run("\n".join([title, header.rstrip(), *cells, rest]), folder, "level")
-    results = []
-    for index in range(len(variants)):
-        results.append(bench.level_figures_from(Path(folder), log, index))
-    return results
+    spice.run("\n".join([title, header.rstrip(), *cells, rest]), folder, "level")
+    return [bench.level_figures_from(folder, index) for index in range(len(variants))]
 
 
 def size(tables, comparator_sizes, folder, workers=2):
