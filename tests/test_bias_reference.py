@@ -260,11 +260,13 @@ def test_full_scale_at_tt_against_vref_times_the_resistance_ratio(table):
 def test_the_predicted_spread_follows_the_reference():
     record = sizing_record()
     tt = record["predicted"]["tt"]
-    # a constant-gm core: more current when hot, and the outputs within 1% of two units
+    # a constant-gm core: more current when hot. Each output is two units of the mirror, whose
+    # drain stands higher than the core diode's, so it carries a little more than two units
     assert tt["-40"]["ibc_ua"] < tt["27"]["ibc_ua"] < tt["125"]["ibc_ua"]
     for points in record["predicted"].values():
         for figures in points.values():
-            assert figures["ibc_ua"] == pytest.approx(2 * figures["unit_ua"], rel=0.01)
+            ratio = figures["ibc_ua"] / (2 * figures["unit_ua"])
+            assert 1.0 < ratio < 1.02
 
 
 def test_the_sign_offs_rows_are_the_sizings_tolerances():
