@@ -1,6 +1,7 @@
 """ngspice runs of the sizer's own: trim sweeps and hand checks of a cell."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -21,6 +22,20 @@ def header(corner):
     except devices.DeviceError as error:
         raise SimulationError(str(error)) from None
     return text
+
+
+def on_schematic(deck, header, netlists, values):
+    """A bench deck made to run on schematics: its {name} parameters set from values, and the
+    model lines and the cells' netlists put after its title line, where the sign-off puts them."""
+    for name, value in values.items():
+        deck = deck.replace("{" + name + "}", f"{value:g}")
+    left = re.findall(r"\{(\w+)\}", deck)
+    if left:
+        raise SimulationError(f"the deck's parameter {left[0]} has no value")
+    if "\n" not in deck.strip():
+        raise SimulationError("the deck has no line after its title")
+    title, rest = deck.split("\n", 1)
+    return "\n".join([title, header.rstrip(), *(text.rstrip() for text in netlists), rest])
 
 
 def run(deck, folder, name="run", ngspice="ngspice"):

@@ -45,3 +45,20 @@ def test_simulator_error_fails(tmp_path):
 def test_each_run_is_held_to_one_thread(tmp_path):
     spice.run("* one resistor\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n", tmp_path, "one")
     assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+
+
+def test_a_bench_deck_on_schematics_takes_its_values_and_models():
+    deck = "* title\nvdda vdda 0 {vdd}\nvddd vddd 0 {vddd}\n.end\n"
+    made = spice.on_schematic(deck, ".temp 27\n", ["* cell a\n", "* cell b"], {"vdd": 3.3, "vddd": 1.62})
+    assert made.splitlines() == ["* title", ".temp 27", "* cell a", "* cell b", "vdda vdda 0 3.3",
+                                 "vddd vddd 0 1.62", ".end"]
+
+
+def test_a_deck_parameter_without_a_value_fails():
+    with pytest.raises(spice.SimulationError, match="vddd"):
+        spice.on_schematic("* title\nvddd vddd 0 {vddd}\n", "", [], {"vdd": 3.3})
+
+
+def test_a_deck_of_its_title_alone_fails():
+    with pytest.raises(spice.SimulationError, match="title"):
+        spice.on_schematic("* title\n", "", [], {})

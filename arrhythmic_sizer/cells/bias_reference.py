@@ -178,8 +178,7 @@ def solve(table, sizes, loads):
     # mk carries more than the diode at low current and less at high current
     low, high = math.log(0.2e-6), math.log(30e-6)
     if not (branch(math.exp(low))[0] > 0 > branch(math.exp(high))[0]):
-        raise SolveError(f"bias_reference at {table.corner.name}: the core has no operating "
-                         "point between 0.2 and 30 uA")
+        raise SolveError("the core has no operating point between 0.2 and 30 uA")
     for _ in range(50):
         middle = (low + high) / 2
         if branch(math.exp(middle))[0] > 0:
@@ -363,7 +362,10 @@ def size(tables, cells, vref_target, folder, reference="tt", workers=2):
     folder = Path(folder)
     loads = {port: load_of(cells[name]) for port, name in OUTPUTS.items()}
     table = tables[reference]
-    sizes = design_sizes(table, loads, vref_target)
+    try:
+        sizes = design_sizes(table, loads, vref_target)
+    except ValueError as error:
+        raise SolveError(f"bias_reference at {reference}: {error}") from None
     sizes, record = trim(sizes, table, loads, vref_target, folder / "trim")
 
     table_points = {}

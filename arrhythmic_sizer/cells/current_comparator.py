@@ -528,9 +528,8 @@ def size(tables, integrator, gmc_cell, folder, reference="tt", workers=2):
 
 def bench_run(header, netlist, vdd, vref, sum_v, folder):
     """Figures of the comparator bench, run on the schematic with a corner's model lines."""
-    deck = bench.comparator_deck(vref, sum_v).replace("{vdd}", f"{vdd:g}")
-    title, rest = deck.split("\n", 1)
-    spice.run("\n".join([title, header.rstrip(), netlist.rstrip(), rest]), folder, "comparator")
+    deck = spice.on_schematic(bench.comparator_deck(vref, sum_v), header, [netlist], {"vdd": vdd})
+    spice.run(deck, folder, "comparator")
     time, values = spice.read_columns(Path(folder) / "comparator.txt", 3)
     return bench.comparator_figures(time, values[:, 0], values[:, 1], values[:, 2])
 

@@ -75,12 +75,10 @@ def run_corner(corner, variants, drivers, folder, max_step=bench.LEVEL_MAX_STEP)
         cell = build(sizes)
         cell.name = f"level_down_{index}"
         cells.append(cell.spice("arrhythmic_sizer", junctions=True).rstrip())
-    vddd = dict(corner.params)["vddd"]
     deck = bench.level_deck(drivers, LOAD_FF, cells=[f"level_down_{k}" for k in range(len(variants))],
                             max_step=max_step)
-    deck = deck.replace("{vdd}", f"{corner.vdd:g}").replace("{vddd}", f"{vddd:g}")
-    title, rest = deck.split("\n", 1)
-    spice.run("\n".join([title, header.rstrip(), *cells, rest]), folder, "level")
+    values = {"vdd": corner.vdd, **dict(corner.params)}
+    spice.run(spice.on_schematic(deck, header, cells, values), folder, "level")
     return [bench.level_figures_from(folder, index) for index in range(len(variants))]
 
 
