@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -752,8 +753,182 @@ def level_post(root=Path("."), environ=os.environ):
     return figures
 
 
+# modulator benches on asdm1
+
+MODULATOR_KICK_V = 0.01
+MODULATOR_KICK_S = 10e-9
+MODULATOR_SPAN_S = 0.2e-6
+MODULATOR_STEP = "20p"
+MODULATOR_MAX_STEP = "200p"
+ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\) = (\S+)\s*$")
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Supply ramp of VDDA, start of the kick and the settling before the record, in seconds."""
+
+    ramp: float
+    kick: float
+    settle: float
+
+    @property
+    def stop(self):
+        return self.settle + MODULATOR_SPAN_S
+
+
+MODULATOR_BENCHES = {"idle": Timing(ramp=0.0, kick=1e-9, settle=0.1e-6),
+                     "startup": Timing(ramp=0.2e-6, kick=0.2e-6 + 50e-9, settle=0.8e-6)}
+
+
+def modulator_deck(name, load_ff, cm=1.65):
+    """asdm1 at zero input after a kick, loaded on both outputs with load_ff femtofarads."""
+    timing = MODULATOR_BENCHES[name]
+    kick = timing.kick
+    end = kick + MODULATOR_KICK_S
+    if timing.ramp:
+        about = f"VDDA ramped from zero in {1e9 * timing.ramp:g} ns with VDDD at full value"
+        vdda = f"vdda vdda 0 pwl(0 0 {timing.ramp:g} {{vdd}})"
+    else:
+        about = "operating point with both supplies at full value"
+        vdda = "vdda vdda 0 {vdd}"
+    return f"""* asdm1 {name} testbench, written by {GENERATOR}
+* {about}, a {1e3 * MODULATOR_KICK_V:g} mV differential kick for {1e9 * MODULATOR_KICK_S:g} ns
+* at {1e9 * kick:g} ns, then zero input; each output carries the decimator's load
+{vdda}
+vddd vddd 0 {{vddd}}
+vcm cm 0 {cm:g}
+vkick kick 0 pwl(0 0 {kick:.6g} 0 {kick + 0.1e-9:.6g} {MODULATOR_KICK_V:g} {end:.6g} {MODULATOR_KICK_V:g} {end + 0.1e-9:.6g} 0)
+ep inp cm kick 0 0.5
+en inn cm kick 0 -0.5
+xdut vdda vddd 0 inp inn pwm pwm_b asdm1
+cpwm pwm 0 {load_ff:g}f
+cpwmb pwm_b 0 {load_ff:g}f
+.control
+tran {MODULATOR_STEP} {timing.stop:.6g} 0 {MODULATOR_MAX_STEP}
+wrdata {name}.txt v(pwm) v(pwm_b) v(xdut.drvp) v(xdut.drvn)
+meas tran idda avg i(vdda) from={timing.settle:.6g} to={timing.stop:.6g}
+meas tran iddd avg i(vddd) from={timing.settle:.6g} to={timing.stop:.6g}
+meas tran vddd_v avg v(vddd) from={timing.settle:.6g} to={timing.stop:.6g}
+let idda_ma = -1e3 * idda
+let iddd_ua = -1e6 * iddd
+let tran_points = length(time)
+echo "idda_ma = $&idda_ma"
+echo "iddd_ua = $&iddd_ua"
+echo "vddd_v = $&vddd_v"
+echo "tran_points = $&tran_points"
+rusage time
+.endc
+.end
+"""
+
+
+def idle_deck(load_ff, cm=1.65):
+    return modulator_deck("idle", load_ff, cm)
+
+
+def startup_deck(load_ff, cm=1.65):
+    return modulator_deck("startup", load_ff, cm)
+
+
+def analysis_seconds(path):
+    """Analysis time that ngspice's rusage printed in a run's log."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: unreadable: {error.strerror}") from None
+    found = [match.group(1) for match in map(ANALYSIS_TIME.match, lines) if match]
+    if not found:
+        raise BenchError(f"{path}: no analysis time")
+    try:
+        seconds = float(found[-1])
+    except ValueError:
+        raise BenchError(f"{path}: analysis time {found[-1]!r} is not a number") from None
+    if not (seconds >= 0 and math.isfinite(seconds)):
+        raise BenchError(f"{path}: analysis time {seconds} is not a duration")
+    return seconds
+
+
+def modulator_figures(time, pwm, pwm_b, drvp, drvn, vddd, timing):
+    """Idle frequency at pwm's own VDDD/2 crossing and at the output pair's crossing, and the
+    delays from the driver pair's crossing to pwm's, over the record after the settling.
+
+    A loop that has stopped is not an error: a figure that needs edges is nan, and its reason
+    is returned with the figures.
+    """
+    if not (vddd > 0 and math.isfinite(vddd)):
+        raise BenchError(f"VDDD of {vddd} V is not a supply")
+    if time[0] > timing.settle or time[-1] < timing.stop * (1 - 1e-6):
+        raise BenchError(f"the record spans {time[0]:g} s to {time[-1]:g} s, not the bench's "
+                         f"{timing.settle:g} s to {timing.stop:g} s")
+    keep = time >= timing.settle
+    if np.count_nonzero(keep) < 2:
+        raise BenchError(f"the record holds fewer than two points after {timing.settle:g} s")
+    span = time[keep]
+    reasons = []
+    edges = {"pwm": measure.crossings(span, pwm[keep], vddd / 2),
+             "pair": measure.pair_crossings(span, pwm[keep], pwm_b[keep]),
+             "driver": measure.pair_crossings(span, drvp[keep], drvn[keep])}
+    frequency = {}
+    for name in ("pwm", "pair", "driver"):
+        frequency[name], reason = measure.idle_frequency(edges[name], timing.settle, timing.stop)
+        if reason:
+            reasons.append(f"{name}: {reason}")
+
+    rise = fall = math.nan
+    if not any(math.isnan(frequency[name]) for name in ("pwm", "driver")):
+        try:
+            rise, fall = measure.delays(edges["driver"], edges["pwm"])
+        except measure.MeasureError as error:
+            reasons.append(f"pwm does not follow the driver pair: {error}")
+    figures = {"fc_mhz": frequency["pwm"] / 1e6, "fc_pair_mhz": frequency["pair"] / 1e6,
+               "skew_ps": 1e12 * (rise - fall), "rise_delay_ps": 1e12 * rise,
+               "fall_delay_ps": 1e12 * fall}
+    return figures, reasons
+
+
+def modulator_post(name, root=Path("."), environ=os.environ):
+    """Figures of an idle or startup run against the prediction of its corner and temperature."""
+    folder, corner, temp = run_point(environ)
+    timing = MODULATOR_BENCHES[name]
+    table = predictions(root, "asdm1.json", corner)
+    try:
+        predicted = float(table["idle_mhz"][f"{float(temp):g}"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"no predicted idle frequency for {corner} at {temp} C: {error}") from None
+    if not (predicted > 0 and math.isfinite(predicted)):
+        raise BenchError(f"the predicted idle frequency for {corner} at {temp} C is {predicted}")
+
+    log = Path(folder) / "run.log"
+    printed = printed_figures(log, ("idda_ma", "vddd_v", "tran_points"))
+    seconds = analysis_seconds(log)
+    try:
+        time, values = spice.read_columns(Path(folder) / f"{name}.txt", 4)
+        figures, reasons = modulator_figures(time, *values.T, printed["vddd_v"], timing)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        raise BenchError(f"the {name} record: {error}") from None
+    for reason in reasons:
+        print(f"* {reason}")
+
+    fc = figures["fc_mhz"] * 1e6
+    result = {"fc_mhz": figures["fc_mhz"], "fc_pair_mhz": figures["fc_pair_mhz"],
+              "predicted_mhz": predicted,
+              "fc_error_pct": measure.frequency_error_pct(fc, predicted * 1e6),
+              "idda_ma": printed["idda_ma"]}
+    result.update({key: figures[key] for key in ("skew_ps", "rise_delay_ps", "fall_delay_ps")})
+    result.update({"analysis_s": seconds, "tran_points": printed["tran_points"]})
+    return result
+
+
+def idle_post(root=Path("."), environ=os.environ):
+    return modulator_post("idle", root, environ)
+
+
+def startup_post(root=Path("."), environ=os.environ):
+    return modulator_post("startup", root, environ)
+
+
 POSTS = {"vi": vi_post, "gmc": gmc_post, "comparator": comparator_post, "loop": loop_post,
-         "bias": bias_post, "level": level_post}
+         "bias": bias_post, "level": level_post, "idle": idle_post, "startup": startup_post}
 
 
 def main(argv=None):

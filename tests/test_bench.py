@@ -451,3 +451,227 @@ def test_loop_reads_the_bare_schematics_prediction_beside_its_own(tmp_path):
     figures = bench.loop_post(tmp_path, loop_environ(tmp_path))
     assert figures["bare_predicted_mhz"] == 100.0 and figures["bare_error_pct"] < 0.2
     assert figures["fc_error_pct"] == pytest.approx(37.0, abs=0.1)
+
+
+# idle and startup benches of asdm1
+
+MODULATOR_LOG = """idda                =  -1.234000e-03 from=  1.000000e-07 to=  3.000000e-07
+idda_ma = 1.234
+iddd_ua = 41.5
+vddd_v = {vddd}
+tran_points = 5321
+No. of Data Rows : 5321
+Total analysis time (seconds) = 12.75
+"""
+
+
+def trapezoid(time, edges, low, high, ramp):
+    """A wave that starts low and changes level at each edge, crossing the middle on it."""
+    points, levels = [time[0]], [low]
+    level = low
+    for edge in edges:
+        other = high if level == low else low
+        points += [edge - ramp / 2, edge + ramp / 2]
+        levels += [level, other]
+        level = other
+    points.append(time[-1])
+    levels.append(level)
+    return np.interp(time, points, levels)
+
+
+def modulator_record(folder, name="idle", fc=63e6, rise=40e-12, fall=30e-12, vddd=1.8,
+                     stop=None, vdda=3.3):
+    """A run's record and log: the driver pair at fc, and pwm after the given delays from its
+    crossing. Ramps of 100 ps sampled every 10 ps put each crossing on a straight segment."""
+    timing = bench.MODULATOR_BENCHES[name]
+    stop = timing.stop if stop is None else stop
+    time = np.arange(timing.settle - 10e-9, stop + 1e-9, 10e-12)
+    drive = timing.settle - 5e-9 + np.arange(0, (stop - timing.settle + 10e-9) * 2 * fc) / (2 * fc)
+    drive = drive[drive < stop - 1e-9]
+    output = drive + np.where(np.arange(drive.size) % 2 == 0, rise, fall)
+    drvp = trapezoid(time, drive, 0.0, vdda, 100e-12)
+    pwm = trapezoid(time, output, 0.0, vddd, 100e-12)
+    np.savetxt(folder / f"{name}.txt",
+               np.column_stack([time, pwm, time, vddd - pwm, time, drvp, time, vdda - drvp]))
+    (folder / "run.log").write_text(MODULATOR_LOG.format(vddd=vddd))
+
+
+def modulator_predictions(root, drop=None, **tables):
+    table = {"tt": {"idle_mhz": {"-40": 70.1, "27": 62.9, "125": 50.2}},
+             "ss_hot": {"idle_mhz": {"-40": 60.0, "27": 55.0, "125": 45.0}},
+             "ff_cold": {"idle_mhz": {"-40": 80.0, "27": 72.0, "125": 60.0}}}
+    table.update(tables)
+    table.pop(drop, None)
+    (root / "bench").mkdir(exist_ok=True)
+    (root / "bench" / "asdm1.json").write_text(
+        json.dumps({"written_by": "arrhythmic_sizer", "predicted": table}))
+
+
+def test_idle_figures_of_a_known_record(tmp_path):
+    modulator_record(tmp_path, fc=62.9e6, rise=45e-12, fall=32e-12)
+    modulator_predictions(tmp_path)
+    figures = bench.idle_post(tmp_path, loop_environ(tmp_path))
+    assert figures["fc_mhz"] == pytest.approx(62.9, rel=1e-6)
+    assert figures["fc_pair_mhz"] == pytest.approx(62.9, rel=1e-6)
+    assert figures["predicted_mhz"] == 62.9 and figures["fc_error_pct"] < 1e-4
+    assert figures["rise_delay_ps"] == pytest.approx(45.0, abs=0.01)
+    assert figures["fall_delay_ps"] == pytest.approx(32.0, abs=0.01)
+    assert figures["skew_ps"] == pytest.approx(13.0, abs=0.01)
+    assert figures["idda_ma"] == 1.234
+    assert figures["analysis_s"] == 12.75 and figures["tran_points"] == 5321
+
+
+@pytest.mark.parametrize("rise, fall, skew", [(48e-12, 40e-12, 8.0), (40e-12, 48e-12, -8.0)])
+def test_skew_keeps_its_sign_in_either_order(tmp_path, rise, fall, skew):
+    modulator_record(tmp_path, rise=rise, fall=fall)
+    modulator_predictions(tmp_path)
+    assert bench.idle_post(tmp_path, loop_environ(tmp_path))["skew_ps"] == pytest.approx(skew, abs=0.01)
+
+
+@pytest.mark.parametrize("fc, error", [(62.9e6 / 0.851, 14.9), (62.9e6 / 0.849, 15.1),
+                                       (62.9e6 / 1.149, 14.9), (62.9e6 / 1.151, 15.1)])
+def test_idle_error_either_side_of_fifteen_percent(tmp_path, fc, error):
+    modulator_record(tmp_path, fc=fc)
+    modulator_predictions(tmp_path)
+    figures = bench.idle_post(tmp_path, loop_environ(tmp_path))
+    assert figures["fc_mhz"] == pytest.approx(fc / 1e6, rel=1e-6)
+    assert figures["fc_error_pct"] == pytest.approx(error, abs=1e-6)
+
+
+def test_pwm_is_read_at_half_the_measured_vddd(tmp_path):
+    # a threshold of 0.9 V on this 1.62 V swing would read a skew of 11 ps
+    modulator_record(tmp_path, vddd=1.62, rise=40e-12, fall=40e-12)
+    modulator_predictions(tmp_path)
+    figures = bench.idle_post(tmp_path, loop_environ(tmp_path, "ss_hot", "125"))
+    assert figures["skew_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["predicted_mhz"] == 45.0
+
+
+def test_startup_reads_its_own_corner_and_temperature_after_its_settling(tmp_path):
+    modulator_record(tmp_path, "startup", fc=80e6)
+    modulator_predictions(tmp_path)
+    figures = bench.startup_post(tmp_path, loop_environ(tmp_path, "ff_cold", "-40"))
+    assert figures["fc_mhz"] == pytest.approx(80.0, rel=1e-6)
+    assert figures["predicted_mhz"] == 80.0 and figures["fc_error_pct"] < 1e-4
+
+
+def test_stopped_modulator_prints_nan_with_its_reason(tmp_path, monkeypatch, capsys):
+    modulator_record(tmp_path, fc=1e6)
+    modulator_predictions(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    for name, value in loop_environ(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    bench.main(["idle"])
+    out = capsys.readouterr().out
+    assert "fewer than three" in out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    for name in ("fc_mhz", "fc_pair_mhz", "fc_error_pct", "skew_ps", "rise_delay_ps",
+                 "fall_delay_ps"):
+        assert printed[name] == "nan"
+    assert printed["predicted_mhz"] == "62.9" and printed["idda_ma"] == "1.234"
+
+
+def test_stuck_output_behind_a_running_driver_reads_nan(tmp_path):
+    modulator_record(tmp_path)
+    data = np.loadtxt(tmp_path / "idle.txt")
+    data[:, 1], data[:, 3] = 0.0, 1.8
+    np.savetxt(tmp_path / "idle.txt", data)
+    modulator_predictions(tmp_path)
+    figures = bench.idle_post(tmp_path, loop_environ(tmp_path))
+    assert np.isnan(figures["fc_mhz"]) and np.isnan(figures["skew_ps"])
+    assert np.isnan(figures["fc_error_pct"])
+
+
+@pytest.mark.parametrize("damage", ["no record", "no log", "garbled record", "garbled log",
+                                    "no analysis time", "short record", "no vddd"])
+def test_missing_or_garbled_run_fails(tmp_path, damage):
+    modulator_record(tmp_path, stop=0.25e-6 if damage == "short record" else None)
+    modulator_predictions(tmp_path)
+    record, log = tmp_path / "idle.txt", tmp_path / "run.log"
+    if damage == "no record":
+        record.unlink()
+    elif damage == "no log":
+        log.unlink()
+    elif damage == "garbled record":
+        lines = record.read_text().splitlines()
+        lines[5000] = lines[5000].replace("e", "x", 1)
+        record.write_text("\n".join(lines) + "\n")
+    elif damage == "garbled log":
+        log.write_text(log.read_text().replace("idda_ma = 1.234", "idda_ma = 1.2.34"))
+    elif damage == "no analysis time":
+        log.write_text(log.read_text().replace("Total analysis time", "Total time"))
+    elif damage == "no vddd":
+        log.write_text(log.read_text().replace("vddd_v = 1.8\n", ""))
+    with pytest.raises(bench.BenchError):
+        bench.idle_post(tmp_path, loop_environ(tmp_path))
+
+
+@pytest.mark.parametrize("corner, temp, drop, tables", [
+    ("tt", "85", None, {}),
+    ("ss_hot", "125", None, {"ss_hot": {"idle_mhz": {"27": 55.0}}}),
+    ("ff_cold", "-40", "ff_cold", {}),
+    ("tt", "27", None, {"tt": {"idle_mhz": {"27": 0.0}}}),
+    ("tt", "27", None, {"tt": {"idle_mhz": {"27": "fast"}}}),
+    ("tt", "27", None, {"tt": {"idle_mhz": [62.9]}}),
+])
+def test_missing_or_garbled_prediction_fails(tmp_path, corner, temp, drop, tables):
+    modulator_record(tmp_path)
+    modulator_predictions(tmp_path, drop, **tables)
+    with pytest.raises(bench.BenchError):
+        bench.idle_post(tmp_path, loop_environ(tmp_path, corner, temp))
+
+
+def test_missing_prediction_file_makes_the_command_fail(tmp_path, monkeypatch, capsys):
+    modulator_record(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    for name, value in loop_environ(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(SystemExit) as stop:
+        bench.main(["startup"])
+    assert stop.value.code != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def element_lines(deck):
+    body = deck.split(".control")[0].splitlines()[1:]
+    return [line for line in body if line.strip() and not line.startswith("*")]
+
+
+@pytest.mark.parametrize("name", ["idle", "startup"])
+def test_modulator_decks(name):
+    deck = getattr(bench, f"{name}_deck")(15.3, cm=1.6)
+    title = deck.splitlines()[0]
+    assert title.startswith("* ") and bench.GENERATOR in title
+    elements = element_lines(deck)
+    assert {line.split()[0] for line in elements} == {"vdda", "vddd", "vcm", "vkick", "ep", "en",
+                                                      "xdut", "cpwm", "cpwmb"}
+    assert "xdut vdda vddd 0 inp inn pwm pwm_b asdm1" in elements
+    assert "cpwm pwm 0 15.3f" in elements and "cpwmb pwm_b 0 15.3f" in elements
+    assert "vcm cm 0 1.6" in elements
+    assert "ep inp cm kick 0 0.5" in elements and "en inn cm kick 0 -0.5" in elements
+    assert "vddd vddd 0 {vddd}" in elements
+    assert "uic" not in deck and ".ic" not in deck
+
+    kick = next(line for line in elements if line.startswith("vkick"))
+    points = np.array(kick[kick.index("(") + 1:-1].split(), float).reshape(-1, 2)
+    start = {"idle": 1e-9, "startup": 0.25e-6}[name]
+    assert points[:, 1].max() == pytest.approx(0.01)
+    high = points[points[:, 1] > 0, 0]
+    assert high[0] == pytest.approx(start + 0.1e-9) and high[-1] - high[0] == pytest.approx(9.9e-9)
+
+    settle, stop = {"idle": (0.1e-6, 0.3e-6), "startup": (0.8e-6, 1.0e-6)}[name]
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert tran.split() == ["tran", "20p", f"{stop:g}", "0", "200p"]
+    assert f"wrdata {name}.txt v(pwm) v(pwm_b) v(xdut.drvp) v(xdut.drvn)" in deck
+    for vector in ("i(vdda)", "i(vddd)", "v(vddd)"):
+        assert f"avg {vector} from={settle:g} to={stop:g}" in deck
+    for figure in ("idda_ma", "iddd_ua", "vddd_v", "tran_points"):
+        assert f'echo "{figure} = $&{figure}"' in deck
+    assert "rusage time" in deck
+
+    vdda = next(line for line in elements if line.startswith("vdda"))
+    if name == "startup":
+        assert vdda == "vdda vdda 0 pwl(0 0 2e-07 {vdd})"
+        assert start == pytest.approx(0.2e-6 + 50e-9)
+    else:
+        assert vdda == "vdda vdda 0 {vdd}"
