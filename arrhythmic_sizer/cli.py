@@ -27,6 +27,14 @@ def size(args):
     limits = Path(args.limits or f"signoff/{goal.name}.limits.toml")
     build = Path(args.build)
 
+    # the sizing's ngspice runs are kept by their inputs, so a change to a view generator
+    # reruns none of them
+    with spice.caching(build / "cache" / "spice") as cache:
+        size_cells(goal, limits, build)
+    print(f"ngspice: {cache.runs} runs, {cache.hits} taken from {cache.folder}")
+
+
+def size_cells(goal, limits, build):
     try:
         names = list(devices.read_corners(limits))
         # one ngspice run a corner, two at a time

@@ -1,14 +1,25 @@
 """ngspice runs of the sizer's own: trim sweeps and hand checks of a cell."""
 
+import functools
+import hashlib
+import json
 import os
 import re
 import shutil
 import subprocess
+import sys
+import tempfile
+import threading
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
 from . import devices
+
+
+CACHE_FORMAT = 1
+CACHE_GENERATOR = "arrhythmic_sizer.spice"
 
 
 class SimulationError(RuntimeError):
@@ -38,8 +49,12 @@ def on_schematic(deck, header, netlists, values):
     return "\n".join([title, header.rstrip(), *(text.rstrip() for text in netlists), rest])
 
 
-def run(deck, folder, name="run", ngspice="ngspice"):
-    """Runs deck in folder and returns the log; any failure raises."""
+def run(deck, folder, name="run", ngspice="ngspice", cache=None):
+    """Runs deck in folder and returns the log; any failure raises.
+
+    With a cache folder, or inside a caching() block, a run whose inputs were seen before is
+    taken from the cache: its log and the files it wrote are put back and ngspice is not started.
+    """
     program = shutil.which(ngspice)
     if program is None:
         raise SimulationError(f"{ngspice} is not on PATH")
@@ -47,6 +62,21 @@ def run(deck, folder, name="run", ngspice="ngspice"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     devices.single_thread(folder)
+    store = RunCache(cache) if cache is not None else _caching
+    if store is None:
+        return checked(execute(program, folder, name), folder, name)
+
+    key = store.key(deck, folder, name, program)
+    log = store.restore(key, folder, name)
+    if log is not None:
+        return checked(log, folder, name)
+    before = snapshot(folder)
+    log = checked(execute(program, folder, name), folder, name)
+    store.keep(key, folder, name, before)
+    return log
+
+
+def execute(program, folder, name):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, env=environment,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -54,10 +84,165 @@ def run(deck, folder, name="run", ngspice="ngspice"):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} on {folder / name}.sp")
+    return log
+
+
+def checked(log, folder, name):
     bad = [line.strip() for line in log.splitlines() if devices.NGSPICE_FAILURES.search(line)]
     if bad:
         raise SimulationError(f"ngspice reported {bad[0]!r} on {folder / name}.sp")
     return log
+
+
+# run cache
+
+_caching = None
+
+
+@contextmanager
+def caching(folder):
+    """Every run() in the block, in any thread, goes through a cache in folder."""
+    global _caching
+    if _caching is not None:
+        raise SimulationError("a run cache is already open")
+    _caching = RunCache(folder)
+    try:
+        yield _caching
+    finally:
+        _caching = None
+
+
+@functools.lru_cache(maxsize=None)
+def version(program):
+    try:
+        result = subprocess.run([program, "-v"], stdin=subprocess.DEVNULL, capture_output=True,
+                                text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except OSError as error:
+        raise SimulationError(f"{program} does not start: {error.strerror}") from None
+    if result.returncode != 0 or not result.stdout.strip():
+        raise SimulationError(f"{program} -v gave no version (exit {result.returncode})")
+    return result.stdout
+
+
+def included(deck, folder):
+    """Files that the deck's .include and .lib lines name, with the kit's model library."""
+    paths = []
+    try:
+        paths.append(devices.pdk_root() / devices.LIBRARY)
+    except devices.DeviceError:
+        pass
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() in (".include", ".inc", ".lib"):
+            paths.append(folder / words[1].strip("'\""))
+    return paths
+
+
+def snapshot(folder):
+    """Size and modification time of the files in folder, not of its subfolders, which can be
+    other workers' run folders."""
+    files = {}
+    for path in folder.iterdir():
+        if path.is_file():
+            status = path.stat()
+            files[path.name] = (status.st_size, status.st_mtime_ns)
+    return files
+
+
+def digest(data):
+    return hashlib.sha256(data).hexdigest()
+
+
+class RunCache:
+    """Runs kept in folder/KEY, one folder a run, with a manifest of its files' digests."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.hits = 0
+        self.runs = 0
+        self.lock = threading.Lock()
+
+    def key(self, deck, folder, name, program):
+        files = []
+        for path in included(deck, folder):
+            try:
+                status = path.stat()
+                files.append([str(path), status.st_size, status.st_mtime_ns])
+            except OSError:
+                files.append([str(path), "missing"])
+        inputs = {"format": CACHE_FORMAT, "name": name, "ngspice": os.path.realpath(program),
+                  "version": version(program), "spiceinit": (folder / ".spiceinit").read_text(),
+                  "files": files, "deck": deck}
+        return digest(json.dumps(inputs, sort_keys=True).encode())
+
+    def restore(self, key, folder, name):
+        """The log of a kept run, with its files copied into folder, or None on a miss.
+
+        An entry that does not match its manifest is a miss and is replaced after the run.
+        """
+        entry = self.folder / key
+        if not entry.is_dir():
+            return None
+        try:
+            manifest = json.loads((entry / "manifest.json").read_text())
+            files = manifest["files"]
+            if manifest.get("key") != key or f"{name}.log" not in files:
+                raise ValueError("the manifest is not this run's")
+            contents = {}
+            for file, expected in files.items():
+                if Path(file).name != file or file in (".", ".."):
+                    raise ValueError(f"{file!r} is not a file name")
+                data = (entry / "files" / file).read_bytes()
+                if len(data) != expected["size"] or digest(data) != expected["sha256"]:
+                    raise ValueError(f"{file} differs from the manifest")
+                contents[file] = data
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+            print(f"spice cache: {entry} is damaged ({error}), running ngspice", file=sys.stderr)
+            return None
+
+        for file, data in contents.items():
+            (folder / file).write_bytes(data)
+        with self.lock:
+            self.hits += 1
+        return contents[f"{name}.log"].decode()
+
+    def keep(self, key, folder, name, before):
+        """Stores the files that the run wrote or changed in folder."""
+        after = snapshot(folder)
+        written = sorted(file for file, state in after.items() if before.get(file) != state)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+        # the entry is filled in a temporary folder and renamed into place, so a reader
+        # never sees half an entry
+        partial = Path(tempfile.mkdtemp(prefix=f".{key}.", dir=self.folder))
+        try:
+            (partial / "files").mkdir()
+            files = {}
+            for file in written:
+                data = (folder / file).read_bytes()
+                (partial / "files" / file).write_bytes(data)
+                files[file] = {"size": len(data), "sha256": digest(data)}
+            manifest = {"written_by": CACHE_GENERATOR, "key": key, "name": name, "files": files}
+            (partial / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
+
+            # a damaged entry is moved aside first, as rename does not replace a full folder
+            entry = self.folder / key
+            if entry.exists():
+                damaged = Path(tempfile.mkdtemp(prefix=f".{key}.damaged.", dir=self.folder))
+                try:
+                    entry.rename(damaged / key)
+                except OSError:
+                    pass
+                shutil.rmtree(damaged, ignore_errors=True)
+            try:
+                partial.rename(entry)
+            except OSError:
+                # another worker stored the same run first
+                pass
+        finally:
+            shutil.rmtree(partial, ignore_errors=True)
+        with self.lock:
+            self.runs += 1
 
 
 def read_columns(path, vectors):

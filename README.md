@@ -28,6 +28,19 @@ cells' schematics as in asdm1 and prints the idle frequency against the predicti
 corner, and `make study-comparator-accuracy` and `make study-level-accuracy` rerun the
 comparator and level benches at a 1 ps step.
 
+## Caches
+
+The device tables are kept in build/devices, one file a corner, and are characterised again
+only when the grid, the model lines or the contents of the model files change. Every ngspice run
+of the sizing is kept in build/cache/spice, one folder a run, under a key made from the deck's
+text, the run's name, the ngspice program and its version, the .spiceinit and the path, size and
+modification time of the kit's model library and of each file that the deck includes. A run
+whose key is kept is not started again. Its log and the files it wrote are copied back into its
+run folder instead, so a change to a view generator reruns no simulation. Failed runs are not
+kept, and an entry that does not match its manifest is run again and replaced. The files that
+the included model files include in turn are not in the key, so `make clean` is needed after a
+change inside the kit.
+
 ## Tools
 
 The project needs these on the machine, with the PDK in $PDK_ROOT (sky130A):
