@@ -41,7 +41,7 @@ check: all check-ring
 	@start=$$(date +%s); \
 	signoff run signoff/asdm1.toml; status=$$?; \
 	echo "sign-off: $$(( $$(date +%s) - start )) s wall"; \
-	echo "sign-off: CPU time, user then system, of this shell and then of signoff run with every process it started:"; \
+	echo "sign-off: CPU time from the shell's times, user then system, of this shell and then of signoff run with every process it started and waited for:"; \
 	times; exit $$status
 
 # refresh the committed copies that the sign-off holds equal to the built views

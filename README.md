@@ -56,7 +56,9 @@ The project needs these on the machine, with the PDK in $PDK_ROOT (sky130A):
   signoff/pending.
 
 The Python package needs NumPy, SciPy and PyYAML, and its tests pytest. `pip install .` installs the
-command `arrhythmic-sizer`. `.ci/run` installs what is missing and runs `make check`.
+command `arrhythmic-sizer`. `.ci/run` installs what is missing, runs `make all` and then `make check`,
+and prints the wall time of the build, of the tests and of the sign-off, and the sign-off's CPU time
+(the shell's `times` after `signoff run`, which counts every process that it started and waited for).
 
 ## Files
 
