@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-from . import bench, devices, floorplans, headroom, layout, spice, target
+from . import assembly, bench, devices, floorplans, headroom, layout, spice, target
 from . import report as reporting
 from .cells import bias_reference, current_comparator, gmc_integrator, level_down, vi_converter
 
@@ -49,8 +49,7 @@ def size(args):
     predicted = {"written_by": GENERATOR,
                  "g_us": {name: round(1e6 * point.g, 3) for name, point in design.points.items()}}
     write(views / "bench" / "vi_converter.json", json.dumps(predicted, indent=1) + "\n")
-    write(views / "layout" / "vi_converter.tcl",
-          layout.magic_tcl(cell, plan, "build/gds/vi_converter.gds", GENERATOR))
+    write_layout(build, cell, plan)
 
     record = {"written_by": GENERATOR, "target": goal.name, "sizes": asdict(design.sizes),
               "target_g_us": 1e6 * design.target_g, "predicted": design.predictions(),
@@ -73,8 +72,17 @@ def size(args):
                  "current_comparator": comparator_cell}
         write_bias(goal, tables, design, integrator, comparator, cells, build)
         write_level(goal, tables, comparator, build)
+        assembly.write_views(build, GENERATOR)
     except (spice.SimulationError, bench.BenchError, bias_reference.TrimError, ValueError) as error:
         raise SystemExit(f"arrhythmic-sizer: {error}")
+
+
+def write_layout(build, cell, plan):
+    """The cell's Magic script, and its outline and port labels for asdm1's assembly."""
+    router = layout.routed(cell, plan)
+    write(build / "views" / "layout" / f"{cell.name}.tcl",
+          layout.tcl_script(router, f"build/gds/{cell.name}.gds", GENERATOR))
+    write(build / "sizing" / "outlines" / f"{cell.name}.json", assembly.outline_json(router, GENERATOR))
 
 
 def write_integrator(goal, tables, converter, design, converter_netlist, build):
@@ -84,8 +92,7 @@ def write_integrator(goal, tables, converter, design, converter_netlist, build):
     netlist = cell.spice(GENERATOR)
     views = build / "views"
     write(views / "netlist" / "gmc_integrator.spice", netlist)
-    write(views / "layout" / "gmc_integrator.tcl",
-          layout.magic_tcl(cell, plan, "build/gds/gmc_integrator.gds", GENERATOR))
+    write_layout(build, cell, plan)
     write(views / "bench" / "gmc.sp", bench.gmc_deck(cm=goal.input.common_mode_v,
                                                      out_fraction=gmc_integrator.OUT_FRACTION))
     kept = ("gc_ma_v", "deviation_pct", "fu_mhz", "capacitance_pf", "dc_gain_db", "sum_cm_v",
@@ -139,8 +146,7 @@ def write_comparator(goal, tables, converter, integrator, gmc_cell, build):
     plan = floorplans.current_comparator(cell)
     views = build / "views"
     write(views / "netlist" / "current_comparator.spice", cell.spice(GENERATOR))
-    write(views / "layout" / "current_comparator.tcl",
-          layout.magic_tcl(cell, plan, "build/gds/current_comparator.gds", GENERATOR))
+    write_layout(build, cell, plan)
 
     # the bench holds the dac's outputs at the summing nodes' level of the typical corner
     sum_v = round(integrator.points["tt"].nodes["sum"], 2)
@@ -201,8 +207,7 @@ def write_bias(goal, tables, converter, integrator, comparator, cells, build):
     plan = floorplans.bias_reference(cell)
     views = build / "views"
     write(views / "netlist" / "bias_reference.spice", cell.spice(GENERATOR))
-    write(views / "layout" / "bias_reference.tcl",
-          layout.magic_tcl(cell, plan, "build/gds/bias_reference.gds", GENERATOR))
+    write_layout(build, cell, plan)
     for kind, name in (("op", "bias"), ("ramp", "bias_ramp"), ("forced", "bias_forced")):
         write(views / "bench" / f"{name}.sp", bench.bias_deck(kind, design.loads))
 
@@ -236,8 +241,7 @@ def write_level(goal, tables, comparator, build):
     plan = floorplans.level_down(cell)
     views = build / "views"
     write(views / "netlist" / "level_down.spice", cell.spice(GENERATOR))
-    write(views / "layout" / "level_down.tcl",
-          layout.magic_tcl(cell, plan, "build/gds/level_down.gds", GENERATOR))
+    write_layout(build, cell, plan)
     write(views / "bench" / "level.sp", bench.level_deck(design.drivers, level_down.LOAD_FF))
     record = {"written_by": GENERATOR, "target": goal.name, **design.record()}
     write(build / "sizing" / "level_down.json", json.dumps(record, indent=1) + "\n")

@@ -1504,13 +1504,18 @@ def magic_tcl(cell, floorplan, gds_path, generator, shapes=None):
     The script runs from build/magic, so that Magic leaves nothing in the
     project root. Without shapes, the generator is probed first.
     """
+    return tcl_script(routed(cell, floorplan, shapes), gds_path, generator)
+
+
+def routed(cell, floorplan, shapes=None):
+    """The cell placed and routed; without shapes, the generator is probed first."""
     if shapes is None:
         check_floorplan(cell, floorplan)
         shapes = device_shapes(cell.devices)
-    return _script(route(cell, floorplan, shapes), gds_path, generator)
+    return route(cell, floorplan, shapes)
 
 
-def _script(router, gds_path, generator):
+def tcl_script(router, gds_path, generator):
     cell = router.cell
     lines = [f"# {cell.name} layout, written by {generator}",
              'if {[file tail [pwd]] ne "magic"} {',
@@ -1558,7 +1563,7 @@ def write_layout(cell, floorplan, gds_path, generator, script_path, root="."):
     check_floorplan(cell, floorplan)
     router = route(cell, floorplan, device_shapes(cell.devices, work))
     Path(script_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(script_path).write_text(_script(router, gds_path, generator))
+    Path(script_path).write_text(tcl_script(router, gds_path, generator))
     run_script(script_path, gds_path, cell.name, root)
     return router.width / 1000, router.height / 1000
 
