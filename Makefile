@@ -6,13 +6,14 @@ SOURCES = $(wildcard arrhythmic_sizer/*.py arrhythmic_sizer/cells/*.py) targets/
           signoff/asdm1.limits.toml
 
 VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tcl) \
+        build/views/netlist/asdm1.spice build/views/layout/asdm1.tcl \
         build/views/bench/vi.sp build/views/bench/vi_converter.json \
         build/views/bench/gmc.sp build/views/bench/gmc_integrator.json \
         build/views/bench/comparator.sp build/views/bench/current_comparator.json \
         build/views/bench/loop.sp build/views/bench/bias.sp build/views/bench/bias_ramp.sp \
         build/views/bench/bias_forced.sp build/views/bench/bias_reference.json \
         build/views/bench/level.sp
-GDS = $(CELLS:%=build/gds/%.gds)
+GDS = $(CELLS:%=build/gds/%.gds) build/gds/asdm1.gds
 
 .PHONY: all views gds check check-ring copy study-vi-accuracy study-comparator-accuracy \
         study-level-accuracy study-loop clean
@@ -30,9 +31,14 @@ gds: $(GDS)
 build/gds/%.gds: build/views/.stamp
 	$(SIZER) gds $*
 
+# the top cell reads the five cells' GDS
+build/gds/asdm1.gds: build/views/.stamp $(CELLS:%=build/gds/%.gds)
+	$(SIZER) gds asdm1
+
 # the comparator's substrate ring, which extraction cannot see
-check-ring: build/gds/current_comparator.gds
+check-ring: build/gds/current_comparator.gds build/gds/asdm1.gds
 	$(KLAYOUT_PYTHON) -m arrhythmic_sizer.ring_check $< current_comparator
+	$(KLAYOUT_PYTHON) -m arrhythmic_sizer.ring_check build/gds/asdm1.gds current_comparator
 
 check: all check-ring
 	@start=$$(date +%s); \
