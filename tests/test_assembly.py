@@ -127,6 +127,14 @@ def test_mim_distance_just_short_fails(top, monkeypatch):
         assembly.check_mim_distance(top)
 
 
+def test_mim_distance_takes_the_nearest_unit_in_either_order():
+    comparator = assembly.Placed("xc", outline("current_comparator"), False, 1, x=0, y=100000)
+    near, far = Rect(0, 50000, 1000, 60000), Rect(0, 0, 1000, 10000)
+    for units in ((near, far), (far, near)):
+        integrator = assembly.Placed("xg", replace(outline("gmc_integrator"), mim=units), False, 0)
+        assert assembly.mim_distance(assembly.Top([integrator, comparator], {})) == 40000
+
+
 def test_integrator_without_mim_units_fails():
     bare = replace(outline("gmc_integrator"), mim=())
     with pytest.raises(ValueError, match="no MIM units"):

@@ -6,13 +6,14 @@ modulator, and writes their SPICE netlists, ngspice testbenches and Magic Tcl la
 product is asdm1, a first-order current-mode modulator on a 3.3 V analog rail beside a 1.8 V
 decimator. Design notes are in doc/, with the review table in doc/design_review.rst.
 
-The five cells of asdm1 are built so far, each through layout and sign-off on its own: the
+The five cells of asdm1 are built, each through layout and sign-off on its own: the
 input V-I converter (vi_converter), the gm-C integrator (gmc_integrator), the quantizer with
 its delay stage and DAC (current_comparator), the bias reference with the DAC's reference
-voltage (bias_reference) and the level-down stage to the decimator (level_down). The loop
+voltage (bias_reference) and the level-down stage to the decimator (level_down). The top cell
+asdm1 places them in two rows and routes them in channels (`assembly`). The loop
 analysis (`theory`) and the measurement of figures from PWM edge times (`measure`) that the
-benches and predictions rest on are described in doc/loop_and_measurement.md. The top cell,
-its benches and the views not built yet are listed in signoff/pending.
+benches and predictions rest on are described in doc/loop_and_measurement.md. The top cell's
+benches and the views not built yet are listed in signoff/pending.
 
 ## Commands
 
@@ -23,7 +24,9 @@ its benches and the views not built yet are listed in signoff/pending.
 
 `make copy` refreshes the committed copies in netlist/, layout/ and bench/ after a change of
 the generator, and `arrhythmic-sizer report` writes the cells' reports in reports/ from the
-last sizing and sign-off run. Three studies run outside CI: `make study-loop` joins the three
+last sizing and sign-off run. `python3 -m arrhythmic_sizer.assembly` rewrites asdm1's netlist
+and layout script from the cells' outlines that the last sizing left in build/sizing/outlines,
+without sizing again. Three studies run outside CI: `make study-loop` joins the three
 cells' schematics as in asdm1 and prints the idle frequency against the prediction at every
 corner, and `make study-comparator-accuracy` and `make study-level-accuracy` rerun the
 comparator and level benches at a 1 ps step.
