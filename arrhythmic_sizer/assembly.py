@@ -44,7 +44,8 @@ ROWS = (
     (("xvi", False), ("xc", False)),
 )
 
-# the integrator's MIM units keep at least this much from the comparator's outline
+# the integrator's MIM units keep at least 40 um from the comparator's outline, with the middle channel
+# and the integrator's own transistors between them
 MIM_DISTANCE = 40000
 
 # inner nets that the benches probe, labelled on their tracks without being ports
@@ -592,7 +593,8 @@ def magic_tcl(top, generator):
              "drc off",
              ""]
 
-    # the cells as their own scripts wrote them
+    # The cells as their own scripts wrote them. Where a device cell of one name comes again in a
+    # later file, Magic warns and keeps one, so two that differ under one name would fail asdm1's LVS.
     cells = sorted({item.outline.cell for item in top.placed})
     lines.append(f"foreach cell {{{' '.join(cells)}}} {{")
     lines += ["    set path [file join $root build/gds/$cell.gds]",
