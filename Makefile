@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIZER = $(PYTHON) -m arrhythmic_sizer
 CELLS = vi_converter gmc_integrator current_comparator bias_reference level_down
 SOURCES = $(wildcard arrhythmic_sizer/*.py arrhythmic_sizer/cells/*.py) targets/asdm1.yaml \
-          signoff/asdm1.limits.toml
+          signoff/asdm1.limits.toml wiring/asdm1.txt
 
 VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tcl) \
         build/views/netlist/asdm1.spice build/views/layout/asdm1.tcl \
@@ -12,11 +12,12 @@ VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tc
         build/views/bench/comparator.sp build/views/bench/current_comparator.json \
         build/views/bench/loop.sp build/views/bench/bias.sp build/views/bench/bias_ramp.sp \
         build/views/bench/bias_forced.sp build/views/bench/bias_reference.json \
-        build/views/bench/level.sp
+        build/views/bench/level.sp build/views/bench/idle.sp build/views/bench/startup.sp \
+        build/views/bench/asdm1.json
 GDS = $(CELLS:%=build/gds/%.gds) build/gds/asdm1.gds
 
 .PHONY: all views gds check check-ring copy study-vi-accuracy study-comparator-accuracy \
-        study-level-accuracy study-loop clean
+        study-level-accuracy study-loop monte-carlo wiring clean
 
 all: views gds
 
@@ -92,6 +93,19 @@ study-loop: all
 	    >> build/study/signoff/loop.toml
 	signoff sim build/study/signoff/loop.toml loop --schematic
 	signoff sim build/study/signoff/loop.toml loop
+
+# 200 mismatch samples of the idle bench at tt, outside CI, beside the sign-off's 40 of its
+# last run
+monte-carlo: all
+	signoff sim signoff/asdm1.toml idle --corner tt --samples 200
+	$(PYTHON) -m arrhythmic_sizer.montecarlo build/signoff/asdm1.sim.idle/spec/values.csv \
+	    build/signoff/asdm1/spec/values.csv --out reports/idle_monte_carlo.md
+
+# the wiring table from an extraction of the layout as built; rerun after a change of floorplan,
+# then size again
+wiring: gds
+	signoff extract signoff/asdm1.toml asdm1 current_comparator
+	$(SIZER) wiring
 
 clean:
 	rm -rf build

@@ -7,9 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-from . import assembly, bench, devices, floorplans, headroom, layout, spice, target
+from . import assembly, bench, devices, floorplans, headroom, layout, spice, target, theory, wiring
 from . import report as reporting
-from .cells import bias_reference, current_comparator, gmc_integrator, level_down, vi_converter
+from .cells import asdm1, bias_reference, current_comparator, gmc_integrator, level_down, vi_converter
 
 GENERATOR = "arrhythmic_sizer"
 
@@ -72,14 +72,17 @@ def size_cells(goal, limits, build):
           f"{worst.point})")
 
     try:
+        scopes = wiring.read_table(args.wiring)
         gmc_cell = write_integrator(goal, tables, design, integrator, cell.spice(GENERATOR),
                                     build)
         comparator, comparator_cell = write_comparator(goal, tables, design, integrator, gmc_cell,
-                                                       build)
+                                                       scopes, build)
         cells = {"vi_converter": cell, "gmc_integrator": gmc_cell,
                  "current_comparator": comparator_cell}
-        write_bias(goal, tables, design, integrator, comparator, cells, build)
-        write_level(goal, tables, comparator, build)
+        bias, cells["bias_reference"] = write_bias(goal, tables, design, integrator, comparator,
+                                                   cells, build)
+        cells["level_down"] = write_level(goal, tables, comparator, build)
+        write_top(goal, tables, integrator, comparator, bias, cells, scopes, build)
         assembly.write_views(build, GENERATOR)
     except (spice.SimulationError, bench.BenchError, bias_reference.TrimError, ValueError) as error:
         raise SystemExit(f"arrhythmic-sizer: {error}")
@@ -146,10 +149,10 @@ def write_integrator(goal, tables, converter, design, converter_netlist, build):
     return cell
 
 
-def write_comparator(goal, tables, converter, integrator, gmc_cell, build):
+def write_comparator(goal, tables, converter, integrator, gmc_cell, scopes, build):
     """Sizing, views and predictions of current_comparator, with the idle frequency of the loop."""
     folder = build / "sizing" / "current_comparator"
-    design = current_comparator.size(tables, integrator, gmc_cell, folder / "forward")
+    design = current_comparator.size(tables, integrator, gmc_cell, scopes, folder / "forward")
     cell = current_comparator.build(design.sizes)
     plan = floorplans.current_comparator(cell)
     views = build / "views"
@@ -160,7 +163,7 @@ def write_comparator(goal, tables, converter, integrator, gmc_cell, build):
     sum_v = round(integrator.points["tt"].nodes["sum"], 2)
     write(views / "bench" / "comparator.sp", bench.comparator_deck(design.vref, sum_v))
     write(views / "bench" / "loop.sp", bench.loop_deck(design.vref, cm=goal.input.common_mode_v))
-    expected = current_comparator.bench_predictions(tables, design, integrator, sum_v,
+    expected = current_comparator.bench_predictions(tables, design, integrator, sum_v, scopes,
                                                     folder / "bench")
     idle = design.predictions()
     predicted = {name: {key: float(f"{value:.4g}") for key, value in figures.items()}
@@ -240,6 +243,7 @@ def write_bias(goal, tables, converter, integrator, comparator, cells, build):
           f"{tt['idda_ua']:.1f} uA from vdda, full scale {min(spread):.3f} to "
           f"{max(spread):.3f} V over the corners and temperatures, "
           f"resistor segments {design.sizes.r_segment_l:g} um")
+    return design, cell
 
 
 def write_level(goal, tables, comparator, build):
@@ -257,6 +261,35 @@ def write_level(goal, tables, comparator, build):
     print(f"level_down: pull-up {design.sizes.up_w:g} um against pull-down "
           f"{design.sizes.down_w:g} um, pwm's rise less fall {skews} ps at "
           f"{', '.join(design.predicted)}, load {level_down.LOAD_FF:g} fF")
+    return cell
+
+
+def write_top(goal, tables, integrator, comparator, bias, cells, scopes, build):
+    """The idle frequency of asdm1 at every corner and temperature, where the idle and startup
+    benches read it, and the sizing record of the whole."""
+    folder = build / "sizing" / "asdm1"
+    points = asdm1.predict(tables, integrator, comparator, bias, cells, scopes, folder / "forward",
+                           level_down.LOAD_FF)
+    summaries = asdm1.predictions(points)
+    predicted = {name: {"idle_mhz": {temp: float(f"{figures['fc_mhz']:.4g}")
+                                     for temp, figures in temps.items()}}
+                 for name, temps in summaries.items()}
+    views = build / "views"
+    cm = goal.input.common_mode_v
+    write(views / "bench" / "idle.sp", bench.idle_deck(level_down.LOAD_FF, cm=cm))
+    write(views / "bench" / "startup.sp", bench.startup_deck(level_down.LOAD_FF, cm=cm))
+    write(views / "bench" / "asdm1.json",
+          json.dumps({"written_by": GENERATOR, "predicted": predicted}, indent=1) + "\n")
+    frequencies = {(p.corner, p.temp): p.fc for p in points}
+    (corner, temp), margin = theory.window_margin(frequencies, *current_comparator.WINDOW_HZ)
+    record = {"written_by": GENERATOR, "target": goal.name, "predicted": summaries,
+              "window_mhz": [f / 1e6 for f in current_comparator.WINDOW_HZ],
+              "least_margin": {"corner": corner, "temp": temp, "margin": margin},
+              "wiring": str(wiring.TABLE)}
+    write(build / "sizing" / "asdm1.json", json.dumps(record, indent=1) + "\n")
+    listed = ", ".join(f"{p.corner} {p.temp:g} C {p.fc / 1e6:.1f}" for p in points)
+    print(f"asdm1: idle frequency {listed} MHz, least margin to the window "
+          f"{100 * margin:.1f}% ({corner} at {temp:g} C)")
 
 
 def report(args):
@@ -292,13 +325,18 @@ def main(argv=None):
     sizing.add_argument("target", type=Path)
     sizing.add_argument("--limits", type=Path, help="default: signoff/NAME.limits.toml")
     sizing.add_argument("--build", type=Path, default=Path("build"))
+    sizing.add_argument("--wiring", type=Path, default=wiring.TABLE,
+                        help=f"wiring table of the last extraction, default {wiring.TABLE}")
     reporting_command = commands.add_parser(
         "report", help="write the cells' reports from the sizing and the last sign-off run")
     reporting_command.add_argument("--build", type=Path, default=Path("build"))
     drawing = commands.add_parser("gds", help="run a cell's layout script through batch Magic")
     drawing.add_argument("cell")
+    table = commands.add_parser(
+        "wiring", help="write the wiring table from `signoff extract` of asdm1 and its cells")
+    wiring.add_arguments(table)
     args = parser.parse_args(argv)
-    {"size": size, "report": report, "gds": gds}[args.command](args)
+    {"size": size, "report": report, "gds": gds, "wiring": wiring.run}[args.command](args)
 
 
 if __name__ == "__main__":

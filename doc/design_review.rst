@@ -30,7 +30,7 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        loop leaves the DAC balanced (tests/test_measure.py). current_comparator's delay stage
        and DAC drivers are two channels that mirror each other device for device
        (tests/test_current_comparator.py), and its bench prints the skew of the driver pair's
-       crossing at every corner (reports/current_comparator.md). skew_ps of the idle bench and
+       crossing at every corner (the current_comparator report). skew_ps of the idle bench and
        the tone and PSRR benches read at the pins are not written yet
    * - D2
      - Full scale is I_dac times the converter's effective resistance. With I_dac from a
@@ -66,10 +66,10 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        schematics at tt (tests/test_gmc_integrator.py). In the sizing at commit f4d9642 both
        give 154 nV/rtHz averaged over 1 kHz to 1 MHz, above the budget of 130, and the tail
        sinks give 126 of it, so the
-       budget stands as the listed miss miss:noise:front_end_budget (doc/gmc_integrator.md).
+       budget stands as the listed miss miss:noise:front_end_budget (the gmc_integrator design note).
        current_comparator's DAC source, its mirror diode, its sinks and their resistors add
        48.5 nV/rtHz at tt by the tool's estimate, for 161.4 with the front end, in the sizing
-       at commit 77481c6 (reports/current_comparator.md). The DAC's own estimate has no
+       at commit 77481c6 (the current_comparator report). The DAC's own estimate has no
        .noise check, because the DAC is switched and .noise sees one state
    * - D5
      - At default tolerances the rise and fall delays of a starved stage were off by 34 ps,
@@ -82,7 +82,7 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        ca38c8f). The comparator bench's rising and falling delays at its maximum step of 20 ps
        and at 1 ps differ by at most 3.1 ps at every corner on the extracted netlist (make
        study-comparator-accuracy, outside CI, run on 2026-12-21 on the views of commit
-       134c1de, doc/current_comparator.md). At 50 ps they differed by up to 12.3 ps, so the
+       134c1de, the current_comparator design note). At 50 ps they differed by up to 12.3 ps, so the
        step was cut. The tone bench at reltol=1e-5 is not written yet.
    * - D6
      - At reltol=1e-4 the planned runs took 65 minutes on 2 cores with the build, over the
@@ -91,7 +91,7 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - shorter records, 6 mismatch samples, a 20 ns noise step, capacitance-only extraction,
        budgets measured at ff_cold and the wall time printed
      - .ci/run prints the wall time of the tests and of the sign-off, and each bench's report
-       gives its CPU time and time points at ff_cold (reports/vi_converter.md for the vi bench)
+       gives its CPU time and time points at ff_cold (the vi_converter report for the vi bench)
    * - D7
      - The thesis prints beta = M fc/(4 fm) = 4 for its worked case, while its own equation
        3.63 gives beta = M^2 fc/(4 fm) = 2.
@@ -110,7 +110,7 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        4 ns and 1.6 pF, and K = 3.94e8 rad/s at 0.63 mA/V (tests/test_theory.py). The gmc
        bench holds g_c of gmc_integrator to at least 0.7875 mA/V, the plan's 0.63 mA/V times
        a margin of 1.25, on the extracted netlist at every corner (row gmc_gc), and prints the
-       unity-gain frequency from which K Td follows (reports/gmc_integrator.md)
+       unity-gain frequency from which K Td follows (the gmc_integrator report)
    * - D9
      - The idle bench needed 40 edges in its record, so a slow or stopped loop gave an error
        and a planted fault that stops the loop counted as no catch.
@@ -140,7 +140,7 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - vddd is a corner parameter: 1.8 V at tt, 1.62 V at ss_hot and 1.98 V at ff_cold
      - the level bench runs at every corner, and its row level_skew holds pwm's rise less fall
        delay within 10 ps at every corner with VDDD at 1.62, 1.8 and 1.98 V each, on the
-       extracted level_down (signoff/asdm1.toml, doc/level_down.md). level_down's pull-ups
+       extracted level_down (signoff/asdm1.toml, the level_down design note). level_down's pull-ups
        and pull-downs are all NMOS gated by the 3.3 V driver pair, so their drive does not
        follow VDDD. The modulator's benches, which will carry vddd too, are not written yet
 
@@ -173,7 +173,7 @@ checked against the plan, and R3 against the measurement as well.
        (a sky130_fd_sc_hd__dfxtp_1 D input and 100 um of met2). The level bench prints the
        delays at pwm, at pwm_b and at the pair's crossing, and the rows level_skew (every
        corner at each VDDD) and level_skew_mismatch (6 samples at tt) hold pwm's skew within
-       10 ps on the extracted cell (reports/level_down.md). The synthetic records of
+       10 ps on the extracted cell (the level_down report). The synthetic records of
        tests/test_level_down.py read known rising and falling delays of pwm and pwm_b back
        in both orders. The tone bench, read at pwm, is not written yet and stays in the
        pending row unbuilt:bench:tone
@@ -190,12 +190,12 @@ checked against the plan, and R3 against the measurement as well.
        (the core held at zero current by switches on its gates, then released at full VDDA)
        run at every corner and at -40, 27 and 125 C, and their rows bias_startup_ramp and
        bias_startup_forced hold every output within 5% of its prediction at the end of the
-       run (reports/bias_reference.md). The fault bias_startup_removed leaves the start-up
+       run (the bias_reference report). The fault bias_startup_removed leaves the start-up
        device out of the generated netlist and layout, and the faults check requires
        bias_startup_forced to fail on it, which it did with every output 100% low at all nine
        points in the sign-off run at commit 60fdd7a. Runs of the schematic without the
        start-up device left the outputs at 3 pA after a 1 ms ramp at -40 and 27 C at every
-       corner (doc/bias_reference.md)
+       corner (the bias_reference design note)
    * - R3
      - A signed error of the idle frequency (simulated less predicted, over predicted) meets
        a maximum of 15% by being negative, so a loop slowed by extraction or by a shrunk
@@ -204,3 +204,90 @@ checked against the plan, and R3 against the measurement as well.
      - fc_error_pct is the magnitude of simulated less predicted, over simulated, in percent
      - predictions 14.9% and 15.1% off on each side of the simulated figure, and 45 MHz
        against 63 MHz reading 40% (tests/test_measure.py)
+
+Third review
+------------
+
+Before the modulator was assembled, its loop of the first three cells was run on their
+extracted netlists to measure what a modulator bench costs and how the loop distorts a tone,
+and the amended plan was read once more against its budgets, limits and mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4
+     - ``tran 20p 1.5u`` takes 20 ps as its maximum step, so the loop study ran about 40 times
+       the idle bench's budget. A 200 ps maximum step gave the same idle frequency within
+       0.003% at a sixth of the time, while 1 ns, ``reltol=1e-3`` and ``bypass=1`` did not.
+     - breaks CI
+     - a 200 ps maximum step, written out, for every modulator bench, and an accuracy study
+       of the tone bench at ``reltol=1e-5`` and 20 ps
+     - the idle and startup decks are tested to write ``tran 20p ... 0 200p``
+       (tests/test_bench.py), and the report *asdm1: predicted against simulated* gives the idle bench's analysis time and
+       time points at ff_cold against its 25 s. The tone bench's accuracy study is not
+       written yet (unbuilt:study:tone_long_form)
+   * - R5
+     - From a 200 ns supply ramp the extracted loop was still 0.2% fast and falling after
+       0.6 us, and at ff_cold it read 80.33 MHz against 82.22 MHz from the operating point.
+     - wrong idle figures, or benches too long for CI
+     - the modulator's benches start from the DC operating point with a kick, and the startup
+       bench runs from a ramp at every corner
+     - the idle bench starts from the operating point (tests/test_bench.py checks that its deck
+       holds no ``uic`` and no initial condition), and the startup bench's rows
+       startup_frequency and startup_frequency_prediction hold its idle frequency to the window
+       and to the prediction at every corner. The design note *asdm1*, section Start-up, names
+       what settles slowly
+   * - R6
+     - The sign-off needs about 194 CPU minutes, 97 minutes on a 2-core machine.
+     - breaks CI on a small machine
+     - the budget is counted in CPU minutes, at most 200, printed from the operating system
+       on every run, and the 2-core projection stays a listed miss while it exceeds 60 minutes
+     - .ci/run prints the wall time of the build, the tests and the sign-off and the
+       sign-off's CPU time, and the asdm1 report gives the 2-core projection of the measured total
+   * - R7
+     - 250 MOSFETs would cut a run only to 0.71 of its time, not half, because three quarters
+       of it is device evaluation.
+     - breaks the budget
+     - at most 200 MOSFETs in asdm1's extracted netlist
+     - the asdm1 report counts the MOSFETs of asdm1's extracted netlist, dummies included. The
+       cells with fewer, wider fingers are not drawn yet (build order step 8)
+   * - R8
+     - The psrr record started where the DC phase ended, so the filter carried the DC level
+       into the 100 kHz bin.
+     - a false failure at every corner
+     - settling and the cascade's reach between the DC phase and the record
+     - not written yet (unbuilt:bench:psrr)
+   * - R9
+     - One frozen draw of the noise source sets the SNDR of a one-period record.
+     - a wrong pass or fail of SNDR
+     - the noise source recorded, its draw removed and counted at its expected power
+     - not written yet (unbuilt:bench:tone)
+   * - R10
+     - ngspice's own time counts would print about 190 CPU minutes for about 118.
+     - a wrong budget figure
+     - the sign-off's CPU time taken from the operating system
+     - the Makefile's check target prints the user and system time of ``signoff run`` and every
+       process it starts, from bash's ``times``
+   * - R11
+     - The extracted loop made HD3 of -57 dBc at a -6 dBFS tone, against -93 dBc from the
+       converter alone.
+     - blocks SFDR
+     - a budget of -68 dBc for the loop's own HD3, its source found and predicted
+     - not written yet (unbuilt:bench:tone)
+   * - R12
+     - The 625 kHz bin held about -74 dBFS at either tone level, a leak of something that
+       still settles.
+     - a false SFDR or SNDR
+     - the tone bench shows that its record is settled
+     - not written yet (unbuilt:bench:tone)
+   * - R13
+     - The loop alone gave a PSRR of 43 to 44 dB against the row's 45.
+     - blocks PSRR
+     - each path from VDDA named with its share, and the design mended to a 3 dB margin
+     - not written yet (unbuilt:bench:psrr)

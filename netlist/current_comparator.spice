@@ -23,7 +23,7 @@ xmspp spp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=6
 xmwpp dp zp spp vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 xmwnp dp zp snp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xmsnp snp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=3
-xclp_0 dp vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xclp_0 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 xmeap ep dp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 xmebp ep dp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xmdap drvp ep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
@@ -44,7 +44,7 @@ xmspn spn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=6
 xmwpn dn zn spn vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 xmwnn dn zn snn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xmsnn snn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=3
-xcln_0 dn vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xcln_0 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 xmean en dn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 xmebn en dn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xmdan drvn en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5

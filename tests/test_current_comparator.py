@@ -1,11 +1,12 @@
 import math
 import re
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from arrhythmic_sizer import devices, loop, theory
+from arrhythmic_sizer import devices, loop, theory, wiring
 from arrhythmic_sizer.cells import current_comparator as cc
 from arrhythmic_sizer.circuit import Cell
 
@@ -84,9 +85,20 @@ def test_junctions_and_wiring_for_the_sizing_runs():
 
 
 def test_the_sizing_runs_carry_the_wiring_table():
-    text = cc.annotated(cc.build(cc.Sizes()), cc.WIRING_FF)
-    for net, value in cc.WIRING_FF.items():
-        assert f"cwire_{net} {net} vss {1e-15 * value:.4g}" in text
+    scopes = wiring.read_table(Path(__file__).parents[1] / wiring.TABLE)
+    farads = wiring.inner(scopes, "xc")
+    assert len(farads) > 20 and "dac" in farads and "inp" not in farads
+    text = cc.annotated(cc.build(cc.Sizes()), farads)
+    for net, value in farads.items():
+        assert f"cwire_{net} {net} vss {value:.4g}" in text
+
+
+def test_the_forward_path_carries_the_wiring_of_its_top_nets():
+    scopes = wiring.read_table(Path(__file__).parents[1] / wiring.TABLE)
+    lines = wiring.capacitors(wiring.top(scopes, cc.FORWARD_NETS))
+    assert [line.split()[1] for line in lines] == sorted(cc.FORWARD_NETS)
+    deck, _ = cc.forward_deck("* models", [], 3.3, 0.95, 2.0, 2.5e7, sources=lines)
+    assert "cwire_outp outp 0" in deck and "ibg vbias" not in deck
 
 
 # dac current and hysteresis

@@ -1,5 +1,9 @@
 """asdm1: the five cells joined into the modulator."""
 
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import bench, wiring
 from . import bias_reference, current_comparator, gmc_integrator, level_down, vi_converter
 
 PORTS = ["vdda", "vddd", "vss", "inp", "inn", "pwm", "pwm_b"]
@@ -47,3 +51,76 @@ def netlist(generator):
         lines.append(f"{instance} {' '.join(net for _, net in pairs)} {cell}")
     lines.append(".ends asdm1")
     return "\n".join(lines) + "\n"
+
+
+# idle frequency of the whole at every corner and temperature
+
+def forward_sources(loads, load_ff, wiring_farads):
+    """bias_reference on the bias pins and vref, the converter's bias pin as a diode, and
+    level_down on the dac drivers with the decimator's load on its outputs."""
+    lines = ["xb vdda 0 ibv ibg ibc vref bias_reference"]
+    lines += bench.bias_loads({"ibv": loads["ibv"]})
+    lines += ["vddd vddd 0 {vddd}", "xl vddd 0 drvp drvn pwm pwm_b level_down",
+              f"cpwm pwm 0 {load_ff:g}f", f"cpwmb pwm_b 0 {load_ff:g}f"]
+    return lines + wiring.capacitors(wiring_farads)
+
+
+def forward_netlists(cells, scopes):
+    """The four cells of the forward path, each with its junctions and its own nets' wiring."""
+    return [cells[cell].spice("arrhythmic_sizer", junctions=True,
+                              wiring=wiring.inner(scopes, instance))
+            for instance, cell in (("xg", "gmc_integrator"), ("xc", "current_comparator"),
+                                   ("xb", "bias_reference"), ("xl", "level_down"))]
+
+
+# top nets of the forward deck; the summing nodes are driven there, so theirs is left out
+FORWARD_NETS = ("outp", "outn", "drvp", "drvn", "ibv", "ibg", "ibc", "vref", "pwm", "pwm_b")
+
+
+def predict(tables, integrator, comparator, bias, cells, scopes, folder, load_ff,
+            temperatures=current_comparator.TEMPERATURES, workers=2):
+    """Idle frequency of asdm1 at every corner and temperature.
+
+    The forward path of current_comparator.size is run again with bias_reference feeding the
+    bias pins and vref, and level_down on the dac drivers; the dac current is the point's own
+    vref over r_dac and the hysteresis follows the comparator's bias current at the point.
+    """
+    folder = Path(folder)
+    sizes = comparator.sizes
+    outputs = {(p.corner, p.temp): p for p in bias.points}
+    netlists = forward_netlists(cells, scopes)
+    sources = forward_sources(bias.loads, load_ff, wiring.top(scopes, FORWARD_NETS))
+
+    def one(job):
+        name, temp = job
+        table = tables[name]
+        point_bias = outputs[(name, float(temp))]
+        vref = point_bias.vref_v
+        unit = 1e-6 * point_bias.outputs_ua["ibc"]
+        integrator_point = integrator.points[name]
+        capacitance, idac = current_comparator.slope_terms(table, sizes, integrator_point, vref,
+                                                           temp)
+        header = current_comparator.point_header(table.corner, temp)
+        values = dict(table.corner.params)
+        deck_sources = [line.replace("{vddd}", f"{values['vddd']:g}") for line in sources]
+        period = 1 / current_comparator.DESIGN_HZ
+        for turn in range(2):
+            delays = current_comparator.characterise_point(
+                header, netlists, table.corner.vdd, vref, integrator_point.nodes["sum"],
+                idac / capacitance, folder / f"{name}_{temp:g}_{turn}", period,
+                sources=deck_sources)
+            point = current_comparator.loop_point(table, sizes, integrator_point, vref, temp,
+                                                  delays, unit)
+            period = 1 / point.fc
+        return point
+
+    jobs = [(name, float(temp)) for name in tables for temp in temperatures]
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(one, jobs))
+
+
+def predictions(points):
+    result = {}
+    for point in points:
+        result.setdefault(point.corner, {})[f"{point.temp:g}"] = point.summary()
+    return result

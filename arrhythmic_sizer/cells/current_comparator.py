@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 
-from .. import bench, loop, measure, spice, theory
+from .. import bench, loop, measure, spice, theory, wiring
 from ..circuit import Cell
 from . import gmc_integrator, vi_converter
 
@@ -27,17 +27,9 @@ SUPPLY_BUDGET_UA = 450.0
 TRIANGLE_PERIODS = 3
 CHARACTERISATION_STEP_S = 20e-12
 
-# wiring of each net in fF, which the schematic lacks, summed from `signoff extract` of the
-# cell and of gmc_integrator's outputs (doc/current_comparator.md names the extraction). The
-# sizing's runs add it, with every device's junctions, so that the prediction holds for the
-# layout; a change of the floorplan needs a new table
-WIRING_FF = {
-    "dac": 44.2, "dn": 10.5, "dp": 10.5, "drvn": 8.7, "drvp": 8.7, "en": 7.9, "ep": 7.9,
-    "ibias": 53.6, "inn": 21.2, "inp": 21.0, "ln": 0.9, "lp": 0.9, "oa": 13.6, "ot": 14.3,
-    "rkn": 34.0, "rkp": 30.2, "rr": 47.2, "snn": 4.2, "snp": 4.2, "spn": 9.6, "spp": 9.6,
-    "sumn": 36.5, "sump": 36.0, "ua": 10.9, "ub": 10.6, "vbn": 65.7, "vbp": 73.3, "vgp": 95.7,
-    "vgr": 68.9, "vref": 14.3, "yn": 16.6, "yp": 16.1, "zn": 13.7, "zp": 12.6}
-INTEGRATOR_WIRING_FF = {"outp": 61.4, "outn": 60.8}
+# nets of the forward path's deck outside the cells, which carry their wiring there; the
+# summing nodes are driven and the dac's outputs held, so theirs is left out
+FORWARD_NETS = ("outp", "outn", "drvp", "drvn", "ibg", "ibc", "vref")
 
 # refinements of the mim load, and how near the design frequency they stop
 REFINEMENTS = 4
@@ -248,14 +240,15 @@ def dac_current(table, sizes, vref, sum_cm, temp=None):
     return reference * output / diode
 
 
-def hysteresis_current(table, sizes, node):
-    """Current of one input's sink, with its drain on the comparator's input at node volts."""
+def hysteresis_current(table, sizes, node, unit=loop.UNIT_A):
+    """Current of one input's sink, with its drain on the comparator's input at node volts,
+    for a bias pin fed unit amperes."""
     s = sizes
     bias = vi_converter.bias_of(table)
-    vgs = bias.diode("nfet", loop.UNIT_A, s.unit_l, s.unit_w)
+    vgs = bias.diode("nfet", unit, s.unit_l, s.unit_w)
     diode = bias.fet("nfet", vgs, vgs, 0.0, s.unit_l, s.unit_w)
     sink = bias.fet("nfet", vgs, node, 0.0, s.unit_l, s.hysteresis_w)
-    return s.hysteresis_units * loop.UNIT_A * float(sink["id"]) / float(diode["id"])
+    return s.hysteresis_units * unit * float(sink["id"]) / float(diode["id"])
 
 
 def summing_capacitance(table, sizes, sum_cm):
@@ -286,18 +279,25 @@ def triangle(amplitude, period, periods, settle):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
+def ideal_bias(vdd, vref, unit=loop.UNIT_A):
+    """Bench sources for the bias pins and the dac's reference."""
+    return [f"vbias vbias 0 {vdd:g}", f"ibg vbias ibg {unit:g}", f"ibc vbias ibc {unit:g}",
+            f"vref vref 0 {vref:.6g}"]
+
+
 def forward_deck(header, netlists, vdd, vref, sum_cm, slope, period=1 / DESIGN_HZ,
-                 unit=loop.UNIT_A):
+                 unit=loop.UNIT_A, sources=None):
     """gmc_integrator and current_comparator with the summing nodes driven by a triangle at
-    the idle slope; the dac's outputs go to sources at the summing nodes' level."""
+    the idle slope; the dac's outputs go to sources at the summing nodes' level. sources
+    feed ibg, ibc and vref, from the bench unless given."""
     amplitude = slope * period / 4
     settle = 5e-9
     stop = settle + TRIANGLE_PERIODS * period
     lines = ["* forward path of asdm1, written by arrhythmic_sizer", header.rstrip()]
     lines += [text.rstrip() for text in netlists]
-    lines += [f"vdda vdda 0 {vdd:g}", f"vbias vbias 0 {vdd:g}",
-              f"ibg vbias ibg {unit:g}", f"ibc vbias ibc {unit:g}",
-              f"vref vref 0 {vref:.6g}", f"vcm cm 0 {sum_cm:.6g}",
+    lines += [f"vdda vdda 0 {vdd:g}"]
+    lines += ideal_bias(vdd, vref, unit) if sources is None else sources
+    lines += [f"vcm cm 0 {sum_cm:.6g}",
               f"vtri vd 0 pwl({triangle(amplitude, period, TRIANGLE_PERIODS, settle)})",
               "bp sump 0 v = v(cm) + v(vd) / 2", "bn sumn 0 v = v(cm) - v(vd) / 2",
               "xg vdda 0 sump sumn outp outn ibg gmc_integrator",
@@ -322,17 +322,18 @@ def forward_delays(time, vd, idac, start):
     return measure.delays(reference, response)
 
 
-def annotated(cell, wiring_ff):
-    """A cell's netlist with its junctions and the wiring of the last extraction."""
-    return cell.spice("arrhythmic_sizer", junctions=True,
-                      wiring={net: 1e-15 * value for net, value in wiring_ff.items()})
+def annotated(cell, farads):
+    """A cell's netlist with its junctions and the wiring of its nets, in farads."""
+    return cell.spice("arrhythmic_sizer", junctions=True, wiring=farads)
 
 
-def characterise_point(header, netlists, vdd, vref, sum_cm, slope, folder, period=1 / DESIGN_HZ):
+def characterise_point(header, netlists, vdd, vref, sum_cm, slope, folder, period=1 / DESIGN_HZ,
+                       sources=None):
     """Rising and falling delays of the forward path; a slow point is run again on a
     triangle of twice the period, so that its delay stays inside half a period."""
     for period in (period, 2 * period):
-        deck, start = forward_deck(header, netlists, vdd, vref, sum_cm, slope, period)
+        deck, start = forward_deck(header, netlists, vdd, vref, sum_cm, slope, period,
+                                   sources=sources)
         spice.run(deck, folder, "forward")
         time, values = spice.read_columns(Path(folder) / "forward.txt", 2)
         try:
@@ -384,10 +385,10 @@ def slope_terms(table, sizes, integrator_point, vref, temp):
     return capacitance, dac_current(table, sizes, vref, sum_cm, temp)
 
 
-def loop_point(table, sizes, integrator_point, vref, temp, delays):
+def loop_point(table, sizes, integrator_point, vref, temp, delays, unit=loop.UNIT_A):
     """The idle frequency of a point from its forward-path delays and the loop equations."""
     capacitance, idac = slope_terms(table, sizes, integrator_point, vref, temp)
-    sink = hysteresis_current(table, sizes, integrator_point.nodes["out"])
+    sink = hysteresis_current(table, sizes, integrator_point.nodes["out"], unit)
     hysteresis = 2 * (sink - integrator_point.offset_current) / integrator_point.gc
     point = Point(table.corner.name, temp, idac, capacitance, idac / capacitance, *delays,
                   hysteresis, integrator_point.leak)
@@ -450,12 +451,13 @@ class Design:
                               f"{100 * WINDOW_MARGIN:.0f}%")
 
 
-def size(tables, integrator, gmc_cell, folder, reference="tt", workers=2):
+def size(tables, integrator, gmc_cell, scopes, folder, reference="tt", workers=2):
     """The mim load of the starved stage that puts the idle frequency at the design point.
 
     The forward path is run at the reference corner for two loads; the delay that the
     loop equations need for the design frequency sets the load by interpolation in
-    capacitance, and every corner and temperature is then run with that load.
+    capacitance, and every corner and temperature is then run with that load. Every net
+    carries the wiring of asdm1's last extraction from the table scopes.
     """
     folder = Path(folder)
     sizes = Sizes()
@@ -474,14 +476,19 @@ def size(tables, integrator, gmc_cell, folder, reference="tt", workers=2):
         if bare:
             netlists = [gmc_cell.spice("arrhythmic_sizer"), build(trial).spice("arrhythmic_sizer")]
         else:
-            netlists = [annotated(gmc_cell, INTEGRATOR_WIRING_FF), annotated(build(trial), WIRING_FF)]
+            netlists = [annotated(gmc_cell, wiring.inner(scopes, "xg")),
+                        annotated(build(trial), wiring.inner(scopes, "xc"))]
         header = point_header(point_table.corner, temp)
         label = "bare" if bare else f"{trial.load_side:g}"
         period = 1 / DESIGN_HZ
         for turn in range(2 if again else 1):
+            sources = ideal_bias(point_table.corner.vdd, vref)
+            if not bare:
+                sources += wiring.capacitors(wiring.top(scopes, FORWARD_NETS))
             delays = characterise_point(header, netlists, point_table.corner.vdd, vref,
                                         integrator.points[name].nodes["sum"], slope,
-                                        folder / f"{name}_{temp:g}_{label}_{turn}", period)
+                                        folder / f"{name}_{temp:g}_{label}_{turn}", period,
+                                        sources=sources)
             point = loop_point(point_table, trial, integrator.points[name], vref, temp, delays)
             period = 1 / point.fc
         return point
@@ -534,10 +541,12 @@ def bench_run(header, netlist, vdd, vref, sum_v, folder):
     return bench.comparator_figures(time, values[:, 0], values[:, 1], values[:, 2])
 
 
-def bench_predictions(tables, design, integrator, sum_v, folder, workers=2):
-    """Predicted figures of the bench at each corner: delays from the schematic, the dac
-    current and the hysteresis from the device tables."""
-    netlist = annotated(build(design.sizes), WIRING_FF)
+def bench_predictions(tables, design, integrator, sum_v, scopes, folder, workers=2):
+    """Predicted figures of the bench at each corner: delays from the schematic with the
+    wiring of the cell's own extraction on its ports, the dac current and the hysteresis
+    from the device tables."""
+    farads = wiring.inner(scopes, "xc") | wiring.ports(scopes, "current_comparator", PORTS)
+    netlist = annotated(build(design.sizes), farads)
 
     def one(name):
         table = tables[name]

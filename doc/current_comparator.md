@@ -17,7 +17,7 @@ to its input, the resistive feedback of thesis section 5.5.1, makes the stage a
 transimpedance amplifier near zero current, so the inverter's output moves at once with
 the input current instead of waiting for the input node to cross a dead band. The feedback
 holds the input near the inverter's threshold, so the integrator's outputs stay inside their
-headroom of 1.17 to 2.68 V (doc/gmc_integrator.md). One sink of 7.5 uA on each input shifts
+headroom of 1.17 to 2.68 V (the design note *gmc_integrator*). One sink of 7.5 uA on each input shifts
 the point where that channel's current changes sign, so each channel switches at its own
 threshold of the differential current and the pair has a hysteresis of about twice the sink
 in differential current. Any common-mode current that the integrator leaves on its outputs
@@ -78,26 +78,24 @@ therefore runs the forward path, the schematics of gmc_integrator and current_co
 in ngspice with the summing nodes driven by a triangle at the point's idle slope, and reads
 the delay from the triangle's zero crossing to the DAC current's. That delay holds eps/S, and
 Td is what is left of it. The schematics carry every device's junctions and the wiring
-capacitance of each net from an extraction of the layout (WIRING_FF in the cell's module,
-and the integrator's outputs), because in the first extraction of the cell (sign-off run of
-2026-12-20 on its first views, which were not committed) the wiring made the comparator
-bench's rising delay at tt 6.1 ns against 2.5 ns on the bare schematic. Two runs at tt with two MIM loads, refined
-until the reference point is within 1% of 63 MHz, give the load by interpolation in
-capacitance, and the chosen load is then run at every corner at -40, 27 and 125 C. The
-sizing fails unless every point keeps 15% to the window of 40 to 100 MHz.
+capacitance of each net from the last extraction of asdm1 (the wiring table, wiring/asdm1.txt,
+described in the design note *asdm1*), because in the first extraction of the cell (sign-off
+run of 2026-12-20 on its first views, which were not committed) the wiring made the comparator
+bench's rising delay at tt 6.1 ns against 2.5 ns on the bare schematic. The comparator's own
+nets and the nets that join it to the other cells (outp, outn, drvp, drvn, ibc, vref) carry the
+wiring of the whole block, routes included. Two runs at tt with two MIM loads, refined until the
+reference point is within 1% of 63 MHz, give the load by interpolation in capacitance, and the
+chosen load is then run at every corner at -40, 27 and 125 C. The sizing fails unless every
+point keeps 15% to the window of 40 to 100 MHz.
 
-The table in the code is the sum of every capacitor on each net in `signoff extract` of the
-layout at a MIM load of 4.25 um, the sizing round before the one committed at 4.2 um, on
-2026-12-21 (views that were not committed; the signal nets of the two rounds agree within
-1 fF). The integrator's outputs carry 61.4 and 60.8 fF, from the extraction of gmc_integrator
-as committed at commit a0c6333. The wiring table must come from an extraction of the
-floorplan that the sizing draws. A
-change of the floorplan, or of a device that it places, needs a new table, and the
-comparator bench's delay rows, which compare the extracted cell with the annotated
-schematic, show when the table has gone stale.
+The comparator bench simulates the cell's own extraction, so its predictions take the cell's
+own nets from the same table and its ports from the cell's own extraction, which the table
+keeps in a block of its own. A change of the floorplan, or of a device that it places, needs a
+new table (`make wiring`), and the comparator bench's delay rows, which compare the extracted
+cell with the annotated schematic, show when the table has gone stale.
 
 vref is chosen as I_dac times R_dac at tt, so that the DAC carries 40 uA there. The DAC's
-noise joins the front end's estimate of doc/gmc_integrator.md. The source and its diode
+noise joins the front end's estimate in the design note *gmc_integrator*. The source and its diode
 are steered from node to node at the idle frequency, so their flicker noise leaves the band
 and only their white noise is counted, while the sinks and their resistors stay on their
 nodes.
