@@ -30,11 +30,11 @@ def size(args):
     # the sizing's ngspice runs are kept by their inputs, so a change to a view generator
     # reruns none of them
     with spice.caching(build / "cache" / "spice") as cache:
-        size_cells(goal, limits, build)
+        size_cells(goal, limits, build, args.wiring)
     print(f"ngspice: {cache.runs} runs, {cache.hits} taken from {cache.folder}")
 
 
-def size_cells(goal, limits, build):
+def size_cells(goal, limits, build, wiring_table):
     try:
         names = list(devices.read_corners(limits))
         # one ngspice run a corner, two at a time
@@ -72,7 +72,7 @@ def size_cells(goal, limits, build):
           f"{worst.point})")
 
     try:
-        scopes = wiring.read_table(args.wiring)
+        scopes = wiring.read_table(wiring_table)
         gmc_cell = write_integrator(goal, tables, design, integrator, cell.spice(GENERATOR),
                                     build)
         comparator, comparator_cell = write_comparator(goal, tables, design, integrator, gmc_cell,
@@ -82,7 +82,7 @@ def size_cells(goal, limits, build):
         bias, cells["bias_reference"] = write_bias(goal, tables, design, integrator, comparator,
                                                    cells, build)
         cells["level_down"] = write_level(goal, tables, comparator, build)
-        write_top(goal, tables, integrator, comparator, bias, cells, scopes, build)
+        write_top(goal, tables, integrator, comparator, bias, cells, scopes, wiring_table, build)
         assembly.write_views(build, GENERATOR)
     except (spice.SimulationError, bench.BenchError, bias_reference.TrimError, ValueError) as error:
         raise SystemExit(f"arrhythmic-sizer: {error}")
@@ -264,7 +264,7 @@ def write_level(goal, tables, comparator, build):
     return cell
 
 
-def write_top(goal, tables, integrator, comparator, bias, cells, scopes, build):
+def write_top(goal, tables, integrator, comparator, bias, cells, scopes, table, build):
     """The idle frequency of asdm1 at every corner and temperature, where the idle and startup
     benches read it, and the sizing record of the whole."""
     folder = build / "sizing" / "asdm1"
@@ -283,9 +283,10 @@ def write_top(goal, tables, integrator, comparator, bias, cells, scopes, build):
     frequencies = {(p.corner, p.temp): p.fc for p in points}
     (corner, temp), margin = theory.window_margin(frequencies, *current_comparator.WINDOW_HZ)
     record = {"written_by": GENERATOR, "target": goal.name, "predicted": summaries,
+              "corner_temps": {name: f"{table.corner.temp:g}" for name, table in tables.items()},
               "window_mhz": [f / 1e6 for f in current_comparator.WINDOW_HZ],
               "least_margin": {"corner": corner, "temp": temp, "margin": margin},
-              "wiring": str(wiring.TABLE)}
+              "wiring": Path(table).read_text().splitlines()[0]}
     write(build / "sizing" / "asdm1.json", json.dumps(record, indent=1) + "\n")
     listed = ", ".join(f"{p.corner} {p.temp:g} C {p.fc / 1e6:.1f}" for p in points)
     print(f"asdm1: idle frequency {listed} MHz, least margin to the window "
@@ -295,7 +296,8 @@ def write_top(goal, tables, integrator, comparator, bias, cells, scopes, build):
 def report(args):
     writers = {"vi_converter": reporting.vi_converter, "gmc_integrator": reporting.gmc_integrator,
                "current_comparator": reporting.current_comparator,
-               "bias_reference": reporting.bias_reference, "level_down": reporting.level_down}
+               "bias_reference": reporting.bias_reference, "level_down": reporting.level_down,
+               "asdm1": reporting.asdm1}
     texts = {}
     for name, writer in writers.items():
         try:

@@ -579,3 +579,171 @@ def level_down(sizing_path, signoff_dir, root="."):
               cost_line(slow, "level", "ff_cold") + " " + area_line(signoff_dir, "level_down", 400),
               ""]
     return "\n".join(lines)
+
+
+PLAN_UM2 = {"vi_converter": 5000, "gmc_integrator": 4000, "current_comparator": 5000,
+            "bias_reference": 2500, "level_down": 400}
+PLAN_TOTAL_UM2 = 34000
+PLAN_SUPPLY_UA = {"vi_converter": 350, "gmc_integrator": 250, "current_comparator": 450,
+                  "bias_reference": 60, "level_down": 40}
+IDLE_BUDGET_S = 25.0
+STARTUP_BUDGET_S = 60.0
+MOSFET = re.compile(r"^x\S*\s.*\bsky130_fd_pr__[np]fet_g5v0d10v5\b", re.I)
+
+
+def mosfets(path, cell="asdm1"):
+    """MOSFETs in a cell's subcircuit of an extracted netlist, dummies included."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ReportError(f"{path}: unreadable: {error.strerror}") from None
+    inside, count, found = False, 0, False
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            found = found or inside
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and MOSFET.match(line):
+            count += 1
+    if not found:
+        raise ReportError(f"{path}: no subcircuit {cell}")
+    return count
+
+
+def asdm1(sizing_path, signoff_dir, root=".", times=None):
+    """The whole modulator: the idle frequency against its prediction at every point, the
+    startup runs, the supply and area of each cell, the MOSFET count and the cost."""
+    record = read_json(sizing_path)
+    signoff_dir = Path(signoff_dir)
+    values = spec_values(signoff_dir / "spec" / "values.csv")
+    figures = read_json(signoff_dir / "report.json").get("figures", {})
+    predicted = record["predicted"]
+    label = run_label(signoff_dir, root)
+    low, high = record["window_mhz"]
+
+    def value(row, where):
+        if (row, where) not in values:
+            raise ReportError(f"the sign-off run has no {row} at {where}")
+        return values[(row, where)]
+
+    idle = {(corner, temp): run_figures(signoff_dir / "spec" / "idle" / f"{corner}_temp_{temp}")
+            for corner, temps in predicted.items() for temp in temps}
+    startup = {corner: run_figures(signoff_dir / "spec" / "startup" / corner) for corner in predicted}
+    for where, run in list(idle.items()) + list(startup.items()):
+        missing = [name for name in ("fc_mhz", "fc_pair_mhz", "fc_error_pct", "idda_ma",
+                                     "skew_ps", "analysis_s", "tran_points") if name not in run]
+        if missing:
+            raise ReportError(f"the run at {where} printed no {', '.join(missing)}")
+
+    lines = [f"<!-- written by {GENERATOR} from the sizing record and a sign-off run -->",
+             "# asdm1: predicted against simulated", "",
+             "The predictions come from the sizing run (`arrhythmic-sizer size "
+             f"targets/{record['target']}.yaml`). The idle frequency is Tsypkin's, from the delay "
+             "of the forward path (gmc_integrator and current_comparator fed by bias_reference, "
+             "with level_down and the decimator's load on the DAC drivers) at the point's own "
+             "idle slope, which the sizing runs in ngspice on the schematics with every device's "
+             "junctions and the wiring of the last extraction of asdm1 "
+             f"({record['wiring'].lstrip('# ')}). The slope is the DAC current from the point's "
+             "own vref over r_dac, over the summing node's capacitance. Every simulated figure "
+             "is from the idle and startup benches on the extracted netlist of asdm1 "
+             f"(capacitance only) in the run {label}.", "",
+             "## Idle frequency", "",
+             "The idle bench starts from the DC operating point with both supplies at full value, "
+             "kicks the input by 10 mV for 10 ns and reads 0.2 us after 0.1 us. fc is read at "
+             "pwm's own VDDD/2 crossing, with the crossing of pwm and pwm_b beside it, and the "
+             "error is the magnitude of simulated less predicted, over simulated. The window is "
+             f"{low:g} to {high:g} MHz. The prediction row holds the error at each corner's own "
+             "temperature within 15%.", "",
+             "| Corner | Temperature (C) | Predicted (MHz) | Simulated at pwm (MHz) | At the pair "
+             "(MHz) | Error | Supply (mA) | Skew, drivers to pwm (ps) |",
+             "|---|---|---|---|---|---|---|---|"]
+    worst = None
+    for (corner, temp), run in idle.items():
+        expected = predicted[corner][temp]["fc_mhz"]
+        error = 100 * abs(run["fc_mhz"] - expected) / run["fc_mhz"]
+        if worst is None or error > worst[2]:
+            worst = (corner, temp, error)
+        lines.append(f"| {corner} | {temp} | {number(expected, 2)} | {number(run['fc_mhz'], 2)} | "
+                     f"{number(run['fc_pair_mhz'], 2)} | {number(error, 1)} % | "
+                     f"{number(run['idda_ma'], 3)} | {run['skew_ps']:+.1f} |")
+    lines += ["", f"The largest error is {number(worst[2], 1)}% at {worst[0]}, {worst[1]} C.", ""]
+
+    lines += ["## Start-up", "",
+              "The startup bench ramps VDDA from zero in 200 ns, kicks the input 50 ns later and "
+              "reads 0.2 us after 0.8 us, once at each corner. Its rows hold fc to the window and "
+              "to the prediction like the idle bench's.", "",
+              "| Corner | Predicted (MHz) | From the operating point (MHz) | After the ramp (MHz) | "
+              "Error |", "|---|---|---|---|---|"]
+    for corner, run in startup.items():
+        own = record["corner_temps"][corner]
+        lines.append(f"| {corner} | {number(predicted[corner][own]['fc_mhz'], 2)} | "
+                     f"{number(idle[(corner, own)]['fc_mhz'], 2)} | {number(run['fc_mhz'], 2)} | "
+                     f"{number(run['fc_error_pct'], 1)} % |")
+
+    samples = sorted(v for (row, where), v in values.items() if row == "idle_frequency_sigma")
+    if len(samples) < 2:
+        raise ReportError("the sign-off run has no mismatch samples of idle_frequency_sigma")
+    mean = sum(samples) / len(samples)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in samples) / (len(samples) - 1))
+    lines += ["", "## Mismatch", "",
+              f"Over the sign-off's {len(samples)} mismatch samples at tt, the idle frequency "
+              f"reads {number(mean, 2)} MHz on average with a sigma of {number(sigma, 3)} MHz, "
+              f"from {number(samples[0], 2)} to {number(samples[-1], 2)} MHz. The 200 samples of "
+              "`make monte-carlo` are in the report *Idle frequency over mismatch*.", ""]
+
+    benches = {"vi_converter": ("vi", "tt", "idda_ua"), "gmc_integrator": ("gmc", "tt", "idda_ua"),
+               "current_comparator": ("comparator", "tt", "idda_ua"),
+               "bias_reference": ("bias", "tt_temp_27", "idda_ua"),
+               "level_down": ("level", "tt", "iddd_ua")}
+    supplies = {}
+    for cell, (bench, folder, name) in benches.items():
+        run = run_figures(signoff_dir / "spec" / bench / folder)
+        if name not in run:
+            raise ReportError(f"the {bench} run at {folder} printed no {name}")
+        supplies[cell] = run[name]
+    lines += ["## Supply current and area", "",
+              "Each cell's supply current is from its own bench on its extracted netlist at tt, "
+              "27 C, in the same run: the vi, gmc and comparator benches' VDDA current (the "
+              "comparator's under its input steps, the integrator's without its bias pin), the "
+              "bias bench's VDDA current with its outputs, and level_down's VDDD current at "
+              "63 MHz. The whole is the idle bench's VDDA current. Areas are the layouts' in "
+              "the same run.", "",
+              "| Cell | Supply (uA) | Plan (uA) | Area (um2) | Plan (um2) |",
+              "|---|---|---|---|---|"]
+    for cell, plan in PLAN_UM2.items():
+        area = figures.get(f"{cell}.area_um2")
+        if area is None:
+            raise ReportError(f"the sign-off run gives no area of {cell}")
+        lines.append(f"| {cell} | {number(supplies[cell])} | {PLAN_SUPPLY_UA[cell]} | "
+                     f"{area:,.0f} | {plan:,} |")
+    whole = figures.get("asdm1.area_um2")
+    if whole is None:
+        raise ReportError("the sign-off run gives no area of asdm1")
+    tt = idle[("tt", "27")]
+    lines += [f"| asdm1 | {number(1e3 * tt['idda_ma'])} (VDDA) | 1,150 | {whole:,.0f} | "
+              f"{PLAN_TOTAL_UM2:,} |", "",
+              f"The specification allows 2 mA and 60,000 um2. The VDDA current is highest at "
+              f"{max(idle, key=lambda k: idle[k]['idda_ma'])[0]}, "
+              f"{max(idle, key=lambda k: idle[k]['idda_ma'])[1]} C: "
+              f"{number(max(r['idda_ma'] for r in idle.values()), 3)} mA.", ""]
+
+    cells_netlist = signoff_dir / "spec" / "idle" / "tt_temp_27" / "cells.spice"
+    count = mosfets(cells_netlist)
+    ff = idle[("ff_cold", record["corner_temps"]["ff_cold"])]
+    lines += ["## Cost", "",
+              f"The extracted netlist of asdm1 that the benches simulate holds {count} MOSFETs, "
+              "dummies included, against the plan's 200. At ff_cold "
+              f"({record['corner_temps']['ff_cold']} C) the idle bench took "
+              f"{number(ff['analysis_s'], 1)} s of analysis time and {ff['tran_points']:.0f} "
+              f"time points against its budget of {IDLE_BUDGET_S:g} s a run, and the startup "
+              f"bench {number(startup['ff_cold']['analysis_s'], 1)} s and "
+              f"{startup['ff_cold']['tran_points']:.0f} time points against "
+              f"{STARTUP_BUDGET_S:g} s."]
+    if times:
+        lines += ["", times]
+    lines.append("")
+    return "\n".join(lines)

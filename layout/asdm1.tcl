@@ -47,7 +47,7 @@ box values 130.455um 144.860um 133.740um 145.360um
 paint m4
 box values 103.255um 146.660um 132.140um 147.160um
 paint m4
-box values 86.740um 146.660um 101.255um 147.160um
+box values 86.740um 146.660um 100.455um 147.160um
 paint m4
 box values 31.200um 147.560um 88.740um 148.060um
 paint m4
@@ -67,9 +67,9 @@ box values 84.940um 150.260um 116.740um 150.760um
 paint m4
 box values 0.000um 142.460um 147.170um 144.460um
 paint m4
-box values 0.000um 306.760um 147.170um 308.760um
+box values 0.000um 306.410um 147.170um 308.410um
 paint m4
-box values 84.940um 309.160um 114.055um 309.660um
+box values 84.940um 308.810um 114.055um 309.310um
 paint m4
 box values 31.200um 138.460um 31.600um 148.060um
 paint m3
@@ -111,23 +111,23 @@ box values 130.940um 5.800um 131.340um 128.190um
 paint m3
 box values 30.400um 146.660um 30.800um 152.360um
 paint m3
-box values 20.000um 284.730um 20.400um 310.660um
+box values 20.000um 284.730um 20.400um 310.310um
 paint m3
-box values 16.000um 284.730um 16.400um 310.660um
+box values 16.000um 284.730um 16.400um 310.310um
 paint m3
 box values 66.400um 149.360um 66.800um 152.360um
 paint m3
 box values 63.200um 148.460um 63.600um 152.360um
 paint m3
-box values 41.600um 284.730um 42.000um 308.760um
+box values 41.600um 284.730um 42.000um 308.410um
 paint m3
 box values 34.400um 142.460um 34.800um 152.360um
 paint m3
-box values 99.255um 142.460um 99.655um 152.360um
+box values 90.455um 142.460um 90.855um 152.360um
 paint m3
-box values 100.055um 140.060um 100.455um 152.360um
+box values 99.255um 140.060um 99.655um 152.360um
 paint m3
-box values 100.855um 146.660um 101.255um 152.360um
+box values 100.055um 146.660um 100.455um 152.360um
 paint m3
 box values 112.855um 145.760um 113.255um 152.360um
 paint m3
@@ -137,7 +137,7 @@ box values 130.455um 144.860um 130.855um 152.360um
 paint m3
 box values 103.255um 146.660um 103.655um 152.360um
 paint m3
-box values 113.655um 305.160um 114.055um 309.660um
+box values 113.655um 304.810um 114.055um 309.310um
 paint m3
 box values 132.055um 148.460um 132.455um 152.360um
 paint m3
@@ -149,9 +149,9 @@ box values 66.940um 9.800um 67.340um 148.960um
 paint m3
 box values 1.000um 1.000um 3.000um 142.060um
 paint m3
-box values 1.000um 140.060um 3.000um 308.760um
+box values 1.000um 140.060um 3.000um 308.410um
 paint m3
-box values 84.940um 150.260um 85.340um 309.660um
+box values 84.940um 150.260um 85.340um 309.310um
 paint m3
 box values 3.400um 5.800um 5.400um 144.460um
 paint m3
@@ -195,15 +195,15 @@ box values 66.440um 149.400um 66.760um 149.820um
 paint via3
 box values 63.240um 148.500um 63.560um 148.920um
 paint via3
-box values 41.640um 306.800um 41.960um 308.720um
+box values 41.640um 306.450um 41.960um 308.370um
 paint via3
 box values 34.440um 142.500um 34.760um 144.420um
 paint via3
-box values 99.295um 142.500um 99.615um 144.420um
+box values 90.495um 142.500um 90.815um 144.420um
 paint via3
-box values 100.095um 140.100um 100.415um 142.020um
+box values 99.295um 140.100um 99.615um 142.020um
 paint via3
-box values 100.895um 146.700um 101.215um 147.120um
+box values 100.095um 146.700um 100.415um 147.120um
 paint via3
 box values 112.895um 145.800um 113.215um 146.220um
 paint via3
@@ -213,7 +213,7 @@ box values 130.495um 144.900um 130.815um 145.320um
 paint via3
 box values 103.295um 146.700um 103.615um 147.120um
 paint via3
-box values 113.695um 309.200um 114.015um 309.620um
+box values 113.695um 308.850um 114.015um 309.270um
 paint via3
 box values 132.095um 148.500um 132.415um 148.920um
 paint via3
@@ -233,11 +233,11 @@ box values 1.040um 140.100um 2.960um 142.020um
 paint via3
 box values 1.040um 140.100um 2.960um 142.020um
 paint via3
-box values 1.040um 306.800um 2.960um 308.720um
+box values 1.040um 306.450um 2.960um 308.370um
 paint via3
 box values 84.980um 150.300um 85.300um 150.720um
 paint via3
-box values 84.980um 309.200um 85.300um 309.620um
+box values 84.980um 308.850um 85.300um 309.270um
 paint via3
 box values 3.440um 5.840um 5.360um 7.760um
 paint via3
@@ -253,10 +253,10 @@ port make 2
 box values 0.000um 5.800um 0.600um 7.800um
 label vss c metal4
 port make 3
-box values 16.000um 310.060um 16.400um 310.660um
+box values 16.000um 309.710um 16.400um 310.310um
 label inp c metal3
 port make 4
-box values 20.000um 310.060um 20.400um 310.660um
+box values 20.000um 309.710um 20.400um 310.310um
 label inn c metal3
 port make 5
 box values 129.340um 0.000um 129.740um 0.600um

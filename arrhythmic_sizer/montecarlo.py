@@ -1,0 +1,131 @@
+"""Mismatch samples of the idle frequency: the long run of `make monte-carlo` beside the sign-off's."""
+
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROW = "idle_frequency_sigma"
+SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+
+
+class MonteCarloError(ValueError):
+    pass
+
+
+def samples(path, row=ROW):
+    """The idle frequency of each mismatch sample in a values.csv of the sign-off, by number."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as stream:
+            records = list(csv.DictReader(stream))
+    except OSError as error:
+        raise MonteCarloError(f"{path}: unreadable: {error.strerror}") from None
+    found = {}
+    for record in records:
+        if record.get("row") != row:
+            continue
+        match = SAMPLE.match(record.get("where") or "")
+        if not match:
+            raise MonteCarloError(f"{path}: row {row} at {record.get('where')!r} is not a sample")
+        try:
+            value = float(record["value"])
+        except (TypeError, ValueError):
+            raise MonteCarloError(f"{path}: sample {match.group(2)} reads "
+                                  f"{record.get('value')!r}, not a number") from None
+        found[int(match.group(2))] = value
+    if not found:
+        raise MonteCarloError(f"{path}: no samples of row {row}")
+    return found
+
+
+def statistics(values, window):
+    """Mean, sigma, the extreme samples and the one nearest the window's edge.
+
+    A sample that gave no frequency (nan) counts as outside the window.
+    """
+    numbers = dict(values)
+    if len(numbers) < 2:
+        raise MonteCarloError("a sigma needs two samples or more")
+    low, high = window
+    finite = [v for v in numbers.values() if math.isfinite(v)]
+    stopped = sorted(k for k, v in numbers.items() if not math.isfinite(v))
+    if len(finite) < 2:
+        raise MonteCarloError("fewer than two samples gave a frequency")
+    mean = sum(finite) / len(finite)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in finite) / (len(finite) - 1))
+
+    def margin(value):
+        return min(value / low, high / value) - 1 if math.isfinite(value) else -math.inf
+
+    worst = min(sorted(numbers), key=lambda k: margin(numbers[k]))
+    lowest = min(sorted(numbers), key=lambda k: numbers[k] if math.isfinite(numbers[k]) else math.inf)
+    highest = max(sorted(numbers), key=lambda k: numbers[k] if math.isfinite(numbers[k]) else -math.inf)
+    return {"count": len(numbers), "mean": mean, "sigma": sigma, "stopped": stopped,
+            "lowest": (lowest, numbers[lowest]), "highest": (highest, numbers[highest]),
+            "worst": (worst, numbers[worst], margin(numbers[worst]))}
+
+
+def report(long_run, signoff, label, signoff_label, window=(40.0, 100.0)):
+    """A short report of the two sets of samples."""
+    rows = []
+    for name, figures, run in (("make monte-carlo", long_run, label),
+                               ("sign-off", signoff, signoff_label)):
+        worst, value, margin = figures["worst"]
+        rows.append(f"| {name} | {figures['count']} | {figures['mean']:.2f} | "
+                    f"{figures['sigma']:.3f} | {figures['lowest'][1]:.2f} | "
+                    f"{figures['highest'][1]:.2f} | {worst} ({value:.2f} MHz, "
+                    f"{100 * margin:.1f}% to the window) | {run} |")
+    stopped = long_run["stopped"] + signoff["stopped"]
+    lines = ["<!-- written by arrhythmic_sizer.montecarlo from two sign-off folders -->",
+             "# Idle frequency over mismatch", "",
+             "The idle bench of asdm1 at tt (27 C) on the extracted netlist, one run for each "
+             "mismatch sample with the sign-off's fixed seeds. The long run comes from "
+             "`make monte-carlo`, outside CI, and the sign-off's 40 samples from the row "
+             f"{ROW}. The window is {window[0]:g} to {window[1]:g} MHz.", "",
+             "| Run | Samples | Mean (MHz) | Sigma (MHz) | Lowest (MHz) | Highest (MHz) | "
+             "Sample nearest the window's edge | Run of |",
+             "|---|---|---|---|---|---|---|---|", *rows, ""]
+    if stopped:
+        lines.append(f"Samples that gave no frequency: {len(stopped)}.")
+    else:
+        lines.append("Every sample oscillated.")
+    return "\n".join(lines) + "\n"
+
+
+def revision():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], check=True,
+                              capture_output=True, text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               check=True, capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m arrhythmic_sizer.montecarlo")
+    parser.add_argument("long_run", type=Path, help="values.csv of `signoff sim idle --samples N`")
+    parser.add_argument("signoff", type=Path, help="values.csv of the last `signoff run`")
+    parser.add_argument("--signoff-label", default="the last sign-off run")
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+    try:
+        long_run = statistics(samples(args.long_run), (40.0, 100.0))
+        signoff = statistics(samples(args.signoff), (40.0, 100.0))
+    except MonteCarloError as error:
+        sys.exit(f"monte-carlo: {error}")
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(report(long_run, signoff, f"{revision()}, {stamp}", args.signoff_label))
+    print(f"monte-carlo: {long_run['count']} samples, mean {long_run['mean']:.2f} MHz, "
+          f"sigma {long_run['sigma']:.3f} MHz; written to {args.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -10,10 +10,12 @@ The five cells of asdm1 are built, each through layout and sign-off on its own: 
 input V-I converter (vi_converter), the gm-C integrator (gmc_integrator), the quantizer with
 its delay stage and DAC (current_comparator), the bias reference with the DAC's reference
 voltage (bias_reference) and the level-down stage to the decimator (level_down). The top cell
-asdm1 places them in two rows and routes them in channels (`assembly`). The loop
-analysis (`theory`) and the measurement of figures from PWM edge times (`measure`) that the
-benches and predictions rest on are described in doc/loop_and_measurement.md. The top cell's
-benches and the views not built yet are listed in signoff/pending.
+asdm1 places them in two rows and routes them in channels (`assembly`), and its idle and
+startup benches hold the idle frequency, its prediction and the supply current on the
+extracted netlist. The loop analysis (`theory`) and the measurement of figures from PWM edge
+times (`measure`) that the benches and predictions rest on are described in
+doc/loop_and_measurement.md, and the top cell in doc/asdm1.md. The benches and views not
+built yet are listed in signoff/pending.
 
 ## Commands
 
@@ -26,10 +28,18 @@ benches and the views not built yet are listed in signoff/pending.
 the generator, and `arrhythmic-sizer report` writes the cells' reports in reports/ from the
 last sizing and sign-off run. `python3 -m arrhythmic_sizer.assembly` rewrites asdm1's netlist
 and layout script from the cells' outlines that the last sizing left in build/sizing/outlines,
-without sizing again. Three studies run outside CI: `make study-loop` joins the three
-cells' schematics as in asdm1 and prints the idle frequency against the prediction at every
-corner, and `make study-comparator-accuracy` and `make study-level-accuracy` rerun the
-comparator and level benches at a 1 ps step.
+without sizing again.
+
+The sizing adds to every net the wiring capacitance of the last extraction of asdm1, read from
+wiring/asdm1.txt. `make wiring` extracts the layout as built (`signoff extract`) and rewrites
+the table with `arrhythmic-sizer wiring`, whose first line names the extraction. A change of
+floorplan is followed by `make wiring` and `make` again, until the sizing stops moving.
+
+Four studies run outside CI: `make study-loop` joins the three cells' schematics as in asdm1
+and prints the idle frequency against the prediction at every corner, `make
+study-comparator-accuracy` and `make study-level-accuracy` rerun the comparator and level
+benches at a 1 ps step, and `make monte-carlo` runs the idle bench over 200 mismatch samples
+at tt and writes reports/idle_monte_carlo.md beside the sign-off's 40.
 
 ## Caches
 

@@ -1,0 +1,113 @@
+# asdm1
+
+asdm1 is the modulator: the five cells joined into the loop, with every bias current and the
+DAC's reference taken from bias_reference, so no ideal source is left inside the block. The
+netlist (netlist/asdm1.spice) instantiates the cells by name, and the sign-off takes their
+subcircuits from the cells' own netlists.
+
+| Instance | Cell | Connections |
+|---|---|---|
+| xvi | vi_converter | inputs inp and inn, outputs on the summing nodes sump and sumn, bias ibv |
+| xg | gmc_integrator | summing nodes in, outputs outp and outn, bias ibg |
+| xc | current_comparator | outp and outn in, DAC onto sump and sumn, driver pair drvp and drvn, bias ibc, reference vref |
+| xb | bias_reference | ibv, ibg, ibc and vref |
+| xl | level_down | drvp and drvn in, pwm and pwm_b out, on vddd |
+
+The DAC feeds the summing nodes the other way round from the converter, which closes the loop
+with negative feedback. pwm follows drvp, so a positive input gives pwm a duty cycle above one
+half.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| vdda | supply | 3.3 V | analog supply |
+| vddd | supply | 1.8 V | supply of level_down |
+| vss | ground | | one ground for both domains |
+| inp, inn | input | analog | differential input, common mode 1.65 V |
+| pwm, pwm_b | output | 1.8 V | complementary pulse-width modulated outputs |
+
+## Layout
+
+The top cell is written by `assembly` from the outline and port labels that each cell's router
+leaves, and places the cells' own GDS in two rows. The lower row holds gmc_integrator and
+bias_reference, both flipped, and level_down, and the upper row vi_converter and
+current_comparator. The integrator's MIM array therefore lies at the lower edge of the block,
+98.9 um from the comparator's outline (the assembly refuses less than 40 um). Tracks run on
+metal4 in the channels and trunks on metal3 in the gaps between the cells, and nothing is
+drawn over a cell except the ends of its own pins. vdda, vss and vddd are 2 um wide across the
+whole block. Every port is labelled on metal in the top cell, and drvp, drvn, sump, sumn,
+outp, outn and vref carry plain labels, so that the benches can probe them under a layout
+fault too. The comparator's guard ring is checked inside asdm1's GDS by the ring check of
+`make check-ring`.
+
+## Idle frequency
+
+The idle frequency is predicted at every corner at -40, 27 and 125 C by the loop equations of
+the design note *Loop analysis and measurement*, from the delay of the forward path at the point's own idle slope.
+The forward path is gmc_integrator and current_comparator on their schematics with every
+device's junctions and the wiring table below, fed by bias_reference's schematic, with
+level_down and the decimator's load (15.3 fF a pin) on the DAC drivers, in ngspice at the
+point. The slope is the DAC current, the point's own vref over r_dac through the DAC's mirror,
+over the summing node's capacitance, and the hysteresis follows the comparator's bias current
+at the point. The sizing writes the figures to bench/asdm1.json, which the idle and startup
+benches read.
+
+The comparator's MIM load is sized before bias_reference exists, on the same forward path with
+bench bias sources, for 63 MHz at tt. The whole modulator then predicts within a few tenths of
+a megahertz of it at tt, because bias_reference is trimmed to the same currents there.
+
+## Wiring table
+
+wiring/asdm1.txt holds the wiring capacitance of every named net of asdm1's extraction (the
+sum of every capacitor on the net, coupling capacitors counted in full on both sides), and the
+ports of current_comparator in its own extraction, which its bench simulates. It is written by
+`arrhythmic-sizer wiring` from `signoff extract` of the layout as built, and its first line
+names that extraction. The sizing reads it for the comparator's MIM load, the comparator
+bench's predictions and the prediction of the whole. Nets that no schematic net matched (the
+inner nodes of the resistor chains, which LVS merges) come out of the extraction named by their
+position and are left out. A change of floorplan is followed by `make wiring` and `make`,
+repeated until the sizing stops moving.
+
+## Benches
+
+| Bench | Stimulus | Record | Figures |
+|---|---|---|---|
+| idle | DC operating point with both supplies at full value, a 10 mV differential kick for 10 ns at 1 ns | 0.2 us after 0.1 us | fc_mhz at pwm's own VDDD/2 crossing, fc_pair_mhz at the pair's crossing, fc_error_pct, idda_ma, skew_ps from the DAC driver pair's crossing to pwm's |
+| startup | VDDA from zero in 200 ns, VDDD at full value, the kick at 250 ns | 0.2 us after 0.8 us | the same |
+
+Both run with a maximum step of 200 ps, written out in the `tran` line, and print their
+analysis time and time points. The rows idle_frequency and supply_current hold the idle bench
+at every corner at -40, 27 and 125 C, idle_frequency_prediction at each corner's own
+temperature, and idle_frequency_sigma (a stretch row) over 40 mismatch samples at tt. The
+project's rows startup_frequency and startup_frequency_prediction hold the startup bench to
+the same window and tolerance. The area row holds the top cell's layout.
+
+## Start-up
+
+From a supply ramp, the slow part is the common mode of the summing nodes. They start near
+0 V, because the MIM units and the converter's output sources hold them there while VDDA
+rises, and they are lifted only by the common-mode imbalance of the currents into them once the
+bias and the DAC's reference are up. Runs of the whole modulator's schematics at tt and
+ff_cold (2 us from a 200 ns ramp, views of the sizing at commit a9f983d, 2026-12-21) showed the
+summing nodes' common mode climbing at about 7 V/us from 0.6 us, reaching its final 2.0 V
+(2.07 V at ff_cold) near 0.8 us and closing the last 90 mV with a time constant of about
+33 ns. Until it arrives, the comparator chatters, and while it is still low the loop runs
+fast: at tt fc was 7.7% high over 0.80 to 0.85 us, 0.55% over 0.90 to 0.95 us and 0.03% over
+1.00 to 1.05 us, and at ff_cold 1.9%, 0.14% and under 0.01%. Every bias node had settled
+within 1 mV by 0.6 us. From the DC operating point the same schematics read within 0.01% of
+their settled frequency after 0.1 us. The startup bench reads after 0.8 us, while the common
+mode still settles, so it reads a few percent high, which its 15% tolerance covers; the idle
+bench starts from the operating point and is settled.
+
+## Faults
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| comparator_input_shrunk | the views of current_comparator get one inverter unit on each input, 0.42 um (nfet) and 1.2 um (pfet) wide, where the sizing chose two of 0.63 and 1.8 um; netlist and layout agree, so LVS passes | spec:idle_frequency_prediction |
+| comparator_input_shrunk_window | the same patch | spec:idle_frequency |
+| integrating_cap_open | the metal5 straps of sump's integrating capacitor units left out of gmc_integrator's layout | lvs |
+
+The shrunk inputs slow the forward path at every point. On the schematics with the wiring of
+the first extraction of asdm1, the same change slowed the predicted idle frequency by 19% at
+tt, 27 C, and put ss_hot at 125 C at 38.2 MHz, below the window.
