@@ -98,8 +98,8 @@ study-loop: all
 # last run
 monte-carlo: all
 	signoff sim signoff/asdm1.toml idle --corner tt --samples 200
-	$(PYTHON) -m arrhythmic_sizer.montecarlo build/signoff/asdm1.sim.idle/spec/values.csv \
-	    build/signoff/asdm1/spec/values.csv --out reports/idle_monte_carlo.md
+	$(PYTHON) -m arrhythmic_sizer.montecarlo build/signoff/asdm1.sim.idle build/signoff/asdm1 \
+	    --out reports/idle_monte_carlo.md
 
 # the wiring table from an extraction of the layout as built; rerun after a change of floorplan,
 # then size again

@@ -1,7 +1,6 @@
 """Mismatch samples of the idle frequency: the long run of `make monte-carlo` beside the sign-off's."""
 
 import argparse
-import csv
 import math
 import re
 import subprocess
@@ -10,36 +9,37 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROW = "idle_frequency_sigma"
-SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+SAMPLE = re.compile(r"sample_(\d+)")
 
 
 class MonteCarloError(ValueError):
     pass
 
 
-def samples(path, row=ROW):
-    """The idle frequency of each mismatch sample in a values.csv of the sign-off, by number."""
-    path = Path(path)
-    try:
-        with open(path, newline="") as stream:
-            records = list(csv.DictReader(stream))
-    except OSError as error:
-        raise MonteCarloError(f"{path}: unreadable: {error.strerror}") from None
+def samples(folder, bench="idle", corner="tt"):
+    """The idle frequency of each mismatch sample of a sign-off folder, by number, from the
+    figures that each sample's post printed (spec/BENCH/CORNER_sample_N/post.log)."""
+    base = Path(folder) / "spec" / bench
     found = {}
-    for record in records:
-        if record.get("row") != row:
+    for run in sorted(base.glob(f"{corner}_sample_*")):
+        number = SAMPLE.fullmatch(run.name[len(corner) + 1:])
+        if not number:
             continue
-        match = SAMPLE.match(record.get("where") or "")
-        if not match:
-            raise MonteCarloError(f"{path}: row {row} at {record.get('where')!r} is not a sample")
+        path = run / "post.log"
         try:
-            value = float(record["value"])
-        except (TypeError, ValueError):
-            raise MonteCarloError(f"{path}: sample {match.group(2)} reads "
-                                  f"{record.get('value')!r}, not a number") from None
-        found[int(match.group(2))] = value
+            lines = path.read_text().splitlines()
+        except OSError as error:
+            raise MonteCarloError(f"{path}: unreadable: {error.strerror}") from None
+        values = [line.split("=", 1)[1].strip() for line in lines
+                  if line.split("=", 1)[0].strip() == "fc_mhz"]
+        if len(values) != 1:
+            raise MonteCarloError(f"{path}: {len(values)} fc_mhz lines, expected one")
+        try:
+            found[int(number.group(1))] = float(values[0])
+        except ValueError:
+            raise MonteCarloError(f"{path}: fc_mhz reads {values[0]!r}, not a number") from None
     if not found:
-        raise MonteCarloError(f"{path}: no samples of row {row}")
+        raise MonteCarloError(f"{base}: no mismatch samples at {corner}")
     return found
 
 
@@ -110,9 +110,9 @@ def revision():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arrhythmic_sizer.montecarlo")
-    parser.add_argument("long_run", type=Path, help="values.csv of `signoff sim idle --samples N`")
-    parser.add_argument("signoff", type=Path, help="values.csv of the last `signoff run`")
-    parser.add_argument("--signoff-label", default="the last sign-off run")
+    parser.add_argument("long_run", type=Path, help="folder of `signoff sim ... idle --samples N`")
+    parser.add_argument("signoff", type=Path, help="folder of the last `signoff run`")
+    parser.add_argument("--signoff-label", help="default: the run named by its report.json")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     try:
@@ -120,9 +120,19 @@ def main(argv=None):
         signoff = statistics(samples(args.signoff), (40.0, 100.0))
     except MonteCarloError as error:
         sys.exit(f"monte-carlo: {error}")
+    label = args.signoff_label
+    if label is None:
+        # the report module reads the sign-off's report.json and the tree's commit
+        from . import report as reporting
+        try:
+            label = reporting.run_label(args.signoff)
+        except reporting.ReportError as error:
+            sys.exit(f"monte-carlo: {error}")
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(report(long_run, signoff, f"{revision()}, {stamp}", args.signoff_label))
+    args.out.write_text(report(long_run, signoff,
+                               f"`signoff sim signoff/asdm1.toml idle --corner tt --samples "
+                               f"{long_run['count']}` at {revision()}, {stamp}", label))
     print(f"monte-carlo: {long_run['count']} samples, mean {long_run['mean']:.2f} MHz, "
           f"sigma {long_run['sigma']:.3f} MHz; written to {args.out}")
 

@@ -8,7 +8,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import loop
+from . import loop, montecarlo
 
 GENERATOR = "arrhythmic_sizer.report"
 RUN_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -684,15 +684,23 @@ def asdm1(sizing_path, signoff_dir, root=".", times=None):
                      f"{number(idle[(corner, own)]['fc_mhz'], 2)} | {number(run['fc_mhz'], 2)} | "
                      f"{number(run['fc_error_pct'], 1)} % |")
 
-    samples = sorted(v for (row, where), v in values.items() if row == "idle_frequency_sigma")
-    if len(samples) < 2:
-        raise ReportError("the sign-off run has no mismatch samples of idle_frequency_sigma")
-    mean = sum(samples) / len(samples)
-    sigma = math.sqrt(sum((v - mean) ** 2 for v in samples) / (len(samples) - 1))
+    try:
+        found = montecarlo.samples(signoff_dir)
+        spread = montecarlo.statistics(found, (low, high))
+    except montecarlo.MonteCarloError as error:
+        raise ReportError(str(error)) from None
+    skews = []
+    for sample in found:
+        run = run_figures(signoff_dir / "spec" / "idle" / f"tt_sample_{sample}")
+        if "skew_ps" not in run:
+            raise ReportError(f"mismatch sample {sample} printed no skew_ps")
+        skews.append(run["skew_ps"])
     lines += ["", "## Mismatch", "",
-              f"Over the sign-off's {len(samples)} mismatch samples at tt, the idle frequency "
-              f"reads {number(mean, 2)} MHz on average with a sigma of {number(sigma, 3)} MHz, "
-              f"from {number(samples[0], 2)} to {number(samples[-1], 2)} MHz. The 200 samples of "
+              f"Over the sign-off's {spread['count']} mismatch samples at tt, the idle frequency "
+              f"reads {number(spread['mean'], 2)} MHz on average with a sigma of "
+              f"{number(spread['sigma'], 3)} MHz (the stretch row idle_frequency_sigma), from "
+              f"{number(spread['lowest'][1], 2)} to {number(spread['highest'][1], 2)} MHz, and "
+              f"skew_ps reads {min(skews):+.1f} to {max(skews):+.1f} ps. The 200 samples of "
               "`make monte-carlo` are in the report *Idle frequency over mismatch*.", ""]
 
     benches = {"vi_converter": ("vi", "tt", "idda_ua"), "gmc_integrator": ("gmc", "tt", "idda_ua"),

@@ -30,8 +30,12 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        loop leaves the DAC balanced (tests/test_measure.py). current_comparator's delay stage
        and DAC drivers are two channels that mirror each other device for device
        (tests/test_current_comparator.py), and its bench prints the skew of the driver pair's
-       crossing at every corner (the current_comparator report). skew_ps of the idle bench and
-       the tone and PSRR benches read at the pins are not written yet
+       crossing at every corner (the current_comparator report). The idle bench prints skew_ps,
+       from the DAC driver pair's crossing to pwm's own VDDD/2 crossing, at every point and
+       mismatch sample on the extracted asdm1: 4.4 to 11.3 ps at the nine points and 2.2 to
+       28.9 ps over the 40 samples at tt in the sign-off run at commit d19f855, over the plan's
+       10 ps, which stands as the listed miss miss:idle:skew_ps. The tone and PSRR benches read
+       at the pins are not written yet
    * - D2
      - Full scale is I_dac times the converter's effective resistance. With I_dac from a
        constant-gm reference it spans 0.78 V at ff_cold to 1.38 V at ss_hot, so a fixed tone
@@ -51,7 +55,10 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        where no corner looks.
      - hides a miss of the idle frequency
      - idle frequency and supply current are held at -40, 27 and 125 C at every corner
-     - the locked rows idle_frequency and supply_current, whose idle bench is not written yet
+     - the locked rows idle_frequency and supply_current hold the idle bench on the extracted
+       asdm1 at every corner at -40, 27 and 125 C. In the sign-off run at commit d19f855 the
+       nine points read 46.6 (ss_hot, 125 C) to 79.8 MHz (ff_cold, -40 C) and 0.61 to
+       1.30 mA (the asdm1 report)
    * - D4
      - The noise budget counted only the input pair. Every current source on the summing
        nodes is referred to the input through 40 uS, and flicker noise of small devices
@@ -118,8 +125,11 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
      - fc from the whole periods found, and fc_mhz = nan with its reason under three edges
      - a behavioural ngspice loop of 4 ns reads 62.5 MHz, the same loop at 16 ns reads
        15.6 MHz, and a loop overdriven until it stops prints fc_mhz = nan with its reason,
-       each with exit status 0 (tests/test_behavioural.py). The catch of
-       comparator_input_shrunk waits for the idle bench
+       each with exit status 0 (tests/test_behavioural.py), and the idle post prints nan for a
+       stopped loop without an error (tests/test_bench.py). The faults comparator_input_shrunk
+       and comparator_input_shrunk_window must fail idle_frequency_prediction and
+       idle_frequency; in the sign-off run at commit d19f855 the first read 21.7 to 24.4% at
+       the three corners
    * - D10
      - Copying the locked pending list whole fails CI at once, because the sign-off fails a
        row under which nothing fails.

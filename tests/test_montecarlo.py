@@ -5,34 +5,43 @@ import pytest
 from arrhythmic_sizer import montecarlo
 
 
-def values_csv(tmp_path, rows, name="values.csv"):
-    path = tmp_path / name
-    lines = ["row,where,value,unit,netlist"]
-    lines += [f"{row},{where},{value},MHz,layout" for row, where, value in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def signoff_folder(tmp_path, samples, name="run"):
+    """A sign-off folder with a post.log for each mismatch sample, and a corner run beside them."""
+    base = tmp_path / name / "spec" / "idle"
+    (base / "tt_temp_27").mkdir(parents=True)
+    (base / "tt_temp_27" / "post.log").write_text("fc_mhz = 63\n")
+    for number, text in samples.items():
+        (base / f"tt_sample_{number}").mkdir()
+        (base / f"tt_sample_{number}" / "post.log").write_text(text)
+    return tmp_path / name
 
 
-def test_samples_are_read_by_number_and_other_rows_left_out(tmp_path):
-    path = values_csv(tmp_path, [("idle_frequency", "tt temp=27", 63.0),
-                                 ("idle_frequency_sigma", "tt sample 2", 62.0),
-                                 ("idle_frequency_sigma", "tt sample 1", 64.0)])
-    assert montecarlo.samples(path) == {1: 64.0, 2: 62.0}
+def test_samples_are_read_by_number_and_corner_runs_left_out(tmp_path):
+    folder = signoff_folder(tmp_path, {1: "fc_mhz = 64\nskew_ps = 2\n", 2: "fc_mhz = 62.5\n"})
+    assert montecarlo.samples(folder) == {1: 64.0, 2: 62.5}
 
 
-@pytest.mark.parametrize("rows, message", [
-    ([("idle_frequency", "tt", 63.0)], "no samples"),
-    ([("idle_frequency_sigma", "tt", 63.0)], "not a sample"),
-    ([("idle_frequency_sigma", "tt sample 1", "fast")], "not a number"),
+def test_a_stopped_sample_reads_nan(tmp_path):
+    folder = signoff_folder(tmp_path, {1: "* fewer than three edges\nfc_mhz = nan\n"})
+    assert math.isnan(montecarlo.samples(folder)[1])
+
+
+@pytest.mark.parametrize("samples, message", [
+    ({}, "no mismatch samples"),
+    ({1: "skew_ps = 2\n"}, "0 fc_mhz lines"),
+    ({1: "fc_mhz = 60\nfc_mhz = 61\n"}, "2 fc_mhz lines"),
+    ({1: "fc_mhz = fast\n"}, "not a number"),
 ])
-def test_a_file_without_readable_samples_fails(tmp_path, rows, message):
+def test_a_folder_without_readable_samples_fails(tmp_path, samples, message):
     with pytest.raises(montecarlo.MonteCarloError, match=message):
-        montecarlo.samples(values_csv(tmp_path, rows))
+        montecarlo.samples(signoff_folder(tmp_path, samples))
 
 
-def test_a_missing_file_fails(tmp_path):
+def test_a_sample_without_its_log_fails(tmp_path):
+    folder = signoff_folder(tmp_path, {1: "fc_mhz = 60\n"})
+    (folder / "spec" / "idle" / "tt_sample_2").mkdir()
     with pytest.raises(montecarlo.MonteCarloError, match="unreadable"):
-        montecarlo.samples(tmp_path / "none.csv")
+        montecarlo.samples(folder)
 
 
 def test_mean_and_sample_sigma():
@@ -59,10 +68,8 @@ def test_fewer_than_two_frequencies_fail():
 
 
 def test_the_report_names_both_runs(tmp_path):
-    long_run = values_csv(tmp_path, [("idle_frequency_sigma", f"tt sample {k}", 60 + k % 3)
-                                     for k in range(1, 11)], "long.csv")
-    signoff = values_csv(tmp_path, [("idle_frequency_sigma", f"tt sample {k}", 61 + k % 2)
-                                    for k in range(1, 5)], "short.csv")
+    long_run = signoff_folder(tmp_path, {k: f"fc_mhz = {60 + k % 3}\n" for k in range(1, 11)}, "long")
+    signoff = signoff_folder(tmp_path, {k: f"fc_mhz = {61 + k % 2}\n" for k in range(1, 5)}, "short")
     out = tmp_path / "report.md"
     montecarlo.main([str(long_run), str(signoff), "--signoff-label", "run X", "--out", str(out)])
     text = out.read_text()

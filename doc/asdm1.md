@@ -85,20 +85,28 @@ the same window and tolerance. The area row holds the top cell's layout.
 
 ## Start-up
 
-From a supply ramp, the slow part is the common mode of the summing nodes. They start near
-0 V, because the MIM units and the converter's output sources hold them there while VDDA
-rises, and they are lifted only by the common-mode imbalance of the currents into them once the
-bias and the DAC's reference are up. Runs of the whole modulator's schematics at tt and
-ff_cold (2 us from a 200 ns ramp, views of the sizing at commit a9f983d, 2026-12-21) showed the
-summing nodes' common mode climbing at about 7 V/us from 0.6 us, reaching its final 2.0 V
+From a supply ramp, the slow part is the common mode of the summing nodes. They are still
+near 0 V when VDDA has reached full value (0.13 and 0.10 V at 0.3 us at tt), and they rise
+only as fast as the difference of the currents into them charges them. Runs of the whole modulator's schematics at tt and
+ff_cold (2 us from a 200 ns ramp, on the cells' views of commit 5a97fb9, 2026-12-21) showed
+the summing nodes' common mode climbing at about 7 V/us from 0.6 us, reaching its final 2.0 V
 (2.07 V at ff_cold) near 0.8 us and closing the last 90 mV with a time constant of about
 33 ns. Until it arrives, the comparator chatters, and while it is still low the loop runs
 fast: at tt fc was 7.7% high over 0.80 to 0.85 us, 0.55% over 0.90 to 0.95 us and 0.03% over
 1.00 to 1.05 us, and at ff_cold 1.9%, 0.14% and under 0.01%. Every bias node had settled
 within 1 mV by 0.6 us. From the DC operating point the same schematics read within 0.01% of
-their settled frequency after 0.1 us. The startup bench reads after 0.8 us, while the common
-mode still settles, so it reads a few percent high, which its 15% tolerance covers; the idle
-bench starts from the operating point and is settled.
+their settled frequency after 0.1 us.
+
+The extracted netlist settles later still. In the sign-off run at commit d19f855 the loop
+began its regular cycles only near 0.8 us at tt and near 0.85 us at ss_hot, so the startup
+bench's record of 0.8 to 1.0 us holds the first cycles after the common mode's arrival and
+reads fast against the idle bench from the operating point: 64.76 against 61.61 MHz at tt
+(+5.1%), 51.24 against 46.60 MHz at ss_hot (+10.0%) and 81.22 against 79.78 MHz at ff_cold
+(+1.8%). Its skew_ps reads nan at tt and ss_hot with the reason that pwm does not follow the
+driver pair, because the drivers still chatter at the start of the record. The rows hold all
+three within the window and within 15% of the prediction, ss_hot with the least room (8.4%).
+A real VDDA that rises in a millisecond lifts the common mode with it, so this is a property of
+the bench's 200 ns ramp. The idle bench starts from the operating point and is settled.
 
 ## Faults
 
@@ -108,6 +116,5 @@ bench starts from the operating point and is settled.
 | comparator_input_shrunk_window | the same patch | spec:idle_frequency |
 | integrating_cap_open | the metal5 straps of sump's integrating capacitor units left out of gmc_integrator's layout | lvs |
 
-The shrunk inputs slow the forward path at every point. On the schematics with the wiring of
-the first extraction of asdm1, the same change slowed the predicted idle frequency by 19% at
-tt, 27 C, and put ss_hot at 125 C at 38.2 MHz, below the window.
+The shrunk inputs slow the forward path at every point. In the sign-off run at commit d19f855
+comparator_input_shrunk read idle_frequency_prediction 21.7 to 24.4% off at the three corners.
