@@ -113,6 +113,7 @@ def main(argv=None):
     parser.add_argument("long_run", type=Path, help="folder of `signoff sim ... idle --samples N`")
     parser.add_argument("signoff", type=Path, help="folder of the last `signoff run`")
     parser.add_argument("--signoff-label", help="default: the run named by its report.json")
+    parser.add_argument("--long-label", help="default: the sim at the tree's commit, now")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     try:
@@ -129,10 +130,10 @@ def main(argv=None):
         except reporting.ReportError as error:
             sys.exit(f"monte-carlo: {error}")
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    long_label = args.long_label or (f"`signoff sim signoff/asdm1.toml idle --corner tt "
+                                     f"--samples {long_run['count']}` at {revision()}, {stamp}")
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(report(long_run, signoff,
-                               f"`signoff sim signoff/asdm1.toml idle --corner tt --samples "
-                               f"{long_run['count']}` at {revision()}, {stamp}", label))
+    args.out.write_text(report(long_run, signoff, long_label, label))
     print(f"monte-carlo: {long_run['count']} samples, mean {long_run['mean']:.2f} MHz, "
           f"sigma {long_run['sigma']:.3f} MHz; written to {args.out}")
 

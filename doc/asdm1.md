@@ -118,3 +118,23 @@ the bench's 200 ns ramp. The idle bench starts from the operating point and is s
 
 The shrunk inputs slow the forward path at every point. In the sign-off run at commit d19f855
 comparator_input_shrunk read idle_frequency_prediction 21.7 to 24.4% off at the three corners.
+
+## Mismatch
+
+`make monte-carlo` runs the idle bench at tt over 200 mismatch samples outside CI and writes the
+report *Idle frequency over mismatch* beside the sign-off's 40 samples. In its run on the views
+of commit d19f855 (2026-12-21) the idle frequency read 61.39 MHz on average with a sigma of
+2.47 MHz, from 55.29 to 68.89 MHz, every sample inside the window with at least 38% to spare.
+The same run read skew_ps between -2.5 and +28.9 ps, 9.5 ps on average with a sigma of
+5.1 ps, so 87 of the 200 samples lie beyond the plan's 10 ps (the listed miss
+miss:idle:skew_ps).
+
+## Cost
+
+asdm1's extracted netlist holds 448 MOSFETs, dummies included, against the 200 that the plan's
+budgets assume, because the cells are still drawn with narrow fingers. In the sign-off run at
+commit d19f855 the idle bench took 53.1 s of analysis time at ff_cold, -40 C, against its
+budget of 25 s, and the startup bench 81.6 s against 60 s (the listed miss
+miss:cost:idle_bench). The planted faults' builds take about 2 minutes each, because the
+sizing's ngspice runs are cached by their inputs and a patch to a view generator reruns none
+of them.
