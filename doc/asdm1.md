@@ -132,9 +132,10 @@ miss:idle:skew_ps).
 ## Cost
 
 asdm1's extracted netlist holds 448 MOSFETs, dummies included, against the 200 that the plan's
-budgets assume, because the cells are still drawn with narrow fingers. In the sign-off run at
-commit d19f855 the idle bench took 53.1 s of analysis time at ff_cold, -40 C, against its
-budget of 25 s, and the startup bench 81.6 s against 60 s (the listed miss
-miss:cost:idle_bench). The planted faults' builds take about 2 minutes each, because the
+budgets assume, because the cells are still drawn with narrow fingers. In the sign-off run of
+CI at commit a2224e5 the idle bench took 52.6 s of analysis time at ff_cold, -40 C, against its
+budget of 25 s, and the startup bench 67.9 s against 60 s (the listed miss
+miss:cost:idle_bench). That run's sign-off took 807 s wall and 63.9 minutes of CPU, and all of
+CI 87.3 minutes of CPU, which projects to 43.7 minutes on 2 cores. The planted faults' builds take about 2 minutes each, because the
 sizing's ngspice runs are cached by their inputs and a patch to a view generator reruns none
 of them.
