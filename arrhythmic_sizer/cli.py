@@ -299,10 +299,15 @@ def report(args):
                "bias_reference": reporting.bias_reference, "level_down": reporting.level_down,
                "asdm1": reporting.asdm1}
     texts = {}
+    try:
+        times = reporting.ci_times(args.ci_log) if args.ci_log else None
+    except reporting.ReportError as error:
+        raise SystemExit(f"arrhythmic-sizer: {error}")
     for name, writer in writers.items():
+        extra = {"times": times} if name == "asdm1" else {}
         try:
             texts[name] = writer(args.build / "sizing" / f"{name}.json",
-                                 args.build / "signoff" / "asdm1")
+                                 args.build / "signoff" / "asdm1", **extra)
         except reporting.ReportError as error:
             raise SystemExit(f"arrhythmic-sizer: {name}: {error}")
     for name, text in texts.items():
@@ -332,6 +337,9 @@ def main(argv=None):
     reporting_command = commands.add_parser(
         "report", help="write the cells' reports from the sizing and the last sign-off run")
     reporting_command.add_argument("--build", type=Path, default=Path("build"))
+    reporting_command.add_argument(
+        "--ci-log", type=Path,
+        help="what .ci/run printed in the run whose sign-off the reports read, for its times")
     drawing = commands.add_parser("gds", help="run a cell's layout script through batch Magic")
     drawing.add_argument("cell")
     table = commands.add_parser(

@@ -614,6 +614,44 @@ def mosfets(path, cell="asdm1"):
     return count
 
 
+CI_TIMES = {
+    "build_s": re.compile(r"^ci: make all took (\d+) s wall$"),
+    "tests_s": re.compile(r"^tests: (\d+) s wall$"),
+    "signoff_s": re.compile(r"^sign-off: (\d+) s wall$"),
+    "all_cpu_min": re.compile(r"^ci: CPU time of every process started, user and system: "
+                              r"([\d.]+) min"),
+    "two_core_min": re.compile(r"^ci: CPU time of every process .* projects to ([\d.]+) min"),
+}
+SHELL_TIMES = re.compile(r"^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$")
+
+
+def ci_times(path):
+    """The wall times of CI's build, tests and sign-off, the sign-off's user and system CPU
+    (the second line of the shell's times after it) and the CPU of all of CI, from what
+    .ci/run printed; any of them missing fails."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ReportError(f"{path}: unreadable: {error.strerror}") from None
+    found = {}
+    for index, line in enumerate(lines):
+        for name, pattern in CI_TIMES.items():
+            match = pattern.match(line.strip())
+            if match:
+                found[name] = float(match.group(1))
+        if line.startswith("sign-off: CPU time from the shell's times"):
+            shell = [SHELL_TIMES.match(text.strip()) for text in lines[index + 1:index + 3]]
+            if len(shell) != 2 or not all(shell):
+                raise ReportError(f"{path}: the shell's times after the sign-off do not read")
+            minutes, seconds, system_minutes, system_seconds = shell[1].groups()
+            found["signoff_user_min"] = int(minutes) + float(seconds) / 60
+            found["signoff_system_min"] = int(system_minutes) + float(system_seconds) / 60
+    missing = [name for name in list(CI_TIMES) + ["signoff_user_min"] if name not in found]
+    if missing:
+        raise ReportError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
 def asdm1(sizing_path, signoff_dir, root=".", times=None):
     """The whole modulator: the idle frequency against its prediction at every point, the
     startup runs, the supply and area of each cell, the MOSFET count and the cost."""
@@ -752,6 +790,16 @@ def asdm1(sizing_path, signoff_dir, root=".", times=None):
               f"{startup['ff_cold']['tran_points']:.0f} time points against "
               f"{STARTUP_BUDGET_S:g} s."]
     if times:
-        lines += ["", times]
+        lines += ["", f"In the CI run that made this sign-off run, the build took "
+                  f"{times['build_s']:.0f} s wall, the tests {times['tests_s']:.0f} s and the "
+                  f"sign-off {times['signoff_s']:.0f} s, with "
+                  f"{number(times['signoff_user_min'])} min of user and "
+                  f"{number(times['signoff_system_min'])} min of system CPU time for `signoff run` "
+                  "and every process it started, from the shell's times. Every process of CI "
+                  f"took {number(times['all_cpu_min'])} CPU minutes, which projects to "
+                  f"{number(times['two_core_min'])} min on 2 cores."]
+    else:
+        lines += ["", "CI's own times are not in this report, because it was written without "
+                  "the log of the CI run."]
     lines.append("")
     return "\n".join(lines)

@@ -31,3 +31,40 @@ def test_a_netlist_without_the_cell_or_unreadable_fails(tmp_path):
         report.mosfets(path)
     with pytest.raises(report.ReportError, match="unreadable"):
         report.mosfets(tmp_path / "none.spice")
+
+
+CI_LOG = """ci: make all took 753 s wall
+tests: 190 s wall
+SIGNOFF OPEN asdm1 (not signed off): 6 passed
+sign-off: 807 s wall
+sign-off: CPU time from the shell's times, user then system, of this shell and then of signoff run with every process it started and waited for:
+0m0.000000s 0m0.000000s
+62m33.220000s 1m18.120000s
+ci: make check took 999 s wall
+ci: CPU time of every process started, user and system: 87.3 min, which projects to 43.7 min of wall time on 2 cores
+"""
+
+
+def test_ci_times_are_read_from_what_ci_printed(tmp_path):
+    path = tmp_path / "ci.log"
+    path.write_text(CI_LOG)
+    times = report.ci_times(path)
+    assert times["build_s"] == 753 and times["tests_s"] == 190 and times["signoff_s"] == 807
+    assert times["signoff_user_min"] == pytest.approx(62 + 33.22 / 60)
+    assert times["signoff_system_min"] == pytest.approx(1 + 18.12 / 60)
+    assert times["all_cpu_min"] == pytest.approx(87.3) and times["two_core_min"] == 43.7
+
+
+@pytest.mark.parametrize("cut, message", [
+    ("tests: 190 s wall\n", "no tests_s"),
+    ("62m33.220000s 1m18.120000s\n", "do not read"),
+    ("ci: CPU time of every process started, user and system: 87.3 min, which projects to 43.7 "
+     "min of wall time on 2 cores\n", "no all_cpu_min"),
+])
+def test_a_ci_log_that_lacks_a_time_fails(tmp_path, cut, message):
+    path = tmp_path / "ci.log"
+    path.write_text(CI_LOG.replace(cut, ""))
+    with pytest.raises(report.ReportError, match=message):
+        report.ci_times(path)
+    with pytest.raises(report.ReportError, match="unreadable"):
+        report.ci_times(tmp_path / "none.log")

@@ -25,8 +25,8 @@ built yet are listed in signoff/pending.
 | `make check` | the tests: the comparator's guard ring check, pytest, then `signoff run signoff/asdm1.toml` |
 
 `make copy` refreshes the committed copies in netlist/, layout/ and bench/ after a change of
-the generator, and `arrhythmic-sizer report` writes the cells' reports in reports/ from the
-last sizing and sign-off run. `python3 -m arrhythmic_sizer.assembly` rewrites asdm1's netlist
+the generator, and `arrhythmic-sizer report` writes the reports in reports/ from the last
+sizing and sign-off run (with `--ci-log`, what .ci/run printed in that run, for its times). `python3 -m arrhythmic_sizer.assembly` rewrites asdm1's netlist
 and layout script from the cells' outlines that the last sizing left in build/sizing/outlines,
 without sizing again.
 

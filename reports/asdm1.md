@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # asdm1: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the delay of the forward path (gmc_integrator and current_comparator fed by bias_reference, with level_down and the decimator's load on the DAC drivers) at the point's own idle slope, which the sizing runs in ngspice on the schematics with every device's junctions and the wiring of the last extraction of asdm1 (wiring capacitance of each net in fF, written by arrhythmic-sizer wiring from `signoff extract` of the layout at commit ecf06ec with uncommitted changes (2026-12-21 06:58 UTC): build/extracted/asdm1.spice, build/extracted/current_comparator.spice). The slope is the DAC current from the point's own vref over r_dac, over the summing node's capacitance. Every simulated figure is from the idle and startup benches on the extracted netlist of asdm1 (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 08:42 UTC at commit a2224e5.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the delay of the forward path (gmc_integrator and current_comparator fed by bias_reference, with level_down and the decimator's load on the DAC drivers) at the point's own idle slope, which the sizing runs in ngspice on the schematics with every device's junctions and the wiring of the last extraction of asdm1 (wiring capacitance of each net in fF, written by arrhythmic-sizer wiring from `signoff extract` of the layout at commit ecf06ec with uncommitted changes (2026-12-21 06:58 UTC): build/extracted/asdm1.spice, build/extracted/current_comparator.spice). The slope is the DAC current from the point's own vref over r_dac, over the summing node's capacitance. Every simulated figure is from the idle and startup benches on the extracted netlist of asdm1 (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 08:42 UTC at commit a2224e5 with uncommitted changes.
 
 ## Idle frequency
 
@@ -53,3 +53,5 @@ The specification allows 2 mA and 60,000 um2. The VDDA current is highest at ff_
 ## Cost
 
 The extracted netlist of asdm1 that the benches simulate holds 448 MOSFETs, dummies included, against the plan's 200. At ff_cold (-40 C) the idle bench took 52.6 s of analysis time and 3241 time points against its budget of 25 s a run, and the startup bench 67.9 s and 6424 time points against 60 s.
+
+In the CI run that made this sign-off run, the build took 753 s wall, the tests 190 s and the sign-off 807 s, with 62.6 min of user and 1.3 min of system CPU time for `signoff run` and every process it started, from the shell's times. Every process of CI took 87.3 CPU minutes, which projects to 43.7 min on 2 cores.
