@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import asdm1
-from .layout import Rect
+from .layout import Rect, _um, script_head
 
 GENERATOR = "arrhythmic_sizer"
 
@@ -579,19 +579,8 @@ def check_mim_distance(top):
 
 # script
 
-def _um(value):
-    return f"{value / 1000:.3f}um"
-
-
 def magic_tcl(top, generator):
-    lines = [f"# asdm1 layout, written by {generator}",
-             'if {[file tail [pwd]] ne "magic"} {',
-             '    puts stderr "run this script from build/magic"',
-             "    exit 1",
-             "}",
-             "set root [file normalize ../..]",
-             "drc off",
-             ""]
+    lines = script_head("asdm1", generator) + [""]
 
     # The cells as their own scripts wrote them. Where a device cell of one name comes again in a
     # later file, Magic warns and keeps one, so two that differ under one name would fail asdm1's LVS.

@@ -264,7 +264,7 @@ def write_level(goal, tables, comparator, build):
     return cell
 
 
-def write_top(goal, tables, integrator, comparator, bias, cells, scopes, table, build):
+def write_top(goal, tables, integrator, comparator, bias, cells, scopes, wiring_table, build):
     """The idle frequency of asdm1 at every corner and temperature, where the idle and startup
     benches read it, and the sizing record of the whole."""
     folder = build / "sizing" / "asdm1"
@@ -286,7 +286,7 @@ def write_top(goal, tables, integrator, comparator, bias, cells, scopes, table, 
               "corner_temps": {name: f"{table.corner.temp:g}" for name, table in tables.items()},
               "window_mhz": [f / 1e6 for f in current_comparator.WINDOW_HZ],
               "least_margin": {"corner": corner, "temp": temp, "margin": margin},
-              "wiring": Path(table).read_text().splitlines()[0]}
+              "wiring": Path(wiring_table).read_text().splitlines()[0]}
     write(build / "sizing" / "asdm1.json", json.dumps(record, indent=1) + "\n")
     listed = ", ".join(f"{p.corner} {p.temp:g} C {p.fc / 1e6:.1f}" for p in points)
     print(f"asdm1: idle frequency {listed} MHz, least margin to the window "

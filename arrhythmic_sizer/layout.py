@@ -1515,18 +1515,20 @@ def routed(cell, floorplan, shapes=None):
     return route(cell, floorplan, shapes)
 
 
+def script_head(name, generator):
+    """First lines of a layout script: its generator, and a stop unless it runs from build/magic."""
+    return [f"# {name} layout, written by {generator}",
+            'if {[file tail [pwd]] ne "magic"} {',
+            '    puts stderr "run this script from build/magic"',
+            "    exit 1",
+            "}",
+            "set root [file normalize ../..]",
+            "drc off"]
+
+
 def tcl_script(router, gds_path, generator):
     cell = router.cell
-    lines = [f"# {cell.name} layout, written by {generator}",
-             'if {[file tail [pwd]] ne "magic"} {',
-             '    puts stderr "run this script from build/magic"',
-             "    exit 1",
-             "}",
-             "set root [file normalize ../..]",
-             "drc off",
-             f"load {cell.name}",
-             "box values 0 0 0 0",
-             ""]
+    lines = script_head(cell.name, generator) + [f"load {cell.name}", "box values 0 0 0 0", ""]
 
     # devices
     for item in router.placed:

@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -97,17 +96,6 @@ def report(long_run, signoff, label, signoff_label, window=(40.0, 100.0)):
     return "\n".join(lines) + "\n"
 
 
-def revision():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], check=True,
-                              capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               check=True, capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arrhythmic_sizer.montecarlo")
     parser.add_argument("long_run", type=Path, help="folder of `signoff sim ... idle --samples N`")
@@ -121,17 +109,17 @@ def main(argv=None):
         signoff = statistics(samples(args.signoff), (40.0, 100.0))
     except MonteCarloError as error:
         sys.exit(f"monte-carlo: {error}")
-    label = args.signoff_label
-    if label is None:
-        # the report module reads the sign-off's report.json and the tree's commit
-        from . import report as reporting
-        try:
-            label = reporting.run_label(args.signoff)
-        except reporting.ReportError as error:
-            sys.exit(f"monte-carlo: {error}")
+    # the report module reads the sign-off's report.json and the tree's commit, and imports
+    # this module, so it is imported only here
+    from . import report as reporting
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    long_label = args.long_label or (f"`signoff sim signoff/asdm1.toml idle --corner tt "
-                                     f"--samples {long_run['count']}` at {revision()}, {stamp}")
+    try:
+        label = args.signoff_label or reporting.run_label(args.signoff)
+        long_label = args.long_label or (f"`signoff sim signoff/asdm1.toml idle --corner tt "
+                                         f"--samples {long_run['count']}` at "
+                                         f"{reporting.revision()}, {stamp}")
+    except reporting.ReportError as error:
+        sys.exit(f"monte-carlo: {error}")
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(report(long_run, signoff, long_label, label))
     print(f"monte-carlo: {long_run['count']} samples, mean {long_run['mean']:.2f} MHz, "

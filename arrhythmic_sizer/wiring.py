@@ -1,10 +1,11 @@
 """Wiring capacitance of each net, from the extracted netlists of asdm1 and its cells."""
 
 import re
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
+
+from . import report
 
 TABLE = Path("wiring") / "asdm1.txt"
 TOP = "asdm1"
@@ -99,18 +100,6 @@ def read_extracted(path, cell):
     return nets
 
 
-def revision(root="."):
-    """The commit of the tree, marked when it holds changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, check=True,
-                              capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=root, check=True, capture_output=True, text=True).stdout
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if dirty.strip() else "")
-
-
 def table_text(scopes, source, generator="arrhythmic-sizer wiring"):
     """The table: a first line naming its generator and the extraction, then one scope per
     block, each net with its capacitance in fF."""
@@ -203,9 +192,13 @@ def run(args):
             scopes[cell] = {net: nets.get(net, 0.0) for net in asdm1.CELL_PORTS[cell]}
     except WiringError as error:
         sys.exit(f"arrhythmic-sizer wiring: {error}")
+    try:
+        commit = report.revision()
+    except report.ReportError as error:
+        sys.exit(f"arrhythmic-sizer wiring: {error}")
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     names = ", ".join(f"{args.extracted}/{cell}.spice" for cell in (TOP,) + CELL_SCOPES)
-    source = f"`signoff extract` of the layout at {revision()} ({stamp}): {names}"
+    source = f"`signoff extract` of the layout at {commit} ({stamp}): {names}"
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(table_text(scopes, source))
     print(f"wiring: {len(scopes[TOP])} nets of {TOP} written to {args.out}")

@@ -74,7 +74,7 @@ def forward_netlists(cells, scopes):
 
 
 # top nets of the forward deck; the summing nodes are driven there, so theirs is left out
-FORWARD_NETS = ("outp", "outn", "drvp", "drvn", "ibv", "ibg", "ibc", "vref", "pwm", "pwm_b")
+FORWARD_NETS = current_comparator.FORWARD_NETS + ("ibv", "pwm", "pwm_b")
 
 
 def predict(tables, integrator, comparator, bias, cells, scopes, folder, load_ff,
