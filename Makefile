@@ -13,6 +13,7 @@ VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tc
         build/views/bench/loop.sp build/views/bench/bias.sp build/views/bench/bias_ramp.sp \
         build/views/bench/bias_forced.sp build/views/bench/bias_reference.json \
         build/views/bench/level.sp build/views/bench/idle.sp build/views/bench/startup.sp \
+        build/views/bench/tone.sp \
         build/views/bench/asdm1.json
 GDS = $(CELLS:%=build/gds/%.gds) build/gds/asdm1.gds
 

@@ -927,8 +927,171 @@ def startup_post(root=Path("."), environ=os.environ):
     return modulator_post("startup", root, environ)
 
 
+# tone bench on asdm1
+
+TONE_RECORD = "tone.txt"
+TONE_SAMPLE_HZ = 10e6
+TONE_ORDER = 4
+TONE_BAND_HZ = 1e6
+TONE_SETTLE_S = 0.1e-6
+TONE_FRACTION = 0.5
+TONE_NOISE_STEP_S = 20e-9
+# past the record's end, for the sample one record on that the drift reads
+TONE_TAIL_S = 10e-9
+
+# corners are told apart in the deck by their vddd, the one parameter set by corner
+TONE_KEY_SPLIT = (1.71, 1.89)
+
+
+@dataclass(frozen=True)
+class TonePoint:
+    """A corner's vddd, its predicted full scale in volts and its front end's noise in V/rtHz."""
+
+    vddd: float
+    full_scale_v: float
+    noise_v_rthz: float
+
+    @property
+    def tone_v(self):
+        return round(TONE_FRACTION * self.full_scale_v, 4)
+
+    @property
+    def sigma_v(self):
+        return float(f"{measure.trrandom_sigma(self.noise_v_rthz ** 2, TONE_NOISE_STEP_S):.4g}")
+
+
+def tone_timing():
+    """First sample, sample count and end of the run, in seconds and points."""
+    points = round(TONE_SAMPLE_HZ / loop.TONE_HZ)
+    start = TONE_SETTLE_S + TONE_ORDER / TONE_SAMPLE_HZ
+    return start, points, start + points / TONE_SAMPLE_HZ + TONE_TAIL_S
+
+
+def keyed(points, value):
+    """A parameter expression that picks each corner's value by its vddd."""
+    low, high = TONE_KEY_SPLIT
+    chosen = {}
+    for name, point in points.items():
+        band = "low" if point.vddd < low else "high" if point.vddd > high else "middle"
+        if band in chosen:
+            raise BenchError(f"corners {chosen[band][0]} and {name} share a vddd band, so the "
+                             f"tone deck cannot tell them apart")
+        chosen[band] = (name, value(point))
+    if set(chosen) != {"low", "middle", "high"}:
+        raise BenchError(f"the tone deck needs one corner in each vddd band, not {sorted(chosen)}")
+    return (f"{{vddd < {low:g} ? {chosen['low'][1]:g} : vddd > {high:g} ? "
+            f"{chosen['high'][1]:g} : {chosen['middle'][1]:g}}}")
+
+
+def tone_deck(points, load_ff, cm=1.65):
+    """asdm1 under a tone at -6 dBFS of each corner's predicted full scale, with its noise."""
+    start, count, stop = tone_timing()
+    period = count / TONE_SAMPLE_HZ
+    return f"""* asdm1 tone testbench, written by {GENERATOR}
+* operating point with both supplies at full value; from t = 0 a {loop.TONE_HZ / 1e3:g} kHz tone at
+* {20 * math.log10(TONE_FRACTION):.0f} dBFS of the corner's predicted full scale and the front end's noise, a
+* gaussian source held for {1e9 * TONE_NOISE_STEP_S:g} ns a value; each output carries the decimator's load.
+* The corners are told apart by vddd, and the draw follows the run's own seed.
+.param tone_v = {keyed(points, lambda point: point.tone_v)}
+.param noise_v = {keyed(points, lambda point: point.sigma_v)}
+.csparam tone_v = {{tone_v}}
+.csparam noise_v = {{noise_v}}
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+vcm cm 0 {cm:g}
+vtone tone 0 sin(0 {{tone_v}} {loop.TONE_HZ:g})
+vnoise noise 0 trrandom(2 {TONE_NOISE_STEP_S:g} 0 {{noise_v}} 0)
+bin in 0 v=v(tone)+v(noise)
+ep inp cm in 0 0.5
+en inn cm in 0 -0.5
+xdut vdda vddd 0 inp inn pwm pwm_b asdm1
+cpwm pwm 0 {load_ff:g}f
+cpwmb pwm_b 0 {load_ff:g}f
+.control
+tran {MODULATOR_STEP} {stop:.6g} 0 {MODULATOR_MAX_STEP}
+wrdata {TONE_RECORD} v(pwm) v(pwm_b) v(xdut.drvp) v(xdut.drvn) v(noise)
+meas tran idda avg i(vdda) from={start:.6g} to={start + period:.6g}
+meas tran vddd_v avg v(vddd) from={start:.6g} to={start + period:.6g}
+let idda_ma = -1e3 * idda
+let tran_points = length(time)
+echo "tone_v = $&tone_v"
+echo "noise_v = $&noise_v"
+echo "idda_ma = $&idda_ma"
+echo "vddd_v = $&vddd_v"
+echo "tran_points = $&tran_points"
+rusage time
+.endc
+.end
+"""
+
+
+def tone_figures(time, pwm, pwm_b, drvp, drvn, noise, vddd, tone_v, density):
+    """Tone figures at pwm's own VDDD/2 crossing, with the pair's and the driver pair's
+    beside them, the noise source's draw taken out of each, and the drift of the record."""
+    if not (vddd > 0 and math.isfinite(vddd)):
+        raise BenchError(f"VDDD of {vddd} V is not a supply")
+    start, points, stop = tone_timing()
+    if time[0] > 0 or time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the record spans {time[0]:g} s to {time[-1]:g} s, not the bench's "
+                         f"0 s to {stop:g} s")
+    source = measure.Source(time, noise, density, tone_v)
+    readings = {"": measure.crossings(time, pwm, vddd / 2),
+                "pair_": measure.pair_crossings(time, pwm, pwm_b),
+                "driver_": measure.pair_crossings(time, drvp, drvn)}
+    result = {}
+    for prefix, edges in readings.items():
+        figures = measure.tone_figures(edges, TONE_SAMPLE_HZ, start, points, TONE_ORDER,
+                                       loop.TONE_HZ, TONE_BAND_HZ, source)
+        amplitude = 10 ** (figures["tone_dbfs"] / 20)
+        leak = measure.drift_leak(edges, TONE_SAMPLE_HZ, start, points, TONE_ORDER,
+                                  source=source, transfer=amplitude / tone_v)
+        figures["drift_dbfs"] = 20 * math.log10(max(leak, 1e-12))
+        figures["full_scale_v"] = tone_v / amplitude
+        if prefix:
+            figures = {key: value for key, value in figures.items()
+                       if key.split("_")[0] in ("tone", "sndr", "sfdr", "hd2", "hd3", "drift")}
+        for key, value in figures.items():
+            name, _, unit = key.rpartition("_")
+            result[f"{name}_{prefix.rstrip('_')}_{unit}" if prefix else key] = value
+    return result
+
+
+def tone_post(root=Path("."), environ=os.environ):
+    """Figures of a tone run, with the corner's predictions beside them."""
+    folder, corner, _ = run_point(environ)
+    table = predictions(root, "asdm1.json", corner)
+    try:
+        full_scale = float(table["full_scale_v"])
+        noise = 1e-9 * float(table["noise_nv"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"no predicted full scale or noise for {corner}: {error}") from None
+    point = TonePoint(1.0, full_scale, noise)
+
+    log = Path(folder) / "run.log"
+    printed = printed_figures(log, ("tone_v", "noise_v", "idda_ma", "vddd_v", "tran_points"))
+    for name, expected in (("tone_v", point.tone_v), ("noise_v", point.sigma_v)):
+        if abs(printed[name] - expected) > 1e-6 * expected:
+            raise BenchError(f"the deck gave {name} = {printed[name]:g}, where corner {corner} "
+                             f"expects {expected:g}")
+    seconds = analysis_seconds(log)
+    try:
+        time, values = spice.read_columns(Path(folder) / TONE_RECORD, 5)
+        figures = tone_figures(time, *values.T, printed["vddd_v"], point.tone_v, noise ** 2)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        raise BenchError(f"the tone record: {error}") from None
+
+    figures["full_scale_error_pct"] = percent(figures["full_scale_v"], full_scale)
+    for key in ("sndr_db", "sfdr_dbc", "hd3_dbc"):
+        if key in table:
+            figures[f"predicted_{key}"] = float(table[key])
+    figures.update({"idda_ma": printed["idda_ma"], "analysis_s": seconds,
+                    "tran_points": printed["tran_points"]})
+    return figures
+
+
 POSTS = {"vi": vi_post, "gmc": gmc_post, "comparator": comparator_post, "loop": loop_post,
-         "bias": bias_post, "level": level_post, "idle": idle_post, "startup": startup_post}
+         "bias": bias_post, "level": level_post, "idle": idle_post, "startup": startup_post,
+         "tone": tone_post}
 
 
 def main(argv=None):

@@ -278,6 +278,17 @@ def write_top(goal, tables, integrator, comparator, bias, cells, scopes, wiring_
     cm = goal.input.common_mode_v
     write(views / "bench" / "idle.sp", bench.idle_deck(level_down.LOAD_FF, cm=cm))
     write(views / "bench" / "startup.sp", bench.startup_deck(level_down.LOAD_FF, cm=cm))
+
+    # the tone at -6 dBFS of each corner's full scale at its own temperature, with its noise
+    noise = json.loads((build / "sizing" / "current_comparator.json").read_text())["noise"]
+    tone = {}
+    for name, table in tables.items():
+        predicted[name]["full_scale_v"] = float(f"{bias.table_points[name].full_scale_v:.5g}")
+        predicted[name]["noise_nv"] = float(f"{noise[name]['total_nv']:.4g}")
+        tone[name] = bench.TonePoint(dict(table.corner.params)["vddd"],
+                                     predicted[name]["full_scale_v"],
+                                     1e-9 * predicted[name]["noise_nv"])
+    write(views / "bench" / "tone.sp", bench.tone_deck(tone, level_down.LOAD_FF, cm=cm))
     write(views / "bench" / "asdm1.json",
           json.dumps({"written_by": GENERATOR, "predicted": predicted}, indent=1) + "\n")
     frequencies = {(p.corner, p.temp): p.fc for p in points}

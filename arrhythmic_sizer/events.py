@@ -57,6 +57,37 @@ class Sum:
 
 
 @dataclass(frozen=True)
+class Held:
+    """Values held for one step each from time zero, as trrandom gives them."""
+
+    values: tuple
+    step: float
+
+    def __post_init__(self):
+        levels = np.asarray(self.values, dtype=float)
+        object.__setattr__(self, "_levels", levels)
+        object.__setattr__(self, "_area", np.concatenate([[0.0], np.cumsum(levels) * self.step]))
+
+    def _running(self, time):
+        index = min(max(int(time // self.step), 0), self._levels.size - 1)
+        return self._area[index] + self._levels[index] * (time - index * self.step)
+
+    def value(self, time):
+        return float(self._levels[min(max(int(time // self.step), 0), self._levels.size - 1)])
+
+    def integral(self, start, stop):
+        return float(self._running(stop) - self._running(start))
+
+    def record(self, stop):
+        """The waveform as time points of a record, two at each step."""
+        count = min(self._levels.size, int(math.ceil(stop / self.step)))
+        starts = np.arange(count) * self.step
+        time = np.column_stack([starts, starts + self.step * (1 - 1e-6)]).ravel()
+        time[-1] = count * self.step
+        return time, np.repeat(self._levels[:count], 2)
+
+
+@dataclass(frozen=True)
 class Sequence:
     """Waveforms that take over at given times, the first from time zero."""
 

@@ -209,18 +209,107 @@ def _bin(frequency, sample_hz, points, name):
     return nearest
 
 
-def tone_figures(edges, sample_hz, start, points, order, tone_hz, band_hz):
-    """tone_dbfs, sndr_db, sfdr_dbc and the harmonics in band of a coherent tone."""
+@dataclass(frozen=True)
+class Source:
+    """The noise source at the input as the deck recorded it, in volts, with the one-sided
+    density in V^2/Hz that it was sized for and the tone's amplitude in volts."""
+
+    time: np.ndarray
+    value: np.ndarray
+    density: float
+    tone_v: float
+
+    def __post_init__(self):
+        time = np.asarray(self.time, dtype=float)
+        value = np.asarray(self.value, dtype=float)
+        object.__setattr__(self, "time", time)
+        object.__setattr__(self, "value", value)
+        if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+            raise MeasureError("the noise record needs time and value of one length, two "
+                               "points or more")
+        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+            raise MeasureError("the noise record holds NaN or infinite values")
+        # ngspice repeats a time point at some breakpoints
+        if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+            raise MeasureError("the noise record's time must rise")
+        if not (self.density > 0 and math.isfinite(self.density)):
+            raise MeasureError(f"noise density {self.density} must be positive")
+        if not (self.tone_v > 0 and math.isfinite(self.tone_v)):
+            raise MeasureError(f"tone amplitude {self.tone_v} V must be positive")
+
+
+# points a sample period when a recorded waveform is filtered numerically
+WAVEFORM_RESOLUTION = 200
+
+
+def waveform_filtered(time, value, sample_hz, start, points, order,
+                      resolution=WAVEFORM_RESOLUTION):
+    """A recorded waveform through the same cascade as filtered(), sampled at start + k/fs.
+
+    The waveform is read linearly between its points on a grid of resolution points a
+    sample period, and each box is a running mean over one period of that grid.
+    """
+    period = 1 / sample_hz
+    first = start - order * period
+    last = start + (points - 1) * period
+    if first < time[0] or last > time[-1]:
+        raise MeasureError(f"samples from {first:g} s to {last:g} s need the noise record, "
+                           f"which spans {time[0]:g} s to {time[-1]:g} s")
+    count = (order + points - 1) * resolution + 1
+    grid = first + np.arange(count) * (period / resolution)
+    signal = np.interp(grid, time, value)
+    for _ in range(order):
+        # each grid value stands for the interval that it ends
+        total = np.concatenate([[0.0], np.cumsum((signal[1:] + signal[:-1]) / 2)])
+        signal = (total[resolution:] - total[:-resolution]) / resolution
+    return signal[::resolution]
+
+
+def drift_leak(edges, sample_hz, start, points, order, harmonic=2, source=None, transfer=1.0):
+    """Amplitude that the record's settling puts into bin harmonic of a coherent record.
+
+    A settled periodic signal takes the same filtered value one record later, so the step
+    from the first sample to the sample one record on is drift. As a ramp over the record
+    it leaks 1/(pi k) of its height into bin k. The source's own step, through transfer, is
+    taken out first.
+    """
+    if not harmonic >= 1:
+        raise MeasureError(f"bin {harmonic} must be one or more")
+    samples = filtered(edges, sample_hz, start, points + 1, order)
+    step = samples[-1] - samples[0]
+    if source is not None:
+        own = waveform_filtered(source.time, source.value, sample_hz, start, points + 1, order)
+        step -= transfer * (own[-1] - own[0])
+    return abs(step) / (math.pi * harmonic)
+
+
+def tone_figures(edges, sample_hz, start, points, order, tone_hz, band_hz, source=None):
+    """tone_dbfs, sndr_db, sfdr_dbc and the harmonics in band of a coherent tone.
+
+    With a source, its own draw is taken out of every bin of the band and the source is
+    counted at its expected power over the band instead, so that one frozen draw neither
+    hides nor invents noise. The source is referred to the output through the tone's
+    measured transfer, the tone's amplitude over tone_v.
+    """
     tone = _bin(tone_hz, sample_hz, points, "tone")
     top = math.floor(band_hz * points / sample_hz * (1 + 1e-12))
     if top >= points / 2 or top < tone or top < MINIMUM_BAND_BINS:
         raise MeasureError(f"band {band_hz:g} Hz must hold the tone and lie below half "
                            f"the rate of {sample_hz:g} Hz")
-    _, amplitude = spectrum(filtered(edges, sample_hz, start, points, order), sample_hz, order)
-    band = amplitude[1:top + 1]
+    samples = filtered(edges, sample_hz, start, points, order)
+    bins = np.fft.rfft(samples)[1:top + 1]
+    expected = 0.0
+    if source is not None:
+        transfer = 2 * abs(bins[tone - 1]) / points / np.sinc(tone_hz / sample_hz) ** order \
+            / source.tone_v
+        draw = waveform_filtered(source.time, source.value, sample_hz, start, points, order)
+        bins = bins - transfer * np.fft.rfft(draw)[1:top + 1]
+        expected = source.density * band_hz * transfer ** 2
+    frequency = np.arange(1, top + 1) * sample_hz / points
+    band = 2 * np.abs(bins) / points / np.sinc(frequency / sample_hz) ** order
     signal_amplitude = band[tone - 1]
     others = np.delete(band, tone - 1)
-    noise = float(np.sum(others ** 2) / 2)
+    noise = float(np.sum(others ** 2) / 2) + expected
     if signal_amplitude == 0 or noise == 0:
         raise MeasureError(f"tone {signal_amplitude:g} and the rest of the band {noise:g} "
                            f"must both be present")
@@ -229,6 +318,8 @@ def tone_figures(edges, sample_hz, start, points, order, tone_hz, band_hz):
               "sfdr_dbc": 20 * math.log10(signal_amplitude / np.max(others))}
     for harmonic in range(2, top // tone + 1):
         result[f"hd{harmonic}_dbc"] = 20 * math.log10(band[harmonic * tone - 1] / signal_amplitude)
+    if source is not None:
+        result["noise_dbfs"] = 10 * math.log10(expected)
     return result
 
 

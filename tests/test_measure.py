@@ -497,3 +497,136 @@ def test_burst_guard_either_side(gap, count):
 def test_burst_guard_must_be_positive():
     with pytest.raises(measure.MeasureError):
         measure.debounced(measure.Edges(np.array([1e-9]), 0, 0.0, 2e-9), 0.0)
+
+
+# one tone period as the tone bench records it, with the noise source taken out (R9)
+
+RECORD_POINTS = 32
+RECORD_START = 0.5e-6
+RECORD_STOP = RECORD_START + RECORD_POINTS / SAMPLE_HZ
+NOISE_STEP = 20e-9
+
+
+def noisy_tone(seed, density, scale=0.9, tone_v=0.45, third_dbc=None, stop=RECORD_STOP):
+    """DAC edges of the ideal loop whose full scale is scale volts, under a tone of tone_v
+    volts and a held Gaussian source of the given one-sided density in V^2/Hz, with the
+    source's record in volts."""
+    sigma = measure.trrandom_sigma(density, NOISE_STEP)
+    count = int(stop / NOISE_STEP) + 2
+    draw = np.random.default_rng(seed).normal(0.0, sigma, count)
+    held = events.Held(tuple(draw / scale), NOISE_STEP)
+    parts = [events.Sine(tone_v / scale, TONE_HZ), held]
+    if third_dbc is not None:
+        parts.append(events.Sine(tone_v / scale * 10 ** (third_dbc / 20), 3 * TONE_HZ, 0.7))
+    edges = events.simulate(SLOPE, DELAY, stop, events.Sum(tuple(parts)),
+                            peak=(tone_v + 6 * sigma) / scale * 1.3)
+    time, value = events.Held(tuple(draw), NOISE_STEP).record(stop)
+    return edges, measure.Source(time, value, density, tone_v)
+
+
+def record_figures(edges, source=None):
+    return measure.tone_figures(edges, SAMPLE_HZ, RECORD_START, RECORD_POINTS, ORDER, TONE_HZ,
+                                BAND_HZ, source)
+
+
+def expected_sndr(density, third_dbc, scale=0.9, tone_v=0.45):
+    signal = (tone_v / scale) ** 2 / 2
+    noise = density * BAND_HZ / scale ** 2 + signal * 10 ** (third_dbc / 10)
+    return 10 * math.log10(signal / noise)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
+def test_known_source_and_third_harmonic_read_back(seed):
+    density = (0.45 / 0.9) ** 2 / 2 * 10 ** (-60 / 10) / BAND_HZ * 0.9 ** 2
+    edges, source = noisy_tone(seed, density, third_dbc=-66.0)
+    result = record_figures(edges, source)
+    assert result["sndr_db"] == pytest.approx(expected_sndr(density, -66.0), abs=0.5)
+    assert result["sfdr_dbc"] == pytest.approx(66.0, abs=0.5)
+    assert result["hd3_dbc"] == pytest.approx(-66.0, abs=0.5)
+    assert result["noise_dbfs"] == pytest.approx(10 * math.log10(density * BAND_HZ / 0.81),
+                                                 abs=0.05)
+
+
+def test_one_frozen_draw_scatters_without_the_source():
+    density = (0.5 ** 2 / 2) * 1e-6 / BAND_HZ * 0.81
+    readings = [record_figures(noisy_tone(seed, density)[0])["sndr_db"] for seed in range(1, 7)]
+    assert max(readings) - min(readings) > 2.0
+
+
+def test_source_on_another_tone_amplitude_is_scaled_by_the_transfer():
+    density = 1e-13
+    edges, source = noisy_tone(5, density, scale=1.1, tone_v=0.55)
+    result = record_figures(edges, source)
+    assert result["noise_dbfs"] == pytest.approx(10 * math.log10(density * BAND_HZ / 1.21),
+                                                 abs=0.05)
+
+
+@pytest.mark.parametrize("sndr", [54.8, 55.2])
+def test_sndr_of_a_noisy_record_either_side_of_its_limit(sndr):
+    signal = 0.5 ** 2 / 2
+    density = signal * 10 ** (-sndr / 10) / BAND_HZ * 0.81
+    edges, source = noisy_tone(7, density)
+    assert record_figures(edges, source)["sndr_db"] == pytest.approx(sndr, abs=0.1)
+
+
+def test_noise_record_short_of_the_filter_fails():
+    edges, source = noisy_tone(1, 1e-13)
+    cut = source.time < 3e-6
+    short = measure.Source(source.time[cut], source.value[cut], source.density, source.tone_v)
+    with pytest.raises(MeasureError, match="need the noise record"):
+        record_figures(edges, short)
+
+
+@pytest.mark.parametrize("time, value, density, tone_v, message", [
+    ([0.0, 1e-6], [0.0, math.nan], 1e-13, 0.5, "NaN"),
+    ([0.0, 0.0], [0.0, 1.0], 1e-13, 0.5, "must rise"),
+    ([0.0, 2e-6, 1e-6], [0.0, 1.0, 0.0], 1e-13, 0.5, "must rise"),
+    ([0.0], [0.0], 1e-13, 0.5, "two points"),
+    ([0.0, 1e-6], [0.0, 1.0], 0.0, 0.5, "density"),
+    ([0.0, 1e-6], [0.0, 1.0], 1e-13, -0.5, "tone amplitude"),
+])
+def test_garbled_noise_record_fails(time, value, density, tone_v, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.Source(np.array(time), np.array(value), density, tone_v)
+
+
+def test_waveform_filter_of_a_sine_is_the_cascade_droop():
+    time = np.linspace(0, 4e-6, 40001)
+    value = np.sin(2 * math.pi * TONE_HZ * time)
+    samples = measure.waveform_filtered(time, value, SAMPLE_HZ, RECORD_START, RECORD_POINTS, ORDER)
+    droop = np.sinc(TONE_HZ / SAMPLE_HZ) ** ORDER
+    delay = ORDER / (2 * SAMPLE_HZ)
+    times = RECORD_START + np.arange(RECORD_POINTS) / SAMPLE_HZ
+    assert samples == pytest.approx(droop * np.sin(2 * math.pi * TONE_HZ * (times - delay)),
+                                    abs=1e-6)
+
+
+# the record's settling, from the step of its filtered value over one record
+
+def drift(edges, **options):
+    return measure.drift_leak(edges, SAMPLE_HZ, RECORD_START, RECORD_POINTS, ORDER, **options)
+
+
+def test_settled_loop_leaks_nothing():
+    edges = events.simulate(SLOPE, DELAY, RECORD_STOP + 1e-8, events.Sine(0.5, TONE_HZ))
+    assert drift(edges) < 1e-5
+
+
+@pytest.mark.parametrize("rate", [-1e3, 1e3])
+def test_drift_leak_of_a_ramp_of_offset(rate):
+    # an input offset that moves at rate full scales a second, either way
+    source = events.Sum((events.Sine(0.5, TONE_HZ), events.Function(lambda t: rate * t)))
+    edges = events.simulate(SLOPE, DELAY, RECORD_STOP + 1e-8, source, peak=0.51)
+    period = RECORD_POINTS / SAMPLE_HZ
+    assert drift(edges) == pytest.approx(abs(rate) * period / (2 * math.pi), rel=0.02)
+
+
+def test_drift_of_the_source_alone_is_taken_out():
+    edges, source = noisy_tone(3, 1e-12, scale=1.0, tone_v=0.5, stop=RECORD_STOP + 3e-8)
+    assert drift(edges, source=source, transfer=1.0) < drift(edges) / 10
+
+
+def test_drift_past_the_record_fails():
+    edges = events.simulate(SLOPE, DELAY, RECORD_STOP - 1e-8, events.Sine(0.5, TONE_HZ))
+    with pytest.raises(MeasureError, match="need the record"):
+        drift(edges)
