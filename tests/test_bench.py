@@ -1,9 +1,10 @@
 import json
+import math
 
 import numpy as np
 import pytest
 
-from arrhythmic_sizer import bench, harmonics, loop, spice
+from arrhythmic_sizer import bench, events, harmonics, loop, spice
 
 
 def record(folder, gm_us, hd3=-80.0, points=2000):
@@ -675,3 +676,161 @@ def test_modulator_decks(name):
         assert start == pytest.approx(0.2e-6 + 50e-9)
     else:
         assert vdda == "vdda vdda 0 {vdd}"
+
+
+# tone bench of asdm1
+
+TONE_POINTS = {"tt": bench.TonePoint(1.8, 0.99288, 161.4e-9),
+               "ss_hot": bench.TonePoint(1.62, 0.95172, 194.7e-9),
+               "ff_cold": bench.TonePoint(1.98, 1.0188, 135.7e-9)}
+
+TONE_LOG = """tone_v = {tone_v}
+noise_v = {noise_v}
+idda_ma = 0.85
+vddd_v = {vddd}
+tran_points = 32458
+Total analysis time (seconds) = 602.8
+"""
+
+
+def tone_run(folder, corner="tt", scale=1.0, third_dbc=None, seed=3, tone_v=None):
+    """A tone run's record and log: the ideal loop of full scale scale times the corner's
+    prediction under the deck's tone and a held gaussian source, with pwm, the pair and the
+    drivers on its DAC edges."""
+    point = TONE_POINTS[corner]
+    tone_v = point.tone_v if tone_v is None else tone_v
+    full_scale = scale * point.full_scale_v
+    _, _, stop = bench.tone_timing()
+    step = bench.TONE_NOISE_STEP_S
+    draw = np.random.default_rng(seed).normal(0.0, point.sigma_v, int(stop / step) + 2)
+    parts = [events.Sine(tone_v / full_scale, loop.TONE_HZ),
+             events.Held(tuple(draw / full_scale), step)]
+    if third_dbc is not None:
+        parts.append(events.Sine(tone_v / full_scale * 10 ** (third_dbc / 20), 3 * loop.TONE_HZ))
+    edges = events.simulate(40e-6 / 1.6e-12, 4e-9, stop, events.Sum(tuple(parts)), peak=0.7)
+    held = events.Held(tuple(draw), step).record(stop)
+
+    # the corners of every wave, so that each crossing lies on a straight segment
+    late = edges.times + 30e-12
+    time = np.unique(np.concatenate([[0.0, stop], edges.times - 50e-12, edges.times + 50e-12,
+                                     late - 30e-12, late + 30e-12, held[0]]))
+    vddd = point.vddd
+    pwm = trapezoid(time, late, 0.0, vddd, 60e-12)
+    drvp = trapezoid(time, edges.times, 0.0, 3.3, 100e-12)
+    noise = np.interp(time, *held)
+    np.savetxt(folder / bench.TONE_RECORD,
+               np.column_stack([time, pwm, time, vddd - pwm, time, drvp, time, 3.3 - drvp,
+                                time, noise]))
+    (folder / "run.log").write_text(TONE_LOG.format(tone_v=tone_v, noise_v=point.sigma_v,
+                                                    vddd=vddd))
+
+
+def tone_predictions(root, drop_key=None, **extra):
+    table = {name: {"full_scale_v": point.full_scale_v, "noise_nv": 1e9 * point.noise_v_rthz}
+             for name, point in TONE_POINTS.items()}
+    for name in table:
+        table[name].update(extra)
+        table[name].pop(drop_key, None)
+    (root / "bench").mkdir(exist_ok=True)
+    (root / "bench" / "asdm1.json").write_text(
+        json.dumps({"written_by": "arrhythmic_sizer", "predicted": table}))
+
+
+def sndr_of(point, third_dbc, scale=1.0):
+    signal = (point.tone_v / (scale * point.full_scale_v)) ** 2 / 2
+    noise = point.noise_v_rthz ** 2 * bench.TONE_BAND_HZ / (scale * point.full_scale_v) ** 2
+    return 10 * math.log10(signal / (noise + signal * 10 ** (third_dbc / 10)))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_tone_figures_of_a_known_record(tmp_path, corner):
+    tone_run(tmp_path, corner, scale=1.05, third_dbc=-64.0)
+    tone_predictions(tmp_path, sndr_db=58.0)
+    figures = bench.tone_post(tmp_path, loop_environ(tmp_path, corner, "27"))
+    point = TONE_POINTS[corner]
+    assert figures["tone_dbfs"] == pytest.approx(-6.02 - 20 * math.log10(1.05), abs=0.02)
+    assert figures["hd3_dbc"] == pytest.approx(-64.0, abs=0.5)
+    assert figures["sfdr_dbc"] == pytest.approx(64.0, abs=0.5)
+    assert figures["sndr_db"] == pytest.approx(sndr_of(point, -64.0, 1.05), abs=0.5)
+    assert figures["full_scale_v"] == pytest.approx(1.05 * point.full_scale_v, rel=1e-3)
+    assert figures["full_scale_error_pct"] == pytest.approx(5.0, abs=0.1)
+    for name in ("sndr_pair_db", "sfdr_pair_dbc", "hd3_pair_dbc", "sndr_driver_db"):
+        assert name in figures
+    assert figures["drift_dbfs"] < -90
+    assert figures["predicted_sndr_db"] == 58.0
+    assert figures["analysis_s"] == 602.8 and figures["tran_points"] == 32458
+
+
+def test_tone_deck_of_another_corner_fails(tmp_path):
+    tone_run(tmp_path, "tt", tone_v=TONE_POINTS["ss_hot"].tone_v)
+    tone_predictions(tmp_path)
+    with pytest.raises(bench.BenchError, match="expects"):
+        bench.tone_post(tmp_path, loop_environ(tmp_path, "tt", "27"))
+
+
+@pytest.mark.parametrize("damage", ["no record", "garbled record", "short record", "no noise_v",
+                                    "no analysis time", "no full scale", "no noise"])
+def test_missing_or_garbled_tone_run_fails(tmp_path, damage):
+    tone_run(tmp_path)
+    tone_predictions(tmp_path, drop_key={"no full scale": "full_scale_v",
+                                         "no noise": "noise_nv"}.get(damage))
+    record, log = tmp_path / bench.TONE_RECORD, tmp_path / "run.log"
+    if damage == "no record":
+        record.unlink()
+    elif damage == "garbled record":
+        lines = record.read_text().splitlines()
+        lines[2000] = lines[2000].replace("e", "x", 1)
+        record.write_text("\n".join(lines) + "\n")
+    elif damage == "short record":
+        lines = record.read_text().splitlines()
+        record.write_text("\n".join(lines[:len(lines) * 9 // 10]) + "\n")
+    elif damage == "no noise_v":
+        log.write_text("\n".join(line for line in log.read_text().splitlines()
+                                 if not line.startswith("noise_v")) + "\n")
+    elif damage == "no analysis time":
+        log.write_text(log.read_text().replace("Total analysis time", "Total time"))
+    with pytest.raises(bench.BenchError):
+        bench.tone_post(tmp_path, loop_environ(tmp_path))
+
+
+def test_tone_deck_picks_each_corners_tone_and_noise_by_its_vddd():
+    deck = bench.tone_deck(TONE_POINTS, 15.3)
+    assert deck.splitlines()[0].startswith("* asdm1 tone testbench") and bench.GENERATOR in deck
+    expressions = {line.split()[1]: line.split("=", 1)[1].strip() for line in deck.splitlines()
+                   if line.startswith(".param")}
+    for name, point in TONE_POINTS.items():
+        for key, value in (("tone_v", point.tone_v), ("noise_v", point.sigma_v)):
+            assert keyed_value(expressions[key], point.vddd) == pytest.approx(value)
+    elements = element_lines(deck)
+    assert "xdut vdda vddd 0 inp inn pwm pwm_b asdm1" in elements
+    assert "cpwm pwm 0 15.3f" in elements and "cpwmb pwm_b 0 15.3f" in elements
+    assert any(line.startswith("vnoise noise 0 trrandom(2 2e-08 0 {noise_v} 0)") for line in elements)
+    assert "tran 20p 3.71e-06 0 200p" in deck and "uic" not in deck
+
+
+def keyed_value(expression, vddd):
+    """The value that a keyed parameter expression gives at a vddd."""
+    parts = expression.strip("{}").replace("?", ":").split(":")
+    low, first, high, second, middle = (part.strip() for part in parts)
+    if vddd < float(low.split("<")[1]):
+        return float(first)
+    if vddd > float(high.split(">")[1]):
+        return float(second)
+    return float(middle)
+
+
+@pytest.mark.parametrize("vddds, message", [((1.8, 1.62, 1.65), "share"),
+                                            ((1.8, 1.62), "one corner in each")])
+def test_tone_deck_refuses_corners_it_cannot_tell_apart(vddds, message):
+    points = {name: bench.TonePoint(vddd, 1.0, 150e-9)
+              for name, vddd in zip(("tt", "ss_hot", "ff_cold"), vddds)}
+    with pytest.raises(bench.BenchError, match=message):
+        bench.tone_deck(points, 15.3)
+
+
+@pytest.mark.parametrize("vddd", [1.70, 1.72, 1.88, 1.90])
+def test_tone_deck_key_either_side_of_its_splits(vddd):
+    expression = bench.keyed(TONE_POINTS, lambda point: point.tone_v)
+    expected = (TONE_POINTS["ss_hot"].tone_v if vddd < 1.71 else
+                TONE_POINTS["ff_cold"].tone_v if vddd > 1.89 else TONE_POINTS["tt"].tone_v)
+    assert keyed_value(expression, vddd) == expected
