@@ -125,8 +125,11 @@ class Function:
         return result
 
 
-def simulate(slope, delay, stop, source=Constant(0.0), hysteresis=0.0, peak=None):
+def simulate(slope, delay, stop, source=Constant(0.0), hysteresis=0.0, peak=None, sharing=0.0):
     """DAC edges of the loop over [0, stop].
+
+    sharing is the fraction of the capacitor voltage that a node which follows the DAC's
+    output takes away at each DAC edge, w becoming w (1 - sharing).
 
     slope is I_dac/C_int in V/s and hysteresis is referred to the capacitor voltage. delay is
     the comparator-to-DAC delay, or a pair of delays for the DAC's rising and falling edges.
@@ -136,8 +139,10 @@ def simulate(slope, delay, stop, source=Constant(0.0), hysteresis=0.0, peak=None
     falls after stop.
     """
     rise, fall = (delay, delay) if isinstance(delay, (int, float)) else delay
-    if not (slope > 0 and rise >= 0 and fall >= 0 and hysteresis >= 0 and stop > 0):
-        raise EventError("slope and stop must be positive, delays and hysteresis not negative")
+    if not (slope > 0 and rise >= 0 and fall >= 0 and hysteresis >= 0 and stop > 0
+            and 0 <= sharing < 1):
+        raise EventError("slope and stop must be positive, delays and hysteresis not negative, "
+                         "and sharing a fraction")
     if rise == fall == 0 and hysteresis == 0:
         raise EventError("a loop without delay or hysteresis switches in zero time")
     if peak is None:
@@ -169,7 +174,7 @@ def simulate(slope, delay, stop, source=Constant(0.0), hysteresis=0.0, peak=None
         moment = decision + (fall if dac > 0 else rise)
         if moment > stop:
             break
-        level = distance(moment, time, level, dac) + target
+        level = (distance(moment, time, level, dac) + target) * (1 - sharing)
         time, dac = moment, -dac
         edges.append(moment)
     return Edges(np.array(edges), 0, 0.0, stop)

@@ -280,3 +280,47 @@ def window_margin(frequencies, low, high):
         if margin < least:
             worst, least = point, margin
     return worst, least
+
+
+# distortion of a tone and its SNDR (plan, Budgets)
+
+def sharing_hd3(sharing, delay, fc, modulation):
+    """Third harmonic over the tone of a loop whose integrator shares a fraction sharing of its
+    voltage with a node at each DAC edge.
+
+    The node follows the summing node that the DAC feeds, so at each edge it moves sharing
+    times the capacitor voltage w. w at the edges is the threshold plus S (1 +- v) delay, so the
+    charge moved in a period is -2 sharing S delay v, and at fc (1 - v^2) periods a second
+    the error is -2 sharing delay fc (v - v^3).
+    """
+    if not (sharing >= 0 and delay >= 0 and fc > 0 and 0 < modulation < 1):
+        raise TheoryError(f"sharing {sharing}, delay {delay}, fc {fc} and modulation "
+                          f"{modulation} are not a loop")
+    return sharing * delay * fc * modulation ** 2 / 2
+
+
+def skew_hd2(skew, fc, modulation):
+    """Second harmonic over the tone of a PWM whose rising and falling edges are read skew
+    seconds apart, skew fc M (plan, The modulator)."""
+    if not (math.isfinite(skew) and fc > 0 and 0 < modulation < 1):
+        raise TheoryError(f"skew {skew}, fc {fc} and modulation {modulation} are not a loop")
+    return abs(skew) * fc * modulation
+
+
+def tone_figures(modulation, noise, harmonics):
+    """SNDR and SFDR in dB of a tone at modulation index modulation, with noise power noise
+    in units of full scale squared over the band and the in-band harmonics over the tone.
+
+    harmonics maps an order to the list of its terms, whose amplitudes are added as if in
+    phase, the worst case.
+    """
+    if not (0 < modulation < 1 and noise >= 0):
+        raise TheoryError(f"modulation {modulation} and noise {noise} are not a tone's")
+    lines = {order: sum(abs(term) for term in terms) for order, terms in harmonics.items()}
+    signal = modulation ** 2 / 2
+    distortion = sum((ratio * modulation) ** 2 / 2 for ratio in lines.values())
+    if noise + distortion <= 0:
+        raise TheoryError("a tone with neither noise nor distortion has no SNDR")
+    largest = max(lines.values(), default=0.0)
+    return (10 * math.log10(signal / (noise + distortion)),
+            -20 * math.log10(largest) if largest > 0 else math.inf)

@@ -258,3 +258,64 @@ def test_window_margin_just_past_each_edge(fc, inside):
 def test_window_margin_refuses_bad_input(frequencies, low, high, message):
     with pytest.raises(TheoryError, match=message):
         theory.window_margin(frequencies, low, high)
+
+
+# the loop's own third harmonic and the tone's figures
+
+@pytest.mark.parametrize("sharing, modulation", [(0.02, 0.5), (0.04, 0.5), (0.04, 0.25)])
+def test_charge_shared_at_each_edge_gives_the_predicted_third_harmonic(sharing, modulation):
+    slope, delay = 40e-6 / 1.6e-12, 4e-9
+    idle = events.simulate(slope, delay, 1e-6, sharing=sharing)
+    fc, _ = measure.idle_frequency(idle, 0.3e-6, 1e-6)
+    edges = events.simulate(slope, delay, 3.71e-6, events.Sine(modulation, 312.5e3),
+                            sharing=sharing)
+    read = measure.tone_figures(edges, 10e6, 0.5e-6, 32, 4, 312.5e3, 1e6)["hd3_dbc"]
+    predicted = 20 * math.log10(theory.sharing_hd3(sharing, delay, fc, modulation))
+    assert read == pytest.approx(predicted, abs=0.5)
+
+
+def test_loop_without_sharing_makes_no_third_harmonic():
+    edges = events.simulate(40e-6 / 1.6e-12, 4e-9, 3.71e-6, events.Sine(0.5, 312.5e3))
+    assert measure.tone_figures(edges, 10e6, 0.5e-6, 32, 4, 312.5e3, 1e6)["hd3_dbc"] < -100
+    assert theory.sharing_hd3(0.0, 4e-9, 62.5e6, 0.5) == 0.0
+
+
+def test_sharing_hd3_grows_with_the_square_of_the_amplitude():
+    ratio = theory.sharing_hd3(0.03, 4e-9, 60e6, 0.5) / theory.sharing_hd3(0.03, 4e-9, 60e6, 0.25)
+    assert ratio == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("skew", [40e-12, -40e-12])
+def test_skew_hd2_of_the_plan(skew):
+    assert 20 * math.log10(theory.skew_hd2(skew, 62.5e6, 0.5)) == pytest.approx(-58.06, abs=0.01)
+
+
+@pytest.mark.parametrize("arguments", [(-0.01, 4e-9, 60e6, 0.5), (0.01, 4e-9, 0.0, 0.5),
+                                       (0.01, 4e-9, 60e6, 1.0)])
+def test_sharing_hd3_refuses_what_is_not_a_loop(arguments):
+    with pytest.raises(theory.TheoryError):
+        theory.sharing_hd3(*arguments)
+
+
+@pytest.mark.parametrize("second, third", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_tone_sfdr_takes_the_largest_line(second, third):
+    _, sfdr = theory.tone_figures(0.5, 0.0, {2: [second], 3: [third]})
+    assert sfdr == pytest.approx(-20 * math.log10(2e-3))
+
+
+def test_tone_sndr_sums_noise_and_lines():
+    noise = 0.125 * 1e-6
+    sndr, sfdr = theory.tone_figures(0.5, noise, {3: [5e-4, 5e-4]})
+    distortion = (1e-3 * 0.5) ** 2 / 2
+    assert sndr == pytest.approx(10 * math.log10(0.125 / (noise + distortion)))
+    assert sfdr == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("sfdr", [59.9, 60.1])
+def test_tone_sfdr_either_side_of_its_row(sfdr):
+    assert theory.tone_figures(0.5, 1e-9, {3: [10 ** (-sfdr / 20)]})[1] == pytest.approx(sfdr)
+
+
+def test_tone_without_noise_or_lines_fails():
+    with pytest.raises(theory.TheoryError):
+        theory.tone_figures(0.5, 0.0, {3: [0.0]})
