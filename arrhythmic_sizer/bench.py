@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import harmonics, loop, measure, spice
+from . import harmonics, loop, measure, spice, theory
 
 GENERATOR = "arrhythmic_sizer.bench"
 
@@ -1053,12 +1053,34 @@ def tone_figures(time, pwm, pwm_b, drvp, drvn, noise, vddd, tone_v, density):
         for key, value in figures.items():
             name, _, unit = key.rpartition("_")
             result[f"{name}_{prefix.rstrip('_')}_{unit}" if prefix else key] = value
+
+    # pwm's rise less fall delay from the driver pair's crossing, over the record
+    rise, fall = measure.delays(readings["driver_"], readings[""])
+    result["skew_ps"] = 1e12 * (rise - fall)
+    return result
+
+
+def tone_predicted(table, corner, temp, skew):
+    """The sizing's SNDR and SFDR of a corner with the HD2 of the run's own skew."""
+    try:
+        noise = (1e-9 * float(table["noise_nv"])) ** 2 * TONE_BAND_HZ \
+            / float(table["full_scale_v"]) ** 2
+        thirds = [10 ** (float(table[key]) / 20) for key in ("converter_hd3_dbc", "loop_hd3_dbc")]
+        fc = 1e6 * float(table["idle_mhz"][f"{float(temp):g}"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"no predicted terms of the tone for {corner} at {temp} C: {error}") from None
+    second = theory.skew_hd2(skew, fc, TONE_FRACTION)
+    sndr, sfdr = theory.tone_figures(TONE_FRACTION, noise, {2: [second], 3: thirds})
+    result = {"predicted_sndr_db": sndr, "predicted_sfdr_dbc": sfdr,
+              "predicted_hd3_dbc": 20 * math.log10(sum(thirds))}
+    if second > 0:
+        result["predicted_hd2_dbc"] = 20 * math.log10(second)
     return result
 
 
 def tone_post(root=Path("."), environ=os.environ):
     """Figures of a tone run, with the corner's predictions beside them."""
-    folder, corner, _ = run_point(environ)
+    folder, corner, temp = run_point(environ)
     table = predictions(root, "asdm1.json", corner)
     try:
         full_scale = float(table["full_scale_v"])
@@ -1081,9 +1103,7 @@ def tone_post(root=Path("."), environ=os.environ):
         raise BenchError(f"the tone record: {error}") from None
 
     figures["full_scale_error_pct"] = percent(figures["full_scale_v"], full_scale)
-    for key in ("sndr_db", "sfdr_dbc", "hd3_dbc"):
-        if key in table:
-            figures[f"predicted_{key}"] = float(table[key])
+    figures.update(tone_predicted(table, corner, temp, 1e-12 * figures["skew_ps"]))
     figures.update({"idda_ma": printed["idda_ma"], "analysis_s": seconds,
                     "tran_points": printed["tran_points"]})
     return figures

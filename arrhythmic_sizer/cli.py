@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
@@ -82,7 +83,8 @@ def size_cells(goal, limits, build, wiring_table):
         bias, cells["bias_reference"] = write_bias(goal, tables, design, integrator, comparator,
                                                    cells, build)
         cells["level_down"] = write_level(goal, tables, comparator, build)
-        write_top(goal, tables, integrator, comparator, bias, cells, scopes, wiring_table, build)
+        write_top(goal, tables, design, integrator, comparator, bias, cells, scopes, wiring_table,
+                  build)
         assembly.write_views(build, GENERATOR)
     except (spice.SimulationError, bench.BenchError, bias_reference.TrimError, ValueError) as error:
         raise SystemExit(f"arrhythmic-sizer: {error}")
@@ -264,7 +266,8 @@ def write_level(goal, tables, comparator, build):
     return cell
 
 
-def write_top(goal, tables, integrator, comparator, bias, cells, scopes, wiring_table, build):
+def write_top(goal, tables, converter, integrator, comparator, bias, cells, scopes, wiring_table,
+              build):
     """The idle frequency of asdm1 at every corner and temperature, where the idle and startup
     benches read it, and the sizing record of the whole."""
     folder = build / "sizing" / "asdm1"
@@ -279,15 +282,26 @@ def write_top(goal, tables, integrator, comparator, bias, cells, scopes, wiring_
     write(views / "bench" / "idle.sp", bench.idle_deck(level_down.LOAD_FF, cm=cm))
     write(views / "bench" / "startup.sp", bench.startup_deck(level_down.LOAD_FF, cm=cm))
 
-    # the tone at -6 dBFS of each corner's full scale at its own temperature, with its noise
+    # the tone at -6 dBFS of each corner's full scale at its own temperature, with its noise,
+    # and the terms of its SNDR
     noise = json.loads((build / "sizing" / "current_comparator.json").read_text())["noise"]
-    tone = {}
+    own = {(p.corner, p.temp): p for p in points}
+    tone, terms = {}, {}
     for name, table in tables.items():
-        predicted[name]["full_scale_v"] = float(f"{bias.table_points[name].full_scale_v:.5g}")
-        predicted[name]["noise_nv"] = float(f"{noise[name]['total_nv']:.4g}")
-        tone[name] = bench.TonePoint(dict(table.corner.params)["vddd"],
-                                     predicted[name]["full_scale_v"],
-                                     1e-9 * predicted[name]["noise_nv"])
+        entry = predicted[name]
+        entry["full_scale_v"] = float(f"{bias.table_points[name].full_scale_v:.5g}")
+        entry["noise_nv"] = float(f"{noise[name]['total_nv']:.4g}")
+        tone[name] = bench.TonePoint(dict(table.corner.params)["vddd"], entry["full_scale_v"],
+                                     1e-9 * entry["noise_nv"])
+        terms[name] = asdm1.tone_terms(own[(name, table.corner.temp)],
+                                       converter.trim["static"][name]["hd3_dbc"],
+                                       1e-9 * entry["noise_nv"], entry["full_scale_v"],
+                                       goal.band_hz)
+        entry["converter_hd3_dbc"] = float(f"{20 * math.log10(terms[name]['converter_hd3']):.4g}")
+        entry["loop_hd3_dbc"] = float(f"{20 * math.log10(terms[name]['loop_hd3']):.4g}")
+        entry["noise_dbfs"] = float(f"{10 * math.log10(terms[name]['noise_fs2']):.4g}")
+        sndr, sfdr = asdm1.tone_figures(terms[name])
+        entry["sndr_db"], entry["sfdr_dbc"] = float(f"{sndr:.4g}"), float(f"{sfdr:.4g}")
     write(views / "bench" / "tone.sp", bench.tone_deck(tone, level_down.LOAD_FF, cm=cm))
     write(views / "bench" / "asdm1.json",
           json.dumps({"written_by": GENERATOR, "predicted": predicted}, indent=1) + "\n")

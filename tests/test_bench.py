@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from arrhythmic_sizer import bench, events, harmonics, loop, spice
+from arrhythmic_sizer import bench, events, harmonics, loop, measure, spice, theory
 
 
 def record(folder, gm_us, hd3=-80.0, points=2000):
@@ -693,7 +693,8 @@ Total analysis time (seconds) = 602.8
 """
 
 
-def tone_run(folder, corner="tt", scale=1.0, third_dbc=None, seed=3, tone_v=None):
+def tone_run(folder, corner="tt", scale=1.0, third_dbc=None, seed=3, tone_v=None, rise=30e-12,
+             fall=30e-12):
     """A tone run's record and log: the ideal loop of full scale scale times the corner's
     prediction under the deck's tone and a held gaussian source, with pwm, the pair and the
     drivers on its DAC edges."""
@@ -711,7 +712,7 @@ def tone_run(folder, corner="tt", scale=1.0, third_dbc=None, seed=3, tone_v=None
     held = events.Held(tuple(draw), step).record(stop)
 
     # the corners of every wave, so that each crossing lies on a straight segment
-    late = edges.times + 30e-12
+    late = edges.times + np.where(np.arange(edges.times.size) % 2 == edges.initial, rise, fall)
     time = np.unique(np.concatenate([[0.0, stop], edges.times - 50e-12, edges.times + 50e-12,
                                      late - 30e-12, late + 30e-12, held[0]]))
     vddd = point.vddd
@@ -726,7 +727,9 @@ def tone_run(folder, corner="tt", scale=1.0, third_dbc=None, seed=3, tone_v=None
 
 
 def tone_predictions(root, drop_key=None, **extra):
-    table = {name: {"full_scale_v": point.full_scale_v, "noise_nv": 1e9 * point.noise_v_rthz}
+    table = {name: {"full_scale_v": point.full_scale_v, "noise_nv": 1e9 * point.noise_v_rthz,
+                    "converter_hd3_dbc": -84.0, "loop_hd3_dbc": -66.0,
+                    "idle_mhz": {"27": 62.5, "125": 50.0, "-40": 70.0}}
              for name, point in TONE_POINTS.items()}
     for name in table:
         table[name].update(extra)
@@ -745,7 +748,7 @@ def sndr_of(point, third_dbc, scale=1.0):
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_tone_figures_of_a_known_record(tmp_path, corner):
     tone_run(tmp_path, corner, scale=1.05, third_dbc=-64.0)
-    tone_predictions(tmp_path, sndr_db=58.0)
+    tone_predictions(tmp_path)
     figures = bench.tone_post(tmp_path, loop_environ(tmp_path, corner, "27"))
     point = TONE_POINTS[corner]
     assert figures["tone_dbfs"] == pytest.approx(-6.02 - 20 * math.log10(1.05), abs=0.02)
@@ -757,7 +760,15 @@ def test_tone_figures_of_a_known_record(tmp_path, corner):
     for name in ("sndr_pair_db", "sfdr_pair_dbc", "hd3_pair_dbc", "sndr_driver_db"):
         assert name in figures
     assert figures["drift_dbfs"] < -90
-    assert figures["predicted_sndr_db"] == 58.0
+
+    # the record's pwm follows the drivers by 30 ps both ways, so no skew enters the prediction
+    assert figures["skew_ps"] == pytest.approx(0.0, abs=0.01)
+    third = 10 ** (-84 / 20) + 10 ** (-66 / 20)
+    noise = point.noise_v_rthz ** 2 * 1e6 / point.full_scale_v ** 2
+    assert figures["predicted_hd3_dbc"] == pytest.approx(20 * math.log10(third))
+    assert figures["predicted_sndr_db"] == pytest.approx(
+        10 * math.log10(0.125 / (noise + (0.5 * third) ** 2 / 2)))
+    assert figures["predicted_sfdr_dbc"] == pytest.approx(-20 * math.log10(third))
     assert figures["analysis_s"] == 602.8 and figures["tran_points"] == 32458
 
 
@@ -769,11 +780,13 @@ def test_tone_deck_of_another_corner_fails(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["no record", "garbled record", "short record", "no noise_v",
-                                    "no analysis time", "no full scale", "no noise"])
+                                    "no analysis time", "no full scale", "no noise",
+                                    "no loop hd3", "no idle frequency"])
 def test_missing_or_garbled_tone_run_fails(tmp_path, damage):
     tone_run(tmp_path)
-    tone_predictions(tmp_path, drop_key={"no full scale": "full_scale_v",
-                                         "no noise": "noise_nv"}.get(damage))
+    tone_predictions(tmp_path, drop_key={"no full scale": "full_scale_v", "no noise": "noise_nv",
+                                         "no loop hd3": "loop_hd3_dbc",
+                                         "no idle frequency": "idle_mhz"}.get(damage))
     record, log = tmp_path / bench.TONE_RECORD, tmp_path / "run.log"
     if damage == "no record":
         record.unlink()
@@ -834,3 +847,13 @@ def test_tone_deck_key_either_side_of_its_splits(vddd):
     expected = (TONE_POINTS["ss_hot"].tone_v if vddd < 1.71 else
                 TONE_POINTS["ff_cold"].tone_v if vddd > 1.89 else TONE_POINTS["tt"].tone_v)
     assert keyed_value(expression, vddd) == expected
+
+
+@pytest.mark.parametrize("rise, fall", [(45e-12, 30e-12), (30e-12, 45e-12)])
+def test_tone_skew_keeps_its_sign_and_enters_the_prediction(tmp_path, rise, fall):
+    tone_run(tmp_path, rise=rise, fall=fall)
+    tone_predictions(tmp_path)
+    figures = bench.tone_post(tmp_path, loop_environ(tmp_path))
+    assert figures["skew_ps"] == pytest.approx(1e12 * (rise - fall), abs=0.05)
+    expected = theory.skew_hd2(15e-12, 62.5e6, 0.5)
+    assert figures["predicted_hd2_dbc"] == pytest.approx(20 * math.log10(expected))

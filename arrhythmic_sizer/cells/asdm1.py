@@ -3,7 +3,7 @@
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import bench, wiring
+from .. import bench, theory, wiring
 from . import bias_reference, current_comparator, gmc_integrator, level_down, vi_converter
 
 PORTS = ["vdda", "vddd", "vss", "inp", "inn", "pwm", "pwm_b"]
@@ -112,6 +112,16 @@ def predict(tables, integrator, comparator, bias, cells, scopes, folder, load_ff
             point = current_comparator.loop_point(table, sizes, integrator_point, vref, temp,
                                                   delays, unit)
             period = 1 / point.fc
+
+        # the charge that the dac's switches move and the delay that its edges see, at the
+        # corner's own temperature
+        if temp == table.corner.temp:
+            arguments = (header, netlists, table.corner.vdd, vref, integrator_point.nodes["sum"],
+                         idac / capacitance)
+            point.switched = current_comparator.switched_capacitance(
+                *arguments, folder / f"{name}_{temp:g}_switched", period, sources=deck_sources)
+            point.incremental = current_comparator.incremental_delay(
+                *arguments, folder / f"{name}_{temp:g}_incremental", period, sources=deck_sources)
         return point
 
     jobs = [(name, float(temp)) for name in tables for temp in temperatures]
@@ -124,3 +134,22 @@ def predictions(points):
     for point in points:
         result.setdefault(point.corner, {})[f"{point.temp:g}"] = point.summary()
     return result
+
+
+# tone figures at each corner's own temperature
+
+def tone_terms(point, converter_hd3_dbc, noise_v_rthz, full_scale_v, band_hz,
+               modulation=bench.TONE_FRACTION):
+    """The terms of a tone's SNDR at one point: noise power in units of full scale squared,
+    and the converter's and the loop's own third harmonics over the tone."""
+    sharing = point.switched / point.capacitance
+    return {"noise_fs2": noise_v_rthz ** 2 * band_hz / full_scale_v ** 2,
+            "converter_hd3": 10 ** (converter_hd3_dbc / 20),
+            "loop_hd3": theory.sharing_hd3(sharing, point.incremental, point.fc, modulation)}
+
+
+def tone_figures(terms, skew=0.0, fc=None, modulation=bench.TONE_FRACTION):
+    """Predicted SNDR and SFDR from a point's terms, with the HD2 of a skew at fc."""
+    second = [theory.skew_hd2(skew, fc, modulation)] if skew else []
+    return theory.tone_figures(modulation, terms["noise_fs2"],
+                               {2: second, 3: [terms["converter_hd3"], terms["loop_hd3"]]})

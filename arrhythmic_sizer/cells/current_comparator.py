@@ -1,10 +1,12 @@
 """Quantizer of asdm1: Traff comparators with a cross-coupled latch, the starved delay, the DAC drivers and the DAC."""
 
+import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+import numpy as np
 
 from .. import bench, loop, measure, spice, theory, wiring
 from ..circuit import Cell
@@ -286,10 +288,10 @@ def ideal_bias(vdd, vref, unit=loop.UNIT_A):
 
 
 def forward_deck(header, netlists, vdd, vref, sum_cm, slope, period=1 / DESIGN_HZ,
-                 unit=loop.UNIT_A, sources=None):
+                 unit=loop.UNIT_A, sources=None, held=0.0):
     """gmc_integrator and current_comparator with the summing nodes driven by a triangle at
-    the idle slope; the dac's outputs go to sources at the summing nodes' level. sources
-    feed ibg, ibc and vref, from the bench unless given."""
+    the idle slope; the dac's outputs go to sources at the summing nodes' level, held apart
+    by held volts. sources feed ibg, ibc and vref, from the bench unless given."""
     amplitude = slope * period / 4
     settle = 5e-9
     stop = settle + TRIANGLE_PERIODS * period
@@ -302,7 +304,7 @@ def forward_deck(header, netlists, vdd, vref, sum_cm, slope, period=1 / DESIGN_H
               "bp sump 0 v = v(cm) + v(vd) / 2", "bn sumn 0 v = v(cm) - v(vd) / 2",
               "xg vdda 0 sump sumn outp outn ibg gmc_integrator",
               "xc vdda 0 outp outn dacp dacn drvp drvn ibc vref current_comparator",
-              f"vdp dacq 0 {sum_cm:.6g}", f"vdn dacm 0 {sum_cm:.6g}",
+              f"vdp dacq 0 {sum_cm + held / 2:.6g}", f"vdn dacm 0 {sum_cm - held / 2:.6g}",
               f"rdp dacp dacq {bench.COMPARATOR_HOLD_OHM:g}",
               f"rdn dacn dacm {bench.COMPARATOR_HOLD_OHM:g}",
               ".control",
@@ -343,6 +345,71 @@ def characterise_point(header, netlists, vdd, vref, sum_cm, slope, folder, perio
     raise SizingError(f"{folder}: the forward path gave no delay: {reason}")
 
 
+# charge that the dac's switches move between the summing nodes, from two held levels
+SWITCHED_HELD_V = 0.05
+
+
+def period_charge(time, current, start, period, periods):
+    """Mean charge a period of a current over whole periods from start."""
+    stop = start + periods * period
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise SizingError(f"the record spans {time[0]:g} s to {time[-1]:g} s, not {start:g} s "
+                          f"to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, current)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / periods)
+
+
+def switched_capacitance(header, netlists, vdd, vref, sum_cm, slope, folder, period,
+                         sources=None, held=SWITCHED_HELD_V):
+    """Capacitance whose charge the dac's switches move from one summing node to the other
+    at each edge, in farads.
+
+    A node that follows the summing node that the dac feeds moves C (v_p - v_n) into the
+    nodes at each edge, -2 C (v_p - v_n) a period in the differential current. The forward
+    path is run with the dac's outputs held held volts apart either way, and C is taken
+    from the change of its charge a period.
+    """
+    charges = []
+    for sign, name in ((1, "held_high"), (-1, "held_low")):
+        deck, start = forward_deck(header, netlists, vdd, vref, sum_cm, slope, period,
+                                   sources=sources, held=sign * held)
+        run_folder = Path(folder) / name
+        spice.run(deck, run_folder, "forward")
+        time, values = spice.read_columns(run_folder / "forward.txt", 2)
+        charges.append(period_charge(time, values[:, 1], start, period, TRIANGLE_PERIODS - 1))
+
+    # idac is i(vdn) - i(vdp), the current that leaves the dac's sumn output less its sump one
+    capacitance = (charges[0] - charges[1]) / (4 * held)
+    if not capacitance > 0:
+        raise SizingError(f"{folder}: the dac's switches move {capacitance:g} F, a node that "
+                          f"follows the summing nodes moves a positive one")
+    return capacitance
+
+
+# slopes either side of the idle slope, for the delay that the dac's edges see
+INCREMENTAL_SPREAD = 0.25
+
+
+def incremental_delay(header, netlists, vdd, vref, sum_cm, slope, folder, period, sources=None,
+                      spread=INCREMENTAL_SPREAD):
+    """Change of the capacitor voltage at the dac's edges with the slope, over the change of
+    the slope, in seconds.
+
+    An input v changes the slopes to S (1 +- v), and the voltage at the edge is the slope
+    times the forward path's delay from the threshold's crossing. A part of the delay that
+    falls as the slope rises, as a threshold does, leaves that voltage fixed.
+    """
+    levels = []
+    for sign, name in ((1, "steep"), (-1, "shallow")):
+        trial = slope * (1 + sign * spread)
+        rise, fall = characterise_point(header, netlists, vdd, vref, sum_cm, trial,
+                                        Path(folder) / name, period, sources=sources)
+        levels.append(trial * (rise + fall) / 2)
+    return (levels[0] - levels[1]) / (2 * spread * slope)
+
+
 # loop prediction at every corner and temperature
 
 @dataclass
@@ -359,6 +426,8 @@ class Point:
     hysteresis: float
     leak: float
     fc: float = 0.0
+    switched: float = math.nan
+    incremental: float = math.nan
 
     @property
     def delay(self):
@@ -370,12 +439,17 @@ class Point:
                            leak=self.leak / self.capacitance)
 
     def summary(self):
-        return {"idac_ua": 1e6 * self.idac, "capacitance_pf": 1e12 * self.capacitance,
+        summary = {"idac_ua": 1e6 * self.idac, "capacitance_pf": 1e12 * self.capacitance,
                 "slope_mv_ns": 1e-6 * self.slope, "rise_ns": 1e9 * self.rise,
                 "fall_ns": 1e9 * self.fall, "delay_ns": 1e9 * self.delay,
                 "hysteresis_mv": 1e3 * self.hysteresis,
                 "hysteresis_delay_ns": 1e9 * self.hysteresis / self.slope,
                 "fc_mhz": 1e-6 * self.fc}
+        if math.isfinite(self.switched):
+            summary["switched_ff"] = 1e15 * self.switched
+        if math.isfinite(self.incremental):
+            summary["incremental_delay_ns"] = 1e9 * self.incremental
+        return summary
 
 
 def slope_terms(table, sizes, integrator_point, vref, temp):
