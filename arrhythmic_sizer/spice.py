@@ -293,3 +293,107 @@ def read_wrdata(path):
         raise SimulationError(f"{path}: time goes backwards at point {index} "
                               f"({data[index, 0]:g} s)")
     return data[:, 0], data[:, 1::2]
+
+
+# per-device noise of a .noise run
+
+FLICKER_PART = "1overf"
+
+# the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise; the comparator's logic
+# holds such devices, whose noise reaches the output at under 1e-7 of the whole through
+# junctions and overlaps, so a negative density fails once all of them reach this share
+NEGATIVE_LIMIT = 1e-6
+
+
+class NoiseRecord:
+    """Output noise densities (V^2/Hz) of a .noise run: each device's whole and flicker part,
+    and the power gain from the input source to the output."""
+
+    def __init__(self, frequency, gain, densities):
+        self.frequency = frequency
+        self.gain = gain
+        self.densities = densities
+
+    def referred(self, names=None, white=()):
+        """Input-referred density of the named devices (all by default); those in white
+        are counted without their flicker part."""
+        density = np.zeros_like(self.frequency)
+        for name in self.densities if names is None else names:
+            whole, flicker = self.densities[name]
+            density = density + (whole - flicker if name in white else whole)
+        return density / self.gain
+
+
+def noise_parts(names):
+    """Each device's vector and the vectors of its parts, from the names of a noise plot.
+
+    ngspice names a fet's vector onoise.NAME and a resistor's onoise_NAME, and a part's
+    vector adds .PART or _PART to its device's.
+    """
+    vectors = {name for name in names
+               if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"}
+    parts = {}
+    for name in vectors:
+        cut = max(name.rfind("."), name.rfind("_"))
+        if name[:cut] in vectors:
+            parts.setdefault(name[:cut], []).append(name)
+    inner = {part for found in parts.values() for part in found}
+    return {name: sorted(parts.get(name, [])) for name in sorted(vectors - inner)}
+
+
+def read_noise(path):
+    """The record of a noise1 plot written as binary raw with sqrnoise set.
+
+    Every density must be finite, and the negative ones together must stay under
+    NEGATIVE_LIMIT of the whole, so that a fully-on nfet in the signal path cannot pull
+    the sum down unseen. Each device's parts must add up to it, and the devices to the
+    whole output noise.
+    """
+    path = Path(path)
+    try:
+        plots = devices.read_raw(path)
+    except devices.DeviceError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if len(plots) != 1:
+        raise SimulationError(f"{path}: {len(plots)} plots, expected the noise1 plot alone")
+    plot = plots[0]
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if name not in plot:
+            raise SimulationError(f"{path}: no vector {name}")
+    frequency = plot["frequency"]
+    if frequency.size < 2 or not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
+        raise SimulationError(f"{path}: the frequencies are not a rising sweep")
+    for name in plot.names:
+        if not np.all(np.isfinite(plot[name])):
+            raise SimulationError(f"{path}: {name} is NaN or infinite")
+    output = plot["onoise_spectrum"]
+    entered = plot["inoise_spectrum"]
+    if np.any(entered <= 0) or np.any(output <= 0):
+        raise SimulationError(f"{path}: the whole noise is not positive")
+
+    parts = noise_parts(plot.names)
+    if not parts:
+        raise SimulationError(f"{path}: no device's noise; the run needs a summary count "
+                              "and no save list")
+    vectors = [part for name, found in parts.items() for part in found or [name]]
+    negative = {name: np.minimum(plot[name], 0) for name in vectors}
+    below = -sum(negative.values())
+    if np.any(below > NEGATIVE_LIMIT * output):
+        worst = min(negative, key=lambda name: float(np.min(negative[name] / output)))
+        at = frequency[np.argmax(below / output)]
+        raise SimulationError(f"{path}: negative noise of {float(np.max(below / output)):.2g} "
+                              f"of the whole at {at:g} Hz, most from {worst}")
+
+    densities = {}
+    for name, found in parts.items():
+        whole = plot[name]
+        if found and not np.allclose(sum(plot[part] for part in found), whole, rtol=1e-6,
+                                     atol=1e-9 * float(np.max(output))):
+            raise SimulationError(f"{path}: the parts of {name} do not add up to it")
+        flicker = [part for part in found if part[len(name) + 1:] == FLICKER_PART]
+        densities[name[len("onoise") + 1:]] = (whole, plot[flicker[0]] if flicker
+                                               else np.zeros_like(whole))
+    added = sum(whole for whole, _ in densities.values())
+    if not np.allclose(added, output, rtol=1e-6):
+        raise SimulationError(f"{path}: the devices' noise does not add up to onoise_spectrum")
+    return NoiseRecord(frequency, output / entered, densities)

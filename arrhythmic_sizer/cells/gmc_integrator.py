@@ -1,6 +1,7 @@
 """gm-C integrator of asdm1: MIM capacitors on the summing nodes and the output transconductor."""
 
 import math
+import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -49,6 +50,9 @@ WIRING_F = 0.23e-12
 # band over which the input-referred noise is averaged; its low edge bounds the flicker
 NOISE_LOW_HZ = 1e3
 NOISE_POINTS = 301
+
+# nets whose operating point a noise run prints
+PROBES = ("sump", "sumn")
 
 
 @dataclass
@@ -497,33 +501,62 @@ def noise_estimate(design, converter_point, converter_sizes, table, vin_cm, band
     return band_noise(sources, design.points[table.corner.name], converter_point.g, band)
 
 
-def noise_deck(header, netlists, vin_cm, vdd, band, unit=loop.UNIT_A):
+def noise_deck(header, netlists, vin_cm, vdd, band, unit=loop.UNIT_A, sources=None,
+               title="vi_converter and gmc_integrator", probes=PROBES):
     """A .noise run of the converter and the integrator joined, referred to the input.
 
     The output is the transconductor's differential current, turned into a voltage
-    by two noiseless current-controlled sources across the held outputs.
+    by two noiseless current-controlled sources across the held outputs. sources feed
+    ibv and ibg and may add cells on the summing nodes; bench currents unless given.
+    The operating point of the probed nets is printed first.
     """
-    lines = ["* vi_converter and gmc_integrator noise, written by arrhythmic_sizer",
+    lines = [f"* {title} noise, written by arrhythmic_sizer",
              header.rstrip()] + [text.rstrip() for text in netlists]
     out = OUT_FRACTION * vdd
-    lines += [f"vdda vdda 0 {vdd:g}", f"vbias vbias 0 {vdd:g}", f"vcm cm 0 {vin_cm:g}",
-              "ep inp cm vd 0 0.5", "en inn cm vd 0 -0.5", "vd vd 0 dc 0 ac 1",
-              f"ibv vbias ibv {unit:g}", f"ibg vbias ibg {unit:g}",
-              "xvi vdda 0 inp inn sump sumn ibv vi_converter",
+    bias = [f"vbias vbias 0 {vdd:g}", f"ibv vbias ibv {unit:g}", f"ibg vbias ibg {unit:g}"]
+    lines += [f"vdda vdda 0 {vdd:g}", f"vcm cm 0 {vin_cm:g}",
+              "ep inp cm vd 0 0.5", "en inn cm vd 0 -0.5", "vd vd 0 dc 0 ac 1"]
+    lines += bias if sources is None else sources
+    lines += ["xvi vdda 0 inp inn sump sumn ibv vi_converter",
               "xg vdda 0 sump sumn outp outn ibg gmc_integrator",
               "lservo sump sumn 1e9",
               f"vop outp 0 {out:g}", f"von outn 0 {out:g}",
               "hp sense mid vop 1", "hn mid 0 von -1",
-              ".control",
-              f"noise v(sense) vd dec 20 {NOISE_LOW_HZ:g} {band:g}",
+              ".control", "set num_threads=1", "op"]
+    lines += [f'echo "probe {net} $&v({net})"' for net in probes]
+    # the summary count makes ngspice keep every device's noise, and sqrnoise keeps a
+    # negative density negative instead of NaN
+    lines += ["set sqrnoise", "set filetype=binary",
+              f"noise v(sense) vd dec 20 {NOISE_LOW_HZ:g} {band:g} 1",
               "setplot noise1",
-              "wrdata noise.txt inoise_spectrum",
+              "write noise.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+PROBE_LINE = re.compile(r"^probe (\w+) (\S+)$")
+
+
+def noise_run(header, netlists, vin_cm, vdd, band, folder, probes=PROBES, **options):
+    """ngspice's .noise of noise_deck: its record and the probed nets' voltages."""
+    deck = noise_deck(header, netlists, vin_cm, vdd, band, probes=probes, **options)
+    log = spice.run(deck, folder, "noise")
+    found = {}
+    for line in log.splitlines():
+        match = PROBE_LINE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                message = f"{folder}: {line.strip()!r} is not a voltage"
+                raise spice.SimulationError(message) from None
+    missing = [net for net in probes if net not in found]
+    if missing:
+        raise spice.SimulationError(f"{folder}: the log gives no voltage of {missing[0]}")
+    return spice.read_noise(Path(folder) / "noise.raw"), found
+
+
 def simulated_noise(header, netlists, vin_cm, vdd, band, folder):
     """Band average of the input-referred density (V^2/Hz) from ngspice's .noise."""
-    spice.run(noise_deck(header, netlists, vin_cm, vdd, band), folder, "noise")
-    frequency, density = spice.read_wrdata(Path(folder) / "noise.txt")
-    return band_average(frequency, density[:, 0] ** 2, NOISE_LOW_HZ, band)
+    record, _ = noise_run(header, netlists, vin_cm, vdd, band, folder)
+    return band_average(record.frequency, record.referred(), NOISE_LOW_HZ, band)
