@@ -139,9 +139,11 @@ def test_resistor_noise_is_four_kt_over_r(table):
     s = cc.Sizes()
     sources = {source[0]: source for source in cc.noise_sources(table, s, 0.95, 1.95)}
     name, count, thermal, flicker, _, gain, after = sources["current_comparator rk"]
-    assert (count, flicker, gain, after) == (2, 0.0, 1.0, False)
-    assert thermal == pytest.approx(table.four_kt / (2 * cc.r_dac(table, s)))
-    assert 0 < sources["current_comparator mk"][5] < 0.5
+    assert (count, flicker, after) == (2, 0.0, False)
+    assert thermal == pytest.approx(table.four_kt / (2 * cc.r_dac(table, s)), abs=0)
+    # the sink's degeneration 1 / (1 + gm R) leaves gm R / (1 + gm R) of the resistor's noise
+    degeneration = sources["current_comparator mk"][5]
+    assert 0 < degeneration < 0.5 and gain == pytest.approx(1 - degeneration, abs=0)
 
 
 # forward path and the loop prediction
@@ -271,13 +273,15 @@ def test_the_latch_holds_its_state_under_the_integrators_offset(tmp_path, corner
 
 
 def test_sink_resistor_share_by_hand(table):
-    # two sinks, each of current noise 4kT/R with R twice r_dac, referred through 40 uS
+    # two sinks, each of current noise 4kT/R with R twice r_dac, reaching the drain as
+    # gm R / (1 + gm R) and referred through 40 uS
     from arrhythmic_sizer.cells import gmc_integrator
     s = cc.Sizes()
-    sources = [source for source in cc.noise_sources(table, s, 0.95, 1.95)
-               if source[0] == "current_comparator rk"]
+    sources = {source[0]: source for source in cc.noise_sources(table, s, 0.95, 1.95)}
     frequency = np.logspace(3, 6, 31)
-    density = gmc_integrator.input_noise(sources, frequency, 40e-6, 1.2e-3, 1.6e-12, 80e-9)
-    expected = 2 * table.four_kt / (2 * cc.r_dac(table, s)) / (40e-6) ** 2
-    assert density == pytest.approx(np.full(31, expected), rel=1e-9)
-    assert math.sqrt(expected) == pytest.approx(20.7e-9, rel=0.02)
+    density = gmc_integrator.input_noise([sources["current_comparator rk"]], frequency, 40e-6,
+                                         1.2e-3, 1.6e-12, 80e-9)
+    share = 1 - sources["current_comparator mk"][5]
+    expected = 2 * table.four_kt / (2 * cc.r_dac(table, s)) * share ** 2 / (40e-6) ** 2
+    assert density == pytest.approx(np.full(31, expected), rel=1e-9, abs=0)
+    assert math.sqrt(expected) == pytest.approx(18.0e-9, rel=0.03, abs=0)

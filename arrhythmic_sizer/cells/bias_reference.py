@@ -442,6 +442,60 @@ def full_scale(table, comparator_sizes, vref, sum_cm, g, segment_l, temp):
     return idac * scale / g
 
 
+def noise_sources(table, sizes, point, to_dac):
+    """Drain noise of the devices that move vref, in the integrator's source form.
+
+    vref's noise reaches the summing nodes through the dac's steered current, to_dac
+    amperes a volt, so only its white part stays in the band. The core's unit current
+    carries the noise of mn, mk, rs and the mirror, each through the loop that the
+    core closes, and mor mirrors it into the vref diode. The outputs into the cells'
+    bias pins reach the converter, the integrator and the comparator's reference alike
+    on both sides, so they add no differential noise and are left out.
+    """
+    s = sizes
+    vdd = table.corner.vdd
+    n = point.nodes
+    vsg = vdd - n["vbp"]
+    vbn, drop, vref = n["vbn"], n["rs"], n["vref"]
+    r = resistance(table, s)
+    diode = table.fet("pfet", vsg, vsg, 0.0, s.mirror_l, s.mirror_w)
+    twin = table.fet("pfet", vsg, vdd - vbn, 0.0, s.mirror_l, s.mirror_w)
+    feed = table.fet("pfet", vsg, vdd - vref, 0.0, s.mirror_l, s.mirror_w)
+    core = table.fet("nfet", vbn, vbn, 0.0, s.core_l, s.core_w)
+    multiplied = table.fet("nfet", vbn - drop, n["vbp"] - drop, drop, s.core_l, s.core_w)
+    load = table.fet("nfet", vref, vref, 0.0, s.vref_l, s.vref_finger_w, s.vref_fingers)
+
+    # core: mk's current against the noise currents, with mpn and mor mirroring mpd
+    g_p = float(diode["gm"])
+    twin_ratio = float(twin["gm"]) / g_p
+    feed_ratio = float(feed["gm"]) / g_p
+    g_k = s.core_ratio * float(multiplied["gm"])
+    g_source = g_k + s.core_ratio * float(multiplied["gmb"])
+    x = g_k / float(core["gm"])
+    loop_gain = 1 + g_source * r - twin_ratio * x
+    if loop_gain <= 0:
+        raise ValueError(f"bias_reference at {table.corner.name}: the core's loop has no "
+                         f"stable point in the tables ({loop_gain:.3f})")
+    through = feed_ratio / loop_gain
+    volts = 1 / (float(load["gm"]) + float(load["gds"]) + float(feed["gds"]))
+    gain = volts * to_dac
+
+    def entry(name, count, device, coefficient):
+        return (f"bias_reference {name}", count, float(device["thermal"]), 0.0, 1.0,
+                coefficient * gain, False)
+
+    return [
+        entry("mn", 1, core, through * x),
+        entry("mk", s.core_ratio, multiplied, through),
+        ("bias_reference rs", 1, table.four_kt / r, 0.0, 1.0, through * g_source * r * gain,
+         False),
+        entry("mpd", 1, diode, feed_ratio * (twin_ratio * x / loop_gain + 1)),
+        entry("mpn", 1, twin, through * x),
+        entry("mor", 1, feed, 1.0),
+        entry("mvr", 1, load, 1.0),
+    ]
+
+
 def record(design):
     return {"sizes": asdict(design.sizes), "vref_target_v": design.vref_target,
             "loads": design.loads, "tolerances": tolerances(), "trim": design.trim,

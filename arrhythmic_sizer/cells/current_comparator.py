@@ -572,19 +572,21 @@ def bench_predictions(tables, design, integrator, sum_v, scopes, folder, workers
 
 # noise of the dac on the summing nodes
 
-def noise_sources(table, sizes, vref, sum_cm):
+def noise_sources(table, sizes, vref, sum_cm, unit=loop.UNIT_A):
     """Drain noise of the dac's devices on the summing nodes, in the integrator's source form.
 
     The source and its mirror diode are steered from node to node at the idle frequency, so
-    only their white noise stays in the band. The sinks stay on their nodes, and their
-    degeneration divides their own noise by (1 + gm R)^2, while the resistors add 4kT/R.
+    only their white noise stays in the band, and so does the reference's that sets them.
+    The sinks stay on their nodes, and their degeneration divides their own noise by
+    (1 + gm R)^2, while a resistor's noise current reaches the drain as gm R / (1 + gm R).
+    unit is the current into the bias pin.
     """
     s = sizes
     bias = vi_converter.bias_of(table)
     vdd = table.corner.vdd
     current = dac_current(table, s, vref, sum_cm)
-    unit = current / s.source_units
-    vsg = bias.diode("pfet", unit, s.source_l, s.source_w)
+    source_unit = current / s.source_units
+    vsg = bias.diode("pfet", source_unit, s.source_l, s.source_w)
     count, finger = vi_converter.fingers(s.source_w)
     source = table.fet("pfet", vsg, vdd - sum_cm, 0.0, s.source_l, finger, count)
     diode = table.fet("pfet", vsg, vsg, 0.0, s.source_l, finger, count)
@@ -601,5 +603,53 @@ def noise_sources(table, sizes, vref, sum_cm):
         ("current_comparator mpd", s.source_units, float(diode["thermal"]), 0.0, 1.0, 1.0, False),
         ("current_comparator mk", 2 * s.sink_units, float(sink["thermal"]),
          float(sink["flicker"]), float(sink["flicker_slope"]), degeneration, False),
-        ("current_comparator rk", 2, table.four_kt / resistor, 0.0, 1.0, 1.0, False),
-    ]
+        ("current_comparator rk", 2, table.four_kt / resistor, 0.0, 1.0, 1 - degeneration, False),
+    ] + reference_noise_sources(table, s, vref, unit)
+
+
+def reference_noise_sources(table, sizes, vref, unit=loop.UNIT_A):
+    """White drain noise of r_dac, the amplifier and its level shifters, in the source form.
+
+    The amplifier holds rr at vref, so r_dac's noise current flows in mr and on through the
+    mirror, and every other source moves rr: the pair's and the loads' through the pair's gm
+    and the followers' gain, the shifters' and their current sources' through the followers'
+    gm. mr's own noise is held down by the loop and left out.
+    """
+    s = sizes
+    vdd = table.corner.vdd
+    bias = vi_converter.bias_of(table)
+    r = r_dac(table, s)
+
+    def fet(kind, vgs, vds, vsb, l, w):
+        count, finger = vi_converter.fingers(w)
+        return table.fet(kind, vgs, vds, vsb, l, finger, count)
+
+    # followers, each fed half the bias unit by a source of half the starved stage's diode
+    shifted = unit / 2
+    ua = vi_converter.converge(
+        lambda node: vref + bias.vgs("pfet", shifted, node, vdd - node, s.shift_l, s.shift_w),
+        vref + 1.0)
+    follower = fet("pfet", ua - vref, ua, vdd - ua, s.shift_l, s.shift_w)
+    vsg = bias.diode("pfet", unit, s.starve_l, s.starve_p_w)
+    feed = fet("pfet", vsg, vdd - ua, 0.0, s.starve_l, s.starve_p_w / 2)
+    gm_follower = float(follower["gm"])
+    gain = gm_follower / (gm_follower + float(follower["gmb"]))
+
+    # pair and loads, half the tail each; the tail mirrors the bias pin one to one
+    half = unit / 2
+    vsg_load = bias.diode("pfet", half, s.amp_load_l, s.amp_load_w)
+    drain = vdd - vsg_load
+    tail = vi_converter.converge(
+        lambda node: ua - bias.vgs("nfet", half, drain - node, node, s.amp_pair_l, s.amp_pair_w),
+        ua - 1.0)
+    pair = fet("nfet", ua - tail, drain - tail, tail, s.amp_pair_l, s.amp_pair_w)
+    load = fet("pfet", vsg_load, vsg_load, 0.0, s.amp_load_l, s.amp_load_w)
+    to_pair = 1 / (float(pair["gm"]) * gain * r)
+    to_follower = 1 / (gm_follower * r)
+
+    def entry(name, device, gain):
+        return (f"current_comparator {name}", 2, float(device["thermal"]), 0.0, 1.0, gain, False)
+
+    return [("current_comparator rr", 1, table.four_kt / r, 0.0, 1.0, 1.0, False),
+            entry("moa and mob", pair, to_pair), entry("moc and mod", load, to_pair),
+            entry("mfa and mfb", follower, to_follower), entry("mua and mub", feed, to_follower)]
