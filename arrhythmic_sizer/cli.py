@@ -82,7 +82,8 @@ def size_cells(goal, limits, build, wiring_table):
         bias, cells["bias_reference"] = write_bias(goal, tables, design, integrator, comparator,
                                                    cells, build)
         cells["level_down"] = write_level(goal, tables, comparator, build)
-        write_top(goal, tables, integrator, comparator, bias, cells, scopes, wiring_table, build)
+        write_top(goal, tables, design, integrator, comparator, bias, cells, scopes, wiring_table,
+                  build)
         assembly.write_views(build, GENERATOR)
     except (spice.SimulationError, bench.BenchError, bias_reference.TrimError, ValueError) as error:
         raise SystemExit(f"arrhythmic-sizer: {error}")
@@ -264,18 +265,27 @@ def write_level(goal, tables, comparator, build):
     return cell
 
 
-def write_top(goal, tables, integrator, comparator, bias, cells, scopes, wiring_table, build):
-    """The idle frequency of asdm1 at every corner and temperature, where the idle and startup
-    benches read it, and the sizing record of the whole."""
+def write_top(goal, tables, converter, integrator, comparator, bias, cells, scopes, wiring_table,
+              build):
+    """The idle frequency and the front end's noise of asdm1 at every corner, where the idle,
+    startup and tone benches read them, and the sizing record of the whole."""
     folder = build / "sizing" / "asdm1"
     points = asdm1.predict(tables, integrator, comparator, bias, cells, scopes, folder / "forward",
                            level_down.LOAD_FF)
     summaries = asdm1.predictions(points)
+    cm = goal.input.common_mode_v
+    noise = asdm1.noise(tables, converter, integrator, comparator, bias, cells, cm, goal.band_hz,
+                        folder / "noise")
+    shown = ", ".join(f"{name} {figures['estimate_nv']:.1f} and {figures['simulated_nv']:.1f} "
+                       f"({figures['error_pct']:+.1f}%)" for name, figures in noise.items())
+    print(f"asdm1: front-end noise estimated and by .noise {shown} nV/rtHz")
+    asdm1.check_noise(noise)
     predicted = {name: {"idle_mhz": {temp: float(f"{figures['fc_mhz']:.4g}")
-                                     for temp, figures in temps.items()}}
+                                     for temp, figures in temps.items()},
+                        "noise_nv": float(f"{noise[name]['simulated_nv']:.4g}"),
+                        "noise_estimate_nv": float(f"{noise[name]['estimate_nv']:.4g}")}
                  for name, temps in summaries.items()}
     views = build / "views"
-    cm = goal.input.common_mode_v
     write(views / "bench" / "idle.sp", bench.idle_deck(level_down.LOAD_FF, cm=cm))
     write(views / "bench" / "startup.sp", bench.startup_deck(level_down.LOAD_FF, cm=cm))
     write(views / "bench" / "asdm1.json",
@@ -286,6 +296,7 @@ def write_top(goal, tables, integrator, comparator, bias, cells, scopes, wiring_
               "corner_temps": {name: f"{table.corner.temp:g}" for name, table in tables.items()},
               "window_mhz": [f / 1e6 for f in current_comparator.WINDOW_HZ],
               "least_margin": {"corner": corner, "temp": temp, "margin": margin},
+              "noise": noise, "noise_band_hz": [gmc_integrator.NOISE_LOW_HZ, goal.band_hz],
               "wiring": Path(wiring_table).read_text().splitlines()[0]}
     write(build / "sizing" / "asdm1.json", json.dumps(record, indent=1) + "\n")
     listed = ", ".join(f"{p.corner} {p.temp:g} C {p.fc / 1e6:.1f}" for p in points)

@@ -1,9 +1,10 @@
 """asdm1: the five cells joined into the modulator."""
 
+import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import bench, wiring
+from .. import bench, spice, wiring
 from . import bias_reference, current_comparator, gmc_integrator, level_down, vi_converter
 
 PORTS = ["vdda", "vddd", "vss", "inp", "inn", "pwm", "pwm_b"]
@@ -124,3 +125,172 @@ def predictions(points):
     for point in points:
         result.setdefault(point.corner, {})[f"{point.temp:g}"] = point.summary()
     return result
+
+
+# input-referred noise of the front end at every corner
+
+NOISE_TOLERANCE_PCT = 10.0
+
+# the dac's sinks and their resistors stay on their summing nodes; every other device of
+# the comparator and of bias_reference reaches the nodes through the steered current alone
+SINKS = ("mkp", "mkn", "rkp", "rkn")
+
+# nets of the noise run whose operating point is checked
+NOISE_PROBES = ("sump", "sumn", "drvp", "drvn")
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def instance_line(instance, renamed):
+    """An instance of asdm1 with some of its top nets renamed."""
+    for name, cell, pairs in connections():
+        if name == instance:
+            return " ".join([instance] + [renamed.get(net, net) for _, net in pairs] + [cell])
+    raise ValueError(f"asdm1 has no instance {instance}")
+
+
+def noise_sources(sink):
+    """bias_reference and current_comparator on the noise run, as asdm1 joins them.
+
+    The comparator's inputs are fed apart from the integrator's held outputs: one with
+    twice its sink's current and the other with none, so that the latch and the drivers
+    rest in one state and the dac steers its source into sumn.
+    """
+    return [instance_line("xb", {"vss": "0"}),
+            instance_line("xc", {"vss": "0", "outp": "cip", "outn": "cin"}),
+            f"icp 0 cip {2 * sink:.4g}"]
+
+
+def device_of(name):
+    """Instance and device of a name in a noise record, such as m.xc.xmds_0.model."""
+    parts = name.split(".")
+    if len(parts) < 3 or not parts[2].startswith("x"):
+        raise NoiseError(f"the noise record's device {name} is not in an instance")
+    return parts[1], parts[2][1:]
+
+
+def steered(name):
+    instance, device = device_of(name)
+    return instance == "xb" or (instance == "xc" and not device.startswith(SINKS))
+
+
+def simulated_noise(record, band):
+    """Band-averaged input-referred density (V^2/Hz) of a noise record, and the share of each
+    group of devices.
+
+    The dac's source is steered from node to node at the idle frequency, which chops its
+    flicker and that of the reference behind it out of the band, while a static .noise
+    cannot chop. Every steered device is therefore counted without its flicker part.
+    """
+    cells = {instance: cell for instance, cell, _ in INSTANCES}
+    white = {name for name in record.densities if steered(name)}
+    groups = {}
+    for name in record.densities:
+        instance, device = device_of(name)
+        label = f"{cells.get(instance, instance)} {device.rstrip('0123456789').rstrip('_')}"
+        groups.setdefault(label, []).append(name)
+
+    def average(names=None):
+        density = record.referred(names, white)
+        return gmc_integrator.band_average(record.frequency, density,
+                                           gmc_integrator.NOISE_LOW_HZ, band)
+
+    return average(), {label: average(names) for label, names in groups.items()}
+
+
+def bias_point(bias, corner):
+    """bias_reference's outputs on the schematic at the corner's own temperature."""
+    for point in bias.points:
+        if point.corner == corner.name and point.temp == corner.temp:
+            return point
+    raise NoiseError(f"bias_reference has no point at {corner.name}, {corner.temp:g} C")
+
+
+def noise_estimate(table, converter, integrator, comparator, bias, vin_cm, band):
+    """The tool's band-averaged input-referred density (V^2/Hz) of the front end, and the
+    share of each source, with the bias currents and vref that bias_reference gives."""
+    name = table.corner.name
+    outputs = bias_point(bias, table.corner)
+    converter_point = vi_converter.operating_point(converter.sizes, table, vin_cm,
+                                                   unit=1e-6 * outputs.outputs_ua["ibv"])
+    sum_cm = converter_point.nodes["out"]
+    vref = outputs.vref_v
+    sources = gmc_integrator.noise_sources(integrator, converter_point, converter.sizes, table,
+                                           vin_cm)
+    sources += current_comparator.noise_sources(table, comparator.sizes, vref, sum_cm,
+                                                1e-6 * outputs.outputs_ua["ibc"])
+    to_dac = current_comparator.dac_current(table, comparator.sizes, vref, sum_cm) / vref
+    sources += bias_reference.noise_sources(table, bias.sizes, bias.table_points[name], to_dac)
+    total, shares = gmc_integrator.band_noise(sources, integrator.points[name],
+                                              converter_point.g, band)
+
+    # the bias outputs reach both sides of every cell alike
+    shares.update({f"bias_reference {port}": 0.0 for port in bias_reference.OUTPUTS})
+    return total, shares
+
+
+def nanovolts(density):
+    """A density (V^2/Hz) in nV/rtHz, negative for a negative share."""
+    return math.copysign(1e9 * abs(density) ** 0.5, density)
+
+
+def noise_error(estimate, simulated):
+    """Departure of the estimate's density from the simulated one, in percent."""
+    return 100 * ((estimate / simulated) ** 0.5 - 1)
+
+
+def check_noise(figures, tolerance=NOISE_TOLERANCE_PCT):
+    """An error naming the first corner whose estimate is off the .noise run by more than
+    tolerance percent, or whose figures are missing."""
+    for name, corner in figures.items():
+        try:
+            error = noise_error(corner["estimate_nv"] ** 2, corner["simulated_nv"] ** 2)
+        except (KeyError, TypeError, ZeroDivisionError):
+            raise NoiseError(f"the noise figures of {name} are incomplete") from None
+        if not abs(error) <= tolerance:
+            raise NoiseError(f"the front end's noise at {name} is {corner['estimate_nv']:.1f} "
+                             f"nV/rtHz by the estimate and {corner['simulated_nv']:.1f} by "
+                             f".noise, {error:+.1f}%, past {tolerance:g}%")
+
+
+def noise(tables, converter, integrator, comparator, bias, cells, vin_cm, band, folder,
+          workers=2):
+    """Input-referred noise of the front end at every corner, in nV/rtHz: the estimate with
+    its shares, and ngspice's .noise of vi_converter, gmc_integrator, current_comparator and
+    bias_reference joined as in asdm1."""
+    folder = Path(folder)
+    netlists = [cells[cell].spice("arrhythmic_sizer")
+                for cell in ("vi_converter", "gmc_integrator", "current_comparator",
+                             "bias_reference")]
+
+    def one(name):
+        table = tables[name]
+        corner = table.corner
+        estimate, shares = noise_estimate(table, converter, integrator, comparator, bias,
+                                          vin_cm, band)
+        unit = 1e-6 * bias_point(bias, corner).outputs_ua["ibc"]
+        sink = current_comparator.hysteresis_current(table, comparator.sizes,
+                                                     integrator.points[name].nodes["out"], unit)
+        record, probes = gmc_integrator.noise_run(
+            spice.header(corner), netlists, vin_cm, corner.vdd, band, folder / name,
+            sources=noise_sources(sink), title="asdm1 front end", probes=NOISE_PROBES)
+        check_rest(name, probes, corner.vdd)
+        simulated, groups = simulated_noise(record, band)
+        return name, {"estimate_nv": nanovolts(estimate), "simulated_nv": nanovolts(simulated),
+                      "error_pct": noise_error(estimate, simulated),
+                      "shares_nv": {k: nanovolts(v) for k, v in shares.items()},
+                      "simulated_shares_nv": {k: nanovolts(v) for k, v in groups.items()},
+                      "sum_v": (probes["sump"] + probes["sumn"]) / 2}
+
+    with ThreadPoolExecutor(workers) as pool:
+        return dict(pool.map(one, tables))
+
+
+def check_rest(name, probes, vdd):
+    """The drivers at opposite rails, so that the dac steers its whole source to one node."""
+    low, high = sorted((probes["drvp"], probes["drvn"]))
+    if not (low < 0.1 * vdd and high > 0.9 * vdd):
+        raise NoiseError(f"the noise run at {name} leaves the dac's drivers at {low:.3f} and "
+                         f"{high:.3f} V, not at the rails")
