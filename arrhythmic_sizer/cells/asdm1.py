@@ -182,7 +182,10 @@ def simulated_noise(record, band):
 
     The dac's source is steered from node to node at the idle frequency, which chops its
     flicker and that of the reference behind it out of the band, while a static .noise
-    cannot chop. Every steered device is therefore counted without its flicker part.
+    cannot chop. Every steered device is therefore counted at its white floor, its density
+    less the flicker part that ngspice gives apart. The floor is counted whole, although
+    the reference's path to the source falls to a tenth by the idle frequency, around
+    which the chopping takes the band's noise from, so the figure is an upper bound.
     """
     cells = {instance: cell for instance, cell, _ in INSTANCES}
     white = {name for name in record.densities if steered(name)}
