@@ -13,12 +13,13 @@ VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tc
         build/views/bench/loop.sp build/views/bench/bias.sp build/views/bench/bias_ramp.sp \
         build/views/bench/bias_forced.sp build/views/bench/bias_reference.json \
         build/views/bench/level.sp build/views/bench/idle.sp build/views/bench/startup.sp \
-        build/views/bench/tone.sp \
+        build/views/bench/tone.sp build/views/bench/tone_long.sp \
         build/views/bench/asdm1.json
 GDS = $(CELLS:%=build/gds/%.gds) build/gds/asdm1.gds
 
 .PHONY: all views gds check check-ring copy study-vi-accuracy study-comparator-accuracy \
-        study-level-accuracy study-loop monte-carlo wiring clean
+        study-level-accuracy study-loop study-tone-accuracy study-tone-long monte-carlo \
+        wiring clean
 
 all: views gds
 
@@ -94,6 +95,26 @@ study-loop: all
 	    >> build/study/signoff/loop.toml
 	signoff sim build/study/signoff/loop.toml loop --schematic
 	signoff sim build/study/signoff/loop.toml loop
+
+# the tone bench at reltol=1e-5 and a 20 ps maximum step at tt, outside CI; its SNDR and SFDR
+# must move by less than 0.5 dB
+study-tone-accuracy: all
+	mkdir -p build/study/signoff build/study/bench
+	sed 's/reltol=1e-4/reltol=1e-5/; s|deck = "bench/tone.sp"|deck = "build/study/bench/tone.sp"\nminutes = 240|' \
+	    signoff/asdm1.toml > build/study/signoff/tone_accuracy.toml
+	grep -q '^minutes = 240' build/study/signoff/tone_accuracy.toml
+	sed 's/^tran 20p \(.*\) 200p$$/tran 20p \1 20p/' bench/tone.sp > build/study/bench/tone.sp
+	grep -q '^tran 20p .* 20p$$' build/study/bench/tone.sp
+	signoff sim build/study/signoff/tone_accuracy.toml tone --corner tt
+
+# the tone bench's long form at tt, outside CI: the full scale from a DC phase, then eight tone
+# periods, with SNDR from its own noise bins beside the reading that takes the source's draw out
+study-tone-long: all
+	mkdir -p build/study/signoff
+	cp signoff/asdm1.toml build/study/signoff/tone_long.toml
+	printf '\n[[bench]]\nname = "tone_long"\ndeck = "bench/tone_long.sp"\npost = "python3 -m arrhythmic_sizer.bench tone_long"\nminutes = 240\n' \
+	    >> build/study/signoff/tone_long.toml
+	signoff sim build/study/signoff/tone_long.toml tone_long --corner tt
 
 # 200 mismatch samples of the idle bench at tt, outside CI, beside the sign-off's 40 of its
 # last run

@@ -960,11 +960,26 @@ class TonePoint:
         return float(f"{measure.trrandom_sigma(self.noise_v_rthz ** 2, TONE_NOISE_STEP_S):.4g}")
 
 
-def tone_timing():
+# the long form outside CI: a DC phase at two levels, then eight tone periods
+TONE_LONG_PERIODS = 8
+TONE_DC_FRACTION = 0.25
+TONE_DC_S = 0.5e-6
+TONE_DC_SETTLE_S = 0.15e-6
+
+
+def tone_timing(long=False):
     """First sample, sample count and end of the run, in seconds and points."""
-    points = round(TONE_SAMPLE_HZ / loop.TONE_HZ)
-    start = TONE_SETTLE_S + TONE_ORDER / TONE_SAMPLE_HZ
+    periods = TONE_LONG_PERIODS if long else 1
+    points = periods * round(TONE_SAMPLE_HZ / loop.TONE_HZ)
+    start = (2 * TONE_DC_S if long else 0.0) + TONE_SETTLE_S + TONE_ORDER / TONE_SAMPLE_HZ
     return start, points, start + points / TONE_SAMPLE_HZ + TONE_TAIL_S
+
+
+def dc_windows():
+    """The DC phase's two levels in units of full scale, each with the span that its duty
+    cycle is read over."""
+    return [(sign * TONE_DC_FRACTION, level * TONE_DC_S + TONE_DC_SETTLE_S, (level + 1) * TONE_DC_S)
+            for level, sign in enumerate((-1, 1))]
 
 
 def keyed(points, value):
@@ -983,12 +998,40 @@ def keyed(points, value):
             f"{chosen['high'][1]:g} : {chosen['middle'][1]:g}}}")
 
 
-def tone_deck(points, load_ff, cm=1.65):
-    """asdm1 under a tone at -6 dBFS of each corner's predicted full scale, with its noise."""
-    start, count, stop = tone_timing()
+def tone_deck(points, load_ff, cm=1.65, long=False):
+    """asdm1 under a tone at -6 dBFS of each corner's predicted full scale, with its noise.
+
+    The long form holds the input at two DC levels first, for the full scale, and records
+    eight tone periods.
+    """
+    start, count, stop = tone_timing(long)
     period = count / TONE_SAMPLE_HZ
-    return f"""* asdm1 tone testbench, written by {GENERATOR}
-* operating point with both supplies at full value; from t = 0 a {loop.TONE_HZ / 1e3:g} kHz tone at
+    name = "tone_long" if long else "tone"
+    noise = f"vnoise noise 0 trrandom(2 {TONE_NOISE_STEP_S:g} 0 {{noise_v}} 0)"
+    if long:
+        low, high = dc_windows()
+        edge = high[1] - TONE_DC_SETTLE_S
+        tone_start = 2 * TONE_DC_S
+        about = (f"operating point with both supplies at full value; {TONE_DC_FRACTION:g} of the "
+                 f"corner's predicted full scale\n* below and then above zero for "
+                 f"{1e6 * TONE_DC_S:g} us each, then from {1e6 * tone_start:g} us a "
+                 f"{loop.TONE_HZ / 1e3:g} kHz tone at")
+        level = keyed(points, lambda point: round(TONE_DC_FRACTION * point.full_scale_v, 4))
+        extra = f".param dc_v = {level}\n.csparam dc_v = {{dc_v}}\n"
+        stimulus = (f"vdc dc 0 pwl(0 {{-dc_v}} {edge:g} {{-dc_v}} {edge + 1e-10:g} {{dc_v}} "
+                    f"{tone_start:g} {{dc_v}} {tone_start + 1e-10:g} 0)\n"
+                    f"vtone tone 0 sin(0 {{tone_v}} {loop.TONE_HZ:g} {tone_start:g})\n"
+                    f"{noise}\n"
+                    "bin in 0 v=v(dc)+v(tone)+v(noise)")
+        echo = 'echo "dc_v = $&dc_v"\n'
+    else:
+        about = f"operating point with both supplies at full value; from t = 0 a {loop.TONE_HZ / 1e3:g} kHz tone at"
+        stimulus = (f"vtone tone 0 sin(0 {{tone_v}} {loop.TONE_HZ:g})\n"
+                    f"{noise}\n"
+                    "bin in 0 v=v(tone)+v(noise)")
+        extra = echo = ""
+    return f"""* asdm1 {name.replace('_', ' ')} testbench, written by {GENERATOR}
+* {about}
 * {20 * math.log10(TONE_FRACTION):.0f} dBFS of the corner's predicted full scale and the front end's noise, a
 * gaussian source held for {1e9 * TONE_NOISE_STEP_S:g} ns a value; each output carries the decimator's load.
 * The corners are told apart by vddd, and the draw follows the run's own seed.
@@ -996,12 +1039,10 @@ def tone_deck(points, load_ff, cm=1.65):
 .param noise_v = {keyed(points, lambda point: point.sigma_v)}
 .csparam tone_v = {{tone_v}}
 .csparam noise_v = {{noise_v}}
-vdda vdda 0 {{vdd}}
+{extra}vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vcm cm 0 {cm:g}
-vtone tone 0 sin(0 {{tone_v}} {loop.TONE_HZ:g})
-vnoise noise 0 trrandom(2 {TONE_NOISE_STEP_S:g} 0 {{noise_v}} 0)
-bin in 0 v=v(tone)+v(noise)
+{stimulus}
 ep inp cm in 0 0.5
 en inn cm in 0 -0.5
 xdut vdda vddd 0 inp inn pwm pwm_b asdm1
@@ -1009,14 +1050,14 @@ cpwm pwm 0 {load_ff:g}f
 cpwmb pwm_b 0 {load_ff:g}f
 .control
 tran {MODULATOR_STEP} {stop:.6g} 0 {MODULATOR_MAX_STEP}
-wrdata {TONE_RECORD} v(pwm) v(pwm_b) v(xdut.drvp) v(xdut.drvn) v(noise)
+wrdata {name}.txt v(pwm) v(pwm_b) v(xdut.drvp) v(xdut.drvn) v(noise)
 meas tran idda avg i(vdda) from={start:.6g} to={start + period:.6g}
 meas tran vddd_v avg v(vddd) from={start:.6g} to={start + period:.6g}
 let idda_ma = -1e3 * idda
 let tran_points = length(time)
 echo "tone_v = $&tone_v"
 echo "noise_v = $&noise_v"
-echo "idda_ma = $&idda_ma"
+{echo}echo "idda_ma = $&idda_ma"
 echo "vddd_v = $&vddd_v"
 echo "tran_points = $&tran_points"
 rusage time
@@ -1025,12 +1066,13 @@ rusage time
 """
 
 
-def tone_figures(time, pwm, pwm_b, drvp, drvn, noise, vddd, tone_v, density):
+def tone_figures(time, pwm, pwm_b, drvp, drvn, noise, vddd, tone_v, density, long=False):
     """Tone figures at pwm's own VDDD/2 crossing, with the pair's and the driver pair's
-    beside them, the noise source's draw taken out of each, and the drift of the record."""
+    beside them, the noise source's draw taken out of each, and the drift of the record.
+    The long form adds pwm's SNDR from its own noise bins."""
     if not (vddd > 0 and math.isfinite(vddd)):
         raise BenchError(f"VDDD of {vddd} V is not a supply")
-    start, points, stop = tone_timing()
+    start, points, stop = tone_timing(long)
     if time[0] > 0 or time[-1] < stop * (1 - 1e-9):
         raise BenchError(f"the record spans {time[0]:g} s to {time[-1]:g} s, not the bench's "
                          f"0 s to {stop:g} s")
@@ -1057,7 +1099,21 @@ def tone_figures(time, pwm, pwm_b, drvp, drvn, noise, vddd, tone_v, density):
     # pwm's rise less fall delay from the driver pair's crossing, over the record
     rise, fall = measure.delays(readings["driver_"], readings[""])
     result["skew_ps"] = 1e12 * (rise - fall)
+    if long:
+        own = measure.tone_figures(readings[""], TONE_SAMPLE_HZ, start, points, TONE_ORDER,
+                                   loop.TONE_HZ, TONE_BAND_HZ)
+        result["sndr_bins_db"] = own["sndr_db"]
+        result["sfdr_bins_dbc"] = own["sfdr_dbc"]
     return result
+
+
+def dc_full_scale(time, pwm, vddd, dc_v):
+    """Full scale in volts from pwm's duty cycle at the long form's two DC levels."""
+    edges = measure.crossings(time, pwm, vddd / 2)
+    (low, low_start, low_stop), (high, high_start, high_stop) = dc_windows()
+    scale = dc_v / TONE_DC_FRACTION
+    return measure.full_scale(low * scale, measure.duty(edges, low_start, low_stop),
+                              high * scale, measure.duty(edges, high_start, high_stop))
 
 
 def tone_predicted(table, corner, temp, skew):
@@ -1078,7 +1134,7 @@ def tone_predicted(table, corner, temp, skew):
     return result
 
 
-def tone_post(root=Path("."), environ=os.environ):
+def tone_post(root=Path("."), environ=os.environ, long=False):
     """Figures of a tone run, with the corner's predictions beside them."""
     folder, corner, temp = run_point(environ)
     table = predictions(root, "asdm1.json", corner)
@@ -1090,15 +1146,24 @@ def tone_post(root=Path("."), environ=os.environ):
     point = TonePoint(1.0, full_scale, noise)
 
     log = Path(folder) / "run.log"
-    printed = printed_figures(log, ("tone_v", "noise_v", "idda_ma", "vddd_v", "tran_points"))
-    for name, expected in (("tone_v", point.tone_v), ("noise_v", point.sigma_v)):
-        if abs(printed[name] - expected) > 1e-6 * expected:
+    names = ("tone_v", "noise_v", "idda_ma", "vddd_v", "tran_points") + (("dc_v",) if long else ())
+    printed = printed_figures(log, names)
+    expected = {"tone_v": point.tone_v, "noise_v": point.sigma_v}
+    if long:
+        expected["dc_v"] = round(TONE_DC_FRACTION * full_scale, 4)
+    for name, value in expected.items():
+        if abs(printed[name] - value) > 1e-6 * value:
             raise BenchError(f"the deck gave {name} = {printed[name]:g}, where corner {corner} "
-                             f"expects {expected:g}")
+                             f"expects {value:g}")
     seconds = analysis_seconds(log)
+    record = Path(folder) / ("tone_long.txt" if long else TONE_RECORD)
     try:
-        time, values = spice.read_columns(Path(folder) / TONE_RECORD, 5)
-        figures = tone_figures(time, *values.T, printed["vddd_v"], point.tone_v, noise ** 2)
+        time, values = spice.read_columns(record, 5)
+        figures = tone_figures(time, *values.T, printed["vddd_v"], point.tone_v, noise ** 2, long)
+        if long:
+            figures["full_scale_tone_v"] = figures["full_scale_v"]
+            figures["full_scale_v"] = dc_full_scale(time, values[:, 0], printed["vddd_v"],
+                                                    printed["dc_v"])
     except (spice.SimulationError, measure.MeasureError) as error:
         raise BenchError(f"the tone record: {error}") from None
 
@@ -1109,9 +1174,13 @@ def tone_post(root=Path("."), environ=os.environ):
     return figures
 
 
+def tone_long_post(root=Path("."), environ=os.environ):
+    return tone_post(root, environ, long=True)
+
+
 POSTS = {"vi": vi_post, "gmc": gmc_post, "comparator": comparator_post, "loop": loop_post,
          "bias": bias_post, "level": level_post, "idle": idle_post, "startup": startup_post,
-         "tone": tone_post}
+         "tone": tone_post, "tone_long": tone_long_post}
 
 
 def main(argv=None):

@@ -309,6 +309,8 @@ def write_top(goal, tables, converter, integrator, comparator, bias, cells, scop
         sndr, sfdr = asdm1.tone_figures(terms[name])
         entry["sndr_db"], entry["sfdr_dbc"] = float(f"{sndr:.4g}"), float(f"{sfdr:.4g}")
     write(views / "bench" / "tone.sp", bench.tone_deck(tone, level_down.LOAD_FF, cm=cm))
+    write(views / "bench" / "tone_long.sp",
+          bench.tone_deck(tone, level_down.LOAD_FF, cm=cm, long=True))
     write(views / "bench" / "asdm1.json",
           json.dumps({"written_by": GENERATOR, "predicted": predicted}, indent=1) + "\n")
     frequencies = {(p.corner, p.temp): p.fc for p in points}

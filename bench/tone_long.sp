@@ -1,0 +1,40 @@
+* asdm1 tone long testbench, written by arrhythmic_sizer.bench
+* operating point with both supplies at full value; 0.25 of the corner's predicted full scale
+* below and then above zero for 0.5 us each, then from 1 us a 312.5 kHz tone at
+* -6 dBFS of the corner's predicted full scale and the front end's noise, a
+* gaussian source held for 20 ns a value; each output carries the decimator's load.
+* The corners are told apart by vddd, and the draw follows the run's own seed.
+.param tone_v = {vddd < 1.71 ? 0.4759 : vddd > 1.89 ? 0.5094 : 0.4964}
+.param noise_v = {vddd < 1.71 ? 0.00112 : vddd > 1.89 ? 0.0007415 : 0.0009015}
+.csparam tone_v = {tone_v}
+.csparam noise_v = {noise_v}
+.param dc_v = {vddd < 1.71 ? 0.2379 : vddd > 1.89 ? 0.2547 : 0.2482}
+.csparam dc_v = {dc_v}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vcm cm 0 1.65
+vdc dc 0 pwl(0 {-dc_v} 5e-07 {-dc_v} 5.001e-07 {dc_v} 1e-06 {dc_v} 1.0001e-06 0)
+vtone tone 0 sin(0 {tone_v} 312500 1e-06)
+vnoise noise 0 trrandom(2 2e-08 0 {noise_v} 0)
+bin in 0 v=v(dc)+v(tone)+v(noise)
+ep inp cm in 0 0.5
+en inn cm in 0 -0.5
+xdut vdda vddd 0 inp inn pwm pwm_b asdm1
+cpwm pwm 0 15.3f
+cpwmb pwm_b 0 15.3f
+.control
+tran 20p 2.711e-05 0 200p
+wrdata tone_long.txt v(pwm) v(pwm_b) v(xdut.drvp) v(xdut.drvn) v(noise)
+meas tran idda avg i(vdda) from=1.5e-06 to=2.71e-05
+meas tran vddd_v avg v(vddd) from=1.5e-06 to=2.71e-05
+let idda_ma = -1e3 * idda
+let tran_points = length(time)
+echo "tone_v = $&tone_v"
+echo "noise_v = $&noise_v"
+echo "dc_v = $&dc_v"
+echo "idda_ma = $&idda_ma"
+echo "vddd_v = $&vddd_v"
+echo "tran_points = $&tran_points"
+rusage time
+.endc
+.end
