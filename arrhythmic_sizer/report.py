@@ -656,6 +656,71 @@ def ci_times(path):
     return found
 
 
+TONE_BUDGET_S = 200.0
+TONE_FIGURES = ("tone_dbfs", "sndr_db", "sfdr_dbc", "hd2_dbc", "hd3_dbc", "sndr_pair_db",
+                "sfdr_pair_dbc", "hd3_driver_dbc", "drift_dbfs", "full_scale_v", "skew_ps",
+                "predicted_sndr_db", "predicted_sfdr_dbc", "predicted_hd3_dbc", "analysis_s",
+                "tran_points")
+TONE_SAMPLES = 6
+
+
+def tone_runs(signoff_dir, corners):
+    """The tone bench's runs at each corner and over the mismatch samples at tt."""
+    folders = list(corners) + [f"tt_sample_{k}" for k in range(1, TONE_SAMPLES + 1)]
+    runs = {}
+    for folder in folders:
+        run = run_figures(Path(signoff_dir) / "spec" / "tone" / folder)
+        missing = [name for name in TONE_FIGURES if name not in run]
+        if missing:
+            raise ReportError(f"the tone run at {folder} printed no {', '.join(missing)}")
+        runs[folder] = run
+    return runs
+
+
+def tone_section(signoff_dir, predicted, corner_temps, label):
+    """The tone table, predicted beside simulated, at every corner and mismatch sample."""
+    runs = tone_runs(signoff_dir, predicted)
+    lines = ["## Tone", "",
+             "The tone bench starts from the DC operating point and applies a 312.5 kHz tone at "
+             "-6 dBFS of the corner's predicted full scale from t = 0, with the front end's noise "
+             "as a held Gaussian source of 20 ns steps. It records one tone period after 0.1 us "
+             "of settling and the cascade's reach. Figures are read at pwm's own VDDD/2 crossing "
+             "with the decimator's load on the pin. The noise source's own draw is taken out of "
+             "the band's bins and counted at its expected power, the band average of the .noise "
+             "run of the assembled front end. The prediction adds the noise, the converter's "
+             "third harmonic, the loop's own third harmonic (the charge that the DAC's switches "
+             "move at each edge, over the summing node's capacitance, times the delay that the "
+             "edges see and the edge rate) and the second harmonic of the run's own skew from "
+             f"the driver pair to pwm. Every simulated figure is from the run {label}.", "",
+             "| Run | Tone (dBFS) | SNDR (dB) | Predicted | SFDR (dBc) | Predicted | HD3 (dBc) | "
+             "Predicted | HD2 (dBc) | SNDR, SFDR at the pair | HD3 at the drivers | Drift (dBFS) | "
+             "Full scale (V) | Skew (ps) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for folder, run in runs.items():
+        where = folder.replace("tt_sample_", "tt, sample ")
+        lines.append(
+            f"| {where} | {run['tone_dbfs']:.2f} | {number(run['sndr_db'])} | "
+            f"{number(run['predicted_sndr_db'])} | {number(run['sfdr_dbc'])} | "
+            f"{number(run['predicted_sfdr_dbc'])} | {number(run['hd3_dbc'])} | "
+            f"{number(run['predicted_hd3_dbc'])} | {number(run['hd2_dbc'])} | "
+            f"{number(run['sndr_pair_db'])}, {number(run['sfdr_pair_dbc'])} | "
+            f"{number(run['hd3_driver_dbc'])} | {number(run['drift_dbfs'])} | "
+            f"{run['full_scale_v']:.4f} | {run['skew_ps']:+.1f} |")
+    worst = min(runs, key=lambda name: runs[name]["sfdr_dbc"])
+    lowest = min(runs, key=lambda name: runs[name]["sndr_db"])
+    tt = runs["tt"]
+    expected = predicted["tt"]["full_scale_v"]
+    lines += ["", f"The least SFDR is {number(runs[worst]['sfdr_dbc'])} dBc at "
+              f"{worst.replace('tt_sample_', 'tt, sample ')} and the least SNDR "
+              f"{number(runs[lowest]['sndr_db'])} dB at "
+              f"{lowest.replace('tt_sample_', 'tt, sample ')}, against the rows' 60 dBc and "
+              f"55 dB. The full scale at tt, the tone's amplitude over its measured level, is "
+              f"{tt['full_scale_v']:.4f} V against the prediction's {expected:.4f} V. The drift "
+              "column is what the change of the record's filtered value over one record would "
+              "leak into the 625 kHz bin, so a record that still settles shows there.", ""]
+    return {"lines": lines, **runs}
+
+
 def asdm1(sizing_path, signoff_dir, root=".", times=None):
     """The whole modulator: the idle frequency against its prediction at every point, the
     startup runs, the supply and area of each cell, the MOSFET count and the cost."""
@@ -781,6 +846,9 @@ def asdm1(sizing_path, signoff_dir, root=".", times=None):
               f"{max(idle, key=lambda k: idle[k]['idda_ma'])[1]} C: "
               f"{number(max(r['idda_ma'] for r in idle.values()), 3)} mA.", ""]
 
+    tone = tone_section(signoff_dir, predicted, record["corner_temps"], label)
+    lines += tone["lines"]
+
     cells_netlist = signoff_dir / "spec" / "idle" / "tt_temp_27" / "cells.spice"
     count = mosfets(cells_netlist)
     ff = idle[("ff_cold", record["corner_temps"]["ff_cold"])]
@@ -792,7 +860,10 @@ def asdm1(sizing_path, signoff_dir, root=".", times=None):
               f"time points against its budget of {IDLE_BUDGET_S:g} s a run, and the startup "
               f"bench {number(startup['ff_cold']['analysis_s'], 1)} s and "
               f"{startup['ff_cold']['tran_points']:.0f} time points against "
-              f"{STARTUP_BUDGET_S:g} s."]
+              f"{STARTUP_BUDGET_S:g} s. The tone bench took "
+              f"{number(tone['ff_cold']['analysis_s'], 1)} s and "
+              f"{tone['ff_cold']['tran_points']:.0f} time points at ff_cold against "
+              f"{TONE_BUDGET_S:g} s."]
     if times:
         lines += ["", f"In the CI run that made this sign-off run, the build took "
                   f"{times['build_s']:.0f} s wall, the tests {times['tests_s']:.0f} s and the "

@@ -68,3 +68,52 @@ def test_a_ci_log_that_lacks_a_time_fails(tmp_path, cut, message):
         report.ci_times(path)
     with pytest.raises(report.ReportError, match="unreadable"):
         report.ci_times(tmp_path / "none.log")
+
+
+# the tone table
+
+def tone_folder(root, folder, **changes):
+    figures = {name: 1.0 for name in report.TONE_FIGURES}
+    figures.update({"tone_dbfs": -6.05, "sndr_db": 60.0, "sfdr_dbc": 66.0, "full_scale_v": 0.99,
+                    "skew_ps": 3.0})
+    figures.update(changes)
+    path = root / "spec" / "tone" / folder
+    path.mkdir(parents=True)
+    (path / "run.log").write_text("tran_points = 32000\n")
+    (path / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()
+                                           if name != "tran_points"))
+
+
+def tone_signoff(root, worst=None, **changes):
+    for folder in ["tt", "ss_hot", "ff_cold"] + [f"tt_sample_{k}" for k in range(1, 7)]:
+        tone_folder(root, folder, **(changes if folder == worst else {}))
+
+
+PREDICTED = {"tt": {"full_scale_v": 0.9929}, "ss_hot": {}, "ff_cold": {}}
+
+
+@pytest.mark.parametrize("worst", ["ss_hot", "tt_sample_4"])
+def test_tone_section_names_the_least_sfdr_and_sndr(tmp_path, worst):
+    tone_signoff(tmp_path, worst, sfdr_dbc=61.5, sndr_db=57.25)
+    section = report.tone_section(tmp_path, PREDICTED, {}, "at commit abc")
+    text = "\n".join(section["lines"])
+    where = worst.replace("tt_sample_", "tt, sample ")
+    assert f"The least SFDR is 61.5 dBc at {where}" in text
+    assert f"least SNDR 57.2 dB at {where}" in text
+    assert text.count("| tt, sample ") == 6 and "at commit abc" in text
+
+
+def test_tone_section_without_a_figure_fails(tmp_path):
+    tone_signoff(tmp_path)
+    post = tmp_path / "spec" / "tone" / "tt_sample_3" / "post.log"
+    post.write_text(post.read_text().replace("hd3_driver_dbc", "hd3_other_dbc"))
+    with pytest.raises(report.ReportError, match="tt_sample_3 printed no hd3_driver_dbc"):
+        report.tone_section(tmp_path, PREDICTED, {}, "")
+
+
+def test_tone_section_without_a_sample_fails(tmp_path):
+    tone_signoff(tmp_path)
+    for path in (tmp_path / "spec" / "tone" / "tt_sample_6").iterdir():
+        path.unlink()
+    with pytest.raises(report.ReportError, match="unreadable"):
+        report.tone_section(tmp_path, PREDICTED, {}, "")
