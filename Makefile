@@ -18,8 +18,8 @@ VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tc
 GDS = $(CELLS:%=build/gds/%.gds) build/gds/asdm1.gds
 
 .PHONY: all views gds check check-ring copy study-vi-accuracy study-comparator-accuracy \
-        study-level-accuracy study-loop study-tone-accuracy study-tone-long monte-carlo \
-        wiring clean
+        study-level-accuracy study-loop study-tone-accuracy study-tone-long spectrum \
+        monte-carlo wiring clean
 
 all: views gds
 
@@ -115,6 +115,10 @@ study-tone-long: all
 	printf '\n[[bench]]\nname = "tone_long"\ndeck = "bench/tone_long.sp"\npost = "python3 -m arrhythmic_sizer.bench tone_long"\nminutes = 240\n' \
 	    >> build/study/signoff/tone_long.toml
 	signoff sim build/study/signoff/tone_long.toml tone_long --corner tt
+
+# the in-band spectrum of the last sign-off's tone run at tt, as a picture in build/
+spectrum:
+	$(PYTHON) -m arrhythmic_sizer.plot build/signoff/asdm1/spec/tone/tt --out build/reports/tone_tt.png
 
 # 200 mismatch samples of the idle bench at tt, outside CI, beside the sign-off's 40 of its
 # last run
