@@ -12,7 +12,7 @@ its delay stage and DAC (current_comparator), the bias reference with the DAC's 
 voltage (bias_reference) and the level-down stage to the decimator (level_down). The top cell
 asdm1 places them in two rows and routes them in channels (`assembly`), and its idle and
 startup benches hold the idle frequency, its prediction and the supply current on the
-extracted netlist. The loop analysis (`theory`) and the measurement of figures from PWM edge
+extracted netlist, and its tone bench the tone's level, SNDR and SFDR. The loop analysis (`theory`) and the measurement of figures from PWM edge
 times (`measure`) that the benches and predictions rest on are described in
 doc/loop_and_measurement.md, and the top cell in doc/asdm1.md. The benches and views not
 built yet are listed in signoff/pending.
@@ -35,11 +35,23 @@ wiring/asdm1.txt. `make wiring` extracts the layout as built (`signoff extract`)
 the table with `arrhythmic-sizer wiring`, whose first line names the extraction. A change of
 floorplan is followed by `make wiring` and `make` again, until the sizing stops moving.
 
-Four studies run outside CI: `make study-loop` joins the three cells' schematics as in asdm1
+The tone bench adds the front end's noise at the input as a Gaussian `trrandom` source that
+holds each value for 20 ns, with sigma = en / sqrt(2 x 20 ns). en^2 is the band average of a
+`.noise` run of the assembled front end at the corner, which the sizing holds within 10% of its
+own estimate. ngspice's `trnoise` source was tried first and gives a different draw on every run
+even with a fixed seed, which breaks a repeatable sign-off, so `trrandom` stands in for it. Its
+draw follows the run's `.option seed`, which the sign-off sets. The bench takes the source's own
+draw out of the band's bins and counts the source at its expected power instead.
+
+Seven studies run outside CI: `make study-loop` joins the three cells' schematics as in asdm1
 and prints the idle frequency against the prediction at every corner, `make
 study-comparator-accuracy` and `make study-level-accuracy` rerun the comparator and level
-benches at a 1 ps step, and `make monte-carlo` runs the idle bench over 200 mismatch samples
-at tt and writes reports/idle_monte_carlo.md beside the sign-off's 40.
+benches at a 1 ps step, `make study-tone-accuracy` reruns the tone bench at tt at
+`reltol=1e-5` and a 20 ps maximum step, `make study-tone-long` runs the tone bench's long form
+at tt (a DC phase for the full scale, then eight tone periods), `make spectrum` draws the
+in-band spectrum of the last sign-off's tone run at tt into build/reports/tone_tt.png (it needs
+ImageMagick), and `make monte-carlo` runs the idle bench over 200 mismatch samples at tt and
+writes reports/idle_monte_carlo.md beside the sign-off's 40.
 
 ## Caches
 
