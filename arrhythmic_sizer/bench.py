@@ -780,6 +780,14 @@ MODULATOR_BENCHES = {"idle": Timing(ramp=0.0, kick=1e-9, settle=0.1e-6),
                      "startup": Timing(ramp=0.2e-6, kick=0.2e-6 + 50e-9, settle=0.8e-6)}
 
 
+def modulator_lines(drive, load_ff):
+    """asdm1 driven differentially about cm by the voltage of net drive, with the decimator's
+    load on both outputs."""
+    return "\n".join([f"ep inp cm {drive} 0 0.5", f"en inn cm {drive} 0 -0.5",
+                      "xdut vdda vddd 0 inp inn pwm pwm_b asdm1",
+                      f"cpwm pwm 0 {load_ff:g}f", f"cpwmb pwm_b 0 {load_ff:g}f"])
+
+
 def modulator_deck(name, load_ff, cm=1.65):
     """asdm1 at zero input after a kick, loaded on both outputs with load_ff femtofarads."""
     timing = MODULATOR_BENCHES[name]
@@ -798,11 +806,7 @@ def modulator_deck(name, load_ff, cm=1.65):
 vddd vddd 0 {{vddd}}
 vcm cm 0 {cm:g}
 vkick kick 0 pwl(0 0 {kick:.6g} 0 {kick + 0.1e-9:.6g} {MODULATOR_KICK_V:g} {end:.6g} {MODULATOR_KICK_V:g} {end + 0.1e-9:.6g} 0)
-ep inp cm kick 0 0.5
-en inn cm kick 0 -0.5
-xdut vdda vddd 0 inp inn pwm pwm_b asdm1
-cpwm pwm 0 {load_ff:g}f
-cpwmb pwm_b 0 {load_ff:g}f
+{modulator_lines("kick", load_ff)}
 .control
 tran {MODULATOR_STEP} {timing.stop:.6g} 0 {MODULATOR_MAX_STEP}
 wrdata {name}.txt v(pwm) v(pwm_b) v(xdut.drvp) v(xdut.drvn)
@@ -1043,11 +1047,7 @@ def tone_deck(points, load_ff, cm=1.65, long=False):
 vddd vddd 0 {{vddd}}
 vcm cm 0 {cm:g}
 {stimulus}
-ep inp cm in 0 0.5
-en inn cm in 0 -0.5
-xdut vdda vddd 0 inp inn pwm pwm_b asdm1
-cpwm pwm 0 {load_ff:g}f
-cpwmb pwm_b 0 {load_ff:g}f
+{modulator_lines("in", load_ff)}
 .control
 tran {MODULATOR_STEP} {stop:.6g} 0 {MODULATOR_MAX_STEP}
 wrdata {name}.txt v(pwm) v(pwm_b) v(xdut.drvp) v(xdut.drvn) v(noise)

@@ -497,6 +497,13 @@ def modulator_record(folder, name="idle", fc=63e6, rise=40e-12, fall=30e-12, vdd
     (folder / "run.log").write_text(MODULATOR_LOG.format(vddd=vddd))
 
 
+def garble(path, index):
+    """A record whose line index holds a number that does not parse."""
+    lines = path.read_text().splitlines()
+    lines[index] = lines[index].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def modulator_predictions(root, drop=None, **tables):
     table = {"tt": {"idle_mhz": {"-40": 70.1, "27": 62.9, "125": 50.2}},
              "ss_hot": {"idle_mhz": {"-40": 60.0, "27": 55.0, "125": 45.0}},
@@ -594,9 +601,7 @@ def test_missing_or_garbled_run_fails(tmp_path, damage):
     elif damage == "no log":
         log.unlink()
     elif damage == "garbled record":
-        lines = record.read_text().splitlines()
-        lines[5000] = lines[5000].replace("e", "x", 1)
-        record.write_text("\n".join(lines) + "\n")
+        garble(record, 5000)
     elif damage == "garbled log":
         log.write_text(log.read_text().replace("idda_ma = 1.234", "idda_ma = 1.2.34"))
     elif damage == "no analysis time":
@@ -791,9 +796,7 @@ def test_missing_or_garbled_tone_run_fails(tmp_path, damage):
     if damage == "no record":
         record.unlink()
     elif damage == "garbled record":
-        lines = record.read_text().splitlines()
-        lines[2000] = lines[2000].replace("e", "x", 1)
-        record.write_text("\n".join(lines) + "\n")
+        garble(record, 2000)
     elif damage == "short record":
         lines = record.read_text().splitlines()
         record.write_text("\n".join(lines[:len(lines) * 9 // 10]) + "\n")

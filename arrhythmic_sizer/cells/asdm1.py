@@ -314,7 +314,14 @@ def check_rest(name, probes, vdd):
 def tone_terms(point, converter_hd3_dbc, noise_v_rthz, full_scale_v, band_hz,
                modulation=bench.TONE_FRACTION):
     """The terms of a tone's SNDR at one point: noise power in units of full scale squared,
-    and the converter's and the loop's own third harmonics over the tone."""
+    and the converter's and the loop's own third harmonics over the tone.
+
+    The loop's term takes the part of the dac's charge a period that is linear in the
+    summing nodes' difference at the edges, measured in the forward path with its outputs
+    held apart. The hand-over of the current between the two switches adds a part cubic in
+    the input, of the other sign, which only a run of the whole loop shows, so the term
+    stands above the loop's own third harmonic.
+    """
     sharing = point.switched / point.capacitance
     return {"noise_fs2": noise_v_rthz ** 2 * band_hz / full_scale_v ** 2,
             "converter_hd3": 10 ** (converter_hd3_dbc / 20),
