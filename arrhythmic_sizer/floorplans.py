@@ -61,9 +61,9 @@ def current_comparator(cell: Cell) -> Floorplan:
     Gates are reached from above and drains from below, so each stage sits in the band below the stage
     that drives it and most signal nets stay within one channel: the loads, buffers and drivers at the
     bottom next to the ports, then the starved stage, the latch with the followers, and the input inverters
-    with the feedback gates. The hysteresis mirror with the bias, the reference amplifier, the dac's source,
-    its sinks and the resistor chains follow upwards, and a guard ring on vss closes around the cell. The
-    dummies are added to the cell, so write its netlist after this.
+    with the feedback gates. The hysteresis mirror with the bias, the reference amplifier, the dac's source
+    between its steering switches, its sinks and the resistor chains follow upwards, and a guard ring on vss
+    closes around the cell. The dummies are added to the cell, so write its netlist after this.
     """
     chains = unit_groups(cell, r"rr|rkp|rkn")
     width = estimated_array_width(cell, chains, 1)
@@ -80,7 +80,8 @@ def current_comparator(cell: Cell) -> Floorplan:
     inputs = centred("inputs", r"mia[pn]")
     inverters = centred("inverters", r"mib[pn]")
     hysteresis = centred("mirror", r"mbi|mh[pn]|mbc", inner=("mhp", "mhn"))
-    dac = [fitted("source", r"mds|mpd"), fitted("sinks", r"mr|mk[pn]"), array(cell, "chains", chains, 1)]
+    source = fitted("source", r"mds|mpd")
+    dac = [fitted("sinks", r"mr|mk[pn]"), array(cell, "chains", chains, 1)]
 
     # p channel from the left edge inwards, the n channel as its mirror image
     channel_p = []
@@ -91,15 +92,19 @@ def current_comparator(cell: Cell) -> Floorplan:
         return left + list(middle) + [mirror(group, group.name[:-1] + "n", twin) for group in reversed(left)]
 
     # the feedback nfets keep a ring of their own, since their hvi leaves notches beside taller devices
-    bands = [mirrored(("load", ["clp_0"]), ("pdrive", ["mswp", "mdbp", "mebp"]), ("ndrive", ["mdap", "meap"])),
+    bands = [mirrored(("load", ["clp_0"]), ("pdrive", ["mdbp", "mebp"]), ("ndrive", ["mdap", "meap"])),
              mirrored(("pstarve", ["mspp", "mwpp"]), ("nstarve", ["mwnp", "msnp"])),
              mirrored(("platch", ["mfpp", "mlap", "mlbp"]), ("nlatch", ["mfnp", "mlcp", "mldp"])),
              mirrored(("nfeedback", ["mtnp"]), middle=[inputs]),
              mirrored(("pfeedback", ["mtpp"]), middle=[inverters])]
 
+    # the steering switches flank the source, because the dac node moves with the summing node that it feeds
+    # and its capacitance then puts a third harmonic into the loop
+    steering = mirrored(("steer", ["mswp"]), middle=[source])
+
     # bias nfets split either side of the mirror, the reference amplifier's pfets in a band of their own
     devices = {d.name: d for d in cell.devices}
-    placed = [group for band in bands for group in band] + [hysteresis] + dac
+    placed = [group for band in bands + [steering] for group in band] + [hysteresis] + dac
     sides = ([], [])
     for name in sorted(remaining(cell, placed, "nfet"), key=lambda n: -estimated_width(devices[n])):
         min(sides, key=lambda names: sum(estimated_width(devices[n]) for n in names)).append(name)
@@ -108,7 +113,7 @@ def current_comparator(cell: Cell) -> Floorplan:
     pfets = remaining(cell, placed, "pfet")
     if pfets:
         bands.append([Group("reference", [pfets])])
-    bands += [[group] for group in dac]
+    bands += [steering] + [[group] for group in dac]
 
     # nets on twin terminals of the two channels are routed as mirror images
     twins = set()

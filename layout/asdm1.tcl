@@ -26,10 +26,10 @@ select clear
 getcell level_down child 0 0 parent 124.540um 127.590um
 identify xl
 select clear
-getcell vi_converter child 0 0 parent 4.000um 151.760um
+getcell vi_converter child 0 0 parent 4.000um 150.860um
 identify xvi
 select clear
-getcell current_comparator child 0 0 parent 86.940um 151.760um
+getcell current_comparator child 0 0 parent 87.940um 150.860um
 identify xc
 select clear
 
@@ -37,39 +37,43 @@ box values 7.400um 8.200um 66.540um 9.400um
 paint m4
 box values 62.540um 9.800um 67.340um 11.000um
 paint m4
-box values 0.000um 1.000um 147.170um 3.000um
+box values 0.000um 1.000um 156.320um 3.000um
 paint m4
-box values 0.000um 3.400um 147.170um 5.400um
+box values 0.000um 3.400um 156.320um 5.400um
 paint m4
-box values 0.000um 5.800um 147.170um 7.800um
+box values 0.000um 5.800um 156.320um 7.800um
 paint m4
-box values 130.455um 144.860um 133.740um 145.360um
+box values 133.340um 144.860um 135.930um 145.360um
 paint m4
-box values 103.255um 146.660um 132.140um 147.160um
+box values 108.330um 146.660um 132.140um 147.160um
 paint m4
-box values 86.740um 146.660um 100.455um 147.160um
+box values 86.740um 146.660um 93.530um 147.160um
 paint m4
 box values 31.200um 147.560um 88.740um 148.060um
 paint m4
 box values 30.400um 146.660um 85.540um 147.160um
 paint m4
-box values 24.800um 144.860um 121.255um 145.360um
+box values 24.800um 144.860um 126.330um 145.360um
 paint m4
-box values 28.800um 145.760um 113.255um 146.260um
+box values 28.800um 145.760um 118.330um 146.260um
 paint m4
-box values 66.140um 149.360um 102.055um 149.860um
+box values 66.140um 149.360um 85.340um 149.860um
 paint m4
-box values 63.200um 148.460um 132.455um 148.960um
+box values 63.200um 148.460um 86.140um 148.960um
 paint m4
-box values 0.000um 140.060um 147.170um 142.060um
+box values 0.000um 140.060um 156.320um 142.060um
 paint m4
-box values 84.940um 150.260um 116.740um 150.760um
+box values 86.540um 148.460um 116.740um 148.960um
 paint m4
-box values 0.000um 142.460um 147.170um 144.460um
+box values 0.000um 142.460um 156.320um 144.460um
 paint m4
-box values 0.000um 306.410um 147.170um 308.410um
+box values 84.940um 308.370um 115.930um 308.870um
 paint m4
-box values 84.940um 308.810um 114.055um 309.310um
+box values 85.740um 309.270um 126.330um 309.770um
+paint m4
+box values 0.000um 305.970um 156.320um 307.970um
+paint m4
+box values 86.540um 310.170um 119.130um 310.670um
 paint m4
 box values 31.200um 138.460um 31.600um 148.060um
 paint m3
@@ -93,7 +97,7 @@ box values 85.140um 138.460um 85.540um 147.160um
 paint m3
 box values 91.540um 1.000um 91.940um 79.920um
 paint m3
-box values 116.340um 138.460um 116.740um 150.760um
+box values 116.340um 138.460um 116.740um 148.960um
 paint m3
 box values 93.940um 138.460um 94.340um 144.460um
 paint m3
@@ -109,49 +113,53 @@ box values 134.140um 3.400um 134.540um 128.190um
 paint m3
 box values 130.940um 5.800um 131.340um 128.190um
 paint m3
-box values 30.400um 146.660um 30.800um 152.360um
+box values 30.400um 146.660um 30.800um 151.460um
 paint m3
-box values 20.000um 284.730um 20.400um 310.310um
+box values 20.000um 283.830um 20.400um 311.670um
 paint m3
-box values 16.000um 284.730um 16.400um 310.310um
+box values 16.000um 283.830um 16.400um 311.670um
 paint m3
-box values 66.400um 149.360um 66.800um 152.360um
+box values 66.400um 149.360um 66.800um 151.460um
 paint m3
-box values 63.200um 148.460um 63.600um 152.360um
+box values 63.200um 148.460um 63.600um 151.460um
 paint m3
-box values 41.600um 284.730um 42.000um 308.410um
+box values 41.600um 283.830um 42.000um 307.970um
 paint m3
-box values 34.400um 142.460um 34.800um 152.360um
+box values 34.400um 142.460um 34.800um 151.460um
 paint m3
-box values 90.455um 142.460um 90.855um 152.360um
+box values 91.530um 142.460um 91.930um 151.460um
 paint m3
-box values 99.255um 140.060um 99.655um 152.360um
+box values 92.330um 140.060um 92.730um 151.460um
 paint m3
-box values 100.055um 146.660um 100.455um 152.360um
+box values 93.130um 146.660um 93.530um 151.460um
 paint m3
-box values 112.855um 145.760um 113.255um 152.360um
+box values 117.930um 145.760um 118.330um 151.460um
 paint m3
-box values 120.855um 144.860um 121.255um 152.360um
+box values 125.930um 144.860um 126.330um 151.460um
 paint m3
-box values 130.455um 144.860um 130.855um 152.360um
+box values 135.530um 144.860um 135.930um 151.460um
 paint m3
-box values 103.255um 146.660um 103.655um 152.360um
+box values 108.330um 146.660um 108.730um 151.460um
 paint m3
-box values 113.655um 304.810um 114.055um 309.310um
+box values 118.730um 304.370um 119.130um 310.670um
 paint m3
-box values 132.055um 148.460um 132.455um 152.360um
+box values 125.930um 304.370um 126.330um 309.770um
 paint m3
-box values 101.655um 149.360um 102.055um 152.360um
+box values 115.530um 304.370um 115.930um 308.870um
 paint m3
 box values 66.140um 8.200um 66.540um 149.860um
 paint m3
+box values 84.940um 149.360um 85.340um 308.870um
+paint m3
 box values 66.940um 9.800um 67.340um 148.960um
+paint m3
+box values 85.740um 148.460um 86.140um 309.770um
 paint m3
 box values 1.000um 1.000um 3.000um 142.060um
 paint m3
-box values 1.000um 140.060um 3.000um 308.410um
+box values 1.000um 140.060um 3.000um 307.970um
 paint m3
-box values 84.940um 150.260um 85.340um 309.310um
+box values 86.540um 148.460um 86.940um 310.670um
 paint m3
 box values 3.400um 5.800um 5.400um 144.460um
 paint m3
@@ -177,7 +185,7 @@ box values 85.180um 146.700um 85.500um 147.120um
 paint via3
 box values 91.580um 1.040um 91.900um 2.960um
 paint via3
-box values 116.380um 150.300um 116.700um 150.720um
+box values 116.380um 148.500um 116.700um 148.920um
 paint via3
 box values 93.980um 142.500um 94.300um 144.420um
 paint via3
@@ -195,37 +203,45 @@ box values 66.440um 149.400um 66.760um 149.820um
 paint via3
 box values 63.240um 148.500um 63.560um 148.920um
 paint via3
-box values 41.640um 306.450um 41.960um 308.370um
+box values 41.640um 306.010um 41.960um 307.930um
 paint via3
 box values 34.440um 142.500um 34.760um 144.420um
 paint via3
-box values 90.495um 142.500um 90.815um 144.420um
+box values 91.570um 142.500um 91.890um 144.420um
 paint via3
-box values 99.295um 140.100um 99.615um 142.020um
+box values 92.370um 140.100um 92.690um 142.020um
 paint via3
-box values 100.095um 146.700um 100.415um 147.120um
+box values 93.170um 146.700um 93.490um 147.120um
 paint via3
-box values 112.895um 145.800um 113.215um 146.220um
+box values 117.970um 145.800um 118.290um 146.220um
 paint via3
-box values 120.895um 144.900um 121.215um 145.320um
+box values 125.970um 144.900um 126.290um 145.320um
 paint via3
-box values 130.495um 144.900um 130.815um 145.320um
+box values 135.570um 144.900um 135.890um 145.320um
 paint via3
-box values 103.295um 146.700um 103.615um 147.120um
+box values 108.370um 146.700um 108.690um 147.120um
 paint via3
-box values 113.695um 308.850um 114.015um 309.270um
+box values 118.770um 310.210um 119.090um 310.630um
 paint via3
-box values 132.095um 148.500um 132.415um 148.920um
+box values 125.970um 309.310um 126.290um 309.730um
 paint via3
-box values 101.695um 149.400um 102.015um 149.820um
+box values 115.570um 308.410um 115.890um 308.830um
 paint via3
 box values 66.180um 8.240um 66.500um 9.360um
 paint via3
 box values 66.180um 149.400um 66.500um 149.820um
 paint via3
+box values 84.980um 149.400um 85.300um 149.820um
+paint via3
+box values 84.980um 308.410um 85.300um 308.830um
+paint via3
 box values 66.980um 9.840um 67.300um 10.960um
 paint via3
 box values 66.980um 148.500um 67.300um 148.920um
+paint via3
+box values 85.780um 148.500um 86.100um 148.920um
+paint via3
+box values 85.780um 309.310um 86.100um 309.730um
 paint via3
 box values 1.040um 1.040um 2.960um 2.960um
 paint via3
@@ -233,11 +249,11 @@ box values 1.040um 140.100um 2.960um 142.020um
 paint via3
 box values 1.040um 140.100um 2.960um 142.020um
 paint via3
-box values 1.040um 306.450um 2.960um 308.370um
+box values 1.040um 306.010um 2.960um 307.930um
 paint via3
-box values 84.980um 150.300um 85.300um 150.720um
+box values 86.580um 148.500um 86.900um 148.920um
 paint via3
-box values 84.980um 308.850um 85.300um 309.270um
+box values 86.580um 310.210um 86.900um 310.630um
 paint via3
 box values 3.440um 5.840um 5.360um 7.760um
 paint via3
@@ -253,10 +269,10 @@ port make 2
 box values 0.000um 5.800um 0.600um 7.800um
 label vss c metal4
 port make 3
-box values 16.000um 309.710um 16.400um 310.310um
+box values 16.000um 311.070um 16.400um 311.670um
 label inp c metal3
 port make 4
-box values 20.000um 309.710um 20.400um 310.310um
+box values 20.000um 311.070um 20.400um 311.670um
 label inn c metal3
 port make 5
 box values 129.340um 0.000um 129.740um 0.600um
@@ -265,9 +281,9 @@ port make 6
 box values 133.340um 0.000um 133.740um 0.600um
 label pwm_b c metal3
 port make 7
-box values 103.255um 146.660um 103.855um 147.160um
+box values 108.330um 146.660um 108.930um 147.160um
 label drvp c metal4
-box values 130.455um 144.860um 131.055um 145.360um
+box values 133.340um 144.860um 133.940um 145.360um
 label drvn c metal4
 box values 62.540um 9.800um 63.140um 11.000um
 label sump c metal4
@@ -277,7 +293,7 @@ box values 28.800um 145.760um 29.400um 146.260um
 label outp c metal4
 box values 24.800um 144.860um 25.400um 145.360um
 label outn c metal4
-box values 84.940um 150.260um 85.540um 150.760um
+box values 86.540um 148.460um 87.140um 148.960um
 label vref c metal4
 
 gds write [file join $root build/gds/asdm1.gds]
