@@ -199,13 +199,16 @@ def write_comparator(goal, tables, converter, integrator, gmc_cell, scopes, buil
               "idle": idle, "idle_bare": {name: point.summary() for name, point in design.bare.items()},
               "bench": expected, "bench_sum_v": sum_v,
               "bench_step_ua": 1e6 * bench.COMPARATOR_STEP_A, "noise": noise,
+              "margins": [dict(asdict(m), volts=m.volts) for m in design.margins],
               "search": design.search}
     write(build / "sizing" / "current_comparator.json", json.dumps(record, indent=1) + "\n")
     (corner, temp), margin = design.worst()
     tt = idle["tt"]["27"]
+    low = headroom.worst(design.margins)
     print(f"current_comparator: idle {tt['fc_mhz']:.1f} MHz at tt, least margin to the window "
           f"{100 * margin:.1f}% ({corner} at {temp:g} C), mim load {design.sizes.load_side:g} um, "
-          f"vref {design.vref:.4f} V, dac noise {noise['tt']['dac_nv']:.1f} nV/rtHz at tt")
+          f"vref {design.vref:.4f} V, dac noise {noise['tt']['dac_nv']:.1f} nV/rtHz at tt, "
+          f"worst margin {1e3 * low.volts:.0f} mV ({low.device} at {low.corner})")
     design.check()
     return design, cell
 

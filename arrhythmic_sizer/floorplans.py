@@ -61,9 +61,9 @@ def current_comparator(cell: Cell) -> Floorplan:
     Gates are reached from above and drains from below, so each stage sits in the band below the stage
     that drives it and most signal nets stay within one channel: the loads, buffers and drivers at the
     bottom next to the ports, then the starved stage, the latch with the followers, and the input inverters
-    with the feedback gates. The hysteresis mirror with the bias, the reference amplifier, the dac's source
-    between its steering switches, its sinks and the resistor chains follow upwards, and a guard ring on vss
-    closes around the cell. The dummies are added to the cell, so write its netlist after this.
+    with the feedback gates. The hysteresis mirror with the bias, the reference amplifier, the dac's cascodes
+    between its steering switches, its source, its sinks and the resistor chains follow upwards, and a guard
+    ring on vss closes around the cell. The dummies are added to the cell, so write its netlist after this.
     """
     chains = unit_groups(cell, r"rr|rkp|rkn")
     width = estimated_array_width(cell, chains, 1)
@@ -80,8 +80,8 @@ def current_comparator(cell: Cell) -> Floorplan:
     inputs = centred("inputs", r"mia[pn]")
     inverters = centred("inverters", r"mib[pn]")
     hysteresis = centred("mirror", r"mbi|mh[pn]|mbc", inner=("mhp", "mhn"))
-    source = fitted("source", r"mds|mpd")
-    dac = [fitted("sinks", r"mr|mk[pn]"), array(cell, "chains", chains, 1)]
+    cascodes = centred("cascodes", r"mc[sd]")
+    dac = [fitted("source", r"mds|mpd"), fitted("sinks", r"mr|mk[pn]"), array(cell, "chains", chains, 1)]
 
     # p channel from the left edge inwards, the n channel as its mirror image
     channel_p = []
@@ -98,9 +98,9 @@ def current_comparator(cell: Cell) -> Floorplan:
              mirrored(("nfeedback", ["mtnp"]), middle=[inputs]),
              mirrored(("pfeedback", ["mtpp"]), middle=[inverters])]
 
-    # the steering switches flank the source, because the dac node moves with the summing node that it feeds
-    # and its capacitance then puts a third harmonic into the loop
-    steering = mirrored(("steer", ["mswp"]), middle=[source])
+    # the steering switches flank the output cascodes, because the dac node moves with the summing node that
+    # it feeds and its capacitance then puts a third harmonic into the loop
+    steering = mirrored(("steer", ["mswp"]), middle=[cascodes])
 
     # bias nfets split either side of the mirror, the reference amplifier's pfets in a band of their own
     devices = {d.name: d for d in cell.devices}

@@ -23,7 +23,7 @@ xmspp spp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=6
 xmwpp dp zp spp vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 xmwnp dp zp snp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xmsnp snp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=3
-xclp_0 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+xclp_0 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xmeap ep dp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 xmebp ep dp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xmdap drvp ep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
@@ -44,21 +44,27 @@ xmspn spn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=6
 xmwpn dn zn spn vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 xmwnn dn zn snn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xmsnn snn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=3
-xcln_0 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+xcln_0 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xmean en dn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 xmebn en dn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xmdan drvn en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 xmdbn drvn en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
 xmswp sumn drvp dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xmswn sump drvn dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-xmds_0 dac vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmpd_0 vgp vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmds_1 dac vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmpd_1 vgp vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmds_2 dac vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmpd_2 vgp vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmds_3 dac vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmpd_3 vgp vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
+xmds_0 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
+xmpd_0 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
+xmds_1 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
+xmpd_1 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
+xmds_2 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
+xmpd_2 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
+xmds_3 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
+xmpd_3 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
+xmcs_0 dac vcas ps vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
+xmcd_0 vgp vcas pd vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
+xmcs_1 dac vcas ps vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
+xmcd_1 vgp vcas pd vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
+xmbk_0 vcas ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+xmcb vcas vcas vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6
 xmr_0 vgp vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xmr_1 vgp vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xmr_2 vgp vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
@@ -115,6 +121,8 @@ xinverters_dummy0 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5
 xinverters_dummy1 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5
 xmirror_dummy0 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xmirror_dummy1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+xcascodes_dummy0 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xcascodes_dummy1 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xsource_dummy0 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
 xsource_dummy1 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
 xsource_dummy2 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4

@@ -62,6 +62,20 @@ def test_the_dac_steers_so_that_the_loop_is_negative():
     assert [steer[name]["g"] for name in chain] == ["yp", "zp", "dp", "ep"]
 
 
+def test_the_source_is_a_wide_swing_cascode_mirror():
+    s = cc.Sizes()
+    nets = {d.name: d.nets for d in cc.build(s).devices}
+    assert nets["mpd_0"] == {"d": "pd", "g": "vgp", "s": "vdda", "b": "vdda"}
+    assert nets["mds_0"] == {"d": "ps", "g": "vgp", "s": "vdda", "b": "vdda"}
+    for k in range(s.cascode_units):
+        assert nets[f"mcd_{k}"] == {"d": "vgp", "g": "vcas", "s": "pd", "b": "vdda"}
+        assert nets[f"mcs_{k}"] == {"d": "dac", "g": "vcas", "s": "ps", "b": "vdda"}
+    assert nets["mcb"] == {"d": "vcas", "g": "vcas", "s": "vdda", "b": "vdda"}
+    assert nets["mbk_0"] == {"d": "vcas", "g": "ibias", "s": "vss", "b": "vss"}
+    assert sorted(net for terminals in nets.values() for net in terminals.values()
+                  if net == "dac") == ["dac"] * (2 + s.cascode_units)
+
+
 def test_the_sinks_carry_half_the_reference_at_its_density():
     s = cc.Sizes()
     cell = cc.build(s)
@@ -124,6 +138,25 @@ def test_dac_current_falls_with_the_resistor_when_hot(table):
     ratio = float(table.res_ohm(s.r_segment_l) / table.res_ohm(s.r_segment_l, 125.0))
     hot = cc.dac_current(table, s, vref, 1.95, temp=125.0)
     assert hot / cc.dac_current(table, s, vref, 1.95) == pytest.approx(ratio, rel=1e-3)
+
+
+def test_the_cascodes_hold_the_mirror_drains_level(table):
+    s = cc.Sizes()
+    vref = cc.reference_voltage(table, s)
+    low, high = (cc.dac_point(table, s, vref, node) for node in (1.9, 2.05))
+    assert low.source_vsd == pytest.approx(low.diode_vsd, abs=0.03)
+    assert high.current == pytest.approx(low.current, rel=2e-3)
+    assert high.dac - low.dac == pytest.approx(0.15, abs=0.02)
+
+
+def test_the_dac_keeps_its_headroom_over_the_swing(table):
+    s = cc.Sizes()
+    margins = cc.dac_margins(table, s, cc.reference_voltage(table, s), 1.99)
+    assert {m.device for m in margins} == {"mds", "mcs", "mpd", "mcd", "mbk"}
+    assert min(m.volts for m in margins) >= 0.15
+    squeezed = replace(s, cascode_bias_l=1.0)
+    with pytest.raises(cc.headroom.HeadroomError, match="margins under 150 mV"):
+        cc.headroom.check(cc.dac_margins(table, squeezed, cc.reference_voltage(table, s), 1.99))
 
 
 def test_hysteresis_sink_is_its_share_of_a_bias_unit(table):

@@ -302,7 +302,7 @@ def test_current_comparator_floorplan_holds_every_device(change):
     groups = {g.name: g for band in plan.bands for g in band}
     devices = {d.name: d for d in cell.devices}
     arrays = {"chains": r"rr|rkp|rkn", "sinks": r"mr|mk[pn]", "mirror": r"mbi|mh[pn]|mbc",
-              "inputs": r"mia[pn]", "inverters": r"mib[pn]", "source": r"mds|mpd"}
+              "inputs": r"mia[pn]", "inverters": r"mib[pn]", "source": r"mds|mpd", "cascodes": r"mc[sd]"}
     for name, pattern in arrays.items():
         rows = groups[name].rows
         for row in rows:
@@ -320,7 +320,7 @@ def test_current_comparator_floorplan_holds_every_device(change):
     # the n channel mirrors the p channel, and its nets are routed as the twins of the p channel's
     pairs = [(g, groups[g.name[:-1] + "n"]) for g in groups.values() if g.name.endswith("_p")]
     assert {g.name for g, _ in pairs} >= {"load_p", "pdrive_p", "ndrive_p", "pstarve_p", "nstarve_p",
-                                          "platch_p", "nlatch_p", "nfeedback_p", "pfeedback_p"}
+                                          "platch_p", "nlatch_p", "nfeedback_p", "pfeedback_p", "steer_p"}
     for left, right in pairs:
         assert right.rows == [[floorplans.twin(n) for n in reversed(row)] for row in left.rows]
         assert right.flipped == {n for row in right.rows for n in row} and not left.flipped

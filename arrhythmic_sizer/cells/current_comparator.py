@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 
-from .. import bench, loop, measure, spice, theory, wiring
+from .. import bench, headroom, loop, measure, spice, theory, wiring
 from ..circuit import Cell
 from . import gmc_integrator, vi_converter
 
@@ -72,12 +72,18 @@ class Sizes:
     driver_n_w: float = 4.0
     driver_p_w: float = 8.0
     gate_l: float = 0.5
-    # dac: steering pair, source mirror, sinks and their degeneration
+    # dac: steering pair, source mirror with its cascodes and their bias, sinks and their
+    # degeneration
     steer_w: float = 4.0
     steer_l: float = 0.5
     source_w: float = 10.0
     source_l: float = 4.0
     source_units: int = 4
+    cascode_w: float = 8.0
+    cascode_l: float = 0.5
+    cascode_units: int = 2
+    cascode_bias_w: float = 4.0
+    cascode_bias_l: float = 6.0
     sink_w: float = 5.0
     sink_l: float = 4.0
     sink_units: int = 4
@@ -156,8 +162,16 @@ def build(sizes: Sizes) -> Cell:
     pfet("mswp", "sumn", "drvp", "dac", s.steer_w, s.steer_l)
     pfet("mswn", "sump", "drvn", "dac", s.steer_w, s.steer_l)
     for k in range(s.source_units):
-        pfet(f"mds_{k}", "dac", "vgp", "vdda", s.source_w, s.source_l)
-        pfet(f"mpd_{k}", "vgp", "vgp", "vdda", s.source_w, s.source_l)
+        pfet(f"mds_{k}", "ps", "vgp", "vdda", s.source_w, s.source_l)
+        pfet(f"mpd_{k}", "pd", "vgp", "vdda", s.source_w, s.source_l)
+
+    # wide-swing cascodes, so that the mirror's drains stay put while the dac node follows
+    # the summing node that it feeds; their gate is a long diode on a unit of ibias
+    for k in range(s.cascode_units):
+        pfet(f"mcs_{k}", "dac", "vcas", "ps", s.cascode_w, s.cascode_l)
+        pfet(f"mcd_{k}", "vgp", "vcas", "pd", s.cascode_w, s.cascode_l)
+    nfet("mbk_0", "vcas", "ibias", "vss", s.unit_w, s.unit_l)
+    pfet("mcb", "vcas", "vcas", "vdda", s.cascode_bias_w, s.cascode_bias_l)
 
     # reference: vref across r_dac, and sinks of half the current with twice the resistance
     for k in range(2 * s.sink_units):
@@ -216,18 +230,62 @@ def reference_voltage(table, sizes, current=loop.I_DAC_A):
     return current * r_dac(table, sizes)
 
 
-def dac_current(table, sizes, vref, sum_cm, temp=None):
-    """Current that the source steers: vref over r_dac, through the pmos mirror.
+@dataclass
+class DacPoint:
+    """Operating point of the dac's source: currents in amperes, voltages in volts."""
 
-    The mirror's input diode and its output differ in drain voltage only; the output
-    sits on the summing node through a steering switch that is fully on.
+    reference: float
+    current: float
+    vsg: float
+    vcas: float
+    diode_vsd: float
+    source_vsd: float
+    dac: float
+
+
+def bisect(function, low, high, steps=40):
+    """The root of a function that rises from low to high."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (middle, high) if function(middle) < 0 else (low, middle)
+    return (low + high) / 2
+
+
+def dac_point(table, sizes, vref, sum_cm, temp=None, unit=loop.UNIT_A):
+    """The source's operating point: vref over r_dac through the cascoded pmos mirror.
+
+    The cascode bias is a pfet diode on a unit nfet of the ibias mirror. The reference cascode
+    carries the reference, which sets the mirror's drain voltage on its side. The output
+    cascode's drain sits on the summing node through a steering switch that is fully on.
     """
     s = sizes
     reference = vref / r_dac(table, s, temp)
     bias = vi_converter.bias_of(table)
     vdd = table.corner.vdd
-    vsg = bias.diode("pfet", reference / s.source_units, s.source_l, s.source_w)
-    diode = float(bias.fet("pfet", vsg, vsg, 0.0, s.source_l, s.source_w)["id"])
+
+    # cascode bias: the unit nfet's current at its own drain voltage
+    vgs = bias.diode("nfet", unit, s.unit_l, s.unit_w)
+    diode = float(bias.fet("nfet", vgs, vgs, 0.0, s.unit_l, s.unit_w)["id"])
+
+    def bias_drop(drop):
+        sink = float(bias.fet("nfet", vgs, vdd - drop, 0.0, s.unit_l, s.unit_w)["id"])
+        return bias.diode("pfet", unit * sink / diode, s.cascode_bias_l, s.cascode_bias_w)
+
+    vcas = vdd - vi_converter.converge(bias_drop, 2.0)
+    share = reference / s.source_units
+
+    def cascode(vsd, drain):
+        """Current of the cascodes over a mirror drain vsd below vdd, their drain at drain."""
+        return float(bias.fet("pfet", vdd - vsd - vcas, max(vdd - vsd - drain, 0.0), vsd,
+                              s.cascode_l, s.cascode_w)["id"]) * s.cascode_units
+
+    # reference side: the mirror's gate and drain that carry the reference
+    def gate(vsd):
+        return bias.vgs("pfet", share, vsd, 0.0, s.source_l, s.source_w)
+
+    diode_vsd = bisect(lambda vsd: reference - cascode(vsd, vdd - gate(vsd)), 0.05, 1.5)
+    vsg = gate(diode_vsd)
+    mirrored = float(bias.fet("pfet", vsg, diode_vsd, 0.0, s.source_l, s.source_w)["id"])
 
     # drop across the switch: its gate is at vss and its drain on the summing node
     low, high = 0.0, 1.0
@@ -236,8 +294,50 @@ def dac_current(table, sizes, vref, sum_cm, temp=None):
         current = float(table.fet("pfet", sum_cm + drop, drop, 0.0, s.steer_l, s.steer_w,
                                   noise=False)["id"])
         low, high = (drop, high) if current < reference else (low, drop)
-    output = float(bias.fet("pfet", vsg, vdd - sum_cm - drop, 0.0, s.source_l, s.source_w)["id"])
-    return reference * output / diode
+    dac = sum_cm + drop
+
+    def source(vsd):
+        return float(bias.fet("pfet", vsg, vsd, 0.0, s.source_l, s.source_w)["id"])
+
+    source_vsd = bisect(lambda vsd: s.source_units * source(vsd) - cascode(vsd, dac), 0.05,
+                        vdd - dac)
+    current = reference * source(source_vsd) / mirrored
+    return DacPoint(reference, current, vsg, vcas, diode_vsd, source_vsd, dac)
+
+
+def dac_current(table, sizes, vref, sum_cm, temp=None):
+    """Current that the source steers."""
+    return dac_point(table, sizes, vref, sum_cm, temp).current
+
+
+def dac_margins(table, sizes, vref, sum_cm, swing=loop.SWING_V / 2):
+    """Saturation margins of the source's mirror, its cascodes and their bias sink, with the
+    summing node swing volts either side of sum_cm."""
+    s = sizes
+    bias = vi_converter.bias_of(table)
+    vdd = table.corner.vdd
+    corner = table.corner.name
+    margins = []
+    for label, node in (("swing low", sum_cm - swing), ("swing high", sum_cm + swing)):
+        point = dac_point(table, s, vref, node)
+        margins.append(headroom.Margin("mds", "source", corner, label, point.source_vsd,
+                                       bias.vdsat("pfet", point.vsg, point.source_vsd, 0.0,
+                                                  s.source_l, s.source_w)))
+        vsd = vdd - point.source_vsd - point.dac
+        margins.append(headroom.Margin("mcs", "cascode", corner, label, vsd, bias.vdsat(
+            "pfet", vdd - point.source_vsd - point.vcas, vsd, point.source_vsd, s.cascode_l,
+            s.cascode_w)))
+    margins.append(headroom.Margin("mpd", "source", corner, "quiescent", point.diode_vsd,
+                                   bias.vdsat("pfet", point.vsg, point.diode_vsd, 0.0,
+                                              s.source_l, s.source_w)))
+    vsd = point.vsg - point.diode_vsd
+    margins.append(headroom.Margin("mcd", "cascode", corner, "quiescent", vsd, bias.vdsat(
+        "pfet", vdd - point.diode_vsd - point.vcas, vsd, point.diode_vsd, s.cascode_l,
+        s.cascode_w)))
+    vgs = bias.diode("nfet", loop.UNIT_A, s.unit_l, s.unit_w)
+    margins.append(headroom.Margin("mbk", "source", corner, "quiescent", point.vcas,
+                                   bias.vdsat("nfet", vgs, point.vcas, 0.0, s.unit_l, s.unit_w)))
+    return margins
 
 
 def hysteresis_current(table, sizes, node, unit=loop.UNIT_A):
@@ -431,6 +531,7 @@ class Design:
     points: list
     search: list = field(default_factory=list)
     bare: dict = field(default_factory=dict)
+    margins: list = field(default_factory=list)
 
     def predictions(self):
         result = {}
@@ -465,6 +566,11 @@ def size(tables, integrator, gmc_cell, scopes, folder, reference="tt", workers=2
     corner = table.corner
     vref = reference_voltage(table, sizes)
     reference_point = integrator.points[reference]
+
+    # the source's mirror and cascodes in saturation at every corner over the summing nodes' swing
+    margins = [margin for name, point_table in tables.items()
+               for margin in dac_margins(point_table, sizes, vref, integrator.points[name].nodes["sum"])]
+    headroom.check(margins)
 
     def forward(trial, name, temp, bare=False, again=False):
         """The point's prediction; with again, the forward path is run a second time on a
@@ -528,7 +634,7 @@ def size(tables, integrator, gmc_cell, scopes, folder, reference="tt", workers=2
         found = list(pool.map(lambda job: forward(sizes, *job, again=True), jobs))
     points = [point for point, job in zip(found, jobs) if not job[2]]
     bare = {job[0]: point for point, job in zip(found, jobs) if job[2]}
-    return Design(sizes, vref, points, search, bare)
+    return Design(sizes, vref, points, search, bare, margins)
 
 
 # the bench's figures on the schematic, the prediction that the bench is held to
@@ -575,19 +681,18 @@ def bench_predictions(tables, design, integrator, sum_v, scopes, folder, workers
 def noise_sources(table, sizes, vref, sum_cm):
     """Drain noise of the dac's devices on the summing nodes, in the integrator's source form.
 
-    The source and its mirror diode are steered from node to node at the idle frequency, so
-    only their white noise stays in the band. The sinks stay on their nodes, and their
+    The source and its mirror's input are steered from node to node at the idle frequency, so
+    only their white noise stays in the band. The cascodes' own noise is left out, because
+    the mirror's output resistance degenerates it. The sinks stay on their nodes, and their
     degeneration divides their own noise by (1 + gm R)^2, while the resistors add 4kT/R.
     """
     s = sizes
     bias = vi_converter.bias_of(table)
-    vdd = table.corner.vdd
-    current = dac_current(table, s, vref, sum_cm)
-    unit = current / s.source_units
-    vsg = bias.diode("pfet", unit, s.source_l, s.source_w)
+    point = dac_point(table, s, vref, sum_cm)
+    current = point.current
     count, finger = vi_converter.fingers(s.source_w)
-    source = table.fet("pfet", vsg, vdd - sum_cm, 0.0, s.source_l, finger, count)
-    diode = table.fet("pfet", vsg, vsg, 0.0, s.source_l, finger, count)
+    source = table.fet("pfet", point.vsg, point.source_vsd, 0.0, s.source_l, finger, count)
+    diode = table.fet("pfet", point.vsg, point.diode_vsd, 0.0, s.source_l, finger, count)
 
     sink_unit = current / 2 / s.sink_units
     resistor = 2 * r_dac(table, s)
