@@ -105,7 +105,7 @@ study-tone-accuracy: all
 	grep -q '^minutes = 240' build/study/signoff/tone_accuracy.toml
 	sed 's/^tran 20p \(.*\) 200p$$/tran 20p \1 20p/' bench/tone.sp > build/study/bench/tone.sp
 	grep -q '^tran 20p .* 20p$$' build/study/bench/tone.sp
-	signoff sim build/study/signoff/tone_accuracy.toml tone --corner tt
+	signoff sim build/study/signoff/tone_accuracy.toml tone --corner tt --samples 0
 
 # the tone bench's long form at tt, outside CI: the full scale from a DC phase, then eight tone
 # periods, with SNDR from its own noise bins beside the reading that takes the source's draw out

@@ -4,11 +4,11 @@
 * -6 dBFS of the corner's predicted full scale and the front end's noise, a
 * gaussian source held for 20 ns a value; each output carries the decimator's load.
 * The corners are told apart by vddd, and the draw follows the run's own seed.
-.param tone_v = {vddd < 1.71 ? 0.4759 : vddd > 1.89 ? 0.5094 : 0.4964}
-.param noise_v = {vddd < 1.71 ? 0.00112 : vddd > 1.89 ? 0.0007415 : 0.0009015}
+.param tone_v = {vddd < 1.71 ? 0.4762 : vddd > 1.89 ? 0.5128 : 0.4988}
+.param noise_v = {vddd < 1.71 ? 0.001123 : vddd > 1.89 ? 0.0007445 : 0.000905}
 .csparam tone_v = {tone_v}
 .csparam noise_v = {noise_v}
-.param dc_v = {vddd < 1.71 ? 0.2379 : vddd > 1.89 ? 0.2547 : 0.2482}
+.param dc_v = {vddd < 1.71 ? 0.2381 : vddd > 1.89 ? 0.2564 : 0.2494}
 .csparam dc_v = {dc_v}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
