@@ -238,10 +238,11 @@ and the amended plan was read once more against its budgets, limits and mode cha
      - breaks CI
      - a 200 ps maximum step, written out, for every modulator bench, and an accuracy study
        of the tone bench at ``reltol=1e-5`` and 20 ps
-     - the idle and startup decks are tested to write ``tran 20p ... 0 200p``
-       (tests/test_bench.py), and the report *asdm1: predicted against simulated* gives the idle bench's analysis time and
-       time points at ff_cold against its 25 s. The tone bench's accuracy study is not
-       written yet (unbuilt:study:tone_long_form)
+     - the idle, startup and tone decks are tested to write ``tran 20p ... 0 200p``
+       (tests/test_bench.py), and the report *asdm1: predicted against simulated* gives the
+       idle and tone benches' analysis time and time points at ff_cold against their budgets.
+       ``make study-tone-accuracy`` reruns the tone bench at tt at ``reltol=1e-5`` and a 20 ps
+       maximum step, outside CI (its figures are in the design note *asdm1*, section Tone)
    * - R5
      - From a 200 ns supply ramp the extracted loop was still 0.2% fast and falling after
        0.6 us, and at ff_cold it read 80.33 MHz against 82.22 MHz from the operating point.
@@ -277,7 +278,13 @@ and the amended plan was read once more against its budgets, limits and mode cha
      - One frozen draw of the noise source sets the SNDR of a one-period record.
      - a wrong pass or fail of SNDR
      - the noise source recorded, its draw removed and counted at its expected power
-     - not written yet (unbuilt:bench:tone)
+     - the tone bench writes its source with ``wrdata``, and ``measure.tone_figures`` passes
+       it through the same cascade and FFT, takes its draw out of every bin of the band
+       through the tone's measured transfer and counts en^2 over the band instead. Event
+       simulations of the relay loop with a held Gaussian source and an HD3 of -66 dBc read
+       SNDR, SFDR and HD3 back within 0.5 dB for four seeds, SNDRs of 54.8 and 55.2 dB within
+       0.1 dB, and six seeds scatter by more than 2 dB when the draw is left in
+       (tests/test_measure.py)
    * - R10
      - ngspice's own time counts would print about 190 CPU minutes for about 118.
      - a wrong budget figure
@@ -289,13 +296,19 @@ and the amended plan was read once more against its budgets, limits and mode cha
        converter alone.
      - blocks SFDR
      - a budget of -68 dBc for the loop's own HD3, its source found and predicted
-     - not written yet (unbuilt:bench:tone)
+     - the source is the DAC's own edges (the design note *asdm1*, section Tone). Three
+       attempts are recorded below the table. The tone bench's rows sfdr and sfdr_mismatch
+       hold the result at every corner and over 6 samples at tt
    * - R12
      - The 625 kHz bin held about -74 dBFS at either tone level, a leak of something that
        still settles.
      - a false SFDR or SNDR
      - the tone bench shows that its record is settled
-     - not written yet (unbuilt:bench:tone)
+     - the tone bench prints drift_dbfs, what the change of pwm's filtered value over one
+       record, with the source's own change taken out, leaks into the 625 kHz bin. Event
+       simulations read a ramp of offset at either sign within 2% and a settled loop below
+       -100 dBFS (tests/test_measure.py). The long form (``make study-tone-long``) reads eight
+       periods against the short form's one
    * - R13
      - The loop alone gave a PSRR of 43 to 44 dB against the row's 45.
      - blocks PSRR

@@ -45,7 +45,14 @@ Both of the amplifier's inputs are shifted up by matched PMOS followers, so that
 pair can drive the follower's gate, which sits a gate voltage above vref. R_dac is a chain
 of res_high_po segments of the same width and length as the converter's degeneration, so
 full scale, the DAC current times the converter's effective resistance, follows vref
-alone (D2). Two PMOS switches steer the source to sump or sumn. Each summing node also
+alone (D2). Two PMOS switches steer the source to sump or sumn through a wide-swing PMOS
+cascode on each mirror output, and a matching cascode sits in the mirror's input branch, so
+that input and output see the same drain voltage. The cascodes' gate is a long PMOS diode on a
+unit of the bias current. The node that the switches share follows the summing node that it
+feeds, and the charge that it and the current's hand-over between the switches carry at each
+edge grows with the input, which times the edge rate is a third harmonic of the loop's own
+(R11, the design note *asdm1*). The cascodes keep the mirror's wide drains and their wiring
+off that node, and the switches sit beside the source array so that it stays short. Each summing node also
 carries a sink of I_dac/2, an NMOS of half the follower's width under a resistor of twice
 R_dac, which returns the DAC's common-mode current, because the converter's CMFB can trim
 only about 10 uA a side.
@@ -103,7 +110,8 @@ nodes.
 ## Layout
 
 The comparator's input inverters, their PMOS halves and the DAC's source are
-common-centroid arrays with dummies. A closed substrate ring of p-tap, with its contacts, li
+common-centroid arrays with dummies. The steering switches and the cascodes sit in a band of
+their own beside the source array, mirrored about the cell's axis. A closed substrate ring of p-tap, with its contacts, li
 and metal1 all round and tied to vss, encloses every device of the cell. Extraction cannot
 see that ring, so `make check-ring` runs arrhythmic_sizer/ring_check.py on the built GDS in
 `make check`. The check finds the cell by name, the cell itself today and its instance in
