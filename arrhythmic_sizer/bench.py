@@ -1096,8 +1096,11 @@ def tone_figures(time, pwm, pwm_b, drvp, drvn, noise, vddd, tone_v, density, lon
             name, _, unit = key.rpartition("_")
             result[f"{name}_{prefix.rstrip('_')}_{unit}" if prefix else key] = value
 
-    # pwm's rise less fall delay from the driver pair's crossing, over the record
-    rise, fall = measure.delays(readings["driver_"], readings[""])
+    # pwm's rise less fall delay from the driver pair's crossing, after the settling, which
+    # holds the loop's first edges from the operating point
+    keep = time >= start - TONE_ORDER / TONE_SAMPLE_HZ
+    rise, fall = measure.delays(measure.pair_crossings(time[keep], drvp[keep], drvn[keep]),
+                                measure.crossings(time[keep], pwm[keep], vddd / 2))
     result["skew_ps"] = 1e12 * (rise - fall)
     if long:
         own = measure.tone_figures(readings[""], TONE_SAMPLE_HZ, start, points, TONE_ORDER,

@@ -860,3 +860,14 @@ def test_tone_skew_keeps_its_sign_and_enters_the_prediction(tmp_path, rise, fall
     assert figures["skew_ps"] == pytest.approx(1e12 * (rise - fall), abs=0.05)
     expected = theory.skew_hd2(15e-12, 62.5e6, 0.5)
     assert figures["predicted_hd2_dbc"] == pytest.approx(20 * math.log10(expected))
+
+
+def test_tone_skew_ignores_the_chatter_before_the_settling(tmp_path):
+    tone_run(tmp_path)
+    tone_predictions(tmp_path)
+    data = np.loadtxt(tmp_path / bench.TONE_RECORD)
+    # a glitch of the driver pair 5 ns after the operating point, as the loop's first edges give
+    early = np.searchsorted(data[:, 0], 5e-9)
+    data[early, 5], data[early, 7] = data[early, 7], data[early, 5]
+    np.savetxt(tmp_path / bench.TONE_RECORD, data)
+    assert bench.tone_post(tmp_path, loop_environ(tmp_path))["skew_ps"] == pytest.approx(0.0, abs=0.05)
