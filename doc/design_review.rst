@@ -90,7 +90,11 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        and at 1 ps differ by at most 3.1 ps at every corner on the extracted netlist (make
        study-comparator-accuracy, outside CI, run on 2026-12-21 on the views of commit
        134c1de, the current_comparator design note). At 50 ps they differed by up to 12.3 ps, so the
-       step was cut. The tone bench at reltol=1e-5 is not written yet.
+       step was cut. The tone bench at tt at reltol=1e-5 and a 20 ps maximum step read SNDR
+       59.44 dB and SFDR 60.62 dBc against 59.16 dB and 60.32 dBc at the bench's own settings,
+       0.28 and 0.31 dB apart (make study-tone-accuracy, outside CI, on the views of commit
+       1b95aa7 before the DAC's cascodes, 194,875 time points in 4,185 s of analysis on a
+       loaded machine).
    * - D6
      - At reltol=1e-4 the planned runs took 65 minutes on 2 cores with the build, over the
        hour, before the faults' rebuilds.
@@ -314,3 +318,61 @@ and the amended plan was read once more against its budgets, limits and mode cha
      - blocks PSRR
      - each path from VDDA named with its share, and the design mended to a 3 dB margin
      - not written yet (unbuilt:bench:psrr)
+
+The loop's own third harmonic (R11)
+-----------------------------------
+
+The tone bench on the extracted asdm1 read HD3 of -60.3 dBc at tt, -57.0 at ss_hot and
+-61.0 at ff_cold at pwm's crossing, on the views of commit 2c38fe3 (runs of the tone deck's
+first form at 10:31 UTC on 2026-12-21, at tt's tone amplitude at every corner). The converter
+alone gives -93.5 to -78.6 dBc. A study at tt with the noise source off then separated the
+mechanisms on the same views. HD3 grew 2.2 dB for each dB of amplitude (-60.6, -67.5 and
+-74.0 dBc at -6, -9.5 and -12 dBFS), so it is a cubic term. 44 and 88 fF added on the DAC's
+common source node raised it to -57.1 and -55.2 dBc with the same phase. Loading the delay
+stage lengthened Td by 5 and 11% and lowered fc by 4 and 8%, so Td fc and HD3 stayed within
+3%. Sense sources on the steering switches of the extracted netlist gave the DAC's charge a
+period as -0.45 + 15.08 v + 5.48 v^3 fC over the input v in units of full scale, which
+predicts -60.0 dBc against the -60.6 measured. The source is therefore the DAC's own edges.
+Its common source node follows the summing node that it feeds, and the charge that this node
+and the hand-over of the current between the switches carry at each edge grows with the
+summing nodes' difference at the edge, S Td (1 +- v). Multiplied by the edge rate fc (1 - v^2)
+it becomes a term in v^3. The model and its event simulation are in
+arrhythmic_sizer/theory.py (sharing_hd3) and tests/test_theory.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 14 14 14
+
+   * - Attempt
+     - Change
+     - HD3 at tt (dBc)
+     - at ss_hot
+     - at ff_cold
+   * - 1
+     - the steering switches placed beside the DAC's source array, so that the node's wiring
+       fell from 44.1 to 33.6 fF (commit a0a1968)
+     - -62.8
+     - -59.3
+     - -64.0
+   * - 2
+     - a wide-swing PMOS cascode on each output of the source mirror and a matching one in its
+       input branch, biased by a long PMOS diode on a unit of the bias current, so that the
+       mirror's drains and their wiring sit on a node that does not move. The node's wiring
+       fell to 12.6 fF (commit a29bd4c)
+     - -68.9
+     - -61.7
+     - -71.3
+
+Attempts 1 and 2 were read by the tone bench on their own extracted views, with the noise
+source of the commit each started from. At commit 18c449c, the merge of attempt 2, the
+sign-off's tone bench read SFDR of 68.4, 60.9 and 71.3 dBc at tt, ss_hot and ff_cold and
+60.9 to 65.7 dBc over the first five mismatch samples at tt, on a loaded machine
+(``signoff sim signoff/asdm1.toml tone``). The row of 60 dBc holds, but the margin of 3 dB
+does not at ss_hot, and mismatch sample 2 loses it to 27.3 ps of pwm skew, whose second
+harmonic reads -60.9 dBc (miss:idle:skew_ps). At ss_hot and 125 C the extracted loop sets the
+cascodes' gate at 1.13 to 1.15 V where the sizing predicts 1.23 V, because bias_reference gives
+the comparator 11.2 uA there against the 10 uA unit that the sizing takes, so the output
+cascode keeps only about 80 mV over its saturation voltage. Lifting that gate by 1.5 uA left
+HD3 at -61.0 dBc, and 30 fF more on the node made it -59.6 dBc, so at ss_hot the node still
+gives about 2.5e-4 of the third harmonic and another part about 5.5e-4 (-65 dBc). The SFDR
+margin stands as the listed miss miss:tone:sfdr_margin.

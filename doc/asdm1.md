@@ -83,6 +83,50 @@ temperature, and idle_frequency_sigma (a stretch row) over 40 mismatch samples a
 project's rows startup_frequency and startup_frequency_prediction hold the startup bench to
 the same window and tolerance. The area row holds the top cell's layout.
 
+## Tone
+
+The tone bench starts from the DC operating point and applies, from t = 0, a 312.5 kHz tone at
+-6 dBFS of the corner's predicted full scale together with the front end's noise. The noise is
+a Gaussian `trrandom` source held for 20 ns a value, with sigma = en / sqrt(2 x 20 ns), where
+en is the band average of a `.noise` run of the assembled front end at the corner (181.0,
+224.6 and 148.9 nV/rtHz at tt, ss_hot and ff_cold, within 2% of the tool's estimate in the
+sizing at commit 18c449c). The deck picks each corner's tone and sigma by its VDDD, the one
+parameter that the sign-off sets by corner, and the post refuses a run whose printed tone or
+sigma is not that of its corner. The bench records one tone period of 3.2 us after 0.1 us of
+settling and the cascade's reach of 0.4 us, at a 200 ps maximum step.
+
+Every figure comes from pwm's own VDDD/2 crossing with the decimator's load on the pin, and
+the crossings of the pair and of the DAC driver pair are read beside it. The edges pass
+through four box filters of 100 ns and are sampled at 10 MHz, so the band holds the bins at
+312.5, 625 and 937.5 kHz. The deck writes the noise source too, and the post passes it through
+the same filter, takes its draw out of every bin of the band through the tone's measured
+transfer and counts it at its expected power en^2 over the band instead. drift_dbfs is what
+the change of pwm's filtered value over one record, the source's own change taken out, would
+leak into the 625 kHz bin, so a record that still settles shows there. The full scale at each
+corner is the tone's amplitude over its measured level.
+
+| Figure | Meaning |
+|---|---|
+| tone_dbfs, sndr_db, sfdr_dbc, hd2_dbc, hd3_dbc | at pwm, the noise source counted at its expected power |
+| noise_dbfs | the source's expected power over the band |
+| drift_dbfs | the record's settling, as the leak into the 625 kHz bin |
+| full_scale_v, full_scale_error_pct | the tone's amplitude over its level, against the prediction |
+| skew_ps | pwm's rising less falling delay from the driver pair's crossing, after the settling |
+| *_pair_*, *_driver_* | the same figures at the pair's and at the driver pair's crossing |
+| predicted_sndr_db, predicted_sfdr_dbc, predicted_hd3_dbc, predicted_hd2_dbc | the sizing's terms with the HD2 of the run's own skew |
+
+The rows tone_level, sndr and sfdr hold the bench at every corner and sfdr_mismatch over six
+samples at tt. The prediction adds the noise, the converter's third harmonic from its static
+sweep in the sizing, the loop's own third harmonic and the second harmonic of the run's own
+skew (skew fc M). The loop's term takes the charge that the DAC's switches move between the
+summing nodes a period, measured in the forward path with the DAC's outputs held 50 mV apart
+either way (65.4, 62.8 and 78.3 fF at tt, ss_hot and ff_cold in the sizing at commit
+18c449c), times the slope and the delay that the edges see and the edge rate. That part is
+linear in the summing nodes' difference. The hand-over of the current between the two switches
+adds a part in v^3 of the other sign, which only a run of the whole loop shows, so the term
+stands above the loop's third harmonic (miss:model:loop_hd3). How the loop's third harmonic
+was found and cut is recorded in the design review, section *The loop's own third harmonic*.
+
 ## Start-up
 
 From a supply ramp, the slow part is the common mode of the summing nodes. They are still
@@ -115,6 +159,7 @@ the bench's 200 ns ramp. The idle bench starts from the operating point and is s
 | comparator_input_shrunk | the views of current_comparator get one inverter unit on each input, 0.42 um (nfet) and 1.2 um (pfet) wide, where the sizing chose two of 0.63 and 1.8 um; netlist and layout agree, so LVS passes | spec:idle_frequency_prediction |
 | comparator_input_shrunk_window | the same patch | spec:idle_frequency |
 | integrating_cap_open | the metal5 straps of sump's integrating capacitor units left out of gmc_integrator's layout | lvs |
+| degeneration_halved | vi_converter's netlist and layout get both degeneration chains at half the sized resistance at tt, while the sizing and the other cells, R_dac included, stay as sized | spec:sfdr |
 
 The shrunk inputs slow the forward path at every point. In the sign-off run at commit d19f855
 comparator_input_shrunk read idle_frequency_prediction 21.7 to 24.4% off at the three corners.
