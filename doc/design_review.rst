@@ -366,10 +366,12 @@ arrhythmic_sizer/theory.py (sharing_hd3) and tests/test_theory.py.
 Attempts 1 and 2 were read by the tone bench on their own extracted views, with the noise
 source of the commit each started from. At commit 18c449c, the merge of attempt 2, the
 sign-off's tone bench read SFDR of 68.4, 60.9 and 71.3 dBc at tt, ss_hot and ff_cold and
-60.9 to 65.7 dBc over the first five mismatch samples at tt, on a loaded machine
-(``signoff sim signoff/asdm1.toml tone``). The row of 60 dBc holds, but the margin of 3 dB
-does not at ss_hot, and mismatch sample 2 loses it to 27.3 ps of pwm skew, whose second
-harmonic reads -60.9 dBc (miss:idle:skew_ps). At ss_hot and 125 C the extracted loop sets the
+58.6 to 65.7 dBc over the six mismatch samples at tt, on a loaded machine
+(``signoff sim signoff/asdm1.toml tone``). The row of 60 dBc holds at the three corners, but
+the margin of 3 dB does not at ss_hot. Over mismatch, sample 2 loses it to 27.3 ps of pwm
+skew, whose second harmonic reads -60.9 dBc (miss:idle:skew_ps), and sample 6 fails the row
+with a second harmonic of -58.6 dBc at only 4.1 ps of skew, whose cause is not separated yet
+(asdm1:spec:sfdr_mismatch). At ss_hot and 125 C the extracted loop sets the
 cascodes' gate at 1.13 to 1.15 V where the sizing predicts 1.23 V, because bias_reference gives
 the comparator 11.2 uA there against the 10 uA unit that the sizing takes, so the output
 cascode keeps only about 80 mV over its saturation voltage. Lifting that gate by 1.5 uA left
