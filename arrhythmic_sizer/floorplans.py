@@ -65,7 +65,7 @@ def current_comparator(cell: Cell) -> Floorplan:
     between its steering switches, its source, its sinks and the resistor chains follow upwards, and a guard
     ring on vss closes around the cell. The dummies are added to the cell, so write its netlist after this.
     """
-    chains = unit_groups(cell, r"rr|rkp|rkn")
+    chains = unit_groups(cell, r"rr|rkp|rkn|rc")
     width = estimated_array_width(cell, chains, 1)
 
     def fitted(name, pattern):

@@ -10,8 +10,8 @@ xdap drvp ep 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 xdbp drvp ep vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
 xdan drvn en 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 xdbn drvn en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
-xswp sum drvp dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-xswn sum drvn dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xswp sum drvp dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+xswn sum drvn dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 idac vdda dac 40u
 xdut vddd 0 drvp drvn pwm pwm_b level_down
 cpwm pwm 0 15.3f

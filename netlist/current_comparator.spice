@@ -23,7 +23,7 @@ xmspp spp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=6
 xmwpp dp zp spp vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 xmwnp dp zp snp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xmsnp snp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=3
-xclp_0 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xclp_0 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
 xmeap ep dp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 xmebp ep dp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xmdap drvp ep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
@@ -44,35 +44,33 @@ xmspn spn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=6
 xmwpn dn zn spn vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 xmwnn dn zn snn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xmsnn snn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=3
-xcln_0 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcln_0 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
 xmean en dn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 xmebn en dn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xmdan drvn en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 xmdbn drvn en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
-xmswp sumn drvp dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-xmswn sump drvn dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-xmds_0 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmpd_0 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmds_1 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmpd_1 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmds_2 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmpd_2 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmds_3 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmpd_3 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=2
-xmcs_0 dac vcas ps vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
-xmcd_0 vgp vcas pd vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
-xmcs_1 dac vcas ps vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
-xmcd_1 vgp vcas pd vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
-xmbk_0 vcas ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
-xmcb vcas vcas vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6
-xmr_0 vgp vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
-xmr_1 vgp vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
-xmr_2 vgp vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
-xmr_3 vgp vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
-xmr_4 vgp vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
-xmr_5 vgp vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
-xmr_6 vgp vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
-xmr_7 vgp vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+xmswp sumn drvp dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+xmswn sump drvn dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+xmds_0 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2
+xmpd_0 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2
+xmds_1 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2
+xmpd_1 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2
+xmds_2 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2
+xmpd_2 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2
+xmds_3 ps vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2
+xmpd_3 pd vgp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2
+xmcs_0 dac vcas ps vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5
+xmcd_0 vgp vcas pd vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5
+xmcs_1 dac vcas ps vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5
+xmcd_1 vgp vcas pd vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5
+xmr_0 vcas vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+xmr_1 vcas vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+xmr_2 vcas vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+xmr_3 vcas vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+xmr_4 vcas vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+xmr_5 vcas vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+xmr_6 vcas vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+xmr_7 vcas vgr rr vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xmkp_0 sump vgr rkp vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xmkn_0 sumn vgr rkn vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xmkp_1 sump vgr rkp vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
@@ -106,6 +104,11 @@ xrkn_6 rkn_6 rkn_7 vss sky130_fd_pr__res_high_po_1p41 l=19.52
 xrkn_7 rkn_7 rkn_8 vss sky130_fd_pr__res_high_po_1p41 l=19.52
 xrkn_8 rkn_8 rkn_9 vss sky130_fd_pr__res_high_po_1p41 l=19.52
 xrkn_9 rkn_9 vss vss sky130_fd_pr__res_high_po_1p41 l=19.52
+xrc_0 vgp rc_1 vss sky130_fd_pr__res_high_po_1p41 l=9.76
+xrc_1 rc_1 rc_2 vss sky130_fd_pr__res_high_po_1p41 l=9.76
+xrc_2 rc_2 rc_3 vss sky130_fd_pr__res_high_po_1p41 l=9.76
+xrc_3 rc_3 rc_4 vss sky130_fd_pr__res_high_po_1p41 l=9.76
+xrc_4 rc_4 vcas vss sky130_fd_pr__res_high_po_1p41 l=9.76
 xmua ua vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
 xmub ub vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
 xmfa vss vref ua vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
@@ -121,12 +124,10 @@ xinverters_dummy0 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5
 xinverters_dummy1 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5
 xmirror_dummy0 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xmirror_dummy1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
-xcascodes_dummy0 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-xcascodes_dummy1 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-xsource_dummy0 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
-xsource_dummy1 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
-xsource_dummy2 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
-xsource_dummy3 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
+xcascodes_dummy0 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5
+xcascodes_dummy1 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5
+xsource_dummy0 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2
+xsource_dummy1 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2
 xsinks_dummy0 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xsinks_dummy1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xsinks_dummy2 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4

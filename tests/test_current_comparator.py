@@ -70,8 +70,10 @@ def test_the_source_is_a_wide_swing_cascode_mirror():
     for k in range(s.cascode_units):
         assert nets[f"mcd_{k}"] == {"d": "vgp", "g": "vcas", "s": "pd", "b": "vdda"}
         assert nets[f"mcs_{k}"] == {"d": "dac", "g": "vcas", "s": "ps", "b": "vdda"}
-    assert nets["mcb"] == {"d": "vcas", "g": "vcas", "s": "vdda", "b": "vdda"}
-    assert nets["mbk_0"] == {"d": "vcas", "g": "ibias", "s": "vss", "b": "vss"}
+    assert {nets[f"mr_{k}"]["d"] for k in range(2 * s.sink_units)} == {"vcas"}
+    chain = [nets[f"rc_{k}"] for k in range(s.cascode_segments)]
+    assert chain[0]["p"] == "vgp" and chain[-1]["n"] == "vcas"
+    assert all(a["n"] == b["p"] for a, b in zip(chain, chain[1:]))
     assert sorted(net for terminals in nets.values() for net in terminals.values()
                   if net == "dac") == ["dac"] * (2 + s.cascode_units)
 
@@ -146,15 +148,25 @@ def test_the_cascodes_hold_the_mirror_drains_level(table):
     low, high = (cc.dac_point(table, s, vref, node) for node in (1.9, 2.05))
     assert low.source_vsd == pytest.approx(low.diode_vsd, abs=0.03)
     assert high.current == pytest.approx(low.current, rel=2e-3)
-    assert high.dac - low.dac == pytest.approx(0.15, abs=0.02)
+    assert high.dac - low.dac == pytest.approx(0.15, abs=0.03)
+
+
+def test_the_cascode_gate_sits_a_fixed_share_of_vref_below_the_mirror(table):
+    s = cc.Sizes()
+    vref = cc.reference_voltage(table, s)
+    for temp in (None, 125.0):
+        ratio = cc.r_cascode(table, s, temp) / cc.r_dac(table, s, temp)
+        point = cc.dac_point(table, s, vref, 2.0, temp=temp)
+        vgp = table.corner.vdd - point.vsg
+        assert vgp - point.vcas == pytest.approx(vref * ratio, rel=1e-3)
 
 
 def test_the_dac_keeps_its_headroom_over_the_swing(table):
     s = cc.Sizes()
     margins = cc.dac_margins(table, s, cc.reference_voltage(table, s), 1.99)
-    assert {m.device for m in margins} == {"mds", "mcs", "mpd", "mcd", "mbk"}
+    assert {m.device for m in margins} == {"mds", "mcs", "mpd", "mcd", "mr"}
     assert min(m.volts for m in margins) >= 0.15
-    squeezed = replace(s, cascode_bias_l=1.0)
+    squeezed = replace(s, cascode_segments=1)
     with pytest.raises(cc.headroom.HeadroomError, match="margins under 150 mV"):
         cc.headroom.check(cc.dac_margins(table, squeezed, cc.reference_voltage(table, s), 1.99))
 

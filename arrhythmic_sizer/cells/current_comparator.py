@@ -72,18 +72,17 @@ class Sizes:
     driver_n_w: float = 4.0
     driver_p_w: float = 8.0
     gate_l: float = 0.5
-    # dac: steering pair, source mirror with its cascodes and their bias, sinks and their
-    # degeneration
-    steer_w: float = 4.0
+    # dac: steering pair, source mirror with its cascodes, sinks and their degeneration; the
+    # cascode bias is a chain of half segments in the reference branch
+    steer_w: float = 2.0
     steer_l: float = 0.5
     source_w: float = 10.0
-    source_l: float = 4.0
+    source_l: float = 2.0
     source_units: int = 4
-    cascode_w: float = 8.0
+    cascode_w: float = 6.0
     cascode_l: float = 0.5
     cascode_units: int = 2
-    cascode_bias_w: float = 4.0
-    cascode_bias_l: float = 6.0
+    cascode_segments: int = 5
     sink_w: float = 5.0
     sink_l: float = 4.0
     sink_units: int = 4
@@ -166,29 +165,30 @@ def build(sizes: Sizes) -> Cell:
         pfet(f"mpd_{k}", "pd", "vgp", "vdda", s.source_w, s.source_l)
 
     # wide-swing cascodes, so that the mirror's drains stay put while the dac node follows
-    # the summing node that it feeds; their gate is a long diode on a unit of ibias
+    # the summing node that it feeds. The reference drops vref times a fixed ratio across
+    # the chain rc below the mirror's gate, and that sets the cascodes' gate; a bias current
+    # from ibias would move with temperature apart from the dac current.
     for k in range(s.cascode_units):
         pfet(f"mcs_{k}", "dac", "vcas", "ps", s.cascode_w, s.cascode_l)
         pfet(f"mcd_{k}", "vgp", "vcas", "pd", s.cascode_w, s.cascode_l)
-    nfet("mbk_0", "vcas", "ibias", "vss", s.unit_w, s.unit_l)
-    pfet("mcb", "vcas", "vcas", "vdda", s.cascode_bias_w, s.cascode_bias_l)
 
     # reference: vref across r_dac, and sinks of half the current with twice the resistance
     for k in range(2 * s.sink_units):
-        nfet(f"mr_{k}", "vgp", "vgr", "rr", s.sink_w, s.sink_l)
+        nfet(f"mr_{k}", "vcas", "vgr", "rr", s.sink_w, s.sink_l)
     for k in range(s.sink_units):
         nfet(f"mkp_{k}", "sump", "vgr", "rkp", s.sink_w, s.sink_l)
         nfet(f"mkn_{k}", "sumn", "vgr", "rkn", s.sink_w, s.sink_l)
 
-    def chain(prefix, top, segments):
-        nets = [top] + [f"{prefix}_{k}" for k in range(1, segments)] + ["vss"]
+    def chain(prefix, top, segments, bottom="vss", length=s.r_segment_l):
+        nets = [top] + [f"{prefix}_{k}" for k in range(1, segments)] + [bottom]
         for k in range(segments):
             cell.add(f"{prefix}_{k}", "res", {"p": nets[k], "n": nets[k + 1], "b": "vss"},
-                     w=1.41, l=s.r_segment_l)
+                     w=1.41, l=length)
 
     chain("rr", "rr", s.r_segments)
     chain("rkp", "rkp", 2 * s.r_segments)
     chain("rkn", "rkn", 2 * s.r_segments)
+    chain("rc", "vgp", s.cascode_segments, bottom="vcas", length=s.r_segment_l / 2)
 
     # amplifier: both inputs shifted up by matched pmos followers, so that an nmos pair can
     # drive the gate of mr, which sits a vgs above vref
@@ -251,40 +251,40 @@ def bisect(function, low, high, steps=40):
     return (low + high) / 2
 
 
-def dac_point(table, sizes, vref, sum_cm, temp=None, unit=loop.UNIT_A):
+def r_cascode(table, sizes, temp=None):
+    """Resistance of the chain that sets the cascodes' gate below the mirror's."""
+    return sizes.cascode_segments * float(table.res_ohm(sizes.r_segment_l / 2, temp))
+
+
+def dac_point(table, sizes, vref, sum_cm, temp=None):
     """The source's operating point: vref over r_dac through the cascoded pmos mirror.
 
-    The cascode bias is a pfet diode on a unit nfet of the ibias mirror. The reference cascode
-    carries the reference, which sets the mirror's drain voltage on its side. The output
-    cascode's drain sits on the summing node through a steering switch that is fully on.
+    The reference cascode carries the reference, which sets the mirror's gate and its drain
+    voltage on that side, and the cascodes' gate sits the reference times r_cascode below the
+    mirror's. The output cascode's drain sits on the summing node through a steering switch
+    that is fully on.
     """
     s = sizes
     reference = vref / r_dac(table, s, temp)
     bias = vi_converter.bias_of(table)
     vdd = table.corner.vdd
-
-    # cascode bias: the unit nfet's current at its own drain voltage
-    vgs = bias.diode("nfet", unit, s.unit_l, s.unit_w)
-    diode = float(bias.fet("nfet", vgs, vgs, 0.0, s.unit_l, s.unit_w)["id"])
-
-    def bias_drop(drop):
-        sink = float(bias.fet("nfet", vgs, vdd - drop, 0.0, s.unit_l, s.unit_w)["id"])
-        return bias.diode("pfet", unit * sink / diode, s.cascode_bias_l, s.cascode_bias_w)
-
-    vcas = vdd - vi_converter.converge(bias_drop, 2.0)
     share = reference / s.source_units
+    shift = reference * r_cascode(table, s, temp)
 
-    def cascode(vsd, drain):
+    def cascode(vsd, drain, vcas):
         """Current of the cascodes over a mirror drain vsd below vdd, their drain at drain."""
-        return float(bias.fet("pfet", vdd - vsd - vcas, max(vdd - vsd - drain, 0.0), vsd,
-                              s.cascode_l, s.cascode_w)["id"]) * s.cascode_units
+        return s.cascode_units * float(bias.fet(
+            "pfet", vdd - vsd - vcas, max(vdd - vsd - drain, 0.0), vsd, s.cascode_l,
+            s.cascode_w)["id"])
 
-    # reference side: the mirror's gate and drain that carry the reference
+    # reference side: the mirror's gate that carries the reference at a drain vsd below vdd
     def gate(vsd):
         return bias.vgs("pfet", share, vsd, 0.0, s.source_l, s.source_w)
 
-    diode_vsd = bisect(lambda vsd: reference - cascode(vsd, vdd - gate(vsd)), 0.05, 1.5)
+    diode_vsd = bisect(lambda vsd: reference - cascode(vsd, vdd - gate(vsd),
+                                                       vdd - gate(vsd) - shift), 0.05, 1.5)
     vsg = gate(diode_vsd)
+    vcas = vdd - vsg - shift
     mirrored = float(bias.fet("pfet", vsg, diode_vsd, 0.0, s.source_l, s.source_w)["id"])
 
     # drop across the switch: its gate is at vss and its drain on the summing node
@@ -299,8 +299,8 @@ def dac_point(table, sizes, vref, sum_cm, temp=None, unit=loop.UNIT_A):
     def source(vsd):
         return float(bias.fet("pfet", vsg, vsd, 0.0, s.source_l, s.source_w)["id"])
 
-    source_vsd = bisect(lambda vsd: s.source_units * source(vsd) - cascode(vsd, dac), 0.05,
-                        vdd - dac)
+    source_vsd = bisect(lambda vsd: s.source_units * source(vsd) - cascode(vsd, dac, vcas),
+                        0.05, vdd - dac)
     current = reference * source(source_vsd) / mirrored
     return DacPoint(reference, current, vsg, vcas, diode_vsd, source_vsd, dac)
 
@@ -311,8 +311,8 @@ def dac_current(table, sizes, vref, sum_cm, temp=None):
 
 
 def dac_margins(table, sizes, vref, sum_cm, swing=loop.SWING_V / 2):
-    """Saturation margins of the source's mirror, its cascodes and their bias sink, with the
-    summing node swing volts either side of sum_cm."""
+    """Saturation margins of the source's mirror, its cascodes and the reference's follower,
+    with the summing node swing volts either side of sum_cm."""
     s = sizes
     bias = vi_converter.bias_of(table)
     vdd = table.corner.vdd
@@ -334,9 +334,10 @@ def dac_margins(table, sizes, vref, sum_cm, swing=loop.SWING_V / 2):
     margins.append(headroom.Margin("mcd", "cascode", corner, "quiescent", vsd, bias.vdsat(
         "pfet", vdd - point.diode_vsd - point.vcas, vsd, point.diode_vsd, s.cascode_l,
         s.cascode_w)))
-    vgs = bias.diode("nfet", loop.UNIT_A, s.unit_l, s.unit_w)
-    margins.append(headroom.Margin("mbk", "source", corner, "quiescent", point.vcas,
-                                   bias.vdsat("nfet", vgs, point.vcas, 0.0, s.unit_l, s.unit_w)))
+    vds = point.vcas - vref
+    vgs = bias.vgs("nfet", point.reference / (2 * s.sink_units), vds, vref, s.sink_l, s.sink_w)
+    margins.append(headroom.Margin("mr", "source", corner, "quiescent", vds,
+                                   bias.vdsat("nfet", vgs, vds, vref, s.sink_l, s.sink_w)))
     return margins
 
 
