@@ -362,6 +362,16 @@ arrhythmic_sizer/theory.py (sharing_hd3) and tests/test_theory.py.
      - -68.9
      - -61.7
      - -71.3
+   * - 3
+     - the cascodes' gate hung a fixed share of vref below the mirror's gate, from a chain of
+       half R_dac segments in the reference branch, in place of a diode on a unit of the bias
+       current, which followed ibc (11.2 uA at ss_hot and 125 C) and left the output cascode
+       80 mV over its saturation voltage. The mirror's units shortened to 2 um for the
+       headroom, the switches narrowed to 2 um and the cascodes to 6 um a unit, so that less
+       capacitance moves with the summing nodes (commit e7a60ea)
+     - -72.8
+     - -64.7
+     - -76.0
 
 Attempts 1 and 2 were read by the tone bench on their own extracted views, with the noise
 source of the commit each started from. At commit 18c449c, the merge of attempt 2, the
