@@ -39,8 +39,8 @@ and mirror each other device for device, in the schematic and in the layout, so 
 edge of one is the falling edge of the other and the pair's crossing carries no systematic
 skew (D1).
 
-The DAC's source is a PMOS mirror of long units at low gm/ID whose input diode carries
-I_dac = vref / R_dac. An amplifier holds the top of R_dac at vref through an NMOS follower.
+The DAC's source is a wide-swing cascoded PMOS mirror whose input carries I_dac = vref /
+R_dac. An amplifier holds the top of R_dac at vref through an NMOS follower.
 Both of the amplifier's inputs are shifted up by matched PMOS followers, so that its NMOS
 pair can drive the follower's gate, which sits a gate voltage above vref. R_dac is a chain
 of res_high_po segments of the same width and length as the converter's degeneration, so
@@ -49,6 +49,20 @@ alone (D2). Two PMOS switches steer the source to sump or sumn. Each summing nod
 carries a sink of I_dac/2, an NMOS of half the follower's width under a resistor of twice
 R_dac, which returns the DAC's common-mode current, because the converter's CMFB can trim
 only about 10 uA a side.
+
+The node between the source and the switches (dac) follows whichever summing node it feeds.
+At every DAC edge its capacitance moves a charge that grows with the integrator's swing at the
+edge, and at the edge rate fc (1 - v^2) that charge is a third harmonic of the input, about
+(2 C_dac / C_int) (Td fc) M^2 / 4. The mirror therefore sits behind PMOS cascodes (mcs on the
+output, mcd in the input branch), so that only the cascodes' drains, the switches and their
+short wiring move with the summing nodes. The follower's drain hangs from the mirror's gate
+through a chain of half-length R_dac segments (rc), and the cascodes' gate (vcas) is the lower
+end of that chain. It sits vref times the ratio of the chain to R_dac below the mirror's gate,
+so the mirror's drain voltage follows the mirror's own gate voltage and not a bias current.
+A gate bias from ibias was tried first and moved with ibc, which is 11.2 uA at ss_hot and
+125 C, so the output cascode kept only about 80 mV over vdsat in the extracted loop. Both
+sides of the mirror sit at the same drain voltage, so the DAC current keeps the mirror's
+ratio.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -95,18 +109,27 @@ new table (`make wiring`), and the comparator bench's delay rows, which compare 
 cell with the annotated schematic, show when the table has gone stale.
 
 vref is chosen as I_dac times R_dac at tt, so that the DAC carries 40 uA there. The DAC's
-noise joins the front end's estimate in the design note *gmc_integrator*. The source and its diode
-are steered from node to node at the idle frequency, so their flicker noise leaves the band
-and only their white noise is counted, while the sinks and their resistors stay on their
-nodes.
+noise joins the front end's estimate in the design note *gmc_integrator*. The source and its
+mirror's input are steered from node to node at the idle frequency, so their flicker noise
+leaves the band and only their white noise is counted, while the sinks and their resistors
+stay on their nodes. The cascodes' own noise is left out, because the mirror's output
+resistance degenerates it.
+
+The mirror, its cascodes and the follower must keep 150 mV of drain-source voltage above
+vdsat at every corner, with the summing nodes 75 mV either side of their level, and the
+sizing fails otherwise. The summing nodes sit near 2 V, so the mirror, the cascode and the
+switch share about 1.3 V. The mirror's units are 10/2 um for that reason, and the switches
+are 2/0.5 um, whose drop of up to 0.3 V (ss_hot) still fits.
 
 ## Layout
 
-The comparator's input inverters, their PMOS halves and the DAC's source are
-common-centroid arrays with dummies. A closed substrate ring of p-tap, with its contacts, li
-and metal1 all round and tied to vss, encloses every device of the cell. Extraction cannot
-see that ring, so `make check-ring` runs arrhythmic_sizer/ring_check.py on the built GDS in
-`make check`. The check finds the cell by name, the cell itself today and its instance in
+The comparator's input inverters, their PMOS halves, the DAC's source and its cascodes are
+common-centroid arrays with dummies. The steering switches flank the cascodes in a band of
+their own below the source, as a mirrored pair, so that the dac node stays within that band.
+The chain rc sits in the row of the other resistor chains. A closed substrate ring of p-tap,
+with its contacts, li and metal1 all round and tied to vss, encloses every device of the cell.
+Extraction cannot see that ring, so `make check-ring` runs arrhythmic_sizer/ring_check.py on
+the built GDS in `make check`. The check finds the cell by name, the cell itself today and its instance in
 asdm1 later, and fails unless a closed p-tap ring with closed li and metal1 and contacts
 along its whole length encloses every gate, resistor body and MIM plate of the cell. The
 fault guard_ring_deleted leaves the ring out of the generated layout, and the sign-off's
