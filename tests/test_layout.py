@@ -301,8 +301,9 @@ def test_current_comparator_floorplan_holds_every_device(change):
     # each array ends its rows in dummies and centres its devices
     groups = {g.name: g for band in plan.bands for g in band}
     devices = {d.name: d for d in cell.devices}
-    arrays = {"chains": r"rr|rkp|rkn", "sinks": r"mr|mk[pn]", "mirror": r"mbi|mh[pn]|mbc",
-              "inputs": r"mia[pn]", "inverters": r"mib[pn]", "source": r"mds|mpd", "cascodes": r"mc[sd]"}
+    arrays = {"chains": r"rr|rkp|rkn|rc", "sinks": r"mr|mk[pn]", "mirror": r"mbi|mh[pn]|mbc",
+              "inputs": r"mia[pn]", "inverters": r"mib[pn]", "source": r"mds|mpd",
+              "cascodes": r"mc[sd]"}
     for name, pattern in arrays.items():
         rows = groups[name].rows
         for row in rows:

@@ -72,8 +72,8 @@ class Sizes:
     driver_n_w: float = 4.0
     driver_p_w: float = 8.0
     gate_l: float = 0.5
-    # dac: steering pair, source mirror with its cascodes, sinks and their degeneration; the
-    # cascode bias is a chain of half segments in the reference branch
+    # dac: steering pair, source mirror with its cascodes and the half segments of their bias
+    # chain, sinks and their degeneration
     steer_w: float = 2.0
     steer_l: float = 0.5
     source_w: float = 10.0
@@ -165,9 +165,9 @@ def build(sizes: Sizes) -> Cell:
         pfet(f"mpd_{k}", "pd", "vgp", "vdda", s.source_w, s.source_l)
 
     # wide-swing cascodes, so that the mirror's drains stay put while the dac node follows
-    # the summing node that it feeds. The reference drops vref times a fixed ratio across
-    # the chain rc below the mirror's gate, and that sets the cascodes' gate; a bias current
-    # from ibias would move with temperature apart from the dac current.
+    # the summing node that it feeds. The reference current drops a fixed share of vref
+    # across the chain rc below the mirror's gate, and its lower end is the cascodes' gate.
+    # A bias from ibias would follow ibc, which moves with temperature apart from the dac.
     for k in range(s.cascode_units):
         pfet(f"mcs_{k}", "dac", "vcas", "ps", s.cascode_w, s.cascode_l)
         pfet(f"mcd_{k}", "vgp", "vcas", "pd", s.cascode_w, s.cascode_l)
@@ -570,7 +570,8 @@ def size(tables, integrator, gmc_cell, scopes, folder, reference="tt", workers=2
 
     # the source's mirror and cascodes in saturation at every corner over the summing nodes' swing
     margins = [margin for name, point_table in tables.items()
-               for margin in dac_margins(point_table, sizes, vref, integrator.points[name].nodes["sum"])]
+               for margin in dac_margins(point_table, sizes, vref,
+                                         integrator.points[name].nodes["sum"])]
     headroom.check(margins)
 
     def forward(trial, name, temp, bare=False, again=False):
