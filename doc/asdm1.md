@@ -88,9 +88,9 @@ the same window and tolerance. The area row holds the top cell's layout.
 The tone bench starts from the DC operating point and applies, from t = 0, a 312.5 kHz tone at
 -6 dBFS of the corner's predicted full scale together with the front end's noise. The noise is
 a Gaussian `trrandom` source held for 20 ns a value, with sigma = en / sqrt(2 x 20 ns), where
-en is the band average of a `.noise` run of the assembled front end at the corner (181.0,
-224.6 and 148.9 nV/rtHz at tt, ss_hot and ff_cold, within 2% of the tool's estimate in the
-sizing at commit 18c449c). The deck picks each corner's tone and sigma by its VDDD, the one
+en is the band average of a `.noise` run of the assembled front end at the corner (183.1,
+227.1 and 150.6 nV/rtHz at tt, ss_hot and ff_cold, within 2% of the tool's estimate in the
+sizing at commit ee514f6). The deck picks each corner's tone and sigma by its VDDD, the one
 parameter that the sign-off sets by corner, and the post refuses a run whose printed tone or
 sigma is not that of its corner. The bench records one tone period of 3.2 us after 0.1 us of
 settling and the cascade's reach of 0.4 us, at a 200 ps maximum step.
@@ -120,8 +120,8 @@ samples at tt. The prediction adds the noise, the converter's third harmonic fro
 sweep in the sizing, the loop's own third harmonic and the second harmonic of the run's own
 skew (skew fc M). The loop's term takes the charge that the DAC's switches move between the
 summing nodes a period, measured in the forward path with the DAC's outputs held 50 mV apart
-either way (65.4, 62.8 and 78.3 fF at tt, ss_hot and ff_cold in the sizing at commit
-18c449c), times the slope and the delay that the edges see and the edge rate. That part is
+either way (37.9, 35.9 and 44.7 fF at tt, ss_hot and ff_cold in the sizing at commit
+ee514f6), times the slope and the delay that the edges see and the edge rate. That part is
 linear in the summing nodes' difference. The hand-over of the current between the two switches
 adds a part in v^3 of the other sign, which only a run of the whole loop shows, so the term
 stands above the loop's third harmonic (miss:model:loop_hd3). How the loop's third harmonic
