@@ -373,18 +373,17 @@ arrhythmic_sizer/theory.py (sharing_hd3) and tests/test_theory.py.
      - -64.7
      - -76.0
 
-Attempts 1 and 2 were read by the tone bench on their own extracted views, with the noise
-source of the commit each started from. At commit 18c449c, the merge of attempt 2, the
-sign-off's tone bench read SFDR of 68.4, 60.9 and 71.3 dBc at tt, ss_hot and ff_cold and
-58.6 to 65.7 dBc over the six mismatch samples at tt, on a loaded machine
-(``signoff sim signoff/asdm1.toml tone``). The row of 60 dBc holds at the three corners, but
-the margin of 3 dB does not at ss_hot. Over mismatch, sample 2 loses it to 27.3 ps of pwm
-skew, whose second harmonic reads -60.9 dBc (miss:idle:skew_ps), and sample 6 fails the row
-with a second harmonic of -58.6 dBc at only 4.1 ps of skew, whose cause is not separated yet
-(asdm1:spec:sfdr_mismatch). At ss_hot and 125 C the extracted loop sets the
-cascodes' gate at 1.13 to 1.15 V where the sizing predicts 1.23 V, because bias_reference gives
-the comparator 11.2 uA there against the 10 uA unit that the sizing takes, so the output
-cascode keeps only about 80 mV over its saturation voltage. Lifting that gate by 1.5 uA left
-HD3 at -61.0 dBc, and 30 fF more on the node made it -59.6 dBc, so at ss_hot the node still
-gives about 2.5e-4 of the third harmonic and another part about 5.5e-4 (-65 dBc). The SFDR
+Each attempt was read by the tone bench on its own extracted views, with the noise source of
+the commit it started from. Attempt 2 left ss_hot at -61.7 dBc. There the extracted loop set
+the cascodes' gate at 1.13 to 1.15 V where the sizing predicted 1.23 V, because bias_reference
+gives the comparator 11.2 uA at ss_hot and 125 C against the 10 uA unit that the sizing took,
+and attempt 3 takes the gate from the reference branch for that reason. At ss_hot a second
+part of about -60 dBc, of the other sign, still partly cancels the node's own, and its source
+is not found: runs without the noise source, with another seed, with VDDD at 1.8 V, with the
+node's wiring removed or with the cascodes' gate lifted all stayed within 1 dB. With attempt 3
+merged (commit ee514f6) the sign-off's tone bench read SFDR 74.1 dBc at tt and 61.8 to
+73.2 dBc over the six mismatch samples (``signoff sim signoff/asdm1.toml tone --corner tt``,
+on a loaded machine). The row of 60 dBc holds at every corner and sample, and the margin of
+3 dB holds at the corners but not over mismatch, where sample 4 reads a second harmonic of
+-61.8 dBc with 15.2 ps of pwm skew (miss:idle:skew_ps). The SFDR
 margin stands as the listed miss miss:tone:sfdr_margin.
