@@ -161,6 +161,15 @@ the bench's 200 ns ramp. The idle bench starts from the operating point and is s
 | integrating_cap_open | the metal5 straps of sump's integrating capacitor units left out of gmc_integrator's layout | lvs |
 | degeneration_halved | vi_converter's netlist and layout get both degeneration chains at half the sized resistance at tt, while the sizing and the other cells, R_dac included, stay as sized | spec:sfdr |
 
+degeneration_halved roughly doubles the converter's transconductance, so the real full scale
+falls to about 0.54 V while the tone stays at -6 dBFS of the predicted one. The tone bench
+fails through the converter's linearity, not through overload: in the CI run at commit
+c490b5d the patched modulator read the tone at -0.73 dBFS at tt with a third harmonic of
+-53.3 dBc, where the patched converter alone gives -53.4 dBc, and a run of the patched views
+before the DAC's cascodes kept every pulse between 4.4% and 95.6% duty with no period lost.
+Before the cascodes, the converter's compressive third harmonic and the loop's expansive one
+cancelled at tt, to -82 dBc, which is why the fault entry came only with the loop's mend.
+
 The shrunk inputs slow the forward path at every point. In the sign-off run at commit d19f855
 comparator_input_shrunk read idle_frequency_prediction 21.7 to 24.4% off at the three corners.
 
