@@ -677,9 +677,14 @@ def tone_runs(signoff_dir, corners):
     return runs
 
 
-def tone_section(signoff_dir, predicted, corner_temps, label):
+def tone_section(signoff_dir, corners, label, root="."):
     """The tone table, predicted beside simulated, at every corner and mismatch sample."""
-    runs = tone_runs(signoff_dir, predicted)
+    runs = tone_runs(signoff_dir, corners)
+    bench_path = Path(root) / "bench" / "asdm1.json"
+    try:
+        expected = float(read_json(bench_path)["predicted"]["tt"]["full_scale_v"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ReportError(f"{bench_path}: no predicted full scale at tt: {error}") from None
     lines = ["## Tone", "",
              "The tone bench starts from the DC operating point and applies a 312.5 kHz tone at "
              "-6 dBFS of the corner's predicted full scale from t = 0, with the front end's noise "
@@ -709,7 +714,6 @@ def tone_section(signoff_dir, predicted, corner_temps, label):
     worst = min(runs, key=lambda name: runs[name]["sfdr_dbc"])
     lowest = min(runs, key=lambda name: runs[name]["sndr_db"])
     tt = runs["tt"]
-    expected = predicted["tt"]["full_scale_v"]
     lines += ["", f"The least SFDR is {number(runs[worst]['sfdr_dbc'])} dBc at "
               f"{worst.replace('tt_sample_', 'tt, sample ')} and the least SNDR "
               f"{number(runs[lowest]['sndr_db'])} dB at "
@@ -846,7 +850,7 @@ def asdm1(sizing_path, signoff_dir, root=".", times=None):
               f"{max(idle, key=lambda k: idle[k]['idda_ma'])[1]} C: "
               f"{number(max(r['idda_ma'] for r in idle.values()), 3)} mA.", ""]
 
-    tone = tone_section(signoff_dir, predicted, record["corner_temps"], label)
+    tone = tone_section(signoff_dir, predicted, label, root)
     lines += tone["lines"]
 
     cells_netlist = signoff_dir / "spec" / "idle" / "tt_temp_27" / "cells.spice"

@@ -89,13 +89,19 @@ def tone_signoff(root, worst=None, **changes):
         tone_folder(root, folder, **(changes if folder == worst else {}))
 
 
-PREDICTED = {"tt": {"full_scale_v": 0.9929}, "ss_hot": {}, "ff_cold": {}}
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+
+
+def bench_predictions(root):
+    (root / "bench").mkdir(exist_ok=True)
+    (root / "bench" / "asdm1.json").write_text('{"predicted": {"tt": {"full_scale_v": 0.9929}}}')
 
 
 @pytest.mark.parametrize("worst", ["ss_hot", "tt_sample_4"])
 def test_tone_section_names_the_least_sfdr_and_sndr(tmp_path, worst):
     tone_signoff(tmp_path, worst, sfdr_dbc=61.5, sndr_db=57.25)
-    section = report.tone_section(tmp_path, PREDICTED, {}, "at commit abc")
+    bench_predictions(tmp_path)
+    section = report.tone_section(tmp_path, CORNERS, "at commit abc", tmp_path)
     text = "\n".join(section["lines"])
     where = worst.replace("tt_sample_", "tt, sample ")
     assert f"The least SFDR is 61.5 dBc at {where}" in text
@@ -105,15 +111,17 @@ def test_tone_section_names_the_least_sfdr_and_sndr(tmp_path, worst):
 
 def test_tone_section_without_a_figure_fails(tmp_path):
     tone_signoff(tmp_path)
+    bench_predictions(tmp_path)
     post = tmp_path / "spec" / "tone" / "tt_sample_3" / "post.log"
     post.write_text(post.read_text().replace("hd3_driver_dbc", "hd3_other_dbc"))
     with pytest.raises(report.ReportError, match="tt_sample_3 printed no hd3_driver_dbc"):
-        report.tone_section(tmp_path, PREDICTED, {}, "")
+        report.tone_section(tmp_path, CORNERS, "", tmp_path)
 
 
 def test_tone_section_without_a_sample_fails(tmp_path):
     tone_signoff(tmp_path)
+    bench_predictions(tmp_path)
     for path in (tmp_path / "spec" / "tone" / "tt_sample_6").iterdir():
         path.unlink()
     with pytest.raises(report.ReportError, match="unreadable"):
-        report.tone_section(tmp_path, PREDICTED, {}, "")
+        report.tone_section(tmp_path, CORNERS, "", tmp_path)

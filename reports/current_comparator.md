@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # current_comparator: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the forward path's delay at the idle slope, which the sizing runs in ngspice on the schematics of gmc_integrator and current_comparator at every corner and temperature, with every device's junctions and the wiring table of the last extraction, and from the slope, leak and hysteresis of the device tables. The bench's delays are predicted by the same bench on the schematic with the same junctions and wiring, and the DAC current and the hysteresis from the device tables alone. Every simulated figure is from the comparator bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 08:42 UTC at commit a2224e5.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the forward path's delay at the idle slope, which the sizing runs in ngspice on the schematics of gmc_integrator and current_comparator at every corner and temperature, with every device's junctions and the wiring table of the last extraction, and from the slope, leak and hysteresis of the device tables. The bench's delays are predicted by the same bench on the schematic with the same junctions and wiring, and the DAC current and the hysteresis from the device tables alone. Every simulated figure is from the comparator bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 15:11 UTC at commit c490b5d.
 
 ## Idle frequency
 
@@ -9,15 +9,15 @@ The window is 40 to 100 MHz, and every point must keep 15% to it. The hysteresis
 
 | Corner | Temperature (C) | I_dac (uA) | S (mV/ns) | Td (ns) | eps (mV) | eps/S (ns) | fc predicted (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 40.9 | 25.45 | 3.091 | 10.33 | 0.406 | 71.50 |
-| tt | 27 | 39.8 | 24.76 | 3.554 | 10.33 | 0.417 | 62.97 |
-| tt | 125 | 37.6 | 23.40 | 4.257 | 10.33 | 0.441 | 53.22 |
-| ss_hot | -40 | 36.4 | 20.41 | 3.409 | 11.72 | 0.574 | 62.77 |
-| ss_hot | 27 | 35.4 | 19.86 | 3.930 | 11.72 | 0.590 | 55.31 |
-| ss_hot | 125 | 33.4 | 18.77 | 4.713 | 11.72 | 0.625 | 46.84 |
-| ff_cold | -40 | 47.5 | 32.81 | 2.765 | 8.45 | 0.258 | 82.70 |
-| ff_cold | 27 | 46.2 | 31.92 | 3.156 | 8.45 | 0.265 | 73.10 |
-| ff_cold | 125 | 43.6 | 30.17 | 3.762 | 8.45 | 0.280 | 61.85 |
+| tt | -40 | 41.1 | 25.58 | 3.103 | 10.33 | 0.404 | 71.31 |
+| tt | 27 | 40.0 | 24.88 | 3.561 | 10.33 | 0.415 | 62.89 |
+| tt | 125 | 37.8 | 23.51 | 4.255 | 10.33 | 0.439 | 53.26 |
+| ss_hot | -40 | 36.4 | 20.46 | 3.407 | 11.72 | 0.573 | 62.82 |
+| ss_hot | 27 | 35.4 | 19.90 | 3.920 | 11.72 | 0.589 | 55.44 |
+| ss_hot | 125 | 33.5 | 18.80 | 4.689 | 11.72 | 0.624 | 47.06 |
+| ff_cold | -40 | 47.7 | 33.03 | 2.775 | 8.45 | 0.256 | 82.50 |
+| ff_cold | 27 | 46.5 | 32.14 | 3.160 | 8.45 | 0.263 | 73.04 |
+| ff_cold | 125 | 43.9 | 30.36 | 3.759 | 8.45 | 0.278 | 61.93 |
 
 ## Delays
 
@@ -25,9 +25,9 @@ Each delay runs from the zero crossing of the differential input current, steps 
 
 | Corner | Rise predicted (ns) | Simulated (ns) | Error | Fall predicted (ns) | Simulated (ns) | Error | Rise less fall (ps) | Driver skew (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.465 | 2.636 | +6.9 % | 2.468 | 2.615 | +5.9 % | 21.5 | 20.6 |
-| ss_hot | 3.075 | 3.256 | +5.9 % | 3.076 | 3.232 | +5.1 % | 23.4 | 23.3 |
-| ff_cold | 2.056 | 2.214 | +7.7 % | 2.059 | 2.192 | +6.4 % | 21.8 | 17.2 |
+| tt | 2.469 | 2.608 | +5.6 % | 2.471 | 2.584 | +4.6 % | 23.5 | 22.5 |
+| ss_hot | 3.077 | 3.232 | +5.0 % | 3.076 | 3.209 | +4.3 % | 23.1 | 25.1 |
+| ff_cold | 2.057 | 2.177 | +5.8 % | 2.057 | 2.159 | +4.9 % | 18.5 | 19.4 |
 
 ## DAC, hysteresis and supply
 
@@ -35,9 +35,9 @@ vref is 0.9547 V and R_dac 23.87 kOhm at tt. The DAC current is predicted as vre
 
 | Corner | I_dac predicted (uA) | Simulated (uA) | Error | Hysteresis, table (uA) | Schematic (uA) | Simulated (uA) | Simulated (mV) | Supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 39.80 | 39.61 | -0.5 % | 15.04 | 16.56 | 16.51 | 13.69 | 348.9 |
-| ss_hot | 33.33 | 33.15 | -0.5 % | 15.04 | 16.81 | 16.63 | 17.95 | 300.5 |
-| ff_cold | 47.53 | 47.34 | -0.4 % | 15.04 | 16.62 | 16.61 | 10.94 | 410.9 |
+| tt | 39.97 | 39.79 | -0.4 % | 15.04 | 16.62 | 16.50 | 13.68 | 350.4 |
+| ss_hot | 33.44 | 33.27 | -0.5 % | 15.04 | 16.81 | 16.62 | 17.93 | 302.0 |
+| ff_cold | 47.76 | 47.58 | -0.4 % | 15.04 | 16.74 | 16.75 | 11.03 | 412.4 |
 
 ## Noise
 
@@ -45,10 +45,10 @@ Input-referred density of the DAC's devices on the summing nodes, averaged over 
 
 | Corner | DAC (nV/rtHz) | vi_converter and gmc_integrator (nV/rtHz) | All (nV/rtHz) |
 |---|---|---|---|
-| tt | 48.5 | 153.9 | 161.4 |
-| ss_hot | 60.6 | 185.1 | 194.7 |
-| ff_cold | 39.8 | 129.7 | 135.7 |
+| tt | 78.5 | 153.9 | 172.8 |
+| ss_hot | 100.4 | 185.1 | 210.5 |
+| ff_cold | 63.2 | 129.7 | 144.3 |
 
 ## Cost and area
 
-At ff_cold the comparator bench took 52.99 s of analysis time and 46562 time points, at reltol=1e-4. The cell covers 9,032 um2 with its guard ring, against the plan's 5,000 um2 inside the ring. With vi_converter (10,484 um2, plan 5,000) and gmc_integrator (7,209 um2, plan 4,000) the three cells take 26,725 um2 of the 60,000 um2 that asdm1 may cover.
+At ff_cold the comparator bench took 56.89 s of analysis time and 46562 time points, at reltol=1e-4. The cell covers 10,919 um2 with its guard ring, against the plan's 5,000 um2 inside the ring. With vi_converter (10,484 um2, plan 5,000) and gmc_integrator (7,209 um2, plan 4,000) the three cells take 28,612 um2 of the 60,000 um2 that asdm1 may cover.

@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # level_down: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), which runs the level bench on the schematic with its junctions at every corner. Every simulated figure is from the level bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 08:42 UTC at commit a2224e5. The bench drives copies of the comparator's DAC drivers, each loaded with its steering switch, from complementary edges at 63 MHz, and loads each pin with the decimator's input, 15.3 fF: the D input of a sky130_fd_sc_hd__dfxtp_1 (1.678 fF) and 100 um of met2 at 0.136 fF/um. The pull-ups are 3.28 um and the pull-downs 2 um, both 0.5 um long.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), which runs the level bench on the schematic with its junctions at every corner. Every simulated figure is from the level bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 15:11 UTC at commit c490b5d. The bench drives copies of the comparator's DAC drivers, each loaded with its steering switch, from complementary edges at 63 MHz, and loads each pin with the decimator's input, 15.3 fF: the D input of a sky130_fd_sc_hd__dfxtp_1 (1.678 fF) and 100 um of met2 at 0.136 fF/um. The pull-ups are 3.25 um and the pull-downs 2 um, both 0.5 um long.
 
 ## Delays at pwm
 
@@ -9,9 +9,9 @@ Each delay runs from the crossing of the DAC driver pair to pwm's own VDDD/2 cro
 
 | Corner | Rise predicted (ps) | Simulated (ps) | Fall predicted (ps) | Simulated (ps) | Skew predicted (ps) | Simulated (ps) |
 |---|---|---|---|---|---|---|
-| tt | 44.7 | 49.1 | 44.7 | 48.5 | +0.1 | +0.6 |
-| ss_hot | 49.3 | 54.8 | 50.2 | 55.3 | -0.9 | -0.5 |
-| ff_cold | 41.5 | 45.3 | 40.7 | 44.1 | +0.8 | +1.1 |
+| tt | 44.1 | 48.4 | 44.0 | 48.0 | +0.1 | +0.4 |
+| ss_hot | 48.4 | 53.7 | 49.4 | 54.3 | -1.0 | -0.6 |
+| ff_cold | 40.9 | 44.8 | 40.2 | 43.7 | +0.6 | +1.1 |
 
 ## pwm_b, the pair and the edges
 
@@ -19,9 +19,9 @@ pwm_b's delays run from the same crossing to its own VDDD/2 crossing, and the pa
 
 | Corner | pwm_b skew (ps) | Pair skew (ps) | pwm rise time (ps) | pwm fall time (ps) | pwm_b rise time (ps) | pwm_b fall time (ps) | VDDD current (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.4 | +0.5 | 112.0 | 90.2 | 112.7 | 91.7 | 4.65 |
-| ss_hot | -1.5 | +0.5 | 130.4 | 119.7 | 131.2 | 121.2 | 4.27 |
-| ff_cold | +0.3 | +0.4 | 108.3 | 72.8 | 108.8 | 73.6 | 5.05 |
+| tt | -0.5 | +0.5 | 111.3 | 89.6 | 112.1 | 90.4 | 4.65 |
+| ss_hot | -1.5 | +0.5 | 129.3 | 118.6 | 130.2 | 120.1 | 4.27 |
+| ff_cold | +0.2 | +0.5 | 107.7 | 73.0 | 108.3 | 73.5 | 5.05 |
 
 ## Skew against VDDD
 
@@ -29,14 +29,14 @@ The row level_skew holds pwm's skew at every corner with VDDD at each of its thr
 
 | Corner | 1.62 V (ps) | 1.8 V (ps) | 1.98 V (ps) |
 |---|---|---|---|
-| tt | -0.32 | +0.63 | +1.66 |
-| ss_hot | -0.47 | +0.87 | +2.48 |
-| ff_cold | -0.19 | +0.30 | +1.14 |
+| tt | -0.42 | +0.40 | +1.42 |
+| ss_hot | -0.59 | +0.73 | +2.27 |
+| ff_cold | -0.26 | +0.36 | +1.07 |
 
 ## Mismatch
 
-pwm's skew over the six mismatch samples at tt: -0.11 ps, -0.03 ps, +0.05 ps, +0.83 ps, +0.88 ps, +0.35 ps.
+pwm's skew over the six mismatch samples at tt: -0.20 ps, -0.14 ps, -0.07 ps, +0.80 ps, +0.73 ps, +0.22 ps.
 
 ## Cost and area
 
-The level bench took 0.50 s of analysis time and 5019 time points at ff_cold. The cell's layout covers 133 um2 against the plan's 400 um2.
+The level bench took 0.44 s of analysis time and 5027 time points at ff_cold. The cell's layout covers 133 um2 against the plan's 400 um2.
