@@ -185,11 +185,13 @@ miss:idle:skew_ps).
 
 ## Cost
 
-asdm1's extracted netlist holds 448 MOSFETs, dummies included, against the 200 that the plan's
+asdm1's extracted netlist holds 452 MOSFETs, dummies included, against the 200 that the plan's
 budgets assume, because the cells are still drawn with narrow fingers. In the sign-off run of
-CI at commit a2224e5 the idle bench took 52.6 s of analysis time at ff_cold, -40 C, against its
-budget of 25 s, and the startup bench 67.9 s against 60 s (the listed miss
-miss:cost:idle_bench). That run's sign-off took 807 s wall and 63.9 minutes of CPU, and all of
-CI 87.3 minutes of CPU, which projects to 43.7 minutes on 2 cores. The planted faults' builds take about 2 minutes each, because the
+CI at commit c490b5d the idle bench took 67.5 s of analysis time at ff_cold, -40 C, against its
+budget of 25 s, the startup bench 75.1 s against 60 s and the tone bench 655.8 s against
+200 s (the listed miss miss:cost:idle_bench). That run's sign-off took 2,385 s wall and
+184.2 minutes of CPU, and all of CI 203.2 minutes of CPU, over the plan's 200, which projects
+to 101.6 minutes on 2 cores. With the DAC's cascodes the top cell measures 50,028 um2 in the
+same run. The planted faults' builds take about 2 minutes each, because the
 sizing's ngspice runs are cached by their inputs and a patch to a view generator reruns none
 of them.
