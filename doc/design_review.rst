@@ -34,8 +34,8 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        from the DAC driver pair's crossing to pwm's own VDDD/2 crossing, at every point and
        mismatch sample on the extracted asdm1: 4.4 to 11.3 ps at the nine points and 2.2 to
        28.9 ps over the 40 samples at tt in the sign-off run at commit d19f855, over the plan's
-       10 ps, which stands as the listed miss miss:idle:skew_ps. The tone and PSRR benches read
-       at the pins are not written yet
+       10 ps, which stands as the listed miss miss:idle:skew_ps. The tone bench reads its rows at
+       pwm and prints the HD2 of its own skew beside them. The PSRR bench is not written yet
    * - D2
      - Full scale is I_dac times the converter's effective resistance. With I_dac from a
        constant-gm reference it spans 0.78 V at ff_cold to 1.38 V at ss_hot, so a fixed tone
@@ -47,8 +47,11 @@ yet, the table says so, and the part stays on the pending list (signoff/pending)
        (row vi_gm). current_comparator makes I_dac as vref over R_dac, a chain of the
        degeneration's own segments, and the comparator bench holds the DAC current within 5%
        of vref over R_dac through the source mirror at every corner (row comparator_dac). full_scale_v from the duty cycle at two DC levels reads back the full
-       scale of the event simulation (tests/test_measure.py). The tone_level row and the DC
-       phase of the tone bench are not written yet
+       scale of the event simulation (tests/test_measure.py). The tone_level row holds the tone
+       bench at -5.91 to -5.98 dBFS at the corners and -6.17 to -5.67 dBFS over the samples in
+       the sign-off run of CI at commit c490b5d, and the tone's full scale at tt read 0.9921 V
+       against 0.9971 V predicted. The long form's DC phase read 1.000 V against 0.9929 V on
+       the views of commit 1b95aa7 (make study-tone-long)
    * - D3
      - The locked corners pair high resistors with 125 C and low with -40 C. At -40 C with
        high resistors, or 125 C with low ones, the idle frequency lands 2% inside the window,
@@ -189,8 +192,8 @@ checked against the plan, and R3 against the measurement as well.
        corner at each VDDD) and level_skew_mismatch (6 samples at tt) hold pwm's skew within
        10 ps on the extracted cell (the level_down report). The synthetic records of
        tests/test_level_down.py read known rising and falling delays of pwm and pwm_b back
-       in both orders. The tone bench, read at pwm, is not written yet and stays in the
-       pending row unbuilt:bench:tone
+       in both orders. The tone bench reads its figures at pwm's own crossing with the pair's
+       and the driver pair's beside them (the report *asdm1: predicted against simulated*)
    * - R2
      - Start-up was counted as tested because every bench starts from a supply ramp. A ramp
        short enough for the benches injects enough current through the mirror gates to start
