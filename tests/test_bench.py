@@ -871,3 +871,16 @@ def test_tone_skew_ignores_the_chatter_before_the_settling(tmp_path):
     data[early, 5], data[early, 7] = data[early, 7], data[early, 5]
     np.savetxt(tmp_path / bench.TONE_RECORD, data)
     assert bench.tone_post(tmp_path, loop_environ(tmp_path))["skew_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("scale", [0.95, 1.05])
+def test_long_form_reads_its_full_scale_from_the_dc_phase(scale):
+    # the deck's levels are +-0.25 of the predicted 1.0 V, so the loop sees +-0.25/scale
+    dc_v = bench.TONE_DC_FRACTION * 1.0
+    low, high = bench.dc_windows()
+    source = events.Sequence(((0.0, events.Constant(-dc_v / scale)),
+                              (high[1] - bench.TONE_DC_SETTLE_S, events.Constant(dc_v / scale))))
+    edges = events.simulate(40e-6 / 1.6e-12, 4e-9, high[2], source)
+    time = np.unique(np.concatenate([[0.0, high[2]], edges.times - 50e-12, edges.times + 50e-12]))
+    pwm = trapezoid(time, edges.times, 0.0, 1.8, 60e-12)
+    assert bench.dc_full_scale(time, pwm, 1.8, dc_v) == pytest.approx(scale, rel=1e-3)
