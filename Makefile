@@ -2,8 +2,8 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIZER = $(PYTHON) -m arrhythmic_sizer
 CELLS = vi_converter gmc_integrator current_comparator bias_reference level_down
-SOURCES = $(wildcard arrhythmic_sizer/*.py arrhythmic_sizer/cells/*.py) targets/asdm1.yaml \
-          signoff/asdm1.limits.toml wiring/asdm1.txt
+SOURCES = $(wildcard arrhythmic_sizer/*.py arrhythmic_sizer/cells/*.py arrhythmic_sizer/layout/*.py) \
+          targets/asdm1.yaml signoff/asdm1.limits.toml wiring/asdm1.txt
 
 VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tcl) \
         build/views/netlist/asdm1.spice build/views/layout/asdm1.tcl \

@@ -14,7 +14,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import asdm1
-from .layout import Rect, _um, script_head
+from .layout.geometry import Rect
+from .layout.magic import _um, script_head
 
 GENERATOR = "arrhythmic_sizer"
 

@@ -3,9 +3,10 @@
 import re
 
 from .circuit import Cell
-from .layout import (Floorplan, Group, add_dummies, array, array_rows, cap_array, estimated_array_width,
-                     estimated_cap_width, estimated_height, estimated_width, fitting_rows, mirror, remaining, stack,
-                     unit_groups)
+from .layout.arrays import (Group, add_dummies, array, array_rows, estimated_array_width, estimated_height,
+                            estimated_width, fitting_rows, mirror, remaining, stack, unit_groups)
+from .layout.caps import cap_array, estimated_cap_width
+from .layout.floorplan import Floorplan
 
 # the comparator's signal nets keep other trunks off their sides; supplies and bias lines run at the edges
 COMPARATOR_SIGNALS = ("inp", "inn", "yp", "yn", "zp", "zn", "dp", "dn", "ep", "en", "drvp", "drvn")
