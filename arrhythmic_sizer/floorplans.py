@@ -145,7 +145,9 @@ def bias_reference(cell: Cell) -> Floorplan:
         bands[0].append(stack(cell, "nmos", nfets, height_um=estimated_height(cell, core)))
     if pfets:
         bands[1].append(stack(cell, "pmos", pfets, height_um=estimated_height(cell, mirror_array)))
-    return Floorplan(bands)
+
+    # the forced start-up bench holds the core's gates
+    return Floorplan(bands, probes=("vbp", "vbn"))
 
 
 def level_down(cell: Cell) -> Floorplan:

@@ -1695,6 +1695,10 @@ port make 6
 box values 25.600um 0.000um 26.000um 0.600um
 label vss c metal3
 port make 2
+box values 6.955um 1.860um 7.555um 2.160um
+label vbp c metal2
+box values 8.815um 10.240um 9.415um 10.540um
+label vbn c metal2
 
 gds write [file join $root build/gds/bias_reference.gds]
 quit -noprompt

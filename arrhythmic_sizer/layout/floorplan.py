@@ -19,6 +19,9 @@ class Floorplan:
     share their track lines. Quiet nets get their columns first and keep the columns on either side free of
     other trunks. Each net in rails, outermost first, runs in two trunks at the outermost free columns
     instead of one near its pins, with its tracks across the cell between them.
+
+    Each inner net in probes gets a plain label on its first track, so that the project's own extraction
+    names it as the schematic does, and a testbench can reach it.
     """
 
     bands: list
@@ -28,6 +31,7 @@ class Floorplan:
     quiet: tuple = ()
     rails: tuple = ()
     twins: tuple = ()
+    probes: tuple = ()
 
 
 def check_floorplan(cell, floorplan):
@@ -64,6 +68,10 @@ def check_floorplan(cell, floorplan):
         _check_caps(cell, floorplan.caps, seen)
     if floorplan.guard is not None and floorplan.guard not in cell.ports:
         raise ValueError(f"floorplan: guard ring net {floorplan.guard} is not a port of cell {cell.name}")
+    nets = {net for device in cell.devices for net in device.nets.values()}
+    for net in floorplan.probes:
+        if net not in nets or net in cell.ports:
+            raise ValueError(f"floorplan: probe {net} is not an inner net of cell {cell.name}")
     missing = [name for name in devices if name not in seen]
     if missing:
         raise ValueError(f"floorplan: devices not placed: {' '.join(missing)}")

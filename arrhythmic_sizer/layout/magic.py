@@ -56,6 +56,9 @@ def tcl_script(router, gds_path, generator):
         lines.append(f"box values {_um(rect.x0)} {_um(rect.y0)} {_um(rect.x1)} {_um(rect.y1)}")
         lines.append(f"label {net} c {layer}")
         lines.append(f"port make {cell.ports.index(net) + 1}")
+    for net, rect, layer in router.probe_labels:
+        lines.append(f"box values {_um(rect.x0)} {_um(rect.y0)} {_um(rect.x1)} {_um(rect.y1)}")
+        lines.append(f"label {net} c {layer}")
     lines.append("")
 
     lines += [f"gds write [file join $root {gds_path}]", "quit -noprompt"]

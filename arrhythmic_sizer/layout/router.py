@@ -543,6 +543,17 @@ class _Router:
             elif edge == "top":
                 self.labels.append((net, Rect(column - half, top - LABEL_LENGTH, column + half, top), "metal3"))
                 labelled.add(net)
+
+        # probed inner nets, labelled at the start of their first track
+        self.probe_labels = []
+        for net in self.floorplan.probes:
+            halves = sorted((h for h, name in self.line_of if name == net), key=self.order)
+            if not halves:
+                raise ValueError(f"probe {net} of cell {self.cell.name} has no track to label")
+            line, x0, _ = self.line_of[(halves[0], net)]
+            y = self.line_y[(halves[0], line)]
+            self.probe_labels.append((net, Rect(x0, y - TRACK_WIDTH // 2, x0 + LABEL_LENGTH, y + TRACK_WIDTH // 2),
+                                      "metal2"))
         out.layers += vias.layers
         return out
 
