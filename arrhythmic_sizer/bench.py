@@ -509,6 +509,10 @@ BIAS_FORCED_STOP_S = 20e-6
 BIAS_FORCED_STEP = "10n"
 BIAS_FORCED_MAX_STEP = "100n"
 BIAS_FORCED_READ_S = 1e-6
+# the outputs while the core is held, as a share of their prediction; a hold that reaches no
+# net of the netlist leaves the core running
+BIAS_HELD_SPAN = (0.5, 0.9)
+BIAS_HELD_MAX_PCT = 1.0
 BIAS_KINDS = ("op", "ramp", "forced")
 
 
@@ -569,6 +573,12 @@ def bias_deck(kind, loads):
             lines += [f"meas tran {end} avg {vector} from={stop - read:g} to={stop:g}",
                       f"let {name} = {scale}{end}"]
         lines += ["let tran_points = length(time)", 'echo "tran_points = $&tran_points"']
+    if kind == "forced":
+        start, end = (BIAS_HOLD_S * share for share in BIAS_HELD_SPAN)
+        for port in loads:
+            lines += [f"meas tran {port}_held avg i(vm{port}) from={start:g} to={end:g}",
+                      f"let {port}_held_ua = 1e6 * {port}_held"]
+        values += [(f"{port}_held_ua", None, None) for port in loads]
     lines += [f'echo "{name} = $&{name}"' for name, _, _ in values]
     lines += ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -593,17 +603,47 @@ def bias_figures(printed, expected):
     return figures
 
 
-def bias_post(root=Path("."), environ=os.environ):
-    """Errors of a bias run's outputs against the prediction of its corner and temperature."""
+def bias_point(root, environ):
+    """The run's folder and the prediction of its corner and temperature."""
     folder, corner, temp = run_point(environ)
     table = predictions(root, "bias_reference.json", corner)
     try:
-        expected = table[f"{float(temp):g}"]
+        return Path(folder), table[f"{float(temp):g}"]
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"no prediction for {corner} at {temp} C: {error}") from None
+
+
+def bias_post(root=Path("."), environ=os.environ):
+    """Errors of a bias run's outputs against the prediction of its corner and temperature."""
+    folder, expected = bias_point(root, environ)
     names = tuple(f"{port}_ua" for port in BIAS_OUTPUTS) + ("vref_v", "idda_ua")
-    printed = printed_figures(Path(folder) / "run.log", names)
+    printed = printed_figures(folder / "run.log", names)
     return bias_figures(printed, expected)
+
+
+def held_share(printed, expected):
+    """The largest output current while the core is held, in percent of its prediction; a
+    share above BIAS_HELD_MAX_PCT means that the core kept its current and fails."""
+    try:
+        held = max(100 * abs(printed[f"{port}_held_ua"]) / expected[f"{port}_ua"]
+                   for port in BIAS_OUTPUTS)
+    except (KeyError, TypeError, ZeroDivisionError) as error:
+        raise BenchError(f"the prediction or the run lacks a figure: {error}") from None
+    if not held <= BIAS_HELD_MAX_PCT:
+        raise BenchError(f"an output carries {held:.3g}% of its current while the core is "
+                         f"held, so the hold did not reach the core's vbp and vbn")
+    return held
+
+
+def bias_forced_post(root=Path("."), environ=os.environ):
+    """The bias post, with the outputs' share of their current while the core is held."""
+    folder, expected = bias_point(root, environ)
+    names = tuple(f"{port}_ua" for port in BIAS_OUTPUTS) + ("vref_v", "idda_ua")
+    names += tuple(f"{port}_held_ua" for port in BIAS_OUTPUTS)
+    printed = printed_figures(folder / "run.log", names)
+    figures = bias_figures(printed, expected)
+    figures["held_pct"] = held_share(printed, expected)
+    return figures
 
 
 LEVEL_RECORD = "level.txt"
@@ -1182,7 +1222,7 @@ def tone_long_post(root=Path("."), environ=os.environ):
 
 
 POSTS = {"vi": vi_post, "gmc": gmc_post, "comparator": comparator_post, "loop": loop_post,
-         "bias": bias_post, "level": level_post, "idle": idle_post, "startup": startup_post,
+         "bias": bias_post, "bias_forced": bias_forced_post, "level": level_post, "idle": idle_post, "startup": startup_post,
          "tone": tone_post, "tone_long": tone_long_post}
 
 

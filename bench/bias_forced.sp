@@ -26,11 +26,20 @@ meas tran idda_end avg i(vdda) from=1.9e-05 to=2e-05
 let idda_ua = -1e6 * idda_end
 let tran_points = length(time)
 echo "tran_points = $&tran_points"
+meas tran ibv_held avg i(vmibv) from=5e-07 to=9e-07
+let ibv_held_ua = 1e6 * ibv_held
+meas tran ibg_held avg i(vmibg) from=5e-07 to=9e-07
+let ibg_held_ua = 1e6 * ibg_held
+meas tran ibc_held avg i(vmibc) from=5e-07 to=9e-07
+let ibc_held_ua = 1e6 * ibc_held
 echo "ibv_ua = $&ibv_ua"
 echo "ibg_ua = $&ibg_ua"
 echo "ibc_ua = $&ibc_ua"
 echo "vref_v = $&vref_v"
 echo "idda_ua = $&idda_ua"
+echo "ibv_held_ua = $&ibv_held_ua"
+echo "ibg_held_ua = $&ibg_held_ua"
+echo "ibc_held_ua = $&ibc_held_ua"
 rusage time
 .endc
 .end

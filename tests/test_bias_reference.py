@@ -353,3 +353,57 @@ def test_a_trim_that_never_settles_fails(monkeypatch, table):
         br.trim(br.Sizes(r_segment_l=18.0), table, LOADS, 0.95, "unused")
     assert len(calls) == br.TRIM_ROUNDS
 
+
+
+# the forced bench's hold
+
+HELD = "ibv_held_ua = 6.2e-06\nibg_held_ua = 6.1e-06\nibc_held_ua = 6.1e-06\n"
+
+
+def forced_post(tmp_path, log):
+    write_prediction(tmp_path / "root")
+    (tmp_path / "run.log").write_text(log)
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"}
+    return bench.bias_forced_post(tmp_path / "root", environ)
+
+
+def test_the_forced_bench_reads_each_output_while_the_core_is_held():
+    deck = bench.bias_deck("forced", LOADS)
+    for port in LOADS:
+        assert f"meas tran {port}_held avg i(vm{port}) from=5e-07 to=9e-07" in deck
+        assert f'echo "{port}_held_ua = $&{port}_held_ua"' in deck
+    assert "_held" not in bench.bias_deck("ramp", LOADS)
+
+
+def test_the_held_nets_are_the_probes_that_the_layout_labels():
+    from arrhythmic_sizer import floorplans
+    cell = br.build(br.Sizes())
+    probes = floorplans.bias_reference(cell).probes
+    deck = bench.bias_deck("forced", LOADS)
+    assert sorted(probes) == ["vbn", "vbp"]
+    assert all(f" xdut.{net} " in deck for net in probes)
+
+
+def test_the_forced_post_gives_the_held_share(tmp_path):
+    figures = forced_post(tmp_path, LOG + HELD)
+    assert figures["held_pct"] == pytest.approx(6.2e-5)
+    assert figures["current_error_pct"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("held, passes", [(0.099, True), (0.101, False), (-0.101, False)])
+@pytest.mark.parametrize("port", ["ibv", "ibg", "ibc"])
+def test_an_output_just_past_one_percent_while_held_fails(held, passes, port):
+    printed = {f"{p}_held_ua": 1e-6 for p in ("ibv", "ibg", "ibc")}
+    printed[f"{port}_held_ua"] = held
+    if passes:
+        assert bench.held_share(printed, EXPECTED) == pytest.approx(abs(held) * 10)
+    else:
+        with pytest.raises(bench.BenchError, match="hold did not reach"):
+            bench.held_share(printed, EXPECTED)
+
+
+@pytest.mark.parametrize("held", [HELD.replace("ibg_held_ua = 6.1e-06\n", ""),
+                                  HELD.replace("6.1e-06", "garbled", 1), ""])
+def test_a_forced_run_without_its_held_currents_fails(tmp_path, held):
+    with pytest.raises(bench.BenchError):
+        forced_post(tmp_path, LOG + held)
