@@ -16,12 +16,13 @@ VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tc
         build/views/bench/tone.sp build/views/bench/tone_long.sp \
         build/views/bench/asdm1.json
 GDS = $(CELLS:%=build/gds/%.gds) build/gds/asdm1.gds
+MERGED = $(CELLS:%=build/merged/%.spice) build/merged/asdm1.spice
 
-.PHONY: all views gds check check-ring copy study-vi-accuracy study-comparator-accuracy \
-        study-level-accuracy study-loop study-tone-accuracy study-tone-long spectrum \
+.PHONY: all views gds extracted check check-ring copy study-vi-accuracy study-comparator-accuracy \
+        study-level-accuracy study-loop study-tone-accuracy study-tone-long study-merged study-merge-mismatch spectrum \
         monte-carlo wiring clean
 
-all: views gds
+all: views gds extracted
 
 views: build/views/.stamp
 
@@ -37,6 +38,12 @@ build/gds/%.gds: build/views/.stamp
 # the top cell reads the five cells' GDS
 build/gds/asdm1.gds: build/views/.stamp $(CELLS:%=build/gds/%.gds)
 	$(SIZER) gds asdm1
+
+# the netlists that the sign-off simulates: Magic's flat extraction with parallel fingers merged
+extracted: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds extract/flat.tcl arrhythmic_sizer/extraction.py
+	$(PYTHON) -m arrhythmic_sizer.extraction $*
 
 # the comparator's substrate ring, which extraction cannot see
 check-ring: build/gds/current_comparator.gds build/gds/asdm1.gds
@@ -115,6 +122,24 @@ study-tone-long: all
 	printf '\n[[bench]]\nname = "tone_long"\ndeck = "bench/tone_long.sp"\npost = "python3 -m arrhythmic_sizer.bench tone_long"\nminutes = 240\n' \
 	    >> build/study/signoff/tone_long.toml
 	signoff sim build/study/signoff/tone_long.toml tone_long --corner tt
+
+# the same idle and tone decks at tt on Magic's extraction, finger by finger, and on the merged one
+# that the sign-off simulates, held to the tolerances of the switch, outside CI
+study-merged: all
+	mkdir -p build/study/signoff
+	sed '/^extracted = /d; 1i name = "asdm1_fingers"' signoff/asdm1.toml > build/study/signoff/fingers.toml
+	! grep -q '^extracted = ' build/study/signoff/fingers.toml
+	signoff sim build/study/signoff/fingers.toml idle --corner tt --samples 0
+	signoff sim build/study/signoff/fingers.toml tone --corner tt --samples 0
+	signoff sim signoff/asdm1.toml idle --corner tt --samples 0
+	signoff sim signoff/asdm1.toml tone --corner tt --samples 0
+	$(PYTHON) -m arrhythmic_sizer.merge_study agree build/signoff/asdm1_fingers build/signoff/asdm1
+
+# 200 fixed-seed samples of the converter's input pair, one side: its 16 fingers one by one, merged
+# with mult, and merged without it, outside CI
+study-merge-mismatch: build/merged/vi_converter.spice
+	$(PYTHON) -m arrhythmic_sizer.merge_study mismatch build/merged/work/vi_converter/vi_converter_flat.spice \
+	    --gate inp --fingers 16
 
 # the in-band spectrum of the last sign-off's tone run at tt, as a picture in build/
 spectrum:
