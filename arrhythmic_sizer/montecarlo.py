@@ -7,6 +7,8 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
+from .provenance import ReportError, revision, run_label
+
 ROW = "idle_frequency_sigma"
 SAMPLE = re.compile(r"sample_(\d+)")
 
@@ -109,16 +111,13 @@ def main(argv=None):
         signoff = statistics(samples(args.signoff), (40.0, 100.0))
     except MonteCarloError as error:
         sys.exit(f"monte-carlo: {error}")
-    # the report module reads the sign-off's report.json and the tree's commit, and imports
-    # this module, so it is imported only here
-    from . import report as reporting
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     try:
-        label = args.signoff_label or reporting.run_label(args.signoff)
+        label = args.signoff_label or run_label(args.signoff)
         long_label = args.long_label or (f"`signoff sim signoff/asdm1.toml idle --corner tt "
                                          f"--samples {long_run['count']}` at "
-                                         f"{reporting.revision()}, {stamp}")
-    except reporting.ReportError as error:
+                                         f"{revision()}, {stamp}")
+    except ReportError as error:
         sys.exit(f"monte-carlo: {error}")
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(report(long_run, signoff, long_label, label))

@@ -1,29 +1,16 @@
 """Predicted against simulated figures of a cell, from the sizing record and a sign-off run."""
 
 import csv
-import datetime
-import json
 import math
 import re
-import subprocess
 from pathlib import Path
 
 from . import loop, montecarlo
+from .provenance import ReportError, read_json, run_label
 
 GENERATOR = "arrhythmic_sizer.report"
 RUN_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)")
-
-
-class ReportError(RuntimeError):
-    pass
-
-
-def read_json(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise ReportError(f"{path}: unreadable: {error}") from None
 
 
 def run_figures(folder):
@@ -61,26 +48,6 @@ def spec_values(path):
         except (KeyError, ValueError):
             raise ReportError(f"{path}: garbled row {row}") from None
     return values
-
-
-def revision(root="."):
-    """The tree's commit, marked when tracked files differ from it."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, check=True,
-                                capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=root, check=True, capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise ReportError("the commit can't be read from git") from None
-    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-
-
-def run_label(signoff_dir, root="."):
-    report = read_json(Path(signoff_dir) / "report.json")
-    stamp = datetime.datetime.fromtimestamp((Path(signoff_dir) / "report.json").stat().st_mtime,
-                                            datetime.timezone.utc)
-    return (f"`signoff run signoff/{report['name']}.toml` (signoff {report['version']}) of "
-            f"{stamp:%Y-%m-%d %H:%M} UTC at {revision(root)}")
 
 
 def number(value, digits=1):

@@ -5,7 +5,8 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import report
+from . import provenance
+from .ports import CELL_PORTS
 
 TABLE = Path("wiring") / "asdm1.txt"
 TOP = "asdm1"
@@ -181,20 +182,17 @@ def add_arguments(parser):
 
 def run(args):
     """Writes the table from the extracted netlists of the top cell and of CELL_SCOPES."""
-    # the cells read the table through this module, so they are imported only here
-    from .cells import asdm1
-
     try:
         nets = read_extracted(args.extracted / f"{TOP}.spice", TOP)
         scopes = {TOP: {net: value for net, value in nets.items() if not UNNAMED.match(net)}}
         for cell in CELL_SCOPES:
             nets = read_extracted(args.extracted / f"{cell}.spice", cell)
-            scopes[cell] = {net: nets.get(net, 0.0) for net in asdm1.CELL_PORTS[cell]}
+            scopes[cell] = {net: nets.get(net, 0.0) for net in CELL_PORTS[cell]}
     except WiringError as error:
         sys.exit(f"arrhythmic-sizer wiring: {error}")
     try:
-        commit = report.revision()
-    except report.ReportError as error:
+        commit = provenance.revision()
+    except provenance.ReportError as error:
         sys.exit(f"arrhythmic-sizer wiring: {error}")
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     names = ", ".join(f"{args.extracted}/{cell}.spice" for cell in (TOP,) + CELL_SCOPES)

@@ -5,7 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import bench, spice, theory, wiring
-from . import bias_reference, current_comparator, gmc_integrator, level_down, vi_converter
+from ..ports import CELL_PORTS
+from . import bias_reference, current_comparator, gmc_integrator, vi_converter
 
 PORTS = ["vdda", "vddd", "vss", "inp", "inn", "pwm", "pwm_b"]
 
@@ -18,11 +19,6 @@ INSTANCES = (
     ("xb", "bias_reference", {}),
     ("xl", "level_down", {}),
 )
-
-CELL_PORTS = {"vi_converter": vi_converter.PORTS, "gmc_integrator": gmc_integrator.PORTS,
-              "current_comparator": current_comparator.PORTS,
-              "bias_reference": bias_reference.PORTS, "level_down": level_down.PORTS}
-
 
 def connections():
     """Instance, cell and the top net on each port of the cell, in the cell's port order."""

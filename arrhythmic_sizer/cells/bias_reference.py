@@ -9,9 +9,10 @@ from pathlib import Path
 from .. import bench, headroom, loop, spice
 from ..circuit import MODELS, Cell
 from ..headroom import Margin
+from ..ports import CELL_PORTS
 from . import current_comparator, vi_converter
 
-PORTS = ["vdda", "vss", "ibv", "ibg", "ibc", "vref"]
+PORTS = CELL_PORTS["bias_reference"]
 
 # each output feeds one cell's bias pin
 OUTPUTS = {"ibv": "vi_converter", "ibg": "gmc_integrator", "ibc": "current_comparator"}

@@ -10,9 +10,10 @@ import numpy as np
 
 from .. import bench, headroom, loop, measure, spice, theory, wiring
 from ..circuit import Cell
+from ..ports import CELL_PORTS
 from . import gmc_integrator, vi_converter
 
-PORTS = ["vdda", "vss", "inp", "inn", "sump", "sumn", "drvp", "drvn", "ibias", "vref"]
+PORTS = CELL_PORTS["current_comparator"]
 
 # idle-frequency window, the design point and the margin that every point keeps to the window
 WINDOW_HZ = (40e6, 100e6)

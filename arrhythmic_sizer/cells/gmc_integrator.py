@@ -10,9 +10,10 @@ import numpy as np
 from .. import headroom, loop, spice, theory
 from ..circuit import Cell
 from ..headroom import Margin
+from ..ports import CELL_PORTS
 from . import vi_converter
 
-PORTS = ["vdda", "vss", "sump", "sumn", "outp", "outn", "ibias"]
+PORTS = CELL_PORTS["gmc_integrator"]
 FINGER_UM = vi_converter.FINGER_UM
 
 # the comparator's input sits near mid-supply, where the bench holds the outputs

@@ -8,8 +8,9 @@ import numpy as np
 
 from .. import bench, spice
 from ..circuit import Cell
+from ..ports import CELL_PORTS
 
-PORTS = ["vddd", "vss", "drvp", "drvn", "pwm", "pwm_b"]
+PORTS = CELL_PORTS["level_down"]
 
 # the decimator's input load on each pin: the D input of sky130_fd_sc_hd__dfxtp_1, 1.678 fF in
 # the kit's tt_025C_1v80 Liberty, and 100 um of met2 at 0.136 fF/um, the sky130hd platform's

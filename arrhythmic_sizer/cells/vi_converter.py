@@ -12,8 +12,9 @@ from .. import harmonics, headroom, loop, spice
 from ..circuit import Cell
 from ..floorplans import vi_converter as floorplan  # re-exported for the layout view
 from ..headroom import Margin
+from ..ports import CELL_PORTS
 
-PORTS = ["vdda", "vss", "inp", "inn", "outp", "outn", "ibias"]
+PORTS = CELL_PORTS["vi_converter"]
 FINGER_UM = 5.0
 
 # candidate sizes searched by the sizing
