@@ -16,10 +16,11 @@ VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tc
         build/views/bench/tone.sp build/views/bench/tone_long.sp \
         build/views/bench/asdm1.json
 GDS = $(CELLS:%=build/gds/%.gds) build/gds/asdm1.gds
+PICTURES = $(GDS:build/gds/%.gds=build/pictures/%.png)
 
 .PHONY: all views gds check check-ring copy study-vi-accuracy study-comparator-accuracy \
         study-level-accuracy study-loop study-tone-accuracy study-tone-long spectrum \
-        monte-carlo wiring clean
+        monte-carlo wiring pictures clean
 
 all: views gds
 
@@ -132,6 +133,12 @@ monte-carlo: all
 wiring: gds
 	signoff extract signoff/asdm1.toml asdm1 current_comparator
 	$(SIZER) wiring
+
+# every cell's layout drawn with the kit's layer properties
+pictures: $(PICTURES)
+
+build/pictures/%.png: build/gds/%.gds
+	$(KLAYOUT_PYTHON) -m arrhythmic_sizer.render $< $@
 
 clean:
 	rm -rf build

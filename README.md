@@ -30,6 +30,9 @@ sizing and sign-off run (with `--ci-log`, what .ci/run printed in that run, for 
 and layout script from the cells' outlines that the last sizing left in build/sizing/outlines,
 without sizing again.
 
+`make pictures` draws the GDS of each cell and of asdm1 into build/pictures/CELL.png with the
+kit's KLayout layer properties (sky130A.lyp under $PDK_ROOT).
+
 The sizing adds to every net the wiring capacitance of the last extraction of asdm1, read from
 wiring/asdm1.txt. `make wiring` extracts the layout as built (`signoff extract`) and rewrites
 the table with `arrhythmic-sizer wiring`, whose first line names the extraction. A change of
