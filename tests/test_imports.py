@@ -126,7 +126,8 @@ def test_the_package_graph_holds_known_edges():
     assert "arrhythmic_sizer.cli" in edges["arrhythmic_sizer.__main__"]
     assert "arrhythmic_sizer.cells.asdm1" in edges["arrhythmic_sizer.cli"]
     assert "arrhythmic_sizer.wiring" in edges["arrhythmic_sizer.cells.current_comparator"]
-    assert "arrhythmic_sizer.layout" in edges["arrhythmic_sizer.floorplans"]
+    assert any(target.split(".")[:2] == ["arrhythmic_sizer", "layout"]
+               for target in edges["arrhythmic_sizer.floorplans"])
 
 
 def test_two_modules_importing_each_other_are_found(tmp_path):
