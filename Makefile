@@ -17,10 +17,11 @@ VIEWS = $(CELLS:%=build/views/netlist/%.spice) $(CELLS:%=build/views/layout/%.tc
         build/views/bench/asdm1.json
 GDS = $(CELLS:%=build/gds/%.gds) build/gds/asdm1.gds
 MERGED = $(CELLS:%=build/merged/%.spice) build/merged/asdm1.spice
+PICTURES = $(GDS:build/gds/%.gds=build/pictures/%.png)
 
 .PHONY: all views gds extracted check check-ring copy study-vi-accuracy study-comparator-accuracy \
-        study-level-accuracy study-loop study-tone-accuracy study-tone-long study-merged study-merge-mismatch spectrum \
-        monte-carlo wiring clean
+        study-level-accuracy study-loop study-tone-accuracy study-tone-long study-merged \
+        study-merge-mismatch spectrum monte-carlo wiring pictures clean
 
 all: views gds extracted
 
@@ -157,6 +158,12 @@ monte-carlo: all
 wiring: gds
 	signoff extract signoff/asdm1.toml asdm1 current_comparator
 	$(SIZER) wiring
+
+# every cell's layout drawn with the kit's layer properties
+pictures: $(PICTURES)
+
+build/pictures/%.png: build/gds/%.gds
+	$(KLAYOUT_PYTHON) -m arrhythmic_sizer.render $< $@
 
 clean:
 	rm -rf build
