@@ -1,9 +1,11 @@
 import dataclasses
+import math
 from pathlib import Path
 
 import pytest
 
-from arrhythmic_sizer.target import TargetError, load, read
+from arrhythmic_sizer.cells import current_comparator
+from arrhythmic_sizer.target import TARGETS, TargetError, load, read
 
 CASES = Path(__file__).parent / "cases" / "targets"
 
@@ -84,3 +86,19 @@ def test_name_must_match_file():
 def test_missing_file():
     with pytest.raises(TargetError, match="cannot read"):
         load("absent", CASES)
+
+
+# the design frequency is the window's geometric centre, 63.2 MHz for asdm1's 40 to 100 MHz
+# and 141.4 MHz for 100 to 200 MHz
+@pytest.mark.parametrize("path", [
+    TARGETS / "asdm1.yaml",
+    pytest.param(CASES / "fast_window.yaml", marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="miss:tool:fast_window_target: the design frequency and window are constants "
+               "of current_comparator")),
+], ids=["asdm1", "fast_window"])
+def test_sizing_follows_window(path):
+    window = read(path).window
+    centre = math.sqrt(window.min_hz * window.max_hz)
+    assert current_comparator.DESIGN_HZ == pytest.approx(centre, rel=0.01)
+    assert current_comparator.WINDOW_HZ == (window.min_hz, window.max_hz)
