@@ -124,17 +124,24 @@ study-tone-long: all
 	    >> build/study/signoff/tone_long.toml
 	signoff sim build/study/signoff/tone_long.toml tone_long --corner tt
 
+# the sign-off's configuration without the project's extraction, so that signoff extract and sim
+# give Magic's extraction, finger by finger and with the schematic's net names
+build/study/signoff/fingers.toml: signoff/asdm1.toml
+	mkdir -p $(@D)
+	sed '/^extracted = /d; 1i name = "asdm1_fingers"' $< > $@
+	! grep -q '^extracted = ' $@
+
 # the same idle and tone decks at tt on Magic's extraction, finger by finger, and on the merged one
-# that the sign-off simulates, held to the tolerances of the switch, outside CI
-study-merged: all
-	mkdir -p build/study/signoff
-	sed '/^extracted = /d; 1i name = "asdm1_fingers"' signoff/asdm1.toml > build/study/signoff/fingers.toml
-	! grep -q '^extracted = ' build/study/signoff/fingers.toml
+# that the sign-off simulates, held to the tolerances of the switch, then both in one run with
+# pwm's edges compared, outside CI
+study-merged: all build/study/signoff/fingers.toml
 	signoff sim build/study/signoff/fingers.toml idle --corner tt --samples 0
 	signoff sim build/study/signoff/fingers.toml tone --corner tt --samples 0
 	signoff sim signoff/asdm1.toml idle --corner tt --samples 0
 	signoff sim signoff/asdm1.toml tone --corner tt --samples 0
 	$(PYTHON) -m arrhythmic_sizer.merge_study agree build/signoff/asdm1_fingers build/signoff/asdm1
+	signoff extract build/study/signoff/fingers.toml asdm1
+	$(PYTHON) -m arrhythmic_sizer.merge_study side build/extracted/asdm1.spice build/merged/asdm1.spice
 
 # 200 fixed-seed samples of the converter's input pair, one side: its 16 fingers one by one, merged
 # with mult, and merged without it, outside CI
@@ -155,8 +162,8 @@ monte-carlo: all
 
 # the wiring table from an extraction of the layout as built; rerun after a change of floorplan,
 # then size again
-wiring: gds
-	signoff extract signoff/asdm1.toml asdm1 current_comparator
+wiring: gds build/study/signoff/fingers.toml
+	signoff extract build/study/signoff/fingers.toml asdm1 current_comparator
 	$(SIZER) wiring
 
 # every cell's layout drawn with the kit's layer properties

@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import devices, extraction, spice
+from . import devices, extraction, measure, spice
 
 GENERATOR = "arrhythmic_sizer.merge_study"
 SAMPLES = 200
@@ -172,6 +172,79 @@ def read_runs(base):
             for bench, point, *_ in AGREEMENT}
 
 
+# both extractions of asdm1 in one run, so that they share every time step, from the operating
+# point with the modulator benches' kick and load
+SIDE_STOP_S = 200e-9
+SIDE_MAX_STEP = "200p"
+SIDE_INTERVAL_MAX_PS = 1.0
+SIDE_LEAST_EDGES = 10
+SIDE_LOAD_FF = 15.3
+
+
+def side_deck(header, reference, merged, vddd=1.8, cm=1.65):
+    """asdm1 of Magic's extraction (renamed asdm1_fingers) and of the merged one, each with
+    its own supplies and load, fed from one input."""
+    renamed, count = re.subn(r"(?im)^(\.subckt\s+)asdm1(\s)", r"\g<1>asdm1_fingers\g<2>",
+                             reference)
+    if count != 1:
+        raise StudyError("the reference netlist holds no subcircuit asdm1")
+    kick = 0.005
+    lines = [f"* asdm1 on Magic's extraction and on the merged one in one run, written by "
+             f"{GENERATOR}", header.rstrip(), renamed.rstrip(), merged.rstrip(),
+             f"vp inp 0 pwl(0 {cm + kick:g} 10n {cm + kick:g} 10.1n {cm:g})",
+             f"vn inn 0 pwl(0 {cm - kick:g} 10n {cm - kick:g} 10.1n {cm:g})"]
+    for suffix, cell in (("f", "asdm1_fingers"), ("m", "asdm1")):
+        lines += [f"vdda{suffix} vdda{suffix} 0 3.3", f"vddd{suffix} vddd{suffix} 0 {vddd:g}",
+                  f"x{suffix} vdda{suffix} vddd{suffix} 0 inp inn pwm{suffix} pwmb{suffix} {cell}",
+                  f"c{suffix} pwm{suffix} 0 {SIDE_LOAD_FF:g}f",
+                  f"cb{suffix} pwmb{suffix} 0 {SIDE_LOAD_FF:g}f"]
+    lines += [".option reltol=1e-4", ".control", f"tran 20p {SIDE_STOP_S:g} 0 {SIDE_MAX_STEP}",
+              "wrdata side.txt v(pwmf) v(pwmm)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def side_figures(time, fingers, merged, vddd=1.8):
+    """pwm's VDDD/2 crossings of both copies: their count, the mean offset of the merged copy's
+    edges and the largest difference between the two copies' intervals from edge to edge, in ps.
+
+    A free-running loop keeps any phase that its start gives it, so the offset is printed but
+    the intervals, which carry the period and the duty cycle, are what the two must share."""
+    a = measure.crossings(time, fingers, vddd / 2).times
+    b = measure.crossings(time, merged, vddd / 2).times
+    if len(a) != len(b) or len(a) < SIDE_LEAST_EDGES:
+        raise StudyError(f"{len(a)} edges on Magic's extraction and {len(b)} on the merged one; "
+                         f"at least {SIDE_LEAST_EDGES} of each, and as many, are needed")
+    offset = b - a
+    return {"edges": len(a), "edge_offset_ps": 1e12 * float(offset.mean()),
+            "interval_difference_ps": 1e12 * float(max(abs(offset[1:] - offset[:-1])))}
+
+
+def side(args):
+    try:
+        corners = devices.read_corners(args.limits)
+        if args.corner not in corners:
+            raise StudyError(f"{args.limits} has no corner {args.corner}")
+        texts = []
+        for path in (args.reference, args.merged):
+            try:
+                texts.append(Path(path).read_text())
+            except OSError as error:
+                raise StudyError(f"{path}: unreadable: {error.strerror}") from None
+        deck_text = side_deck(spice.header(corners[args.corner]), *texts)
+        spice.run(deck_text, args.folder, "side")
+        time, values = measure.read_record(args.folder / "side.txt", 2)
+        figures = side_figures(time, values[:, 0], values[:, 1])
+    except (StudyError, devices.DeviceError, spice.SimulationError,
+            measure.MeasureError) as error:
+        raise SystemExit(f"merge_study: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    if not figures["interval_difference_ps"] <= SIDE_INTERVAL_MAX_PS:
+        raise SystemExit(f"merge_study: pwm's intervals differ by "
+                         f"{figures['interval_difference_ps']:.3g} ps between the extractions, "
+                         f"beyond {SIDE_INTERVAL_MAX_PS:g} ps")
+
+
 def mismatch(args):
     try:
         corners = devices.read_corners(args.limits)
@@ -228,8 +301,15 @@ def main(argv=None):
     compared.add_argument("reference", help="the sim folders' prefix of Magic's extraction, "
                                             "such as build/signoff/asdm1_fingers")
     compared.add_argument("merged", help="the same of the merged extraction")
+    together = commands.add_parser("side", help="both extractions of asdm1 in one run, with "
+                                                "pwm's edges compared")
+    together.add_argument("reference", type=Path, help="Magic's extraction of asdm1")
+    together.add_argument("merged", type=Path, help="the merged extraction of asdm1")
+    together.add_argument("--limits", type=Path, default=Path("signoff/asdm1.limits.toml"))
+    together.add_argument("--corner", default="tt")
+    together.add_argument("--folder", type=Path, default=Path("build/study/merge_side"))
     args = parser.parse_args(argv)
-    {"mismatch": mismatch, "agree": agree}[args.command](args)
+    {"mismatch": mismatch, "agree": agree, "side": side}[args.command](args)
 
 
 if __name__ == "__main__":

@@ -559,6 +559,11 @@ PLAN_SUPPLY_UA = {"vi_converter": 350, "gmc_integrator": 250, "current_comparato
                   "bias_reference": 60, "level_down": 40}
 IDLE_BUDGET_S = 25.0
 STARTUP_BUDGET_S = 60.0
+MAGIC_FLAT = Path("build") / "merged" / "work" / "asdm1" / "asdm1_flat.spice"
+# the modulator benches at ff_cold on Magic's extraction, finger by finger, before the merge:
+# analysis seconds and time points
+BEFORE_MERGE_LABEL = "sign-off run of CI at commit c490b5d, 2026-12-21"
+BEFORE_MERGE = {"idle": (67.5, 3315), "startup": (75.1, 6432), "tone": (655.8, 38619)}
 MOSFET = re.compile(r"^x\S*\s.*\bsky130_fd_pr__[np]fet_g5v0d10v5\b", re.I)
 
 
@@ -822,19 +827,25 @@ def asdm1(sizing_path, signoff_dir, root=".", times=None):
 
     cells_netlist = signoff_dir / "spec" / "idle" / "tt_temp_27" / "cells.spice"
     count = mosfets(cells_netlist)
-    ff = idle[("ff_cold", record["corner_temps"]["ff_cold"])]
+    magic = mosfets(Path(root) / MAGIC_FLAT, "asdm1_flat")
+    ff = {"idle": idle[("ff_cold", record["corner_temps"]["ff_cold"])],
+          "startup": startup["ff_cold"], "tone": tone["ff_cold"]}
     lines += ["## Cost", "",
-              f"The extracted netlist of asdm1 that the benches simulate holds {count} MOSFETs, "
-              "dummies included, against the plan's 200. At ff_cold "
-              f"({record['corner_temps']['ff_cold']} C) the idle bench took "
-              f"{number(ff['analysis_s'], 1)} s of analysis time and {ff['tran_points']:.0f} "
-              f"time points against its budget of {IDLE_BUDGET_S:g} s a run, and the startup "
-              f"bench {number(startup['ff_cold']['analysis_s'], 1)} s and "
-              f"{startup['ff_cold']['tran_points']:.0f} time points against "
-              f"{STARTUP_BUDGET_S:g} s. The tone bench took "
-              f"{number(tone['ff_cold']['analysis_s'], 1)} s and "
-              f"{tone['ff_cold']['tran_points']:.0f} time points at ff_cold against "
-              f"{TONE_BUDGET_S:g} s."]
+              f"The benches simulate the project's own extraction of asdm1, Magic's flat "
+              f"extraction with parallel fingers merged and shorted dummies dropped, which holds "
+              f"{count} MOSFETs. Magic's extraction of the same layout writes {magic} MOSFETs, "
+              f"a finger each and dummies included, and the plan allows 200. The table gives "
+              f"the analysis time and the time points of each modulator bench at ff_cold "
+              f"({record['corner_temps']['ff_cold']} C), before the merge on Magic's extraction "
+              f"({BEFORE_MERGE_LABEL}) and after it in this run.", "",
+              "| Bench | Before (s) | Time points | After (s) | Time points | Budget (s) |",
+              "|---|---|---|---|---|---|"]
+    for bench, budget in (("idle", IDLE_BUDGET_S), ("startup", STARTUP_BUDGET_S),
+                          ("tone", TONE_BUDGET_S)):
+        seconds, points = BEFORE_MERGE[bench]
+        lines.append(f"| {bench} | {number(seconds, 1)} | {points} | "
+                     f"{number(ff[bench]['analysis_s'], 1)} | {ff[bench]['tran_points']:.0f} | "
+                     f"{budget:g} |")
     if times:
         lines += ["", f"In the CI run that made this sign-off run, the build took "
                   f"{times['build_s']:.0f} s wall, the tests {times['tests_s']:.0f} s and the "

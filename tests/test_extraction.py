@@ -190,3 +190,20 @@ def test_spice_numbers(text, value):
 def test_a_garbled_number_fails(text):
     with pytest.raises(extraction.ExtractionError):
         extraction.number(text)
+
+
+def test_the_m_form_is_its_fingers_in_ngspice_and_the_nf_form_is_not(tmp_path):
+    from arrhythmic_sizer import devices, spice
+    header = spice.header(devices.read_corners(ROOT / "signoff" / "asdm1.limits.toml")["tt"])
+    nfet = "sky130_fd_pr__nfet_g5v0d10v5"
+    finger = "w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58"
+    lines = ["* four fingers against their m and nf forms", header.rstrip(), "vg g 0 1.2"]
+    lines += ["vf df 0 2"] + [f"xf{k} df g 0 0 {nfet} {finger}" for k in range(4)]
+    lines += ["vm dm 0 2", f"xm dm g 0 0 {nfet} {finger} m=4 mult=4"]
+    lines += ["vn dn 0 2", f"xn dn g 0 0 {nfet} w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32"]
+    lines += [".control", "op", "print i(vf) i(vm) i(vn)", ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", tmp_path, "forms")
+    current = {name: float(value) for name, value in
+               (line.split(" = ") for line in log.splitlines() if line.startswith("i(v"))}
+    assert current["i(vm)"] == pytest.approx(current["i(vf)"], rel=1e-6)
+    assert abs(current["i(vn)"] / current["i(vf)"] - 1) > 1e-3

@@ -137,3 +137,49 @@ def test_a_garbled_or_missing_log_fails(tmp_path, post):
         (tmp_path / "post.log").write_text(post)
     with pytest.raises(merge_study.StudyError):
         merge_study.printed(tmp_path)
+
+
+# both extractions in one run
+
+def test_the_side_deck_renames_the_reference_and_loads_both_copies():
+    reference = ".subckt asdm1 vdda vddd vss inp inn pwm pwm_b\n.ends\n"
+    merged = ".subckt asdm1 vdda vddd vss inp inn pwm pwm_b\n.ends\n"
+    deck = merge_study.side_deck("* models", reference, merged)
+    assert ".subckt asdm1_fingers vdda" in deck and deck.count(".subckt asdm1 ") == 1
+    assert "xf vddaf vdddf 0 inp inn pwmf pwmbf asdm1_fingers" in deck
+    assert "xm vddam vdddm 0 inp inn pwmm pwmbm asdm1" in deck
+    assert "cm pwmm 0 15.3f" in deck and "wrdata side.txt v(pwmf) v(pwmm)" in deck
+    with pytest.raises(merge_study.StudyError):
+        merge_study.side_deck("* models", ".subckt other a\n.ends\n", merged)
+
+
+def square(shift_s=0.0, periods=6):
+    import numpy as np
+    time = np.linspace(0, periods * 16e-9, periods * 1600 + 1)
+    return time, 0.9 + 0.9 * np.sin(2 * np.pi * (time - shift_s) / 16e-9 + 0.1)
+
+
+def test_a_phase_offset_is_printed_and_a_changed_interval_is_caught():
+    import numpy as np
+    time, a = square()
+    _, b = square(0.5e-12)
+    figures = merge_study.side_figures(time, a, b)
+    assert figures["edges"] == 12
+    assert figures["edge_offset_ps"] == pytest.approx(0.5, abs=0.05)
+    assert figures["interval_difference_ps"] == pytest.approx(0.0, abs=0.05)
+    # one half period 2 ps longer in the merged copy, and the other way round
+    later = np.where(time > 50e-9, time - 2e-12, time)
+    c = np.interp(later, time, b)
+    for first, second in ((a, c), (c, a)):
+        assert merge_study.side_figures(time, first, second)["interval_difference_ps"] == \
+            pytest.approx(2.0, abs=0.1)
+
+
+def test_unequal_or_too_few_edges_fail():
+    time, a = square()
+    _, b = square(periods=6)
+    with pytest.raises(merge_study.StudyError, match="as many"):
+        merge_study.side_figures(time, a, b * 0 + 0.1)
+    time, a = square(periods=4)
+    with pytest.raises(merge_study.StudyError, match="at least 10"):
+        merge_study.side_figures(time, a, a)

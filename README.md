@@ -21,7 +21,7 @@ built yet are listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | sizes asdm1 (`arrhythmic-sizer size targets/asdm1.yaml`) and builds every netlist, bench and layout from source into build/ |
+| `make` | sizes asdm1 (`arrhythmic-sizer size targets/asdm1.yaml`), builds every netlist, bench and layout from source into build/ and extracts each built layout into build/merged/ |
 | `make check` | the tests: the comparator's guard ring check, pytest, then `signoff run signoff/asdm1.toml` |
 
 `make copy` refreshes the committed copies in netlist/, layout/ and bench/ after a change of
@@ -33,8 +33,47 @@ without sizing again.
 `make pictures` draws the GDS of each cell and of asdm1 into build/pictures/CELL.png with the
 kit's KLayout layer properties (sky130A.lyp under $PDK_ROOT).
 
+## Extraction
+
+The sign-off simulates the project's own extraction of each cell and of asdm1, which it accepts
+through `extracted` in signoff/asdm1.toml once it matches the schematic and holds at least half
+of Magic's capacitance. `make extracted` (part of `make`) runs extract/flat.tcl in batch Magic
+on each built GDS, with the same settings as the sign-off's own extraction (the flattened
+layout, coupling and ground capacitance with no threshold, no resistance), and
+`python3 -m arrhythmic_sizer.extraction CELL` merges what Magic wrote into build/merged/CELL.spice:
+
+- Magic writes every finger of a transistor as a device of its own. Fingers on the same four
+  nets (drain and source in either order) with the same model, w and l become one instance with
+  `m` = N and `mult` = N. ngspice's `m` multiplies the device exactly. The kit's models read
+  `mult` only to scale the group's one mismatch draw as 1/sqrt(l w mult), as the sum of N
+  independent fingers. The nf form (w the whole width, nf = N) is not used, because the kit's
+  models evaluate w-dependent terms (the systematic shift of vth, nrd and nrs) from the
+  instance's w, so that form is another device. In ngspice at tt four fingers of 5/1 um carry
+  the same current one by one and in the `m` form, and 0.2% more in the nf form
+  (tests/test_extraction.py).
+- The diffusion areas and perimeters of a group are the sum of its fingers', written as their
+  mean, which `m` multiplies back. Magic gives a shared diffusion node's whole area to one of its
+  devices, so one finger's values stand for none of the others.
+- A dummy with all four terminals on one net that stays in the netlist is dropped. Its junctions
+  and gate are shorted, so it carries no current and loads no other net.
+- The capacitors between each pair of nets are summed into one, and empty ones go.
+
+The merge reads its own output back and fails unless every group of nets and length keeps its
+fingers' total width (m w), count and diffusion, and `mult` equals `m` (1 in nf form). Inner
+nets that a testbench reaches (vbp and vbn of bias_reference) carry plain labels in the layout,
+so that Magic names them as the schematic does. `make study-merged` runs the idle and tone
+benches at tt on Magic's extraction finger by finger and on the merged one and holds the idle
+frequency within 0.2%, the VDDA current within 0.5%, skew_ps within 1 ps and the tone's SNDR
+and SFDR within 0.5 dB. `make study-merge-mismatch` draws 200 fixed-seed samples of the
+converter's input pair, one side, as 16 fingers, as one merged instance and as one without
+`mult`, and holds the merged sigma within 15% of the fingers'.
+
+## Wiring
+
 The sizing adds to every net the wiring capacitance of the last extraction of asdm1, read from
-wiring/asdm1.txt. `make wiring` extracts the layout as built (`signoff extract`) and rewrites
+wiring/asdm1.txt. `make wiring` extracts the layout as built with `signoff extract` on a copy
+of the configuration without `extracted` (build/study/signoff/fingers.toml), which gives
+Magic's extraction with the schematic's net names, and rewrites
 the table with `arrhythmic-sizer wiring`, whose first line names the extraction. A change of
 floorplan is followed by `make wiring` and `make` again, until the sizing stops moving.
 
@@ -46,7 +85,7 @@ even with a fixed seed, which breaks a repeatable sign-off, so `trrandom` stands
 draw follows the run's `.option seed`, which the sign-off sets. The bench takes the source's own
 draw out of the band's bins and counts the source at its expected power instead.
 
-Seven studies run outside CI: `make study-loop` joins the three cells' schematics as in asdm1
+Seven more studies run outside CI: `make study-loop` joins the three cells' schematics as in asdm1
 and prints the idle frequency against the prediction at every corner, `make
 study-comparator-accuracy` and `make study-level-accuracy` rerun the comparator and level
 benches at a 1 ps step, `make study-tone-accuracy` reruns the tone bench at tt at

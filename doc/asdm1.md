@@ -62,8 +62,9 @@ a megahertz of it at tt, because bias_reference is trimmed to the same currents 
 wiring/asdm1.txt holds the wiring capacitance of every named net of asdm1's extraction (the
 sum of every capacitor on the net, coupling capacitors counted in full on both sides), and the
 ports of current_comparator in its own extraction, which its bench simulates. It is written by
-`arrhythmic-sizer wiring` from `signoff extract` of the layout as built, and its first line
-names that extraction. The sizing reads it for the comparator's MIM load, the comparator
+`arrhythmic-sizer wiring` from `signoff extract` of the layout as built, run on a copy of the
+configuration without `extracted`, so that the netlists are Magic's with the schematic's net
+names, and its first line names that extraction. The sizing reads it for the comparator's MIM load, the comparator
 bench's predictions and the prediction of the whole. Nets that no schematic net matched (the
 inner nodes of the resistor chains, which LVS merges) come out of the extraction named by their
 position and are left out. A change of floorplan is followed by `make wiring` and `make`,
