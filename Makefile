@@ -132,14 +132,25 @@ build/study/signoff/fingers.toml: signoff/asdm1.toml
 	! grep -q '^extracted = ' $@
 
 # the same idle and tone decks at tt on Magic's extraction, finger by finger, and on the merged one
-# that the sign-off simulates, held to the tolerances of the switch, then both in one run with
-# pwm's edges compared, outside CI
+# that the sign-off simulates, at reltol=1e-5 with the tone bench at a 20 ps maximum step, where
+# one netlist written in another order reads the same, held to the tolerances of the switch; then
+# both in one run at the bench's settings with pwm's edges compared, outside CI
 study-merged: all build/study/signoff/fingers.toml
-	signoff sim build/study/signoff/fingers.toml idle --corner tt --samples 0
-	signoff sim build/study/signoff/fingers.toml tone --corner tt --samples 0
-	signoff sim signoff/asdm1.toml idle --corner tt --samples 0
-	signoff sim signoff/asdm1.toml tone --corner tt --samples 0
-	$(PYTHON) -m arrhythmic_sizer.merge_study agree build/signoff/asdm1_fingers build/signoff/asdm1
+	mkdir -p build/study/bench
+	sed 's/^tran 20p \(.*\) 200p$$/tran 20p \1 20p/' bench/tone.sp > build/study/bench/tone.sp
+	grep -q '^tran 20p .* 20p$$' build/study/bench/tone.sp
+	for config in build/study/signoff/fingers.toml signoff/asdm1.toml; do \
+	    name=$$(basename $$config .toml); \
+	    sed 's/reltol=1e-4/reltol=1e-5/; s|deck = "bench/tone.sp"|deck = "build/study/bench/tone.sp"\nminutes = 240|; 1{/^name = /d}' \
+	        $$config | sed "1i name = \"accuracy_$$name\"" > build/study/signoff/accuracy_$$name.toml; \
+	    grep -q '^minutes = 240' build/study/signoff/accuracy_$$name.toml || exit 1; \
+	done
+	signoff sim build/study/signoff/accuracy_fingers.toml idle --corner tt --samples 0
+	signoff sim build/study/signoff/accuracy_fingers.toml tone --corner tt --samples 0
+	signoff sim build/study/signoff/accuracy_asdm1.toml idle --corner tt --samples 0
+	signoff sim build/study/signoff/accuracy_asdm1.toml tone --corner tt --samples 0
+	$(PYTHON) -m arrhythmic_sizer.merge_study agree build/signoff/accuracy_fingers \
+	    build/signoff/accuracy_asdm1
 	signoff extract build/study/signoff/fingers.toml asdm1
 	$(PYTHON) -m arrhythmic_sizer.merge_study side build/extracted/asdm1.spice build/merged/asdm1.spice
 

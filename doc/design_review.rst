@@ -267,14 +267,17 @@ and the amended plan was read once more against its budgets, limits and mode cha
      - the budget is counted in CPU minutes, at most 200, printed from the operating system
        on every run, and the 2-core projection stays a listed miss while it exceeds 60 minutes
      - .ci/run prints the wall time of the build, the tests and the sign-off and the
-       sign-off's CPU time, and the asdm1 report gives the 2-core projection of the measured total
+       sign-off's CPU time, and the asdm1 report gives the 2-core projection of the measured total.
+       On the merged extraction the CI run at commit 0ba1068 took 62.2 CPU minutes, 31.1 on
+       2 cores, and the projection stays listed until the psrr bench is in CI (R17)
    * - R7
      - 250 MOSFETs would cut a run only to 0.71 of its time, not half, because three quarters
        of it is device evaluation.
      - breaks the budget
      - at most 200 MOSFETs in asdm1's extracted netlist
-     - the asdm1 report counts the MOSFETs of asdm1's extracted netlist, dummies included. The
-       cells with fewer, wider fingers are not drawn yet (build order step 8)
+     - the benches simulate the project's own extraction, with parallel fingers merged and
+       shorted dummies dropped (R16), and the asdm1 report counts its MOSFETs beside Magic's:
+       123 against 452 in the CI run at commit 0ba1068. The cells are not redrawn for the cost
    * - R8
      - The psrr record started where the DC phase ended, so the filter carried the DC level
        into the 100 kHz bin.
@@ -390,3 +393,64 @@ on a loaded machine). The row of 60 dBc holds at every corner and sample, and th
 3 dB holds at the corners but not over mismatch, where sample 4 reads a second harmonic of
 -61.8 dBc with 15.2 ps of pwm skew (miss:idle:skew_ps). The SFDR
 margin stands as the listed miss miss:tone:sfdr_margin.
+
+Fourth review
+-------------
+
+After asdm1 was assembled and its idle and tone rows met, the plan was amended for the cost of
+a modulator run, the target's keys, the digital side and a shorter PSRR method, and read once
+more against the statement of work. Each finding was checked and the plan was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - One flip-flop at 200 MHz quantizes each pwm edge to 5 ns, which leaves about 23 dB of
+       SNDR in the band after the CIC where the edge times hold about 65 dB.
+     - the decimator cannot show the modulator's resolution
+     - the SNDR rows stay at the edge times, and the decimator proves the interface, the RTL
+       and the spur
+     - not written yet (unbuilt:rtl:cic_sinc3)
+   * - R15
+     - A shorter PSRR method read through the box cascade carries the level before it, and a
+       slow path passes more of the ripple than of a short step.
+     - a wrong figure on a binding row
+     - each level held 1 us and read from whole periods straight from the edges, and the step
+       method used only where it agrees with the full period within 0.5 dB
+     - not written yet (unbuilt:bench:psrr)
+   * - R16
+     - LVS compares W times m and ignores mult, so a merged group whose mult is wrong simulates
+       the wrong mismatch unseen.
+     - wrong mismatch figures
+     - the merge reads its netlist back and fails unless every group keeps its fingers' total
+       width, count and diffusion and mult equals m (1 in nf form), and a group's sigma is held
+       against its fingers
+     - ``arrhythmic_sizer.extraction.held_to_fingers`` on every build, with planted netlists
+       (mult left out, mult on the wrong count, nf form with mult, a finger lost, one finger's
+       areas for the group) in tests/test_extraction.py. ``make study-merge-mismatch`` gave the
+       16 fingers of the converter's input pair, one side, a sigma of 0.508 uA over 200 samples,
+       0.517 uA merged and 2.134 uA merged without mult (views of commit 0ba1068). The six
+       SFDR samples drawn anew on the merged netlist read 61.9 to 76.3 dBc in the CI run at
+       commit 0ba1068
+   * - R17
+     - The budgets assumed 25 s a simulated microsecond at ff_cold on the merged netlist, where
+       its own runs give about 50.
+     - the 2-core projection reads low
+     - budgets at about 50 s a simulated microsecond, and the 2-core projection listed until the
+       shorter PSRR method is confirmed
+     - the tone bench took 104.3 s for 3.7 us at ff_cold in the CI run at commit 0ba1068, 28 s a
+       simulated microsecond, and the projection stands as miss:cost:two_core_projection
+   * - R18
+     - The window key first moved the design point, and its refusal used a mismatch figure that
+       the device data do not give.
+     - moves met rows
+     - the design point is the window's geometric centre, and the refusal's 3 sigma comes from
+       a mismatch run of the forward path in the sizing
+     - not written yet (unbuilt:tool:target_keys)
+

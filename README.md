@@ -62,9 +62,13 @@ The merge reads its own output back and fails unless every group of nets and len
 fingers' total width (m w), count and diffusion, and `mult` equals `m` (1 in nf form). Inner
 nets that a testbench reaches (vbp and vbn of bias_reference) carry plain labels in the layout,
 so that Magic names them as the schematic does. `make study-merged` runs the idle and tone
-benches at tt on Magic's extraction finger by finger and on the merged one and holds the idle
-frequency within 0.2%, the VDDA current within 0.5%, skew_ps within 1 ps and the tone's SNDR
-and SFDR within 0.5 dB. `make study-merge-mismatch` draws 200 fixed-seed samples of the
+benches at tt on Magic's extraction finger by finger and on the merged one, at reltol=1e-5 and
+with the tone bench at a 20 ps maximum step, and holds the idle frequency within 0.2%, the VDDA
+current within 0.5%, skew_ps within 1 ps and the tone's SNDR and SFDR within 0.5 dB. At the
+bench's own settings one circuit written in another order reads SFDR up to about 1 dB
+differently (miss:tone:accuracy), so the comparison is made where it does not. The target then
+runs both netlists in one ngspice run, so that they share every time step, and holds the
+intervals between pwm's edges within 1 ps. `make study-merge-mismatch` draws 200 fixed-seed samples of the
 converter's input pair, one side, as 16 fingers, as one merged instance and as one without
 `mult`, and holds the merged sigma within 15% of the fingers'.
 
@@ -131,9 +135,11 @@ and prints the wall time of the build, of the tests and of the sign-off, and the
 
 | Folder | Contents |
 |---|---|
-| arrhythmic_sizer/ | the package: target, device tables, cells, layout, benches, reports |
+| arrhythmic_sizer/ | the package: target, device tables, cells, layout, extraction, benches, reports |
 | targets/ | YAML targets |
 | netlist/, layout/, bench/ | committed copies of the generated views, held equal to build/views by the sign-off |
+| extract/ | the Magic script of the project's own extraction |
+| wiring/ | the wiring table of the last extraction of asdm1 |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest, with inputs written here in tests/cases |
 | doc/, reports/ | design notes, the review table and the cells' reports |

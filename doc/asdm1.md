@@ -184,15 +184,43 @@ The same run read skew_ps between -2.5 and +28.9 ps, 9.5 ps on average with a si
 5.1 ps, so 87 of the 200 samples lie beyond the plan's 10 ps (the listed miss
 miss:idle:skew_ps).
 
-## Cost
+## Extraction and cost
 
-asdm1's extracted netlist holds 452 MOSFETs, dummies included, against the 200 that the plan's
-budgets assume, because the cells are still drawn with narrow fingers. In the sign-off run of
-CI at commit c490b5d the idle bench took 67.5 s of analysis time at ff_cold, -40 C, against its
-budget of 25 s, the startup bench 75.1 s against 60 s and the tone bench 655.8 s against
-200 s (the listed miss miss:cost:idle_bench). That run's sign-off took 2,385 s wall and
-184.2 minutes of CPU, and all of CI 203.2 minutes of CPU, over the plan's 200, which projects
-to 101.6 minutes on 2 cores. With the DAC's cascodes the top cell measures 50,028 um2 in the
-same run. The planted faults' builds take about 2 minutes each, because the
-sizing's ngspice runs are cached by their inputs and a patch to a view generator reruns none
-of them.
+The benches simulate the project's own extraction of each cell and of asdm1 (README, section
+Extraction): Magic's flat extraction of the built GDS with the sign-off's capacitance, in which
+parallel fingers of one model, w and l become one instance with m and mult equal to their
+count, their diffusion areas and perimeters summed, and dummies with all four terminals on one
+net dropped. asdm1's netlist holds 123 MOSFETs where Magic's holds 452, 77 of them dummies. The
+netlists stay in build/merged and are remade by `make extracted`, which the fault builds call.
+
+The merge is exact in the circuit, and the figures held against Magic's own extraction on the
+views of commit 0ba1068 (runs of 2026-12-21) show it:
+
+| Check | Magic's extraction | Merged | Tolerance |
+|---|---|---|---|
+| operating point, both in one run, inputs 20 mV apart | | every named net and the VDDA current alike to 7 digits | |
+| idle at tt, one run, reltol=1e-5 (`make study-merged`) | 59.942 MHz, 0.852396 mA, 9.32 ps | 59.943 MHz, 0.852396 mA, 9.12 ps | 0.2%, 0.5%, 1 ps |
+| tone at tt, reltol=1e-5 and 20 ps (`make study-merged`) | SNDR 65.14 dB, SFDR 74.44 dBc, 9.12 ps | 65.08 dB, 73.96 dBc, 9.07 ps | 0.5 dB, 0.5 dB, 1 ps |
+| pwm's edges, both in one run at the bench's settings (`make study-merged`) | 22 edges in 200 ns | intervals within 0.15 ps, phase 0.86 ps early | 1 ps |
+| drain current of the converter's input pair, one side, 16 fingers, 200 samples (`make study-merge-mismatch`) | sigma 0.508 uA | 0.517 uA with mult (+1.7%), 2.134 uA without (4.2 times) | 15% |
+
+At the bench's own settings (reltol=1e-4, 200 ps) the tone bench read SFDR 74.08 dBc at tt on
+Magic's extraction and 73.17 dBc on the merged one (CI run at commit 0ba1068), 0.91 dB apart,
+but the same circuit written another way moves as much: 73.19 dBc for Magic's extraction with
+its devices in reverse order, and 71.72 to 74.02 dBc over four writings of the merged netlist
+(its lines in other orders, or its inner nets under other names). At the accuracy study's settings two orders of the merged netlist read 73.92 and
+73.96 dBc, so the switch was judged there. The bench's own scatter stands as the listed miss
+miss:tone:accuracy. The long form at tt on the merged extraction (`make study-tone-long`) read
+SNDR 64.86 dB and SFDR 72.67 dBc, so the short form (64.96 dB and 73.17 dBc in CI) reads no more
+than 1 dB better, as the plan requires, and the long form took 487.8 s of analysis for 239,971
+time points.
+
+The merge cut each modulator run by a factor of 6 to 7 at ff_cold. In the CI run at commit
+0ba1068 the idle bench took 12.0 s of analysis time against its budget of 25 s, the startup
+bench 10.9 s against 60 s and the tone bench 104.3 s against 200 s, where Magic's extraction
+had taken 67.5, 75.1 and 655.8 s (CI run at commit c490b5d). That run's sign-off took 538 s
+wall and 45.2 minutes of CPU, and all of CI 62.2 minutes of CPU, which projects to 31.1 minutes
+on 2 cores, against 203.2 minutes before. The psrr bench is not in CI yet, so the 2-core
+projection stays listed (miss:cost:two_core_projection). The six planted faults took 331 s together in
+that run, because the sizing's ngspice runs are cached by their inputs and a patch to a view
+generator reruns none of them.

@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # asdm1: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the delay of the forward path (gmc_integrator and current_comparator fed by bias_reference, with level_down and the decimator's load on the DAC drivers) at the point's own idle slope, which the sizing runs in ngspice on the schematics with every device's junctions and the wiring of the last extraction of asdm1 (wiring capacitance of each net in fF, written by arrhythmic-sizer wiring from `signoff extract` of the layout at commit a29bd4c with uncommitted changes (2026-12-21 13:24 UTC): build/extracted/asdm1.spice, build/extracted/current_comparator.spice). The slope is the DAC current from the point's own vref over r_dac, over the summing node's capacitance. Every simulated figure is from the idle and startup benches on the extracted netlist of asdm1 (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 15:11 UTC at commit c490b5d.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the delay of the forward path (gmc_integrator and current_comparator fed by bias_reference, with level_down and the decimator's load on the DAC drivers) at the point's own idle slope, which the sizing runs in ngspice on the schematics with every device's junctions and the wiring of the last extraction of asdm1 (wiring capacitance of each net in fF, written by arrhythmic-sizer wiring from `signoff extract` of the layout at commit a29bd4c with uncommitted changes (2026-12-21 13:24 UTC): build/extracted/asdm1.spice, build/extracted/current_comparator.spice). The slope is the DAC current from the point's own vref over r_dac, over the summing node's capacitance. Every simulated figure is from the idle and startup benches on the extracted netlist of asdm1 (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 18:37 UTC at commit 0ba1068.
 
 ## Idle frequency
 
@@ -9,15 +9,15 @@ The idle bench starts from the DC operating point with both supplies at full val
 
 | Corner | Temperature (C) | Predicted (MHz) | Simulated at pwm (MHz) | At the pair (MHz) | Error | Supply (mA) | Skew, drivers to pwm (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 67.56 | 64.28 | 64.28 | 5.1 % | 0.741 | +9.5 |
-| tt | 27 | 62.89 | 59.94 | 59.94 | 4.9 % | 0.853 | +9.6 |
-| tt | 125 | 54.08 | 53.30 | 53.30 | 1.5 % | 1.019 | +6.4 |
-| ss_hot | -40 | 56.61 | 54.36 | 54.36 | 4.1 % | 0.615 | +7.0 |
-| ss_hot | 27 | 53.72 | 51.19 | 51.19 | 4.9 % | 0.705 | +12.7 |
-| ss_hot | 125 | 47.04 | 45.48 | 45.48 | 3.4 % | 0.839 | +5.5 |
-| ff_cold | -40 | 81.99 | 77.22 | 77.22 | 6.2 % | 0.919 | +9.3 |
+| tt | -40 | 67.56 | 64.27 | 64.27 | 5.1 % | 0.741 | +9.5 |
+| tt | 27 | 62.89 | 59.93 | 59.93 | 4.9 % | 0.853 | +9.8 |
+| tt | 125 | 54.08 | 53.31 | 53.31 | 1.5 % | 1.019 | +8.7 |
+| ss_hot | -40 | 56.61 | 54.35 | 54.35 | 4.2 % | 0.615 | +6.4 |
+| ss_hot | 27 | 53.72 | 51.18 | 51.18 | 5.0 % | 0.705 | +10.6 |
+| ss_hot | 125 | 47.04 | 45.49 | 45.49 | 3.4 % | 0.838 | +4.3 |
+| ff_cold | -40 | 81.99 | 77.21 | 77.21 | 6.2 % | 0.919 | +9.2 |
 | ff_cold | 27 | 75.72 | 71.53 | 71.53 | 5.9 % | 1.068 | +11.0 |
-| ff_cold | 125 | 63.95 | 64.32 | 64.32 | 0.6 % | 1.298 | +14.7 |
+| ff_cold | 125 | 63.95 | 64.32 | 64.32 | 0.6 % | 1.298 | +11.1 |
 
 The largest error is 6.2% at ff_cold, -40 C.
 
@@ -27,13 +27,13 @@ The startup bench ramps VDDA from zero in 200 ns, kicks the input 50 ns later an
 
 | Corner | Predicted (MHz) | From the operating point (MHz) | After the ramp (MHz) | Error |
 |---|---|---|---|---|
-| tt | 62.89 | 59.94 | 63.38 | 0.8 % |
-| ss_hot | 47.04 | 45.48 | 49.77 | 5.5 % |
-| ff_cold | 81.99 | 77.22 | 78.96 | 3.8 % |
+| tt | 62.89 | 59.93 | 63.39 | 0.8 % |
+| ss_hot | 47.04 | 45.49 | 49.77 | 5.5 % |
+| ff_cold | 81.99 | 77.21 | 78.96 | 3.8 % |
 
 ## Mismatch
 
-Over the sign-off's 40 mismatch samples at tt, the idle frequency reads 59.81 MHz on average with a sigma of 2.767 MHz (the stretch row idle_frequency_sigma), from 53.77 to 65.18 MHz, and skew_ps reads +1.1 to +19.0 ps. The 200 samples of `make monte-carlo` are in the report *Idle frequency over mismatch*.
+Over the sign-off's 40 mismatch samples at tt, the idle frequency reads 59.85 MHz on average with a sigma of 2.511 MHz (the stretch row idle_frequency_sigma), from 53.45 to 64.23 MHz, and skew_ps reads -0.2 to +21.5 ps. The 200 samples of `make monte-carlo` are in the report *Idle frequency over mismatch*.
 
 ## Supply current and area
 
@@ -52,24 +52,30 @@ The specification allows 2 mA and 60,000 um2. The VDDA current is highest at ff_
 
 ## Tone
 
-The tone bench starts from the DC operating point and applies a 312.5 kHz tone at -6 dBFS of the corner's predicted full scale from t = 0, with the front end's noise as a held Gaussian source of 20 ns steps. It records one tone period after 0.1 us of settling and the cascade's reach. Figures are read at pwm's own VDDD/2 crossing with the decimator's load on the pin. The noise source's own draw is taken out of the band's bins and counted at its expected power, the band average of the .noise run of the assembled front end. The prediction adds the noise, the converter's third harmonic, the loop's own third harmonic (the charge that the DAC's switches move at each edge, over the summing node's capacitance, times the delay that the edges see and the edge rate) and the second harmonic of the run's own skew from the driver pair to pwm. Every simulated figure is from the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 15:11 UTC at commit c490b5d.
+The tone bench starts from the DC operating point and applies a 312.5 kHz tone at -6 dBFS of the corner's predicted full scale from t = 0, with the front end's noise as a held Gaussian source of 20 ns steps. It records one tone period after 0.1 us of settling and the cascade's reach. Figures are read at pwm's own VDDD/2 crossing with the decimator's load on the pin. The noise source's own draw is taken out of the band's bins and counted at its expected power, the band average of the .noise run of the assembled front end. The prediction adds the noise, the converter's third harmonic, the loop's own third harmonic (the charge that the DAC's switches move at each edge, over the summing node's capacitance, times the delay that the edges see and the edge rate) and the second harmonic of the run's own skew from the driver pair to pwm. Every simulated figure is from the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 18:37 UTC at commit 0ba1068.
 
 | Run | Tone (dBFS) | SNDR (dB) | Predicted | SFDR (dBc) | Predicted | HD3 (dBc) | Predicted | HD2 (dBc) | SNDR, SFDR at the pair | HD3 at the drivers | Drift (dBFS) | Full scale (V) | Skew (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -5.98 | 65.1 | 61.0 | 74.1 | 63.6 | -74.1 | -63.6 | -86.9 | 65.0, 74.2 | -69.0 | -108.0 | 0.9921 | +9.3 |
-| ss_hot | -5.91 | 60.5 | 61.3 | 64.8 | 65.8 | -64.8 | -65.8 | -69.5 | 60.4, 64.7 | -63.7 | -99.1 | 0.9403 | +7.1 |
-| ff_cold | -5.98 | 65.1 | 59.7 | 69.8 | 61.2 | -74.8 | -61.2 | -69.8 | 66.5, 74.8 | -62.9 | -107.6 | 1.0204 | +8.8 |
-| tt, sample 1 | -5.86 | 63.5 | 61.0 | 70.0 | 63.6 | -70.0 | -63.6 | -71.2 | 64.0, 69.8 | -65.1 | -105.7 | 0.9785 | +9.3 |
-| tt, sample 2 | -6.17 | 64.9 | 61.1 | 73.2 | 63.6 | -73.2 | -63.6 | -83.5 | 65.0, 73.6 | -70.5 | -115.6 | 1.0144 | +8.9 |
-| tt, sample 3 | -6.04 | 64.6 | 61.2 | 72.6 | 63.6 | -76.9 | -63.6 | -72.6 | 64.0, 69.9 | -65.5 | -112.2 | 0.9999 | +7.9 |
-| tt, sample 4 | -5.99 | 60.0 | 60.3 | 61.8 | 63.6 | -71.1 | -63.6 | -61.8 | 61.0, 63.5 | -64.4 | -107.7 | 0.9934 | +15.2 |
-| tt, sample 5 | -5.89 | 64.0 | 60.8 | 69.4 | 63.6 | -69.4 | -63.6 | -79.5 | 63.6, 69.5 | -68.2 | -122.0 | 0.9826 | +11.6 |
-| tt, sample 6 | -5.67 | 63.6 | 61.3 | 69.7 | 63.6 | -72.1 | -63.6 | -69.7 | 62.9, 67.3 | -67.1 | -102.2 | 0.9577 | +6.8 |
+| tt | -5.98 | 65.0 | 61.0 | 73.2 | 63.6 | -73.2 | -63.6 | -89.1 | 64.9, 73.2 | -69.8 | -105.1 | 0.9921 | +9.5 |
+| ss_hot | -5.91 | 60.6 | 61.3 | 65.0 | 65.8 | -65.0 | -65.8 | -70.1 | 60.5, 65.0 | -60.7 | -112.1 | 0.9403 | +6.9 |
+| ff_cold | -5.98 | 64.9 | 59.7 | 69.0 | 61.2 | -75.6 | -61.2 | -69.0 | 66.5, 75.9 | -63.6 | -101.3 | 1.0204 | +8.9 |
+| tt, sample 1 | -5.90 | 59.3 | 61.5 | 61.9 | 63.6 | -65.9 | -63.6 | -61.9 | 58.6, 60.7 | -66.0 | -114.9 | 0.9830 | +2.8 |
+| tt, sample 2 | -5.96 | 64.6 | 61.4 | 71.8 | 63.6 | -80.0 | -63.6 | -71.8 | 63.8, 68.5 | -70.8 | -96.5 | 0.9902 | +4.9 |
+| tt, sample 3 | -6.08 | 63.0 | 61.5 | 66.8 | 63.6 | -76.5 | -63.6 | -66.8 | 61.8, 64.3 | -78.0 | -116.3 | 1.0046 | +2.6 |
+| tt, sample 4 | -5.73 | 65.3 | 61.4 | 76.3 | 63.6 | -76.3 | -63.6 | -89.3 | 65.1, 76.6 | -70.9 | -115.1 | 0.9644 | +3.9 |
+| tt, sample 5 | -5.91 | 63.1 | 61.4 | 66.7 | 63.6 | -66.7 | -63.6 | -80.5 | 63.1, 66.7 | -67.5 | -141.5 | 0.9848 | +5.2 |
+| tt, sample 6 | -6.11 | 64.3 | 60.8 | 70.9 | 63.6 | -70.9 | -63.6 | -77.5 | 64.5, 70.8 | -66.0 | -118.8 | 1.0072 | +11.0 |
 
-The least SFDR is 61.8 dBc at tt, sample 4 and the least SNDR 60.0 dB at tt, sample 4, against the rows' 60 dBc and 55 dB. The full scale at tt, the tone's amplitude over its measured level, is 0.9921 V against the prediction's 0.9971 V. The drift column is what the change of the record's filtered value over one record would leak into the 625 kHz bin, so a record that still settles shows there.
+The least SFDR is 61.9 dBc at tt, sample 1 and the least SNDR 59.3 dB at tt, sample 1, against the rows' 60 dBc and 55 dB. The full scale at tt, the tone's amplitude over its measured level, is 0.9921 V against the prediction's 0.9971 V. The drift column is what the change of the record's filtered value over one record would leak into the 625 kHz bin, so a record that still settles shows there.
 
 ## Cost
 
-The extracted netlist of asdm1 that the benches simulate holds 452 MOSFETs, dummies included, against the plan's 200. At ff_cold (-40 C) the idle bench took 67.5 s of analysis time and 3315 time points against its budget of 25 s a run, and the startup bench 75.1 s and 6432 time points against 60 s. The tone bench took 655.8 s and 38619 time points at ff_cold against 200 s.
+The benches simulate the project's own extraction of asdm1, Magic's flat extraction with parallel fingers merged and shorted dummies dropped, which holds 123 MOSFETs. Magic's extraction of the same layout writes 452 MOSFETs, a finger each and dummies included, and the plan allows 200. The table gives the analysis time and the time points of each modulator bench at ff_cold (-40 C), before the merge on Magic's extraction (sign-off run of CI at commit c490b5d, 2026-12-21) and after it in this run.
 
-In the CI run that made this sign-off run, the build took 576 s wall, the tests 159 s and the sign-off 2385 s, with 181.9 min of user and 2.3 min of system CPU time for `signoff run` and every process it started, from the shell's times. Every process of CI took 203.2 CPU minutes, which projects to 101.6 min on 2 cores.
+| Bench | Before (s) | Time points | After (s) | Time points | Budget (s) |
+|---|---|---|---|---|---|
+| idle | 67.5 | 3315 | 12.0 | 3311 | 25 |
+| startup | 75.1 | 6432 | 10.9 | 6433 | 60 |
+| tone | 655.8 | 38619 | 104.3 | 38604 | 200 |
+
+In the CI run that made this sign-off run, the build took 520 s wall, the tests 161 s and the sign-off 538 s, with 43.3 min of user and 1.9 min of system CPU time for `signoff run` and every process it started, from the shell's times. Every process of CI took 62.2 CPU minutes, which projects to 31.1 min on 2 cores.

@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # current_comparator: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the forward path's delay at the idle slope, which the sizing runs in ngspice on the schematics of gmc_integrator and current_comparator at every corner and temperature, with every device's junctions and the wiring table of the last extraction, and from the slope, leak and hysteresis of the device tables. The bench's delays are predicted by the same bench on the schematic with the same junctions and wiring, and the DAC current and the hysteresis from the device tables alone. Every simulated figure is from the comparator bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 15:11 UTC at commit c490b5d.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the forward path's delay at the idle slope, which the sizing runs in ngspice on the schematics of gmc_integrator and current_comparator at every corner and temperature, with every device's junctions and the wiring table of the last extraction, and from the slope, leak and hysteresis of the device tables. The bench's delays are predicted by the same bench on the schematic with the same junctions and wiring, and the DAC current and the hysteresis from the device tables alone. Every simulated figure is from the comparator bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 18:37 UTC at commit 0ba1068.
 
 ## Idle frequency
 
@@ -25,9 +25,9 @@ Each delay runs from the zero crossing of the differential input current, steps 
 
 | Corner | Rise predicted (ns) | Simulated (ns) | Error | Fall predicted (ns) | Simulated (ns) | Error | Rise less fall (ps) | Driver skew (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.469 | 2.608 | +5.6 % | 2.471 | 2.584 | +4.6 % | 23.5 | 22.5 |
+| tt | 2.469 | 2.608 | +5.6 % | 2.471 | 2.584 | +4.6 % | 23.4 | 22.5 |
 | ss_hot | 3.077 | 3.232 | +5.0 % | 3.076 | 3.209 | +4.3 % | 23.1 | 25.1 |
-| ff_cold | 2.057 | 2.177 | +5.8 % | 2.057 | 2.159 | +4.9 % | 18.5 | 19.4 |
+| ff_cold | 2.057 | 2.178 | +5.9 % | 2.057 | 2.159 | +4.9 % | 19.3 | 19.0 |
 
 ## DAC, hysteresis and supply
 
@@ -51,4 +51,4 @@ Input-referred density of the DAC's devices on the summing nodes, averaged over 
 
 ## Cost and area
 
-At ff_cold the comparator bench took 56.89 s of analysis time and 46562 time points, at reltol=1e-4. The cell covers 10,919 um2 with its guard ring, against the plan's 5,000 um2 inside the ring. With vi_converter (10,484 um2, plan 5,000) and gmc_integrator (7,209 um2, plan 4,000) the three cells take 28,612 um2 of the 60,000 um2 that asdm1 may cover.
+At ff_cold the comparator bench took 23.98 s of analysis time and 46562 time points, at reltol=1e-4. The cell covers 10,919 um2 with its guard ring, against the plan's 5,000 um2 inside the ring. With vi_converter (10,484 um2, plan 5,000) and gmc_integrator (7,209 um2, plan 4,000) the three cells take 28,612 um2 of the 60,000 um2 that asdm1 may cover.

@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # gmc_integrator: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), from the device tables alone. Every simulated figure but the noise is from the gmc bench on the extracted netlists of vi_converter and gmc_integrator (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 15:11 UTC at commit c490b5d.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), from the device tables alone. Every simulated figure but the noise is from the gmc bench on the extracted netlists of vi_converter and gmc_integrator (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 18:37 UTC at commit 0ba1068.
 
 ## Transconductor
 
@@ -60,4 +60,4 @@ Input-referred density of vi_converter and gmc_integrator together, averaged ove
 
 ## Cost and area
 
-At ff_cold the gmc bench took 3.21 s of analysis time for its operating point, AC sweep and 4 us ramp, at reltol=1e-4. The cell's layout covers 7,209 um2 against the plan's 4,000 um2.
+At ff_cold the gmc bench took 0.46 s of analysis time for its operating point, AC sweep and 4 us ramp, at reltol=1e-4. The cell's layout covers 7,209 um2 against the plan's 4,000 um2.

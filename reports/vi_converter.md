@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # vi_converter: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The table column uses the device tables alone, and the sweep column the static ngspice sweeps of the schematic that the sizing makes to trim R2. Every simulated figure is from the vi bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 15:11 UTC at commit c490b5d.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The table column uses the device tables alone, and the sweep column the static ngspice sweeps of the schematic that the sizing makes to trim R2. Every simulated figure is from the vi bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 18:37 UTC at commit 0ba1068.
 
 ## Transconductance
 
@@ -17,7 +17,7 @@ The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.y
 |---|---|---|---|---|
 | tt | -84.1 | -93.5 | -92.5 | -93.7 |
 | ss_hot | -93.7 | -83.4 | -102.2 | -100.9 |
-| ff_cold | -84.7 | -78.6 | -88.4 | -89.0 |
+| ff_cold | -84.7 | -78.6 | -88.4 | -88.9 |
 
 ## Operating point
 
@@ -31,4 +31,4 @@ The output common mode is predicted as vref, the voltage of the diode stack that
 
 ## Cost of the bench
 
-At ff_cold the vi bench took 2.15 s of analysis time and 993 time points, at reltol=1e-4.
+At ff_cold the vi bench took 0.61 s of analysis time and 994 time points, at reltol=1e-4.
