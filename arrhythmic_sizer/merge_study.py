@@ -1,8 +1,9 @@
-"""Mismatch of one merged group of fingers against the same fingers unmerged.
+"""The merged extraction held against Magic's own: the mismatch of one merged group against its
+fingers, the idle and tone figures of both netlists, and both netlists in one run.
 
-One ngspice run holds every sample side by side: each copy of the fingers, of the merged instance
-and of the merged instance without mult draws its own mismatch, so a fixed seed gives the same
-samples every time. The drain currents' sigma over the copies is compared.
+The mismatch run holds every sample side by side: each copy of the fingers, of the merged
+instance and of the merged instance without mult draws its own mismatch, so a fixed seed gives
+the same samples every time.
 """
 
 import argparse
@@ -43,9 +44,9 @@ def mismatch_header(header):
     return switched
 
 
-def device(name, drain, finger, extra=()):
+def device(name, drain, finger):
     params = [f"{key}={extraction.shown(value)}" for key, value in finger.params.items()]
-    return " ".join([name, drain, "g", "0", "0", finger.model, *params, *extra])
+    return " ".join([name, drain, "g", "0", "0", finger.model, *params])
 
 
 def deck(header, group, samples=SAMPLES, seed=SEED, gate_v=0.85, drain_v=1.65):
