@@ -193,14 +193,15 @@ count, their diffusion areas and perimeters summed, and dummies with all four te
 net dropped. asdm1's netlist holds 123 MOSFETs where Magic's holds 452, 77 of them dummies. The
 netlists stay in build/merged and are remade by `make extracted`, which the fault builds call.
 
-The merge is exact in the circuit, and the figures held against Magic's own extraction on the
-views of commit 0ba1068 (runs of 2026-12-21) show it:
+The merge keeps the circuit's devices, diffusion and capacitance, and the figures below hold it
+against Magic's own extraction on the views of commit 0ba1068 (runs of 2026-12-21):
 
 | Check | Magic's extraction | Merged | Tolerance |
 |---|---|---|---|
 | operating point, both in one run, inputs 20 mV apart | | every named net and the VDDA current alike to 7 digits | |
 | idle at tt, one run, reltol=1e-5 (`make study-merged`) | 59.942 MHz, 0.852396 mA, 9.32 ps | 59.943 MHz, 0.852396 mA, 9.12 ps | 0.2%, 0.5%, 1 ps |
 | tone at tt, reltol=1e-5 and 20 ps (`make study-merged`) | SNDR 65.14 dB, SFDR 74.44 dBc, 9.12 ps | 65.08 dB, 73.96 dBc, 9.07 ps | 0.5 dB, 0.5 dB, 1 ps |
+| the same, each netlist's devices in reverse order | 65.15 dB, 74.45 dBc, 9.11 ps | 65.08 dB, 73.92 dBc, 9.08 ps | 0.5 dB, 0.5 dB, 1 ps |
 | pwm's edges, both in one run at the bench's settings (`make study-merged`) | 22 edges in 200 ns | intervals within 0.15 ps, phase 0.86 ps early | 1 ps |
 | drain current of the converter's input pair, one side, 16 fingers, 200 samples (`make study-merge-mismatch`) | sigma 0.508 uA | 0.517 uA with mult (+1.7%), 2.134 uA without (4.2 times) | 15% |
 
@@ -208,14 +209,20 @@ At the bench's own settings (reltol=1e-4, 200 ps) the tone bench read SFDR 74.08
 Magic's extraction and 73.17 dBc on the merged one (CI run at commit 0ba1068), 0.91 dB apart,
 but the same circuit written another way moves as much: 73.19 dBc for Magic's extraction with
 its devices in reverse order, and 71.72 to 74.02 dBc over four writings of the merged netlist
-(its lines in other orders, or its inner nets under other names). At the accuracy study's settings two orders of the merged netlist read 73.92 and
-73.96 dBc, so the switch was judged there. The bench's own scatter stands as the listed miss
-miss:tone:accuracy. The long form at tt on the merged extraction (`make study-tone-long`) read
+(its lines in other orders, or its inner nets under other names). The bench's own scatter
+stands as the listed miss miss:tone:accuracy. At the accuracy study's settings either netlist
+reads the same in either order within 0.04 dB, so the switch was judged there. The merged
+netlist then reads SFDR 0.49 dB below Magic's as written and 0.53 dB below it with both in
+reverse order, at the edge of the 0.5 dB tolerance. The merged netlist does not move with
+tighter settings (73.96, 73.98 and 73.99 dBc at reltol=1e-5, at reltol=1e-6 and with
+chgtol=1e-20), Magic's was not run tighter, and the operating point and the shared run show no
+difference in the circuit. The cause of the residue is not found, and the reverse-order case
+stands as the listed miss miss:extraction:sfdr_residue. The long form at tt on the merged extraction (`make study-tone-long`) read
 SNDR 64.86 dB and SFDR 72.67 dBc, so the short form (64.96 dB and 73.17 dBc in CI) reads no more
 than 1 dB better, as the plan requires, and the long form took 487.8 s of analysis for 239,971
 time points.
 
-The merge cut each modulator run by a factor of 6 to 7 at ff_cold. In the CI run at commit
+The merge cut each modulator run at ff_cold by a factor of 5.6 to 6.9. In the CI run at commit
 0ba1068 the idle bench took 12.0 s of analysis time against its budget of 25 s, the startup
 bench 10.9 s against 60 s and the tone bench 104.3 s against 200 s, where Magic's extraction
 had taken 67.5, 75.1 and 655.8 s (CI run at commit c490b5d). That run's sign-off took 538 s
