@@ -63,6 +63,14 @@ def read_extracted(path, cell):
         text = path.read_text()
     except OSError as error:
         raise WiringError(f"{path}: unreadable: {error.strerror}") from None
+
+    # signoff extract hands back the project's own extraction where the configuration names
+    # one, and its inner nets carry Magic's names by place, not the schematic's
+    if any(line.startswith("*") and "extracted by the project" in line
+           for line in text.splitlines()[:3]):
+        raise WiringError(f"{path} is the project's own extraction, whose inner nets are not "
+                          "named as in the schematic; extract with a configuration without "
+                          "extracted (make wiring)")
     inside = False
     found = False
     nets = {}

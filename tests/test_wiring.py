@@ -83,3 +83,12 @@ def test_the_command_writes_the_top_and_the_comparator_ports(tmp_path):
 def test_the_command_fails_without_the_extraction(tmp_path):
     with pytest.raises(SystemExit, match="unreadable"):
         wiring.run(argparse.Namespace(extracted=tmp_path, out=tmp_path / "wiring.txt"))
+
+
+def test_the_projects_own_extraction_is_refused(tmp_path):
+    path = tmp_path / "asdm1.spice"
+    path.write_text("* asdm1, extracted by the project\n* asdm1\n"
+                    + (CASES / "top.spice").read_text())
+    with pytest.raises(wiring.WiringError, match="project's own extraction"):
+        wiring.read_extracted(path, "asdm1")
+    assert wiring.read_extracted(CASES / "top.spice", "asdm1")
