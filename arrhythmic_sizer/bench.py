@@ -514,6 +514,7 @@ BIAS_FORCED_READ_S = 1e-6
 BIAS_HELD_SPAN = (0.5, 0.9)
 BIAS_HELD_MAX_PCT = 1.0
 BIAS_KINDS = ("op", "ramp", "forced")
+BIAS_PRINTED = tuple(f"{port}_ua" for port in BIAS_OUTPUTS) + ("vref_v", "idda_ua")
 
 
 def bias_loads(loads, prefix=""):
@@ -616,9 +617,7 @@ def bias_point(root, environ):
 def bias_post(root=Path("."), environ=os.environ):
     """Errors of a bias run's outputs against the prediction of its corner and temperature."""
     folder, expected = bias_point(root, environ)
-    names = tuple(f"{port}_ua" for port in BIAS_OUTPUTS) + ("vref_v", "idda_ua")
-    printed = printed_figures(folder / "run.log", names)
-    return bias_figures(printed, expected)
+    return bias_figures(printed_figures(folder / "run.log", BIAS_PRINTED), expected)
 
 
 def held_share(printed, expected):
@@ -638,9 +637,8 @@ def held_share(printed, expected):
 def bias_forced_post(root=Path("."), environ=os.environ):
     """The bias post, with the outputs' share of their current while the core is held."""
     folder, expected = bias_point(root, environ)
-    names = tuple(f"{port}_ua" for port in BIAS_OUTPUTS) + ("vref_v", "idda_ua")
-    names += tuple(f"{port}_held_ua" for port in BIAS_OUTPUTS)
-    printed = printed_figures(folder / "run.log", names)
+    held = tuple(f"{port}_held_ua" for port in BIAS_OUTPUTS)
+    printed = printed_figures(folder / "run.log", BIAS_PRINTED + held)
     figures = bias_figures(printed, expected)
     figures["held_pct"] = held_share(printed, expected)
     return figures
@@ -1222,8 +1220,9 @@ def tone_long_post(root=Path("."), environ=os.environ):
 
 
 POSTS = {"vi": vi_post, "gmc": gmc_post, "comparator": comparator_post, "loop": loop_post,
-         "bias": bias_post, "bias_forced": bias_forced_post, "level": level_post, "idle": idle_post, "startup": startup_post,
-         "tone": tone_post, "tone_long": tone_long_post}
+         "bias": bias_post, "bias_forced": bias_forced_post, "level": level_post,
+         "idle": idle_post, "startup": startup_post, "tone": tone_post,
+         "tone_long": tone_long_post}
 
 
 def main(argv=None):

@@ -318,17 +318,22 @@ def netlist_text(flat, merged, cell, ports, source):
     return "\n".join(lines)
 
 
-def extract(cell, gds, schematic, out, script=SCRIPT, work=None):
+def flat_path(cell, merged=MERGED):
+    """Where Magic's flat netlist of a cell lies, beside the merged one."""
+    return Path(merged) / "work" / cell / f"{cell}_flat.spice"
+
+
+def extract(cell, gds, schematic, out, script=SCRIPT):
     """Runs Magic's flat extraction of a built GDS and writes the merged netlist; returns the
     flat netlist and its merge."""
     gds, out = Path(gds), Path(out)
-    work = Path(work or out.parent / "work" / cell)
+    spice = flat_path(cell, out.parent)
+    work = spice.parent
     work.mkdir(parents=True, exist_ok=True)
     if not gds.is_file():
         raise ExtractionError(f"no layout {gds}; run make gds first")
     if not Path(script).is_file():
         raise ExtractionError(f"no extraction script {script}")
-    spice = work / f"{cell}_flat.spice"
     if spice.exists():
         spice.unlink()
     runner = work / "run.tcl"

@@ -5,7 +5,7 @@ import math
 import re
 from pathlib import Path
 
-from . import loop, montecarlo
+from . import extraction, loop, montecarlo
 from .provenance import ReportError, read_json, run_label
 
 GENERATOR = "arrhythmic_sizer.report"
@@ -559,7 +559,6 @@ PLAN_SUPPLY_UA = {"vi_converter": 350, "gmc_integrator": 250, "current_comparato
                   "bias_reference": 60, "level_down": 40}
 IDLE_BUDGET_S = 25.0
 STARTUP_BUDGET_S = 60.0
-MAGIC_FLAT = Path("build") / "merged" / "work" / "asdm1" / "asdm1_flat.spice"
 # the modulator benches at ff_cold on Magic's extraction, finger by finger, before the merge:
 # analysis seconds and time points
 BEFORE_MERGE_LABEL = "sign-off run of CI at commit c490b5d, 2026-12-21"
@@ -827,7 +826,7 @@ def asdm1(sizing_path, signoff_dir, root=".", times=None):
 
     cells_netlist = signoff_dir / "spec" / "idle" / "tt_temp_27" / "cells.spice"
     count = mosfets(cells_netlist)
-    magic = mosfets(Path(root) / MAGIC_FLAT, "asdm1_flat")
+    magic = mosfets(Path(root) / extraction.flat_path("asdm1"), "asdm1_flat")
     ff = {"idle": idle[("ff_cold", record["corner_temps"]["ff_cold"])],
           "startup": startup["ff_cold"], "tone": tone["ff_cold"]}
     lines += ["## Cost", "",
