@@ -42,7 +42,8 @@ def size_cells(goal, limits, build, wiring_table):
         with ThreadPoolExecutor(2) as pool:
             loaded = pool.map(lambda name: devices.load(name, limits, build / "devices"), names)
             tables = dict(zip(names, loaded))
-        design = vi_converter.size(goal, tables, build / "sizing" / "vi_converter")
+        design = vi_converter.size(goal, tables, build / "sizing" / "vi_converter",
+                                   bias=lambda sizes: trim_reference(tables, sizes))
         integrator = gmc_integrator.size(goal, tables, design)
     except (devices.DeviceError, spice.SimulationError, headroom.HeadroomError,
             vi_converter.TrimError, vi_converter.OperatingPointError,
@@ -88,6 +89,26 @@ def size_cells(goal, limits, build, wiring_table):
         assembly.write_views(build, GENERATOR)
     except (spice.SimulationError, bench.BenchError, bias_reference.TrimError, ValueError) as error:
         raise SystemExit(f"arrhythmic-sizer: {error}")
+
+
+def trim_reference(tables, sizes, reference="tt"):
+    """The reference that feeds the converter's bias pin in its trim: bias_reference's core
+    and mirror with the segment length that the device tables give for the bias unit at the
+    reference corner, its other outputs held at 1 V.
+
+    The converter's cubic term follows the unit current, which the core makes rise with
+    temperature, so the sweeps take it from such a core and not from an ideal source.
+    """
+    cell = vi_converter.build(sizes)
+    loads = {"ibv": bias_reference.load_of(cell)}
+    try:
+        core = bias_reference.unit_sizes(tables[reference], loads)
+    except ValueError as error:
+        raise SystemExit(f"arrhythmic-sizer: the converter's trim reference: {error}")
+    netlist = bias_reference.build(core).spice(GENERATOR)
+    instance = ["xb{index} vdda 0 ib{index} ibg{index} ibc{index} vref{index} bias_reference",
+                "vg{index} ibg{index} 0 1", "vc{index} ibc{index} 0 1"]
+    return netlist, instance
 
 
 def write_layout(build, cell, plan):

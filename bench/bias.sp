@@ -3,7 +3,7 @@
 vdda vdda 0 {vdd}
 xdut vdda 0 ibv ibg ibc vref bias_reference
 vmibv ibv libv 0
-xlibv libv libv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=4
+xlibv libv libv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 nf=12
 vmibg ibg libg 0
 xlibg libg libg 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 vmibc ibc libc 0

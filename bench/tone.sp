@@ -3,8 +3,8 @@
 * -6 dBFS of the corner's predicted full scale and the front end's noise, a
 * gaussian source held for 20 ns a value; each output carries the decimator's load.
 * The corners are told apart by vddd, and the draw follows the run's own seed.
-.param tone_v = {vddd < 1.71 ? 0.4762 : vddd > 1.89 ? 0.5125 : 0.4986}
-.param noise_v = {vddd < 1.71 ? 0.001136 : vddd > 1.89 ? 0.000753 : 0.0009155}
+.param tone_v = {vddd < 1.71 ? 0.4744 : vddd > 1.89 ? 0.51 : 0.4963}
+.param noise_v = {vddd < 1.71 ? 0.00128 : vddd > 1.89 ? 0.000854 : 0.00103}
 .csparam tone_v = {tone_v}
 .csparam noise_v = {noise_v}
 vdda vdda 0 {vdd}

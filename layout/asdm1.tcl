@@ -29,7 +29,7 @@ select clear
 getcell vi_converter child 0 0 parent 4.000um 150.860um
 identify xvi
 select clear
-getcell current_comparator child 0 0 parent 87.940um 150.860um
+getcell current_comparator child 0 0 parent 105.430um 150.860um
 identify xc
 select clear
 
@@ -37,45 +37,45 @@ box values 7.400um 8.200um 66.540um 9.400um
 paint m4
 box values 62.540um 9.800um 67.340um 11.000um
 paint m4
-box values 0.000um 1.000um 158.220um 3.000um
+box values 0.000um 1.000um 175.710um 3.000um
 paint m4
-box values 0.000um 3.400um 158.220um 5.400um
+box values 0.000um 3.400um 175.710um 5.400um
 paint m4
-box values 0.000um 5.800um 158.220um 7.800um
+box values 0.000um 5.800um 175.710um 7.800um
 paint m4
-box values 133.340um 144.860um 136.880um 145.360um
+box values 133.340um 146.660um 154.370um 147.160um
 paint m4
-box values 109.280um 146.660um 132.140um 147.160um
+box values 126.770um 146.660um 132.140um 147.160um
 paint m4
-box values 86.740um 146.660um 93.680um 147.160um
+box values 86.740um 147.560um 111.170um 148.060um
 paint m4
-box values 31.200um 147.560um 88.740um 148.060um
+box values 31.200um 146.660um 88.740um 147.160um
 paint m4
-box values 30.400um 146.660um 85.540um 147.160um
+box values 39.200um 147.560um 85.540um 148.060um
 paint m4
-box values 24.800um 144.860um 127.280um 145.360um
+box values 24.800um 144.860um 144.770um 145.360um
 paint m4
-box values 28.800um 145.760um 119.280um 146.260um
+box values 28.800um 145.760um 136.770um 146.260um
 paint m4
-box values 66.140um 149.360um 85.340um 149.860um
+box values 66.140um 148.460um 102.830um 148.960um
 paint m4
-box values 63.200um 148.460um 86.140um 148.960um
+box values 66.940um 149.360um 103.630um 149.860um
 paint m4
-box values 0.000um 140.060um 158.220um 142.060um
+box values 0.000um 140.060um 175.710um 142.060um
 paint m4
-box values 86.540um 148.460um 116.740um 148.960um
+box values 104.030um 146.660um 116.740um 147.160um
 paint m4
-box values 0.000um 142.460um 158.220um 144.460um
+box values 0.000um 142.460um 175.710um 144.460um
 paint m4
-box values 84.940um 312.890um 116.080um 313.390um
+box values 102.430um 312.890um 133.570um 313.390um
 paint m4
-box values 85.740um 313.790um 127.280um 314.290um
+box values 103.230um 313.790um 144.770um 314.290um
 paint m4
-box values 0.000um 310.490um 158.220um 312.490um
+box values 0.000um 310.490um 175.710um 312.490um
 paint m4
-box values 86.540um 314.690um 119.280um 315.190um
+box values 104.030um 314.690um 136.770um 315.190um
 paint m4
-box values 31.200um 138.460um 31.600um 148.060um
+box values 31.200um 138.460um 31.600um 147.160um
 paint m3
 box values 24.800um 138.460um 25.200um 145.360um
 paint m3
@@ -89,19 +89,19 @@ box values 62.540um 9.690um 64.140um 12.600um
 paint m5
 box values 36.220um 5.800um 36.620um 12.600um
 paint m3
-box values 86.740um 138.460um 87.140um 147.160um
+box values 86.740um 138.460um 87.140um 148.060um
 paint m3
-box values 88.340um 138.460um 88.740um 148.060um
+box values 88.340um 138.460um 88.740um 147.160um
 paint m3
-box values 85.140um 138.460um 85.540um 147.160um
+box values 85.140um 138.460um 85.540um 148.060um
 paint m3
 box values 91.540um 1.000um 91.940um 79.920um
 paint m3
-box values 116.340um 138.460um 116.740um 148.960um
+box values 116.340um 138.460um 116.740um 147.160um
 paint m3
 box values 93.940um 138.460um 94.340um 144.460um
 paint m3
-box values 133.340um 138.460um 133.740um 145.360um
+box values 133.340um 138.460um 133.740um 147.160um
 paint m3
 box values 131.740um 138.460um 132.140um 147.160um
 paint m3
@@ -113,57 +113,57 @@ box values 134.140um 3.400um 134.540um 128.220um
 paint m3
 box values 130.940um 5.800um 131.340um 128.220um
 paint m3
-box values 30.400um 146.660um 30.800um 151.460um
+box values 39.200um 147.560um 39.600um 151.460um
 paint m3
-box values 20.000um 283.830um 20.400um 316.190um
+box values 20.000um 282.450um 20.400um 316.190um
 paint m3
-box values 16.000um 283.830um 16.400um 316.190um
+box values 16.000um 282.450um 16.400um 316.190um
 paint m3
-box values 66.400um 149.360um 66.800um 151.460um
+box values 81.600um 148.460um 82.000um 151.460um
 paint m3
-box values 63.200um 148.460um 63.600um 151.460um
+box values 77.600um 149.360um 78.000um 151.460um
 paint m3
-box values 41.600um 283.830um 42.000um 312.490um
+box values 41.600um 282.450um 42.000um 312.490um
 paint m3
-box values 34.400um 142.460um 34.800um 151.460um
+box values 33.600um 142.460um 34.000um 151.460um
 paint m3
-box values 91.680um 142.460um 92.080um 151.460um
+box values 109.170um 142.460um 109.570um 151.460um
 paint m3
-box values 92.480um 140.060um 92.880um 151.460um
+box values 109.970um 140.060um 110.370um 151.460um
 paint m3
-box values 93.280um 146.660um 93.680um 151.460um
+box values 110.770um 147.560um 111.170um 151.460um
 paint m3
-box values 118.880um 145.760um 119.280um 151.460um
+box values 136.370um 145.760um 136.770um 151.460um
 paint m3
-box values 126.880um 144.860um 127.280um 151.460um
+box values 144.370um 144.860um 144.770um 151.460um
 paint m3
-box values 136.480um 144.860um 136.880um 151.460um
+box values 153.970um 146.660um 154.370um 151.460um
 paint m3
-box values 109.280um 146.660um 109.680um 151.460um
+box values 126.770um 146.660um 127.170um 151.460um
 paint m3
-box values 118.880um 308.890um 119.280um 315.190um
+box values 136.370um 308.890um 136.770um 315.190um
 paint m3
-box values 126.880um 308.890um 127.280um 314.290um
+box values 144.370um 308.890um 144.770um 314.290um
 paint m3
-box values 115.680um 308.890um 116.080um 313.390um
+box values 133.170um 308.890um 133.570um 313.390um
 paint m3
-box values 66.140um 8.200um 66.540um 149.860um
+box values 66.140um 8.200um 66.540um 148.960um
 paint m3
-box values 84.940um 149.360um 85.340um 313.390um
+box values 102.430um 148.460um 102.830um 313.390um
 paint m3
-box values 66.940um 9.800um 67.340um 148.960um
+box values 66.940um 9.800um 67.340um 149.860um
 paint m3
-box values 85.740um 148.460um 86.140um 314.290um
+box values 103.230um 149.360um 103.630um 314.290um
 paint m3
 box values 1.000um 1.000um 3.000um 142.060um
 paint m3
 box values 1.000um 140.060um 3.000um 312.490um
 paint m3
-box values 86.540um 148.460um 86.940um 315.190um
+box values 104.030um 146.660um 104.430um 315.190um
 paint m3
 box values 3.400um 5.800um 5.400um 144.460um
 paint m3
-box values 31.240um 147.600um 31.560um 148.020um
+box values 31.240um 146.700um 31.560um 147.120um
 paint via3
 box values 24.840um 144.900um 25.160um 145.320um
 paint via3
@@ -177,19 +177,19 @@ box values 62.750um 9.810um 63.930um 10.990um
 paint via4
 box values 36.260um 5.840um 36.580um 7.760um
 paint via3
-box values 86.780um 146.700um 87.100um 147.120um
+box values 86.780um 147.600um 87.100um 148.020um
 paint via3
-box values 88.380um 147.600um 88.700um 148.020um
+box values 88.380um 146.700um 88.700um 147.120um
 paint via3
-box values 85.180um 146.700um 85.500um 147.120um
+box values 85.180um 147.600um 85.500um 148.020um
 paint via3
 box values 91.580um 1.040um 91.900um 2.960um
 paint via3
-box values 116.380um 148.500um 116.700um 148.920um
+box values 116.380um 146.700um 116.700um 147.120um
 paint via3
 box values 93.980um 142.500um 94.300um 144.420um
 paint via3
-box values 133.380um 144.900um 133.700um 145.320um
+box values 133.380um 146.700um 133.700um 147.120um
 paint via3
 box values 131.780um 146.700um 132.100um 147.120um
 paint via3
@@ -197,51 +197,51 @@ box values 134.180um 3.440um 134.500um 5.360um
 paint via3
 box values 130.980um 5.840um 131.300um 7.760um
 paint via3
-box values 30.440um 146.700um 30.760um 147.120um
+box values 39.240um 147.600um 39.560um 148.020um
 paint via3
-box values 66.440um 149.400um 66.760um 149.820um
+box values 81.640um 148.500um 81.960um 148.920um
 paint via3
-box values 63.240um 148.500um 63.560um 148.920um
+box values 77.640um 149.400um 77.960um 149.820um
 paint via3
 box values 41.640um 310.530um 41.960um 312.450um
 paint via3
-box values 34.440um 142.500um 34.760um 144.420um
+box values 33.640um 142.500um 33.960um 144.420um
 paint via3
-box values 91.720um 142.500um 92.040um 144.420um
+box values 109.210um 142.500um 109.530um 144.420um
 paint via3
-box values 92.520um 140.100um 92.840um 142.020um
+box values 110.010um 140.100um 110.330um 142.020um
 paint via3
-box values 93.320um 146.700um 93.640um 147.120um
+box values 110.810um 147.600um 111.130um 148.020um
 paint via3
-box values 118.920um 145.800um 119.240um 146.220um
+box values 136.410um 145.800um 136.730um 146.220um
 paint via3
-box values 126.920um 144.900um 127.240um 145.320um
+box values 144.410um 144.900um 144.730um 145.320um
 paint via3
-box values 136.520um 144.900um 136.840um 145.320um
+box values 154.010um 146.700um 154.330um 147.120um
 paint via3
-box values 109.320um 146.700um 109.640um 147.120um
+box values 126.810um 146.700um 127.130um 147.120um
 paint via3
-box values 118.920um 314.730um 119.240um 315.150um
+box values 136.410um 314.730um 136.730um 315.150um
 paint via3
-box values 126.920um 313.830um 127.240um 314.250um
+box values 144.410um 313.830um 144.730um 314.250um
 paint via3
-box values 115.720um 312.930um 116.040um 313.350um
+box values 133.210um 312.930um 133.530um 313.350um
 paint via3
 box values 66.180um 8.240um 66.500um 9.360um
 paint via3
-box values 66.180um 149.400um 66.500um 149.820um
+box values 66.180um 148.500um 66.500um 148.920um
 paint via3
-box values 84.980um 149.400um 85.300um 149.820um
+box values 102.470um 148.500um 102.790um 148.920um
 paint via3
-box values 84.980um 312.930um 85.300um 313.350um
+box values 102.470um 312.930um 102.790um 313.350um
 paint via3
 box values 66.980um 9.840um 67.300um 10.960um
 paint via3
-box values 66.980um 148.500um 67.300um 148.920um
+box values 66.980um 149.400um 67.300um 149.820um
 paint via3
-box values 85.780um 148.500um 86.100um 148.920um
+box values 103.270um 149.400um 103.590um 149.820um
 paint via3
-box values 85.780um 313.830um 86.100um 314.250um
+box values 103.270um 313.830um 103.590um 314.250um
 paint via3
 box values 1.040um 1.040um 2.960um 2.960um
 paint via3
@@ -251,9 +251,9 @@ box values 1.040um 140.100um 2.960um 142.020um
 paint via3
 box values 1.040um 310.530um 2.960um 312.450um
 paint via3
-box values 86.580um 148.500um 86.900um 148.920um
+box values 104.070um 146.700um 104.390um 147.120um
 paint via3
-box values 86.580um 314.730um 86.900um 315.150um
+box values 104.070um 314.730um 104.390um 315.150um
 paint via3
 box values 3.440um 5.840um 5.360um 7.760um
 paint via3
@@ -281,9 +281,9 @@ port make 6
 box values 133.340um 0.000um 133.740um 0.600um
 label pwm_b c metal3
 port make 7
-box values 109.280um 146.660um 109.880um 147.160um
+box values 126.770um 146.660um 127.370um 147.160um
 label drvp c metal4
-box values 133.340um 144.860um 133.940um 145.360um
+box values 133.340um 146.660um 133.940um 147.160um
 label drvn c metal4
 box values 62.540um 9.800um 63.140um 11.000um
 label sump c metal4
@@ -293,7 +293,7 @@ box values 28.800um 145.760um 29.400um 146.260um
 label outp c metal4
 box values 24.800um 144.860um 25.400um 145.360um
 label outn c metal4
-box values 86.540um 148.460um 87.140um 148.960um
+box values 104.030um 146.660um 104.630um 147.160um
 label vref c metal4
 
 gds write [file join $root build/gds/asdm1.gds]

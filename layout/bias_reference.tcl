@@ -118,37 +118,37 @@ dict set params botc 0
 magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 core_dummy6 {*}$params
 box values 25.490um 3.810um 25.490um 3.810um
 set params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set params l 18.05
+dict set params l 18.06
 dict set params guard 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 chain_dummy0 {*}$params
 box values 27.500um 3.810um 27.500um 3.810um
 set params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set params l 18.05
+dict set params l 18.06
 dict set params guard 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rs_0 {*}$params
 box values 29.510um 3.810um 29.510um 3.810um
 set params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set params l 18.05
+dict set params l 18.06
 dict set params guard 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rs_1 {*}$params
 box values 31.520um 3.810um 31.520um 3.810um
 set params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set params l 18.05
+dict set params l 18.06
 dict set params guard 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rs_2 {*}$params
 box values 33.530um 3.810um 33.530um 3.810um
 set params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set params l 18.05
+dict set params l 18.06
 dict set params guard 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rs_3 {*}$params
 box values 35.540um 3.810um 35.540um 3.810um
 set params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set params l 18.05
+dict set params l 18.06
 dict set params guard 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rs_4 {*}$params
 box values 37.550um 3.810um 37.550um 3.810um
 set params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set params l 18.05
+dict set params l 18.06
 dict set params guard 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 chain_dummy1 {*}$params
 box values 42.540um 3.810um 42.540um 3.810um
@@ -382,19 +382,19 @@ box values 22.440um 3.020um 22.670um 3.310um
 paint m1
 box values 24.700um 3.020um 39.750um 3.310um
 paint psd
-box values 24.700um 26.520um 39.750um 26.810um
+box values 24.700um 26.530um 39.750um 26.820um
 paint psd
-box values 24.700um 3.020um 24.990um 26.810um
+box values 24.700um 3.020um 24.990um 26.820um
 paint psd
-box values 39.460um 3.020um 39.750um 26.810um
+box values 39.460um 3.020um 39.750um 26.820um
 paint psd
 box values 24.760um 3.080um 39.690um 3.250um
 paint li
-box values 24.760um 26.580um 39.690um 26.750um
+box values 24.760um 26.590um 39.690um 26.760um
 paint li
-box values 24.760um 3.080um 24.930um 26.750um
+box values 24.760um 3.080um 24.930um 26.760um
 paint li
-box values 39.520um 3.080um 39.690um 26.750um
+box values 39.520um 3.080um 39.690um 26.760um
 paint li
 box values 24.700um 3.020um 24.990um 3.310um
 paint li
@@ -660,7 +660,7 @@ box values 26.065um 1.390um 26.325um 3.940um
 paint m1
 box values 26.065um 1.390um 26.325um 1.710um
 paint m1
-box values 26.065um 25.890um 26.325um 28.120um
+box values 26.065um 25.900um 26.325um 28.120um
 paint m1
 box values 26.065um 27.800um 26.325um 28.120um
 paint m1
@@ -668,7 +668,7 @@ box values 28.075um 2.310um 28.335um 3.940um
 paint m1
 box values 28.075um 2.310um 28.335um 2.630um
 paint m1
-box values 28.075um 25.890um 28.335um 29.040um
+box values 28.075um 25.900um 28.335um 29.040um
 paint m1
 box values 28.075um 28.720um 28.335um 29.040um
 paint m1
@@ -676,7 +676,7 @@ box values 30.085um 2.310um 30.345um 3.940um
 paint m1
 box values 30.085um 2.310um 30.345um 2.630um
 paint m1
-box values 30.085um 25.890um 30.345um 29.040um
+box values 30.085um 25.900um 30.345um 29.040um
 paint m1
 box values 30.085um 28.720um 30.345um 29.040um
 paint m1
@@ -684,7 +684,7 @@ box values 32.095um 2.310um 32.355um 3.940um
 paint m1
 box values 32.095um 2.310um 32.355um 2.630um
 paint m1
-box values 32.095um 25.890um 32.355um 29.040um
+box values 32.095um 25.900um 32.355um 29.040um
 paint m1
 box values 32.095um 28.720um 32.355um 29.040um
 paint m1
@@ -692,7 +692,7 @@ box values 34.105um 2.310um 34.365um 3.940um
 paint m1
 box values 34.105um 2.310um 34.365um 2.630um
 paint m1
-box values 34.105um 25.890um 34.365um 29.040um
+box values 34.105um 25.900um 34.365um 29.040um
 paint m1
 box values 34.105um 28.720um 34.365um 29.040um
 paint m1
@@ -700,7 +700,7 @@ box values 36.115um 1.390um 36.375um 3.940um
 paint m1
 box values 36.115um 1.390um 36.375um 1.710um
 paint m1
-box values 36.115um 25.890um 36.375um 29.040um
+box values 36.115um 25.900um 36.375um 29.040um
 paint m1
 box values 36.115um 28.720um 36.375um 29.040um
 paint m1
@@ -708,7 +708,7 @@ box values 38.125um 1.390um 38.385um 3.940um
 paint m1
 box values 38.125um 1.390um 38.385um 1.710um
 paint m1
-box values 38.125um 25.890um 38.385um 28.120um
+box values 38.125um 25.900um 38.385um 28.120um
 paint m1
 box values 38.125um 27.800um 38.385um 28.120um
 paint m1
@@ -1214,11 +1214,11 @@ box values 22.470um 3.080um 22.640um 3.250um
 paint mcon
 box values 25.300um 3.080um 39.150um 3.250um
 paint psc
-box values 25.300um 26.580um 39.150um 26.750um
+box values 25.300um 26.590um 39.150um 26.760um
 paint psc
-box values 24.760um 3.620um 24.930um 26.210um
+box values 24.760um 3.620um 24.930um 26.220um
 paint psc
-box values 39.520um 3.620um 39.690um 26.210um
+box values 39.520um 3.620um 39.690um 26.220um
 paint psc
 box values 24.760um 3.080um 24.930um 3.250um
 paint mcon

@@ -5,11 +5,11 @@ xmk_0 vbp vbn rs vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xmk_1 vbp vbn rs vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xmk_2 vbp vbn rs vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xmk_3 vbp vbn rs vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
-xrs_0 rs rs_1 vss sky130_fd_pr__res_high_po_1p41 l=18.05
-xrs_1 rs_1 rs_2 vss sky130_fd_pr__res_high_po_1p41 l=18.05
-xrs_2 rs_2 rs_3 vss sky130_fd_pr__res_high_po_1p41 l=18.05
-xrs_3 rs_3 rs_4 vss sky130_fd_pr__res_high_po_1p41 l=18.05
-xrs_4 rs_4 vss vss sky130_fd_pr__res_high_po_1p41 l=18.05
+xrs_0 rs rs_1 vss sky130_fd_pr__res_high_po_1p41 l=18.06
+xrs_1 rs_1 rs_2 vss sky130_fd_pr__res_high_po_1p41 l=18.06
+xrs_2 rs_2 rs_3 vss sky130_fd_pr__res_high_po_1p41 l=18.06
+xrs_3 rs_3 rs_4 vss sky130_fd_pr__res_high_po_1p41 l=18.06
+xrs_4 rs_4 vss vss sky130_fd_pr__res_high_po_1p41 l=18.06
 xmpd_0 vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
 xmpn_0 vbn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
 xmov_0 ibv vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
@@ -33,8 +33,8 @@ xcore_dummy3 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xcore_dummy4 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xcore_dummy5 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 xcore_dummy6 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
-xchain_dummy0 vss vss vss sky130_fd_pr__res_high_po_1p41 l=18.05
-xchain_dummy1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=18.05
+xchain_dummy0 vss vss vss sky130_fd_pr__res_high_po_1p41 l=18.06
+xchain_dummy1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=18.06
 xmirror_dummy0 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
 xmirror_dummy1 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
 xmirror_dummy2 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4

@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from arrhythmic_sizer import bench, devices, spice
+from arrhythmic_sizer import bench, cli, devices, loop, spice
 from arrhythmic_sizer.cells import bias_reference as br
 from arrhythmic_sizer.cells import current_comparator as cc
 from arrhythmic_sizer.cells import gmc_integrator, vi_converter
@@ -407,3 +407,20 @@ def test_an_output_just_past_one_percent_while_held_fails(held, passes, port):
 def test_a_forced_run_without_its_held_currents_fails(tmp_path, held):
     with pytest.raises(bench.BenchError):
         forced_post(tmp_path, LOG + held)
+
+
+def test_the_converters_trim_reference_has_the_unit_of_the_sizings_core(table):
+    """The core that feeds the converter's bias pin in its trim gives the bias unit by the
+    device tables, with the segment length that design_sizes starts from, within the 3% that
+    the schematic's trim moves it."""
+    record = sizing_record()
+    core = br.unit_sizes(table, {"ibv": record["loads"]["ibv"]})
+    point = br.solve(table, core, {"ibv": record["loads"]["ibv"]})
+    assert point.outputs_ua["ibv"] == pytest.approx(1e6 * loop.UNIT_A, rel=1e-3)
+    assert core.r_segment_l == pytest.approx(record["sizes"]["r_segment_l"], rel=0.03)
+    path = ROOT / "build" / "sizing" / "vi_converter.json"
+    sizes = vi_converter.Sizes(**json.loads(path.read_text())["sizes"])
+    netlist, lines = cli.trim_reference({"tt": table}, sizes)
+    assert netlist.count(".subckt bias_reference") == 1
+    assert f"l={core.r_segment_l:g}" in netlist
+    assert all("{index}" in line for line in lines)

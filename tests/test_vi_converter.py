@@ -78,3 +78,55 @@ def test_degeneration_factors_by_hand():
     # four main units and one cross-coupled unit of 180 uS gm + gmb
     a1, a2 = vc.degeneration(vc.Sizes(), point, 180e-6)
     assert (a1, a2) == pytest.approx((1 + 4 * 180e-6 * 12e3, 1 + 180e-6 * 40e3))
+
+
+# the trim's sweeps at every corner and temperature, fed by the chip's reference
+
+def test_the_sweep_points_are_every_corner_at_every_temperature():
+    tables = {name: SimpleNamespace(corner=devices.Corner(name, process, 3.3, temp))
+              for name, process, temp in (("tt", "tt", 27.0), ("ff_cold", "ff", -40.0))}
+    points = vc.sweep_points(tables, (-40.0, 27.0, 125.0))
+    assert [(p.name, p.process, p.temp) for p in points] == [
+        ("tt_-40", "tt", -40.0), ("tt_27", "tt", 27.0), ("tt_125", "tt", 125.0),
+        ("ff_cold_-40", "ff", -40.0), ("ff_cold_27", "ff", 27.0), ("ff_cold_125", "ff", 125.0)]
+
+
+def test_an_ideal_unit_feeds_each_copy_without_a_reference():
+    deck = vc.sweep_deck([vc.Sizes(), vc.Sizes()], "* header", 1.65)
+    assert "ib0 vdda ib0 1e-05" in deck and "ib1 vdda ib1 1e-05" in deck
+    assert "bias_reference" not in deck
+
+
+def test_the_reference_feeds_each_copy_once_its_netlist_is_in():
+    netlist = ".subckt bias_reference vdda vss ibv ibg ibc vref\n.ends bias_reference\n"
+    lines = ["xb{index} vdda 0 ib{index} ibg{index} ibc{index} vref{index} bias_reference",
+             "vg{index} ibg{index} 0 1"]
+    deck = vc.sweep_deck([vc.Sizes(), vc.Sizes()], "* header", 1.65, bias=(netlist, lines))
+    assert deck.count(".subckt bias_reference") == 1
+    assert "xb0 vdda 0 ib0 ibg0 ibc0 vref0 bias_reference" in deck
+    assert "xb1 vdda 0 ib1 ibg1 ibc1 vref1 bias_reference" in deck
+    assert "vg1 ibg1 0 1" in deck
+    assert "ib0 vdda ib0" not in deck and "{index}" not in deck
+
+
+def test_a_static_hd3_just_inside_the_limit_passes():
+    assert vc.static_worst({"tt_27": {"hd3_dbc": -74.01}}) == "tt_27"
+
+
+def test_a_static_hd3_just_past_the_limit_is_refused():
+    with pytest.raises(vc.TrimError, match="-73.99 dBc at ff_cold_125"):
+        vc.static_worst({"tt_27": {"hd3_dbc": -80.0}, "ff_cold_125": {"hd3_dbc": -73.99}},
+                        limit=-74.0)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_the_worst_static_point_is_the_highest_in_either_order(order):
+    values = {"a": {"hd3_dbc": -78.0}, "b": {"hd3_dbc": -90.0}}
+    assert vc.static_worst({name: values[name] for name in order}) == "a"
+
+
+@pytest.mark.parametrize("results", [{}, {"tt_27": {}}, {"tt_27": {"hd3_dbc": math.nan}},
+                                     {"tt_27": {"hd3_dbc": "-80"}}, {"tt_27": None}])
+def test_a_missing_or_garbled_static_sweep_is_refused(results):
+    with pytest.raises(vc.TrimError):
+        vc.static_worst(results)

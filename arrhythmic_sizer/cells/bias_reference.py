@@ -393,9 +393,9 @@ def size(tables, cells, vref_target, folder, reference="tt", workers=2):
     return Design(sizes, vref_target, loads, table_points, points, record)
 
 
-def design_sizes(table, loads, vref_target):
-    """Segment length and vref finger width from the device tables alone."""
-    sizes = Sizes()
+def unit_sizes(table, loads, sizes=None):
+    """Sizes whose segment length gives the outputs the bias unit, from the device tables."""
+    sizes = sizes or Sizes()
 
     def output(length):
         point = solve(table, replace(sizes, r_segment_l=length), loads)
@@ -411,7 +411,12 @@ def design_sizes(table, loads, vref_target):
     else:
         raise SolveError(f"the segment length for outputs of the bias unit does not settle "
                          f"(last {length:.2f} um)")
-    sizes = replace(sizes, r_segment_l=round(new, 2))
+    return replace(sizes, r_segment_l=round(new, 2))
+
+
+def design_sizes(table, loads, vref_target):
+    """Segment length and vref finger width from the device tables alone."""
+    sizes = unit_sizes(table, loads)
 
     def vref(width):
         return solve(table, replace(sizes, vref_finger_w=width), loads).vref_v

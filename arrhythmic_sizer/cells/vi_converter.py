@@ -18,15 +18,17 @@ PORTS = CELL_PORTS["vi_converter"]
 FINGER_UM = 5.0
 
 # candidate sizes searched by the sizing
-TAIL_WIDTHS = (10.0, 15.0, 20.0, 25.0, 30.0, 40.0)
+TAIL_WIDTHS = (20.0, 30.0, 40.0, 60.0, 80.0, 100.0, 120.0, 160.0)
 REF_WIDTHS = (5.0, 10.0, 20.0, 40.0)
 VCN_WIDTHS = (1.0, 1.5, 2.0, 3.0, 4.0)
 VCP_WIDTHS = (0.6, 0.8, 1.0, 1.5, 2.0)
 
-# the tails sit on the swinging source nodes, and their output conductance, which the
-# swing modulates, adds a cubic term of its own; 240 mV at the low peak of the tone kept
-# the static third harmonic under -80 dBc at every corner, 200 mV did not
-TAIL_GUARD_V = 0.09
+# the tails sit on the swinging source nodes, and their current, which the swing modulates
+# near the knee of their output curve, adds a cubic term that moves with temperature and the
+# bias current. The tails are sized to keep 330 mV above vdsat at the low peak of the tone,
+# where tails of W/L 40 at 2, 3 and 4 um kept the trimmed static third harmonic within
+# 2.2e-4 of one value at every corner and temperature, and tails of W/L 20 did not
+TAIL_GUARD_V = 0.18
 
 
 @dataclass
@@ -37,7 +39,7 @@ class Sizes:
     pair_units: int = 4
     aux_units: int = 1
     tail_w: float = 20.0
-    tail_l: float = 4.0
+    tail_l: float = 2.0
     tail_units: int = 4
     aux_tail_units: int = 1
     bias_units: int = 1
@@ -59,7 +61,7 @@ class Sizes:
     # cmfb amplifier and bias branches
     cmfb_w: float = 2.0
     cmfb_l: float = 2.0
-    cmfb_tail_w: float = 10.0
+    cmfb_tail_w: float = 10.0  # half the tail's width, for half its current
     load_w: float = 16.0
     load_l: float = 4.0
     ref_w: float = 20.0
@@ -391,7 +393,7 @@ def all_margins(sizes, tables, vin_cm):
 def choose_bias(sizes, tables, vin_cm):
     """Tail width first, then the bias diodes that leave the most margin at the worst corner."""
     for width in TAIL_WIDTHS:
-        trial = replace(sizes, tail_w=width)
+        trial = replace(sizes, tail_w=width, cmfb_tail_w=width / 2)
         margins = all_margins(trial, tables, vin_cm)
         if margins and least(margins, {"mt1"}) >= headroom.LIMIT_V + TAIL_GUARD_V:
             sizes = trial
@@ -463,25 +465,42 @@ def segment(total, segments, table):
 
 # trim of the cross-coupled pair against ngspice
 
+# the specification's temperatures, at which the sweeps hold the cubic term at every corner
+TEMPERATURES = (-40.0, 27.0, 125.0)
+# the sizing refuses a converter whose static HD3 at 0.5 V peak differential is above this
+# at any corner and temperature: the vi_hd3 row's -70 dBc less room for the loop's own HD3,
+# which adds to it in the tone bench
+STATIC_HD3_DBC = -74.0
 TRIM_SPAN = (0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15)
 TRIM_ROUNDS = 4
 SWEEP_V = 0.6
 SWEEP_STEP_V = 0.002
 
 
-def sweep_deck(variants, header, vin_cm, unit=loop.UNIT_A, vdd=3.3):
-    """One dc sweep of the differential input over several sized copies of the cell."""
+def sweep_deck(variants, header, vin_cm, unit=loop.UNIT_A, vdd=3.3, bias=None):
+    """One dc sweep of the differential input over several sized copies of the cell.
+
+    Each copy's bias pin takes an ideal unit current, or with bias, a pair of its reference's
+    netlist and the lines of one copy of the reference (with {index} in its net names), the
+    current that the chip's reference gives at the deck's corner and temperature.
+    """
     lines = ["* vi_converter trim sweep, written by arrhythmic_sizer", header.rstrip()]
     for index, sizes in enumerate(variants):
         cell = build(sizes)
         cell.name = f"vi_converter_{index}"
         lines.append(cell.spice("arrhythmic_sizer").rstrip())
+    if bias is not None:
+        lines.append(bias[0].rstrip())
     lines += [f"vdda vdda 0 {vdd}", f"vcm cm 0 {vin_cm}", "ep inp cm vd 0 0.5",
               "en inn cm vd 0 -0.5", "vd vd 0 0"]
     vectors = []
     for index in range(len(variants)):
         lines += [f"x{index} vdda 0 inp inn op{index} on{index} ib{index} vi_converter_{index}",
-                  f"vs{index} op{index} on{index} 0", f"ib{index} vdda ib{index} {unit}"]
+                  f"vs{index} op{index} on{index} 0"]
+        if bias is None:
+            lines.append(f"ib{index} vdda ib{index} {unit}")
+        else:
+            lines += [line.replace("{index}", str(index)) for line in bias[1]]
         vectors.append(f"io{index}")
     lines += [".control", f"dc vd {-SWEEP_V} {SWEEP_V} {SWEEP_STEP_V}"]
     lines += [f"let io{index} = -2*i(vs{index})" for index in range(len(variants))]
@@ -489,9 +508,9 @@ def sweep_deck(variants, header, vin_cm, unit=loop.UNIT_A, vdd=3.3):
     return "\n".join(lines) + "\n"
 
 
-def sweep(variants, corner, folder, vin_cm, tone_v=loop.TONE_V):
+def sweep(variants, corner, folder, vin_cm, tone_v=loop.TONE_V, bias=None):
     """Transconductance and signed cubic ratio of each copy from a static sweep."""
-    deck = sweep_deck(variants, spice.header(corner), vin_cm, vdd=corner.vdd)
+    deck = sweep_deck(variants, spice.header(corner), vin_cm, vdd=corner.vdd, bias=bias)
     spice.run(deck, folder, "sweep")
     level, currents = spice.read_columns(Path(folder) / "sweep.txt", len(variants))
     results = []
@@ -515,11 +534,12 @@ def null(lengths, ratios):
     return None
 
 
-def trim(sizes, corners, folder, target_g, vin_cm, reference="tt"):
+def trim(sizes, corners, folder, target_g, vin_cm, reference="tt", bias=None):
     """Set R2 at the null of the cubic term, then scale both chains for the transconductance.
 
-    The null is taken halfway between the corners' extreme cubic ratios, so that no corner
-    is left far off it, and the transconductance is set at the reference corner.
+    corners are the points of the sweeps, each corner at each temperature of the
+    specification. The null is taken halfway between the points' extreme cubic ratios, so
+    that no point is left far off it, and the transconductance is set at the reference point.
     """
     record = []
     for round_index in range(TRIM_ROUNDS):
@@ -528,7 +548,8 @@ def trim(sizes, corners, folder, target_g, vin_cm, reference="tt"):
         folders = [Path(folder) / f"round{round_index}_{corner.name}" for corner in corners]
         with ThreadPoolExecutor(2) as pool:
             results = dict(zip((c.name for c in corners),
-                               pool.map(lambda pair: sweep(variants, pair[0], pair[1], vin_cm),
+                               pool.map(lambda pair: sweep(variants, pair[0], pair[1], vin_cm,
+                                                           bias=bias),
                                         zip(corners, folders))))
         table = np.array([[r["b3"] for r in results[c.name]] for c in corners])
         centre = (table.max(axis=0) + table.min(axis=0)) / 2
@@ -557,24 +578,64 @@ class TrimError(RuntimeError):
     pass
 
 
-def size(target, tables, folder, trim_corner="tt"):
-    """Sized converter with its predicted figures at every corner."""
+def static_worst(results, limit=STATIC_HD3_DBC):
+    """The point of the highest static HD3, or an error where it is above limit or where a
+    point has no finite figure."""
+    if not results:
+        raise TrimError("no static sweep of the trimmed converter")
+    for name, figures in results.items():
+        value = figures.get("hd3_dbc") if isinstance(figures, dict) else None
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TrimError(f"the static sweep at {name} gave no HD3")
+    worst = max(results, key=lambda name: results[name]["hd3_dbc"])
+    if results[worst]["hd3_dbc"] > limit:
+        raise TrimError(f"the trimmed converter's static HD3 is {results[worst]['hd3_dbc']:.2f} "
+                        f"dBc at {worst}, above {limit:g} dBc")
+    return worst
+
+
+def point_name(corner, temp):
+    return f"{corner}_{temp:g}"
+
+
+def sweep_points(tables, temps):
+    """Every corner at every temperature, named CORNER_TEMP."""
+    return [replace(table.corner, name=point_name(name, temp), temp=temp)
+            for name, table in tables.items() for temp in temps]
+
+
+def size(target, tables, folder, trim_corner="tt", temps=TEMPERATURES, bias=None):
+    """Sized converter with its predicted figures at every corner.
+
+    bias(sizes) gives the reference that feeds the bias pin in the sweeps (see sweep_deck),
+    or None for an ideal unit current.
+    """
     vin_cm = target.input.common_mode_v
     target_g = loop.transconductance(target)
     sizes = choose_bias(Sizes(), tables, vin_cm)
     sizes = analytic_degeneration(sizes, tables[trim_corner], target_g, vin_cm)
     analytic = asdict(sizes)
-    sizes, record = trim(sizes, [table.corner for table in tables.values()],
-                         Path(folder) / "trim", target_g, vin_cm, trim_corner)
+    feed = bias(sizes) if bias is not None else None
+    points_of_sweeps = sweep_points(tables, temps)
+    reference = point_name(trim_corner, tables[trim_corner].corner.temp)
+    sizes, record = trim(sizes, points_of_sweeps, Path(folder) / "trim", target_g, vin_cm,
+                         reference, feed)
     predicted = points(sizes, tables, vin_cm)
     headroom.check(m for point in predicted.values() for m in point.margins)
-    static = {}
-    for name, table in tables.items():
-        result = sweep([sizes], table.corner, Path(folder) / f"static_{name}", vin_cm)[0]
-        static[name] = {"g_us": 1e6 * result["g"], "hd3_dbc": result["hd3_dbc"],
-                        "hd5_dbc": result["hd5_dbc"]}
+
+    def static_sweep(corner):
+        result = sweep([sizes], corner, Path(folder) / f"static_{corner.name}", vin_cm,
+                       bias=feed)[0]
+        return corner.name, {"g_us": 1e6 * result["g"], "hd3_dbc": result["hd3_dbc"],
+                             "hd5_dbc": result["hd5_dbc"], "b3": result["b3"]}
+
+    with ThreadPoolExecutor(2) as pool:
+        over = dict(pool.map(static_sweep, points_of_sweeps))
+    static = {name: over[point_name(name, table.corner.temp)] for name, table in tables.items()}
+    static_worst(over)
     return Design(sizes, target_g, predicted,
-                  {"analytic": analytic, "rounds": record, "static": static})
+                  {"analytic": analytic, "rounds": record, "static": static,
+                   "static_points": over})
 
 
 def supply_current(sizes, unit=loop.UNIT_A):
