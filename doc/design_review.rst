@@ -454,3 +454,8 @@ more against the statement of work. Each finding was checked and the plan was me
        a mismatch run of the forward path in the sizing
      - not written yet (unbuilt:tool:target_keys)
 
+   * - R19
+     - SFDR read 58.1 dBc with ff transistors at 125 C: the converter's tails sat near their knee.
+     - blocks SFDR
+     - tails near weak inversion, R2 trimmed at nine points
+     - the sfdr row at -40, 27 and 125 C, and sfdr_crossing

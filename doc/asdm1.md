@@ -89,9 +89,9 @@ the same window and tolerance. The area row holds the top cell's layout.
 The tone bench starts from the DC operating point and applies, from t = 0, a 312.5 kHz tone at
 -6 dBFS of the corner's predicted full scale together with the front end's noise. The noise is
 a Gaussian `trrandom` source held for 20 ns a value, with sigma = en / sqrt(2 x 20 ns), where
-en is the band average of a `.noise` run of the assembled front end at the corner (183.1,
-227.1 and 150.6 nV/rtHz at tt, ss_hot and ff_cold, within 2% of the tool's estimate in the
-sizing at commit ee514f6). The deck picks each corner's tone and sigma by its VDDD, the one
+en is the band average of a `.noise` run of the assembled front end at the corner (206.1,
+256.0 and 170.8 nV/rtHz at tt, ss_hot and ff_cold, within 2% of the tool's estimate in the
+sizing at commit 4eb5f84). The deck picks each corner's tone and sigma by its VDDD, the one
 parameter that the sign-off sets by corner, and the post refuses a run whose printed tone or
 sigma is not that of its corner. The bench records one tone period of 3.2 us after 0.1 us of
 settling and the cascade's reach of 0.4 us, at a 200 ps maximum step.
@@ -116,8 +116,18 @@ corner is the tone's amplitude over its measured level.
 | *_pair_*, *_driver_* | the same figures at the pair's and at the driver pair's crossing |
 | predicted_sndr_db, predicted_sfdr_dbc, predicted_hd3_dbc, predicted_hd2_dbc | the sizing's terms with the HD2 of the run's own skew |
 
-The rows tone_level, sndr and sfdr hold the bench at every corner and sfdr_mismatch over six
-samples at tt. The prediction adds the noise, the converter's third harmonic from its static
+The row tone_level holds the bench at each corner's own temperature, the rows sndr and sfdr at
+every corner at -40, 27 and 125 C, and sfdr_mismatch over six samples at tt. The tone stays at
+-6 dBFS of the full scale predicted at the corner's own temperature, so at the other two
+temperatures it reads from -6.9 to -5.4 dBFS of that point's own full scale.
+
+The bench tone_crossing runs the same deck at a crossing of the specification's ranges that no
+corner holds, ss transistors with low res and cap at 125 C (passives against transistors). It
+is a command of the project's (arrhythmic_sizer/crossing.py) that the sign-off runs at
+ss_hot: it takes the sign-off's header of that corner, with its transistors, 125 C and VDDD of
+1.62 V, swaps its high resistor and capacitor model files for the low ones, refuses a header
+that does not name each of them once, and runs the deck on the extracted asdm1. The rows
+sndr_crossing and sfdr_crossing hold it to the limits of sndr and sfdr. The prediction adds the noise, the converter's third harmonic from its static
 sweep in the sizing, the loop's own third harmonic and the second harmonic of the run's own
 skew (skew fc M). The loop's term takes the charge that the DAC's switches move between the
 summing nodes a period, measured in the forward path with the DAC's outputs held 50 mV apart

@@ -128,11 +128,13 @@ the transconductor's tail and replica) and the cascodes, whose noise the high im
 them degenerates, are left out. The sizing runs ngspice's .noise on the two schematics at tt
 and records it beside the estimate, and a test holds the estimate within 10% of that run.
 
-In the sizing at commit f4d9642 the estimate is 153.9 nV/rtHz at tt against 154.8 nV/rtHz
-from .noise, above the plan's 130. The
-converter's tail sinks give 126 nV/rtHz of it, mostly thermal, because their noise reaches the
-output almost whole through the degenerated pairs. Lowering their g_m at the same current needs
-more drain-source voltage than the source nodes leave at ss_hot, so the miss is listed in
+In the sizing at commit 4eb5f84 the estimate is 180.4 nV/rtHz at tt against 181.2 nV/rtHz from .noise,
+above the plan's 130. The converter's tail sinks give 156 nV/rtHz of it (141 the main pair's
+and 68 the cross-coupled pair's), mostly thermal, because their noise reaches the output
+almost whole through the degenerated pairs. The tails run near weak inversion for the
+converter's linearity over temperature (the vi_converter design note), where their current
+noise is highest for their current, and lowering their g_m at the same current needs more
+drain-source voltage than the source nodes leave at ff_cold, so the miss is listed in
 signoff/pending as miss:noise:front_end_budget. The integrator itself adds under 2 nV/rtHz.
 
 ## Layout
