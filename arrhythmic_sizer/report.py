@@ -13,10 +13,11 @@ RUN_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)")
 
 
-def run_figures(folder):
-    """Figures that a bench run and its post-processing printed, by name."""
+def run_figures(folder, post="post.log"):
+    """Figures that a bench run and its post-processing printed, by name; a command bench
+    prints its own into command.log."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", post):
         path = Path(folder) / name
         try:
             lines = path.read_text().splitlines()
@@ -633,24 +634,28 @@ TONE_FIGURES = ("tone_dbfs", "sndr_db", "sfdr_dbc", "hd2_dbc", "hd3_dbc", "sndr_
                 "predicted_sndr_db", "predicted_sfdr_dbc", "predicted_hd3_dbc", "analysis_s",
                 "tran_points")
 TONE_SAMPLES = 6
+TONE_CROSSING = "ss, low res and cap, 125 C"
 
 
-def tone_runs(signoff_dir, corners):
-    """The tone bench's runs at each corner and over the mismatch samples at tt."""
-    folders = list(corners) + [f"tt_sample_{k}" for k in range(1, TONE_SAMPLES + 1)]
+def tone_runs(signoff_dir, corners, extra=()):
+    """The tone bench's runs at each corner and over the mismatch samples at tt, then the runs
+    of extra, each a name, a folder below spec/ and the log of its figures."""
+    folders = [(folder, Path("tone") / folder, "post.log") for folder in
+               list(corners) + [f"tt_sample_{k}" for k in range(1, TONE_SAMPLES + 1)]]
     runs = {}
-    for folder in folders:
-        run = run_figures(Path(signoff_dir) / "spec" / "tone" / folder)
-        missing = [name for name in TONE_FIGURES if name not in run]
+    for name, folder, post in folders + [(name, Path(folder), post) for name, folder, post in extra]:
+        run = run_figures(Path(signoff_dir) / "spec" / folder, post)
+        missing = [figure for figure in TONE_FIGURES if figure not in run]
         if missing:
-            raise ReportError(f"the tone run at {folder} printed no {', '.join(missing)}")
-        runs[folder] = run
+            raise ReportError(f"the tone run at {name} printed no {', '.join(missing)}")
+        runs[name] = run
     return runs
 
 
-def tone_section(signoff_dir, corners, label, root="."):
-    """The tone table, predicted beside simulated, at every corner and mismatch sample."""
-    runs = tone_runs(signoff_dir, corners)
+def tone_section(signoff_dir, corners, label, root=".", extra=()):
+    """The tone table, predicted beside simulated, at every corner and mismatch sample, and at
+    the points of extra."""
+    runs = tone_runs(signoff_dir, corners, extra)
     bench_path = Path(root) / "bench" / "asdm1.json"
     try:
         expected = float(read_json(bench_path)["predicted"]["tt"]["full_scale_v"])
@@ -667,7 +672,11 @@ def tone_section(signoff_dir, corners, label, root="."):
              "third harmonic, the loop's own third harmonic (the charge that the DAC's switches "
              "move at each edge, over the summing node's capacitance, times the delay that the "
              "edges see and the edge rate) and the second harmonic of the run's own skew from "
-             f"the driver pair to pwm. Every simulated figure is from the run {label}.", "",
+             f"the driver pair to pwm. Every simulated figure is from the run {label}. The "
+             "rows after the samples are each corner at the other two of -40, 27 and 125 C, "
+             "with the tone and the predicted terms of the corner's own temperature, and the "
+             "bench tone_crossing, the same deck with ss transistors, low res and cap at "
+             "125 C.", "",
              "| Run | Tone (dBFS) | SNDR (dB) | Predicted | SFDR (dBc) | Predicted | HD3 (dBc) | "
              "Predicted | HD2 (dBc) | SNDR, SFDR at the pair | HD3 at the drivers | Drift (dBFS) | "
              "Full scale (V) | Skew (ps) |",
@@ -821,7 +830,12 @@ def asdm1(sizing_path, signoff_dir, root=".", times=None):
               f"{max(idle, key=lambda k: idle[k]['idda_ma'])[1]} C: "
               f"{number(max(r['idda_ma'] for r in idle.values()), 3)} mA.", ""]
 
-    tone = tone_section(signoff_dir, predicted, label, root)
+    # the sndr and sfdr rows at the other temperatures, and the crossing's bench
+    extra = [(f"{corner}, {temp} C", f"tone/{corner}_temp_{temp}", "post.log")
+             for corner, temps in predicted.items() for temp in temps
+             if temp != record["corner_temps"][corner]]
+    extra.append((TONE_CROSSING, "tone_crossing/ss_hot", "command.log"))
+    tone = tone_section(signoff_dir, predicted, label, root, extra)
     lines += tone["lines"]
 
     cells_netlist = signoff_dir / "spec" / "idle" / "tt_temp_27" / "cells.spice"

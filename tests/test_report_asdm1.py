@@ -125,3 +125,36 @@ def test_tone_section_without_a_sample_fails(tmp_path):
         path.unlink()
     with pytest.raises(report.ReportError, match="unreadable"):
         report.tone_section(tmp_path, CORNERS, "", tmp_path)
+
+
+def test_tone_section_reads_the_extra_points_by_their_names(tmp_path):
+    tone_signoff(tmp_path)
+    bench_predictions(tmp_path)
+    tone_folder(tmp_path, "tt_temp_125", sfdr_dbc=60.5)
+    crossing = tmp_path / "spec" / "tone_crossing"
+    crossing.mkdir(parents=True)
+    (tmp_path / "spec" / "tone" / "tt_temp_125").rename(crossing / "ss_hot")
+    (crossing / "ss_hot" / "post.log").rename(crossing / "ss_hot" / "command.log")
+    tone_folder(tmp_path, "tt_temp_-40", sndr_db=56.0)
+    extra = [("tt, -40 C", "tone/tt_temp_-40", "post.log"),
+             ("crossing", "tone_crossing/ss_hot", "command.log")]
+    section = report.tone_section(tmp_path, CORNERS, "", tmp_path, extra)
+    text = "\n".join(section["lines"])
+    assert "| tt, -40 C | " in text and "| crossing | " in text
+    assert "The least SFDR is 60.5 dBc at crossing and the least SNDR 56.0 dB at tt, -40 C" in text
+
+
+def test_tone_section_without_an_extra_point_fails(tmp_path):
+    tone_signoff(tmp_path)
+    bench_predictions(tmp_path)
+    with pytest.raises(report.ReportError, match="unreadable"):
+        report.tone_section(tmp_path, CORNERS, "", tmp_path,
+                            [("tt, 125 C", "tone/tt_temp_125", "post.log")])
+
+
+def test_a_command_bench_without_its_log_fails(tmp_path):
+    tone_signoff(tmp_path)
+    bench_predictions(tmp_path)
+    with pytest.raises(report.ReportError, match="command.log: unreadable"):
+        report.tone_section(tmp_path, CORNERS, "", tmp_path,
+                            [("crossing", "tone/tt", "command.log")])
