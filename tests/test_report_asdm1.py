@@ -144,17 +144,12 @@ def test_tone_section_reads_the_extra_points_by_their_names(tmp_path):
     assert "The least SFDR is 60.5 dBc at crossing and the least SNDR 56.0 dB at tt, -40 C" in text
 
 
-def test_tone_section_without_an_extra_point_fails(tmp_path):
+@pytest.mark.parametrize("extra, message", [
+    (("tt, 125 C", "tone/tt_temp_125", "post.log"), "tt_temp_125/run.log: unreadable"),
+    (("crossing", "tone/tt", "command.log"), "command.log: unreadable"),
+])
+def test_tone_section_without_an_extra_run_or_its_log_fails(tmp_path, extra, message):
     tone_signoff(tmp_path)
     bench_predictions(tmp_path)
-    with pytest.raises(report.ReportError, match="unreadable"):
-        report.tone_section(tmp_path, CORNERS, "", tmp_path,
-                            [("tt, 125 C", "tone/tt_temp_125", "post.log")])
-
-
-def test_a_command_bench_without_its_log_fails(tmp_path):
-    tone_signoff(tmp_path)
-    bench_predictions(tmp_path)
-    with pytest.raises(report.ReportError, match="command.log: unreadable"):
-        report.tone_section(tmp_path, CORNERS, "", tmp_path,
-                            [("crossing", "tone/tt", "command.log")])
+    with pytest.raises(report.ReportError, match=message):
+        report.tone_section(tmp_path, CORNERS, "", tmp_path, [extra])

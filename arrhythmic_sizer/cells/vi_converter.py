@@ -23,11 +23,10 @@ REF_WIDTHS = (5.0, 10.0, 20.0, 40.0)
 VCN_WIDTHS = (1.0, 1.5, 2.0, 3.0, 4.0)
 VCP_WIDTHS = (0.6, 0.8, 1.0, 1.5, 2.0)
 
-# the tails sit on the swinging source nodes, and their current, which the swing modulates
-# near the knee of their output curve, adds a cubic term that moves with temperature and the
-# bias current. The tails are sized to keep 330 mV above vdsat at the low peak of the tone,
-# where tails of W/L 40 at 2, 3 and 4 um kept the trimmed static third harmonic within
-# 2.2e-4 of one value at every corner and temperature, and tails of W/L 20 did not
+# the tails sit on the swinging source nodes, and their current, which the swing moves near
+# the knee of their output curve, adds a cubic term that follows temperature and the bias
+# current. At 330 mV above vdsat at the tone's low peak (tails near weak inversion) one R2
+# holds the cubic term at every corner and temperature, at 250 mV it did not
 TAIL_GUARD_V = 0.18
 
 

@@ -78,6 +78,14 @@ nine points once more and refuses it if its static HD3 at 0.5 V peak differentia
 -74 dBc at any of them: the vi_hd3 row's -70 dBc, less room for the loop's own third harmonic,
 which adds to it in the tone bench.
 
+The vi bench, which holds the rows vi_hd3 and vi_hd5, feeds the bias pin 10 uA from an ideal
+source at every corner, where bias_reference gives the converter 7.3 to 13.9 uA from -40 to
+125 C at tt by the sizing's operating points. The trim follows bias_reference, so the bench reads HD3 that the chip does not
+see. At ss_hot (125 C) the trimmed cell's static HD3 is -80.2 dBc with bias_reference's core
+(the sizing at commit 4eb5f84) and -71.9 dBc with 10 uA (the same sweep run outside the make
+targets on 2026-12-22), and the vi bench on the extracted cell reads -70.8 dBc against the
+row's -70 (the sign-off run of CI at commit 32859b6, the vi_converter report).
+
 ## Transconductance at each corner
 
 For each pair, with its tails' output conductance g_t,

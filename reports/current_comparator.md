@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # current_comparator: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the forward path's delay at the idle slope, which the sizing runs in ngspice on the schematics of gmc_integrator and current_comparator at every corner and temperature, with every device's junctions and the wiring table of the last extraction, and from the slope, leak and hysteresis of the device tables. The bench's delays are predicted by the same bench on the schematic with the same junctions and wiring, and the DAC current and the hysteresis from the device tables alone. Every simulated figure is from the comparator bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 18:37 UTC at commit 0ba1068.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The idle frequency is Tsypkin's, from the forward path's delay at the idle slope, which the sizing runs in ngspice on the schematics of gmc_integrator and current_comparator at every corner and temperature, with every device's junctions and the wiring table of the last extraction, and from the slope, leak and hysteresis of the device tables. The bench's delays are predicted by the same bench on the schematic with the same junctions and wiring, and the DAC current and the hysteresis from the device tables alone. Every simulated figure is from the comparator bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-22 04:47 UTC at commit 32859b6.
 
 ## Idle frequency
 
@@ -45,10 +45,10 @@ Input-referred density of the DAC's devices on the summing nodes, averaged over 
 
 | Corner | DAC (nV/rtHz) | vi_converter and gmc_integrator (nV/rtHz) | All (nV/rtHz) |
 |---|---|---|---|
-| tt | 78.5 | 153.9 | 172.8 |
-| ss_hot | 100.4 | 185.1 | 210.5 |
-| ff_cold | 63.2 | 129.7 | 144.3 |
+| tt | 78.1 | 180.4 | 196.6 |
+| ss_hot | 100.0 | 212.6 | 235.0 |
+| ff_cold | 62.9 | 155.5 | 167.7 |
 
 ## Cost and area
 
-At ff_cold the comparator bench took 23.98 s of analysis time and 46562 time points, at reltol=1e-4. The cell covers 10,919 um2 with its guard ring, against the plan's 5,000 um2 inside the ring. With vi_converter (10,484 um2, plan 5,000) and gmc_integrator (7,209 um2, plan 4,000) the three cells take 28,612 um2 of the 60,000 um2 that asdm1 may cover.
+At ff_cold the comparator bench took 14.22 s of analysis time and 46562 time points, at reltol=1e-4. The cell covers 10,919 um2 with its guard ring, against the plan's 5,000 um2 inside the ring. With vi_converter (12,688 um2, plan 5,000) and gmc_integrator (7,209 um2, plan 4,000) the three cells take 30,815 um2 of the 60,000 um2 that asdm1 may cover.

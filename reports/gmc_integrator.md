@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # gmc_integrator: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), from the device tables alone. Every simulated figure but the noise is from the gmc bench on the extracted netlists of vi_converter and gmc_integrator (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 18:37 UTC at commit 0ba1068.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), from the device tables alone. Every simulated figure but the noise is from the gmc bench on the extracted netlists of vi_converter and gmc_integrator (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-22 04:47 UTC at commit 32859b6.
 
 ## Transconductor
 
@@ -11,7 +11,7 @@ The row asks for g_c of at least 0.7875 mA/V, the plan's 0.63 mA/V times the mar
 |---|---|---|---|---|---|
 | tt | 1.206 | 1.201 | -0.4 % | 9.5 | 9.4 |
 | ss_hot | 0.927 | 0.923 | -0.4 % | 5.6 | 5.6 |
-| ff_cold | 1.518 | 1.506 | -0.8 % | 15.1 | 14.7 |
+| ff_cold | 1.518 | 1.507 | -0.8 % | 15.1 | 14.7 |
 
 ## Integrator
 
@@ -19,9 +19,9 @@ The capacitance of each summing node is read at 1 MHz, the DC gain at 1 Hz, and 
 
 | Corner | C predicted (pF) | Simulated (pF) | f_u predicted (MHz) | Simulated (MHz) | DC gain predicted (dB) | Simulated (dB) | Leak pole predicted (kHz) | Simulated (kHz) | K Td simulated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.605 | 1.593 | 119.6 | 120.3 | 84.0 | 83.9 | 7.58 | 7.63 | 3.02 |
-| ss_hot | 1.779 | 1.768 | 82.9 | 83.3 | 79.8 | 80.6 | 8.45 | 7.74 | 2.09 |
-| ff_cold | 1.444 | 1.433 | 167.3 | 167.8 | 86.8 | 86.3 | 7.65 | 8.07 | 4.22 |
+| tt | 1.605 | 1.589 | 119.6 | 120.6 | 84.0 | 83.9 | 7.58 | 7.69 | 3.03 |
+| ss_hot | 1.779 | 1.763 | 82.9 | 83.5 | 79.8 | 80.5 | 8.46 | 7.87 | 2.10 |
+| ff_cold | 1.444 | 1.428 | 167.3 | 168.3 | 86.8 | 86.4 | 7.65 | 8.06 | 4.23 |
 
 ## Operating point
 
@@ -29,9 +29,9 @@ The summing-node common mode is the converter's vref, which its CMFB holds. The 
 
 | Corner | Common mode predicted (V) | Simulated (V) | Supply predicted (uA) | Simulated (uA) | Offset predicted (uA) | Simulated (uA) | Worst margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.988 | 1.968 | 250.0 | 252.2 | 1.29 | 1.74 | 450 (mt, quiescent) |
-| ss_hot | 1.825 | 1.809 | 250.0 | 253.9 | 2.09 | 3.21 | 261 (mt, quiescent) |
-| ff_cold | 2.071 | 2.048 | 250.0 | 252.2 | 1.11 | 1.57 | 569 (mt, quiescent) |
+| tt | 1.988 | 1.976 | 250.0 | 252.2 | 1.29 | 1.72 | 450 (mt, quiescent) |
+| ss_hot | 1.825 | 1.817 | 250.0 | 253.9 | 2.09 | 3.17 | 261 (mt, quiescent) |
+| ff_cold | 2.071 | 2.055 | 250.0 | 252.2 | 1.11 | 1.56 | 569 (mt, quiescent) |
 
 ## Noise
 
@@ -39,25 +39,25 @@ Input-referred density of vi_converter and gmc_integrator together, averaged ove
 
 | Source | Estimate at tt (nV/rtHz) |
 |---|---|
-| vi_converter mt main | 112.7 |
-| vi_converter mt cross | 54.6 |
-| vi_converter mp | 51.5 |
-| vi_converter mq | 49.8 |
-| vi_converter r1 | 37.6 |
-| vi_converter m1 | 26.6 |
-| vi_converter r2 | 21.2 |
-| vi_converter m3 | 17.5 |
+| vi_converter mt main | 141.0 |
+| vi_converter mt cross | 67.9 |
+| vi_converter mp | 51.3 |
+| vi_converter mq | 49.6 |
+| vi_converter r1 | 37.7 |
+| vi_converter m1 | 27.0 |
+| vi_converter r2 | 21.6 |
+| vi_converter m3 | 18.3 |
 | gmc_integrator m1 | 1.9 |
 | gmc_integrator mp1 | 0.4 |
-| all, estimated | 153.9 |
-| all, .noise | 154.8 |
+| all, estimated | 180.4 |
+| all, .noise | 181.2 |
 
 | Corner | Estimate (nV/rtHz) |
 |---|---|
-| tt | 153.9 |
-| ss_hot | 185.1 |
-| ff_cold | 129.7 |
+| tt | 180.4 |
+| ss_hot | 212.6 |
+| ff_cold | 155.5 |
 
 ## Cost and area
 
-At ff_cold the gmc bench took 0.46 s of analysis time for its operating point, AC sweep and 4 us ramp, at reltol=1e-4. The cell's layout covers 7,209 um2 against the plan's 4,000 um2.
+At ff_cold the gmc bench took 0.18 s of analysis time for its operating point, AC sweep and 4 us ramp, at reltol=1e-4. The cell's layout covers 7,209 um2 against the plan's 4,000 um2.

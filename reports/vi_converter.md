@@ -1,23 +1,23 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # vi_converter: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The table column uses the device tables alone, and the sweep column the static ngspice sweeps of the schematic that the sizing makes to trim R2. Every simulated figure is from the vi bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-21 18:37 UTC at commit 0ba1068.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The table column uses the device tables alone, and the sweep column the static ngspice sweeps of the schematic that the sizing makes to trim R2. Every simulated figure is from the vi bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-22 04:47 UTC at commit 32859b6.
 
 ## Transconductance
 
 | Corner | Table (uS) | Sweep (uS) | Simulated (uS) | Simulated against table |
 |---|---|---|---|---|
-| tt | 40.30 | 40.02 | 40.15 | -0.39 % |
-| ss_hot | 33.45 | 33.19 | 33.29 | -0.48 % |
-| ff_cold | 48.39 | 48.03 | 48.20 | -0.41 % |
+| tt | 40.48 | 40.01 | 40.31 | -0.42 % |
+| ss_hot | 33.58 | 33.45 | 33.40 | -0.53 % |
+| ff_cold | 48.63 | 47.89 | 48.44 | -0.40 % |
 
 ## Harmonics at 0.5 V peak differential and 312.5 kHz
 
 | Corner | HD3 sweep (dBc) | HD3 simulated (dBc) | HD5 sweep (dBc) | HD5 simulated (dBc) |
 |---|---|---|---|---|
-| tt | -84.1 | -93.5 | -92.5 | -93.7 |
-| ss_hot | -93.7 | -83.4 | -102.2 | -100.9 |
-| ff_cold | -84.7 | -78.6 | -88.4 | -88.9 |
+| tt | -79.1 | -77.6 | -94.0 | -94.5 |
+| ss_hot | -80.2 | -70.8 | -118.1 | -99.5 |
+| ff_cold | -82.6 | -83.5 | -82.7 | -85.4 |
 
 ## Operating point
 
@@ -25,10 +25,10 @@ The output common mode is predicted as vref, the voltage of the diode stack that
 
 | Corner | Output common mode, table (V) | Simulated (V) | Supply current, predicted (uA) | Simulated (uA) | Worst margin (mV) |
 |---|---|---|---|---|---|
-| tt | 1.988 | 1.969 | 150.0 | 149.3 | 250 (mt1, tone low) |
-| ss_hot | 1.825 | 1.811 | 150.0 | 149.5 | 204 (mpc1, quiescent) |
-| ff_cold | 2.071 | 2.049 | 150.0 | 149.3 | 254 (mt1, tone low) |
+| tt | 1.988 | 1.976 | 150.0 | 149.6 | 305 (mpc1, quiescent) |
+| ss_hot | 1.825 | 1.818 | 150.0 | 150.0 | 204 (mpc1, quiescent) |
+| ff_cold | 2.071 | 2.055 | 150.0 | 149.4 | 289 (mp1, quiescent) |
 
 ## Cost of the bench
 
-At ff_cold the vi bench took 0.61 s of analysis time and 994 time points, at reltol=1e-4.
+At ff_cold the vi bench took 0.26 s of analysis time and 993 time points, at reltol=1e-4.
