@@ -1,14 +1,9 @@
-"""The tone bench at a crossing of the specification's ranges that no corner of the sign-off
-holds: ss transistors with low res and cap at 125 C, passives against transistors.
-
-The sign-off runs this as a command bench at ss_hot, whose header gives ss transistors, 125 C
-and the low VDDD. The bench swaps the header's high resistor and capacitor models for the low
-ones, runs the committed tone deck on the extracted asdm1 with ngspice and prints the tone
-bench's figures.
+"""The tone bench at ss transistors with low res and cap at 125 C, a crossing of the
+specification's ranges that no corner of the sign-off holds (passives against transistors).
+The sign-off runs it as a command at ss_hot, and the low models take the place of the high ones.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -20,12 +15,9 @@ DECK = Path("bench") / "tone.sp"
 # there in place of the corner's own
 CROSSINGS = {"ss_hot": {"res": ("high", "low"), "cap": ("high", "low")}}
 
-# every include that names a resistor or capacitor corner, each of which must be swapped
-PATTERNS = {
-    "res": [r"parameters_res_{}\.spice"],
-    "cap": [r"parameters_cap_{}\.spice"],
-    "rescap": [r"res_{res}__cap_{cap}\.spice", r"res_{res}__cap_{cap}__lin\.spice"],
-}
+# the model files that name a resistor or capacitor corner, each of which must be swapped
+MODEL_FILES = ("parameters_res_{res}.spice", "parameters_cap_{cap}.spice",
+               "res_{res}__cap_{cap}.spice", "res_{res}__cap_{cap}__lin.spice")
 
 
 class CrossingError(RuntimeError):
@@ -36,20 +28,17 @@ def crossed_header(text, swap):
     """The header with each resistor and capacitor model file of the corner swapped for the
     crossing's, or an error where one of them is missing."""
     (res_old, res_new), (cap_old, cap_new) = swap["res"], swap["cap"]
-    pairs = [(p.format(res_old), p.format(res_new).replace("\\", "")) for p in PATTERNS["res"]]
-    pairs += [(p.format(cap_old), p.format(cap_new).replace("\\", "")) for p in PATTERNS["cap"]]
-    pairs += [(p.format(res=res_old, cap=cap_old), p.format(res=res_new, cap=cap_new)
-               .replace("\\", "")) for p in PATTERNS["rescap"]]
     lines = text.splitlines()
-    for old, new in pairs:
+    for name in MODEL_FILES:
+        old = "/" + name.format(res=res_old, cap=cap_old)
+        new = "/" + name.format(res=res_new, cap=cap_new)
         found = [k for k, line in enumerate(lines)
-                 if line.lower().startswith(".include") and re.search(r"/" + old + r"$", line)]
+                 if line.lower().startswith(".include") and line.rstrip().endswith(old)]
         if len(found) != 1:
-            raise CrossingError(f"the header has {len(found)} includes of {old.replace(chr(92), '')}, "
-                                f"expected one")
+            raise CrossingError(f"the header has {len(found)} includes of {old[1:]}, expected one")
         k = found[0]
-        lines[k] = re.sub(old + r"$", new, lines[k])
-        path = Path(lines[k].split(None, 1)[1].strip().strip("'\""))
+        lines[k] = lines[k].rstrip()[:-len(old)] + new
+        path = Path(lines[k].split(None, 1)[1].strip())
         if not path.is_file():
             raise CrossingError(f"the crossing's model file {path} is missing")
     return "\n".join(lines) + "\n"

@@ -393,9 +393,9 @@ def size(tables, cells, vref_target, folder, reference="tt", workers=2):
     return Design(sizes, vref_target, loads, table_points, points, record)
 
 
-def unit_sizes(table, loads, sizes=None):
+def unit_sizes(table, loads):
     """Sizes whose segment length gives the outputs the bias unit, from the device tables."""
-    sizes = sizes or Sizes()
+    sizes = Sizes()
 
     def output(length):
         point = solve(table, replace(sizes, r_segment_l=length), loads)
