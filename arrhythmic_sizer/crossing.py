@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import bench, spice
+from . import bench, harmonics, spice
 
 DECK = Path("bench") / "tone.sp"
 
@@ -79,7 +79,8 @@ def run(root=Path("."), environ=os.environ):
 def main():
     try:
         figures = run()
-    except (CrossingError, bench.BenchError, spice.SimulationError) as error:
+    except (CrossingError, bench.BenchError, harmonics.HarmonicsError, spice.SimulationError,
+            ValueError) as error:
         sys.exit(f"tone crossing: {error}")
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")

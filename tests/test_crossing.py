@@ -113,3 +113,14 @@ def test_a_missing_netlist_fails(tmp_path):
 def test_an_unreadable_header_fails(tmp_path):
     with pytest.raises(crossing.CrossingError, match="inputs"):
         crossing.run(Path("."), environment(tmp_path, SIGNOFF_HEADER=str(tmp_path / "none")))
+
+
+@pytest.mark.parametrize("error", [crossing.CrossingError("no header"), ValueError("no number"),
+                                   crossing.harmonics.HarmonicsError("no fit")])
+def test_a_failed_run_exits_with_its_message(monkeypatch, error):
+    def failing():
+        raise error
+
+    monkeypatch.setattr(crossing, "run", failing)
+    with pytest.raises(SystemExit, match=f"tone crossing: {error}"):
+        crossing.main()
