@@ -459,3 +459,10 @@ more against the statement of work. Each finding was checked and the plan was me
      - blocks SFDR
      - tails near weak inversion, R2 trimmed at nine points
      - the sfdr row at -40, 27 and 125 C, and sfdr_crossing
+
+   * - R20
+     - When cold, the loop starts after the startup bench's record ends, and with ss transistors
+       at -40 C and VDDA at 3.0 V not at all.
+     - hides a start-up miss
+     - not mended, VDDA is given as 3.3 V
+     - the stretch row startup_frequency_temperature

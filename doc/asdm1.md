@@ -21,7 +21,7 @@ half.
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| vdda | supply | 3.3 V | analog supply |
+| vdda | supply | 3.3 V | analog supply. VDDA is 3.3 V, the voltage at which the rows hold. At 3.0 V with ss transistors at -40 C (the ss_hot corner at -40 C) the loop fails to start from a 200 ns or a 10 us ramp, and both DAC drivers stay low, although the idle bench, which starts from the DC operating point, oscillates at 3.0 V and not at 2.9 V (runs of 2026-12-22 on the views of commit e905a7c) |
 | vddd | supply | 1.8 V | supply of level_down |
 | vss | ground | | one ground for both domains |
 | inp, inn | input | analog | differential input, common mode 1.65 V |
@@ -82,7 +82,8 @@ analysis time and time points. The rows idle_frequency and supply_current hold t
 at every corner at -40, 27 and 125 C, idle_frequency_prediction at each corner's own
 temperature, and idle_frequency_sigma (a stretch row) over 40 mismatch samples at tt. The
 project's rows startup_frequency and startup_frequency_prediction hold the startup bench to
-the same window and tolerance. The area row holds the top cell's layout.
+the same window and tolerance, and the stretch row startup_frequency_temperature prints its
+frequency at every corner at -40, 27 and 125 C. The area row holds the top cell's layout.
 
 ## Tone
 
@@ -162,6 +163,13 @@ driver pair, because the drivers still chatter at the start of the record. The r
 three within the window and within 15% of the prediction, ss_hot with the least room (8.4%).
 A real VDDA that rises in a millisecond lifts the common mode with it, so this is a property of
 the bench's 200 ns ramp. The idle bench starts from the operating point and is settled.
+
+When cold, the loop starts later than the bench's record. On the extracted netlist its regular
+cycles begin at 1.02 us at tt and -40 C, at 1.21 us with ss transistors at -40 C and at 1.03 us
+with ss transistors at 27 C, so the stretch row reads no frequency at these three points
+(crossings:startup_slow_cold). From a 10 us ramp they begin at 8.96 and 9.33 us at the two
+points at -40 C, before VDDA reaches full value. These figures come from runs of the startup
+deck lengthened to between 3 and 14 us, on the views of commit e905a7c (2026-12-22).
 
 ## Faults
 
