@@ -93,7 +93,8 @@ def current_comparator(cell: Cell) -> Floorplan:
         return left + list(middle) + [mirror(group, group.name[:-1] + "n", twin) for group in reversed(left)]
 
     # the feedback nfets keep a ring of their own, since their hvi leaves notches beside taller devices
-    bands = [mirrored(("load", ["clp_0"]), ("pdrive", ["mdbp", "mebp"]), ("ndrive", ["mdap", "meap"])),
+    bands = [mirrored(("load", ["clp_0"]), ("pdrive", ["mdbp", "mebp", "mxpp"]),
+                      ("ndrive", ["mdap", "meap", "mxnp"])),
              mirrored(("pstarve", ["mspp", "mwpp"]), ("nstarve", ["mwnp", "msnp"])),
              mirrored(("platch", ["mfpp", "mlap", "mlbp"]), ("nlatch", ["mfnp", "mlcp", "mldp"])),
              mirrored(("nfeedback", ["mtnp"]), middle=[inputs]),

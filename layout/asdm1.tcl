@@ -43,9 +43,9 @@ box values 0.000um 3.400um 175.710um 5.400um
 paint m4
 box values 0.000um 5.800um 175.710um 7.800um
 paint m4
-box values 133.340um 146.660um 154.370um 147.160um
+box values 133.340um 146.660um 155.970um 147.160um
 paint m4
-box values 126.770um 146.660um 132.140um 147.160um
+box values 125.170um 146.660um 132.140um 147.160um
 paint m4
 box values 86.740um 147.560um 111.170um 148.060um
 paint m4
@@ -67,13 +67,13 @@ box values 104.030um 146.660um 116.740um 147.160um
 paint m4
 box values 0.000um 142.460um 175.710um 144.460um
 paint m4
-box values 102.430um 312.890um 133.570um 313.390um
+box values 102.430um 312.990um 133.570um 313.490um
 paint m4
-box values 103.230um 313.790um 144.770um 314.290um
+box values 103.230um 313.890um 144.770um 314.390um
 paint m4
-box values 0.000um 310.490um 175.710um 312.490um
+box values 0.000um 310.590um 175.710um 312.590um
 paint m4
-box values 104.030um 314.690um 136.770um 315.190um
+box values 104.030um 314.790um 136.770um 315.290um
 paint m4
 box values 31.200um 138.460um 31.600um 147.160um
 paint m3
@@ -115,15 +115,15 @@ box values 130.940um 5.800um 131.340um 128.220um
 paint m3
 box values 39.200um 147.560um 39.600um 151.460um
 paint m3
-box values 20.000um 282.450um 20.400um 316.190um
+box values 20.000um 282.450um 20.400um 316.290um
 paint m3
-box values 16.000um 282.450um 16.400um 316.190um
+box values 16.000um 282.450um 16.400um 316.290um
 paint m3
 box values 81.600um 148.460um 82.000um 151.460um
 paint m3
 box values 77.600um 149.360um 78.000um 151.460um
 paint m3
-box values 41.600um 282.450um 42.000um 312.490um
+box values 41.600um 282.450um 42.000um 312.590um
 paint m3
 box values 33.600um 142.460um 34.000um 151.460um
 paint m3
@@ -137,29 +137,29 @@ box values 136.370um 145.760um 136.770um 151.460um
 paint m3
 box values 144.370um 144.860um 144.770um 151.460um
 paint m3
-box values 153.970um 146.660um 154.370um 151.460um
+box values 155.570um 146.660um 155.970um 151.460um
 paint m3
-box values 126.770um 146.660um 127.170um 151.460um
+box values 125.170um 146.660um 125.570um 151.460um
 paint m3
-box values 136.370um 308.890um 136.770um 315.190um
+box values 136.370um 308.990um 136.770um 315.290um
 paint m3
-box values 144.370um 308.890um 144.770um 314.290um
+box values 144.370um 308.990um 144.770um 314.390um
 paint m3
-box values 133.170um 308.890um 133.570um 313.390um
+box values 133.170um 308.990um 133.570um 313.490um
 paint m3
 box values 66.140um 8.200um 66.540um 148.960um
 paint m3
-box values 102.430um 148.460um 102.830um 313.390um
+box values 102.430um 148.460um 102.830um 313.490um
 paint m3
 box values 66.940um 9.800um 67.340um 149.860um
 paint m3
-box values 103.230um 149.360um 103.630um 314.290um
+box values 103.230um 149.360um 103.630um 314.390um
 paint m3
 box values 1.000um 1.000um 3.000um 142.060um
 paint m3
-box values 1.000um 140.060um 3.000um 312.490um
+box values 1.000um 140.060um 3.000um 312.590um
 paint m3
-box values 104.030um 146.660um 104.430um 315.190um
+box values 104.030um 146.660um 104.430um 315.290um
 paint m3
 box values 3.400um 5.800um 5.400um 144.460um
 paint m3
@@ -203,7 +203,7 @@ box values 81.640um 148.500um 81.960um 148.920um
 paint via3
 box values 77.640um 149.400um 77.960um 149.820um
 paint via3
-box values 41.640um 310.530um 41.960um 312.450um
+box values 41.640um 310.630um 41.960um 312.550um
 paint via3
 box values 33.640um 142.500um 33.960um 144.420um
 paint via3
@@ -217,15 +217,15 @@ box values 136.410um 145.800um 136.730um 146.220um
 paint via3
 box values 144.410um 144.900um 144.730um 145.320um
 paint via3
-box values 154.010um 146.700um 154.330um 147.120um
+box values 155.610um 146.700um 155.930um 147.120um
 paint via3
-box values 126.810um 146.700um 127.130um 147.120um
+box values 125.210um 146.700um 125.530um 147.120um
 paint via3
-box values 136.410um 314.730um 136.730um 315.150um
+box values 136.410um 314.830um 136.730um 315.250um
 paint via3
-box values 144.410um 313.830um 144.730um 314.250um
+box values 144.410um 313.930um 144.730um 314.350um
 paint via3
-box values 133.210um 312.930um 133.530um 313.350um
+box values 133.210um 313.030um 133.530um 313.450um
 paint via3
 box values 66.180um 8.240um 66.500um 9.360um
 paint via3
@@ -233,7 +233,7 @@ box values 66.180um 148.500um 66.500um 148.920um
 paint via3
 box values 102.470um 148.500um 102.790um 148.920um
 paint via3
-box values 102.470um 312.930um 102.790um 313.350um
+box values 102.470um 313.030um 102.790um 313.450um
 paint via3
 box values 66.980um 9.840um 67.300um 10.960um
 paint via3
@@ -241,7 +241,7 @@ box values 66.980um 149.400um 67.300um 149.820um
 paint via3
 box values 103.270um 149.400um 103.590um 149.820um
 paint via3
-box values 103.270um 313.830um 103.590um 314.250um
+box values 103.270um 313.930um 103.590um 314.350um
 paint via3
 box values 1.040um 1.040um 2.960um 2.960um
 paint via3
@@ -249,11 +249,11 @@ box values 1.040um 140.100um 2.960um 142.020um
 paint via3
 box values 1.040um 140.100um 2.960um 142.020um
 paint via3
-box values 1.040um 310.530um 2.960um 312.450um
+box values 1.040um 310.630um 2.960um 312.550um
 paint via3
 box values 104.070um 146.700um 104.390um 147.120um
 paint via3
-box values 104.070um 314.730um 104.390um 315.150um
+box values 104.070um 314.830um 104.390um 315.250um
 paint via3
 box values 3.440um 5.840um 5.360um 7.760um
 paint via3
@@ -269,10 +269,10 @@ port make 2
 box values 0.000um 5.800um 0.600um 7.800um
 label vss c metal4
 port make 3
-box values 16.000um 315.590um 16.400um 316.190um
+box values 16.000um 315.690um 16.400um 316.290um
 label inp c metal3
 port make 4
-box values 20.000um 315.590um 20.400um 316.190um
+box values 20.000um 315.690um 20.400um 316.290um
 label inn c metal3
 port make 5
 box values 129.340um 0.000um 129.740um 0.600um
@@ -281,7 +281,7 @@ port make 6
 box values 133.340um 0.000um 133.740um 0.600um
 label pwm_b c metal3
 port make 7
-box values 126.770um 146.660um 127.370um 147.160um
+box values 125.170um 146.660um 125.770um 147.160um
 label drvp c metal4
 box values 133.340um 146.660um 133.940um 147.160um
 label drvn c metal4

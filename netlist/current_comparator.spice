@@ -23,9 +23,11 @@ xmspp spp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=6
 xmwpp dp zp spp vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 xmwnp dp zp snp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xmsnp snp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=3
-xclp_0 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
+xclp_0 dp vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xmeap ep dp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 xmebp ep dp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xmxnp ep en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+xmxpp ep en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xmdap drvp ep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 xmdbp drvp ep vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
 xmian_0 yn inn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.63 l=0.5
@@ -44,9 +46,11 @@ xmspn spn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=6
 xmwpn dn zn spn vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 xmwnn dn zn snn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xmsnn snn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=3
-xcln_0 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
+xcln_0 dn vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xmean en dn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 xmebn en dn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xmxnn en ep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+xmxpn en ep vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xmdan drvn en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 xmdbn drvn en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2
 xmswp sumn drvp dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5

@@ -74,6 +74,10 @@ class Sizes:
     buffer_p_w: float = 4.0
     driver_n_w: float = 4.0
     driver_p_w: float = 8.0
+    # weak cross-coupled inverters between the buffers' outputs, so that both drivers switch
+    # at one instant although the channels' delays differ by their mismatch
+    sync_n_w: float = 2.0
+    sync_p_w: float = 4.0
     gate_l: float = 0.5
     # dac: steering pair, source mirror with its cascodes and the half segments of their bias
     # chain, sinks and their degeneration
@@ -157,6 +161,8 @@ def build(sizes: Sizes) -> Cell:
         # buffer and dac driver
         nfet(f"mea{side}", f"e{side}", f"d{side}", "vss", s.buffer_n_w, s.gate_l)
         pfet(f"meb{side}", f"e{side}", f"d{side}", "vdda", s.buffer_p_w, s.gate_l)
+        nfet(f"mxn{side}", f"e{side}", f"e{other}", "vss", s.sync_n_w, s.gate_l)
+        pfet(f"mxp{side}", f"e{side}", f"e{other}", "vdda", s.sync_p_w, s.gate_l)
         nfet(f"mda{side}", f"drv{side}", f"e{side}", "vss", s.driver_n_w, s.gate_l)
         pfet(f"mdb{side}", f"drv{side}", f"e{side}", "vdda", s.driver_p_w, s.gate_l)
 
