@@ -118,7 +118,8 @@ corner is the tone's amplitude over its measured level.
 | predicted_sndr_db, predicted_sfdr_dbc, predicted_hd3_dbc, predicted_hd2_dbc | the sizing's terms with the HD2 of the run's own skew |
 
 The row tone_level holds the bench at each corner's own temperature, the rows sndr and sfdr at
-every corner at -40, 27 and 125 C, and sfdr_mismatch over six samples at tt. The tone stays at
+every corner at -40, 27 and 125 C, sfdr_mismatch over six samples at tt and sfdr_mismatch_wide
+over 20, the first six of them the same. The tone stays at
 -6 dBFS of the full scale predicted at the corner's own temperature, so at the other two
 temperatures it reads from -6.9 to -5.4 dBFS of that point's own full scale.
 
@@ -199,8 +200,11 @@ report *Idle frequency over mismatch* beside the sign-off's 40 samples. In its r
 of commit d19f855 (2026-12-21) the idle frequency read 61.39 MHz on average with a sigma of
 2.47 MHz, from 55.29 to 68.89 MHz, every sample inside the window with at least 38% to spare.
 The same run read skew_ps between -2.5 and +28.9 ps, 9.5 ps on average with a sigma of
-5.1 ps, so 87 of the 200 samples lie beyond the plan's 10 ps (the listed miss
-miss:idle:skew_ps).
+5.1 ps, so 87 of the 200 samples lie beyond the plan's 10 ps. These figures come from the
+cell before the cross-coupled pair between its buffers' outputs (the design note
+*current_comparator*), and `make monte-carlo` was not run again after it. On the views of
+commit a7382a0 the sign-off's 40 samples read skew_ps from -6.4 to -1.4 ps, and the tone
+bench's 20 samples read SFDR from 67.3 to 81.5 dBc (sign-off run of 2026-12-22).
 
 ## Extraction and cost
 

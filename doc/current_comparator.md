@@ -39,6 +39,25 @@ and mirror each other device for device, in the schematic and in the layout, so 
 edge of one is the falling edge of the other and the pair's crossing carries no systematic
 skew (D1).
 
+The NAND latch sets one side before it clears the other, and each channel ramps its own
+load, so on their own the two drivers do not switch together: the driver that turns its
+switch on falls first. Both switches conduct while the other driver still rises, the DAC's
+current divides between the summing nodes by the switches' own match, and pwm follows the
+end of that overlap. A mismatch of the channels' delays or of the switches then moves the
+charge of every edge the same way, a charge a period that the edge rate fc (1 - v^2) turns
+into a second harmonic. Two inverters cross-coupled between the buffers' outputs (mxp and
+mxn, as wide as the buffers) therefore tie ep and en, so that both drivers switch at one
+instant that both channels set. The pair adds delay, which the sizing's refinement of the
+MIM load takes back. In the sign-off run on the views of commit a7382a0 (2026-12-22) the
+falling driver crossed 1.65 V 27 to 43 ps before the rising one at tt and 27 C and 42 to
+63 ps before it with ss transistors at 125 C, where the cell without the pair gave 0.43 to
+0.45 ns and 0.58 to 0.61 ns (the same benches on the views of commit 60c1e92). A pair of half
+the buffers' width was too weak: in one mismatch sample the channel that came first fought
+it, and the drivers' delay to pwm moved with the interval before each edge. With the pair,
+ngspice finds the operating point of some mismatch samples only by its transient fallback,
+14 of the 40 idle samples and 4 of the 20 tone samples at tt in that run, at about 130 s of
+analysis each.
+
 The DAC's source is a wide-swing cascoded PMOS mirror whose input carries I_dac = vref /
 R_dac. An amplifier holds the top of R_dac at vref through an NMOS follower.
 Both of the amplifier's inputs are shifted up by matched PMOS followers, so that its NMOS
