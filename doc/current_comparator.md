@@ -55,8 +55,10 @@ falling driver crossed 1.65 V 27 to 43 ps before the rising one at tt and 27 C a
 the buffers' width was too weak: in one mismatch sample the channel that came first fought
 it, and the drivers' delay to pwm moved with the interval before each edge. With the pair,
 ngspice finds the operating point of some mismatch samples only by its transient fallback,
-14 of the 40 idle samples and 4 of the 20 tone samples at tt in that run, at about 130 s of
-analysis each.
+10 of the 40 idle samples and 4 of the 20 tone samples at tt in that run, and such an idle
+run takes about 130 s of analysis where the others take about 5 s. The pair's crossover
+current raises the cell's supply current at tt from 350.4 to 366.1 uA (the reports
+*current_comparator: predicted against simulated* at commits 32859b6 and 947c78f).
 
 The DAC's source is a wide-swing cascoded PMOS mirror whose input carries I_dac = vref /
 R_dac. An amplifier holds the top of R_dac at vref through an NMOS follower.

@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # bias_reference: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The device tables give the core's current, the outputs and vref at each corner's own temperature, and the sizing's operating points of the schematic give them at every corner and temperature, which is what the benches are held to. Every simulated figure is from the bias, bias_ramp and bias_forced benches on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-22 04:47 UTC at commit 32859b6. Each output drives a diode like the bias pin of the cell that it feeds.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The device tables give the core's current, the outputs and vref at each corner's own temperature, and the sizing's operating points of the schematic give them at every corner and temperature, which is what the benches are held to. Every simulated figure is from the bias, bias_ramp and bias_forced benches on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-22 22:55 UTC at commit 947c78f. Each output drives a diode like the bias pin of the cell that it feeds.
 
 ## Outputs
 
@@ -57,4 +57,4 @@ Full scale is the peak differential input at which the converter's current equal
 
 ## Cost and area
 
-The bias_ramp bench took 0.02 s of analysis time and 147 time points at ff_cold, -40 C. The bias_forced bench took 0.02 s of analysis time and 269 time points at ff_cold, -40 C. The cell's layout covers 3,092 um2 against the plan's 2,500 um2.
+The bias_ramp bench took 0.03 s of analysis time and 147 time points at ff_cold, -40 C. The bias_forced bench took 0.03 s of analysis time and 269 time points at ff_cold, -40 C. The cell's layout covers 3,092 um2 against the plan's 2,500 um2.

@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # gmc_integrator: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), from the device tables alone. Every simulated figure but the noise is from the gmc bench on the extracted netlists of vi_converter and gmc_integrator (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-22 04:47 UTC at commit 32859b6.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), from the device tables alone. Every simulated figure but the noise is from the gmc bench on the extracted netlists of vi_converter and gmc_integrator (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-22 22:55 UTC at commit 947c78f.
 
 ## Transconductor
 

@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # level_down: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), which runs the level bench on the schematic with its junctions at every corner. Every simulated figure is from the level bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-22 04:47 UTC at commit 32859b6. The bench drives copies of the comparator's DAC drivers, each loaded with its steering switch, from complementary edges at 63 MHz, and loads each pin with the decimator's input, 15.3 fF: the D input of a sky130_fd_sc_hd__dfxtp_1 (1.678 fF) and 100 um of met2 at 0.136 fF/um. The pull-ups are 3.25 um and the pull-downs 2 um, both 0.5 um long.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`), which runs the level bench on the schematic with its junctions at every corner. Every simulated figure is from the level bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-22 22:55 UTC at commit 947c78f. The bench drives copies of the comparator's DAC drivers, each loaded with its steering switch, from complementary edges at 63 MHz, and loads each pin with the decimator's input, 15.3 fF: the D input of a sky130_fd_sc_hd__dfxtp_1 (1.678 fF) and 100 um of met2 at 0.136 fF/um. The pull-ups are 3.25 um and the pull-downs 2 um, both 0.5 um long.
 
 ## Delays at pwm
 
@@ -39,4 +39,4 @@ pwm's skew over the six mismatch samples at tt: -0.54 ps, -0.03 ps, +0.50 ps, +0
 
 ## Cost and area
 
-The level bench took 0.24 s of analysis time and 5027 time points at ff_cold. The cell's layout covers 133 um2 against the plan's 400 um2.
+The level bench took 0.36 s of analysis time and 5027 time points at ff_cold. The cell's layout covers 133 um2 against the plan's 400 um2.

@@ -1,7 +1,7 @@
 <!-- written by arrhythmic_sizer.report from the sizing record and a sign-off run -->
 # vi_converter: predicted against simulated
 
-The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The table column uses the device tables alone, and the sweep column the static ngspice sweeps of the schematic that the sizing makes to trim R2. Every simulated figure is from the vi bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-22 04:47 UTC at commit 32859b6.
+The predictions come from the sizing run (`arrhythmic-sizer size targets/asdm1.yaml`). The table column uses the device tables alone, and the sweep column the static ngspice sweeps of the schematic that the sizing makes to trim R2. Every simulated figure is from the vi bench on the extracted netlist (capacitance only) in the run `signoff run signoff/asdm1.toml` (signoff 1.6c) of 2026-12-22 22:55 UTC at commit 947c78f.
 
 ## Transconductance
 
