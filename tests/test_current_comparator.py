@@ -43,13 +43,23 @@ def test_the_two_channels_mirror_each_other():
     def swapped(net):
         return twins.get(net, net)
 
-    stems = "mia|mib|mfn|mfp|mtn|mtp|mla|mlb|mlc|mld|msp|mwp|mwn|msn|mea|meb|mda|mdb|mh|cl"
+    stems = "mia|mib|mfn|mfp|mtn|mtp|mla|mlb|mlc|mld|msp|mwp|mwn|msn|mea|meb|mxn|mxp|mda|mdb|mh|cl"
     sided = [d for d in cell.devices if re.fullmatch(rf"({stems})p(_\d+)?", d.name)]
-    assert len(sided) == 22
+    assert len(sided) == 24
     for device in sided:
         twin = devices_by_name[re.sub(r"p(_\d+)?$", r"n\1", device.name, count=1)]
         assert {t: swapped(n) for t, n in device.nets.items()} == twin.nets, device.name
         assert (twin.w, twin.l, twin.nf) == (device.w, device.l, device.nf)
+
+
+def test_the_buffers_outputs_are_tied_by_a_cross_coupled_pair_as_wide_as_the_buffers():
+    s = cc.Sizes(buffer_n_w=3.0, buffer_p_w=5.0)
+    by_name = {d.name: d for d in cc.build(s).devices}
+    for side, other in (("p", "n"), ("n", "p")):
+        n, p = by_name[f"mxn{side}"], by_name[f"mxp{side}"]
+        assert n.nets == {"d": f"e{side}", "g": f"e{other}", "s": "vss", "b": "vss"}
+        assert p.nets == {"d": f"e{side}", "g": f"e{other}", "s": "vdda", "b": "vdda"}
+        assert n.w * n.nf == pytest.approx(3.0) and p.w * p.nf == pytest.approx(5.0)
 
 
 def test_the_dac_steers_so_that_the_loop_is_negative():

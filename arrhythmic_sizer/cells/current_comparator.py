@@ -74,10 +74,6 @@ class Sizes:
     buffer_p_w: float = 4.0
     driver_n_w: float = 4.0
     driver_p_w: float = 8.0
-    # weak cross-coupled inverters between the buffers' outputs, so that both drivers switch
-    # at one instant although the channels' delays differ by their mismatch
-    sync_n_w: float = 2.0
-    sync_p_w: float = 4.0
     gate_l: float = 0.5
     # dac: steering pair, source mirror with its cascodes and the half segments of their bias
     # chain, sinks and their degeneration
@@ -161,8 +157,11 @@ def build(sizes: Sizes) -> Cell:
         # buffer and dac driver
         nfet(f"mea{side}", f"e{side}", f"d{side}", "vss", s.buffer_n_w, s.gate_l)
         pfet(f"meb{side}", f"e{side}", f"d{side}", "vdda", s.buffer_p_w, s.gate_l)
-        nfet(f"mxn{side}", f"e{side}", f"e{other}", "vss", s.sync_n_w, s.gate_l)
-        pfet(f"mxp{side}", f"e{side}", f"e{other}", "vdda", s.sync_p_w, s.gate_l)
+        # an inverter from the other channel's buffer output, as wide as the buffer: the pair
+        # ties ep and en, so both drivers switch at one instant that both channels set, however
+        # their delays differ by mismatch (half the width is overpowered by the first channel)
+        nfet(f"mxn{side}", f"e{side}", f"e{other}", "vss", s.buffer_n_w, s.gate_l)
+        pfet(f"mxp{side}", f"e{side}", f"e{other}", "vdda", s.buffer_p_w, s.gate_l)
         nfet(f"mda{side}", f"drv{side}", f"e{side}", "vss", s.driver_n_w, s.gate_l)
         pfet(f"mdb{side}", f"drv{side}", f"e{side}", "vdda", s.driver_p_w, s.gate_l)
 
