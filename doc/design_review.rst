@@ -466,8 +466,8 @@ more against the statement of work. Each finding was checked and the plan was me
      - the stretch row startup_frequency_temperature
 
    * - R21
-     - SFDR over 20 mismatch samples at tt read 57.1 dBc: both DAC switches conducted for 0.4 ns
-       at each edge, and the channels' mismatch moved its charge.
+     - SFDR over 20 mismatch samples at tt read 57.1 dBc (views of commit 60c1e92): both DAC
+       switches conducted 0.4 ns each edge, and channel mismatch moved their charge.
      - blocks SFDR
      - a cross-coupled pair between the buffers' outputs
      - the row sfdr_mismatch_wide
